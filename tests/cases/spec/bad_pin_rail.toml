@@ -1,0 +1,16 @@
+# -----------------------------------------------------------------------------
+# bad_pin_rail.toml
+# Supply rail listed as a pin
+# -----------------------------------------------------------------------------
+
+kit = "ihp-sg13g2"
+
+[macro]
+name          = "crt_hitcnt_4x4"
+columns       = 4
+rows          = 4
+counter_width = 8
+
+[cell.crt_ce2_x1]
+sites = 6
+pins  = { A = 0.48, VDD = 0.96, Y = 2.40 }
