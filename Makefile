@@ -36,7 +36,7 @@ views: library
 test: unit cli readback signoff
 
 unit: $(CREST)
-	$(STAGE) unit $(CARGO) test --release --locked
+	$(STAGE) unit $(CARGO) test --release --locked --lib --bins
 
 cli: $(CREST)
 	$(STAGE) cli tests/cli/spec_errors.sh

@@ -62,3 +62,69 @@ pub fn check_tracks(cell: &RowCell, tracks: &PinTracks) -> Result<(), String> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tech() -> Tech {
+        Tech::load(&Tech::pdk_dir().unwrap()).unwrap()
+    }
+
+    fn tracks(a: Coord, b: Coord, y: Coord) -> PinTracks {
+        [("A".to_string(), a), ("B".to_string(), b), ("Y".to_string(), y)].into_iter().collect()
+    }
+
+    #[test]
+    fn ce2_builds_on_its_tracks() {
+        let cell = build("crt_ce2_x1", &tech(), 7, &tracks(480, 960, 2880)).unwrap();
+        assert_eq!(cell.width, 7 * 480);
+        let names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, ["A", "B", "Y", "VDD", "VSS"]);
+    }
+
+    #[test]
+    fn ce2_is_the_same_every_time() {
+        let tech = tech();
+        let first = build("crt_ce2_x1", &tech, 7, &tracks(480, 960, 2880)).unwrap();
+        let second = build("crt_ce2_x1", &tech, 7, &tracks(480, 960, 2880)).unwrap();
+        assert_eq!(first.cell, second.cell);
+    }
+
+    #[test]
+    fn a_track_next_to_the_pin_is_refused() {
+        let error = build("crt_ce2_x1", &tech(), 7, &tracks(480, 1440, 2880)).unwrap_err();
+        assert!(error.contains("pin B"), "{error}");
+        let error = build("crt_ce2_x1", &tech(), 7, &tracks(480, 960, 2400)).unwrap_err();
+        assert!(error.contains("pin Y"), "{error}");
+    }
+
+    #[test]
+    fn missing_and_extra_tracks_are_refused() {
+        let mut short = tracks(480, 960, 2880);
+        short.remove("B");
+        assert!(build("crt_ce2_x1", &tech(), 7, &short).unwrap_err().contains("no track for pin B"));
+        let mut extra = tracks(480, 960, 2880);
+        extra.insert("C".into(), 1920);
+        assert!(build("crt_ce2_x1", &tech(), 7, &extra).unwrap_err().contains("pin C"));
+    }
+
+    #[test]
+    fn too_few_sites_are_refused() {
+        let error = build("crt_ce2_x1", &tech(), 6, &tracks(480, 960, 2400)).unwrap_err();
+        assert!(error.contains("do not fit"), "{error}");
+    }
+
+    #[test]
+    fn unknown_cell_is_refused() {
+        assert!(build("crt_nosuch_x1", &tech(), 7, &PinTracks::new()).is_err());
+    }
+
+    #[test]
+    fn every_metal1_shape_carries_a_net() {
+        let tech = tech();
+        let cell = build("crt_ce2_x1", &tech, 7, &tracks(480, 960, 2880)).unwrap();
+        let metal1 = tech.layer("Metal1.drawing");
+        assert!(cell.cell.on_layer(metal1).all(|s| s.net.is_some()));
+    }
+}

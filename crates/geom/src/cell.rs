@@ -136,6 +136,11 @@ impl Library {
         Ok(())
     }
 
+    /// Bounding box of a cell with everything placed in it.
+    pub fn bbox(&self, name: &str) -> Result<Option<Rect>, String> {
+        Ok(self.flatten(name)?.iter().map(|s| s.geometry.bbox()).reduce(|a, b| a.union(&b)))
+    }
+
     /// Shapes of `name` and everything below it, in the top cell's coordinates.
     pub fn flatten(&self, name: &str) -> Result<Vec<Shape>, String> {
         let cell = self.cell(name).ok_or_else(|| format!("no cell '{name}'"))?;
@@ -216,6 +221,19 @@ mod tests {
         let shapes = library.flatten("top").unwrap();
         assert_eq!(shapes[0].geometry.bbox(), Rect::new(0, 3730, 100, 3780));
         assert_eq!(shapes[0].net.as_deref(), Some("A"));
+    }
+
+    #[test]
+    fn bounding_box_covers_turned_instances() {
+        let mut top = Cell::new("top");
+        top.place("leaf", Transform::new(0, 0, Orientation::R90));
+        top.place("leaf", Transform::new(1000, 0, Orientation::R0));
+        let mut library = Library::new("test");
+        library.add(leaf());
+        library.add(top);
+        assert_eq!(library.bbox("top").unwrap(), Some(Rect::new(-50, 0, 1100, 100)));
+        assert_eq!(library.bbox("leaf").unwrap(), Some(Rect::new(0, 0, 100, 50)));
+        assert!(library.bbox("nothere").is_err());
     }
 
     #[test]

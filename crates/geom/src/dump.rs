@@ -1,7 +1,6 @@
-// ============================================================================
-// dump.rs
-// Canonical GDS text dump through gds21
-// ============================================================================
+// ==============================================================================
+// dump.rs  canonical GDS text dump through gds21
+// ==============================================================================
 
 use std::collections::BTreeMap;
 use std::panic::{catch_unwind, AssertUnwindSafe};
@@ -701,5 +700,43 @@ mod tests {
         let first = dump_gds(&kit).expect("kit GDS must be readable");
         assert_eq!(first, dump_gds(&kit).unwrap());
         assert!(first.starts_with("dbu_nm 1.000\n"));
+    }
+
+    // every construct of the project's own writer, read back by both readers
+    fn own_writer_library() -> crate::Library {
+        use crate::{Cell, InstanceArray, Layer, Orientation, Point, Rect, Transform};
+        let mut leaf = Cell::new("leaf");
+        leaf.net_rect(Layer::new(8, 0), Rect::new(0, 0, 480, 160), "A");
+        leaf.polygon(Layer::new(1, 0), vec![Point::new(0, 0), Point::new(0, 300), Point::new(200, 300), Point::new(200, 150), Point::new(400, 150), Point::new(400, 0)], None);
+        leaf.path(Layer::new(10, 0), vec![Point::new(0, 500), Point::new(600, 500), Point::new(600, 900)], 200, 100, Some("B"));
+        leaf.label(Layer::new(8, 25), Point::new(240, 80), "A");
+
+        let mut top = Cell::new("top");
+        for (i, orientation) in Orientation::ALL.iter().enumerate() {
+            top.place("leaf", Transform::new(2000 * i as i64, 0, *orientation));
+        }
+        top.array(InstanceArray {
+            cell: "leaf".into(),
+            transform: Transform::new(0, 5000, Orientation::MX),
+            columns: 4,
+            rows: 3,
+            column_step: Point::new(960, 0),
+            row_step: Point::new(0, 3780),
+        });
+        let mut library = crate::Library::new("selftest");
+        library.add(leaf);
+        library.add(top);
+        library
+    }
+
+    #[test]
+    fn own_writer_agrees_with_klayout() {
+        let file = scratch("own_writer.gds");
+        crate::gds::write(&own_writer_library(), &file).unwrap();
+        let ours = dump_gds(&file).unwrap();
+        assert_eq!(ours, klayout_dump(&file));
+        assert_eq!(ours.matches("  sref leaf").count(), 8);
+        assert_eq!(ours.matches("  aref leaf").count(), 1);
+        assert_eq!(ours.matches("  path 10/0").count(), 1);
     }
 }

@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_columns_zero.toml
-# Macro with zero columns
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_columns_zero.toml  macro with zero columns
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

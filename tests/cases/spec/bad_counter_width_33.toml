@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_counter_width_33.toml
-# Counter one bit wider than allowed
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_counter_width_33.toml  counter one bit wider than allowed
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

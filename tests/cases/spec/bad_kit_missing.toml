@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_kit_missing.toml
-# Spec without a kit line
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_kit_missing.toml  spec without a kit line
+# ==============================================================================
 
 [macro]
 name          = "crt_hitcnt_4x4"

@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_kit_nokit.toml
-# Spec naming an unsupported kit
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_kit_nokit.toml  spec naming an unsupported kit
+# ==============================================================================
 
 kit = "nokit"
 

@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_pin_at_zero.toml
-# Pin on the left cell edge
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_pin_at_zero.toml  pin on the left cell edge
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

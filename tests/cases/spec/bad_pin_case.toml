@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_pin_case.toml
-# Pin names differing only in case
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_pin_case.toml  pin names differing only in case
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

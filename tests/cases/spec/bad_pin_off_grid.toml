@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_pin_off_grid.toml
-# Pin between two site tracks
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_pin_off_grid.toml  pin between two site tracks
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_pin_rail.toml
-# Supply rail listed as a pin
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_pin_rail.toml  supply rail listed as a pin
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_pin_right_edge.toml
-# Pin on the right cell edge
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_pin_right_edge.toml  pin on the right cell edge
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_pin_same_track.toml
-# Two pins on one track
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_pin_same_track.toml  two pins on one track
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_rows_65.toml
-# Macro with one row too many
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_rows_65.toml  macro with one row too many
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

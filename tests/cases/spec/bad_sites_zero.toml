@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_sites_zero.toml
-# Cell with no sites
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_sites_zero.toml  cell with no sites
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

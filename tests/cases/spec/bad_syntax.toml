@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_syntax.toml
-# Spec with a missing equals sign
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_syntax.toml  spec with a missing equals sign
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

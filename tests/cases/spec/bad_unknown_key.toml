@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# bad_unknown_key.toml
-# Macro table with an unknown key
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# bad_unknown_key.toml  macro table with an unknown key
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

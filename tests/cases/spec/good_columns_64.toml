@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# good_columns_64.toml
-# Widest allowed array
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# good_columns_64.toml  widest allowed array
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

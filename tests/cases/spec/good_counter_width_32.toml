@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# good_counter_width_32.toml
-# Widest allowed counter
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# good_counter_width_32.toml  widest allowed counter
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 

@@ -1,7 +1,6 @@
-# -----------------------------------------------------------------------------
-# good_pin_last_site.toml
-# Pin on the last track inside the cell
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# good_pin_last_site.toml  pin on the last track inside the cell
+# ==============================================================================
 
 kit = "ihp-sg13g2"
 
