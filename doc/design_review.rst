@@ -163,9 +163,10 @@ so far. Every other test waits for the part named in the last column.
 3  Second review
 ================
 
-The architecture, revision 2, was reviewed in the same way before design
-work, and three cases were filed against it. The cases were filed without a
-severity, and the grade given below follows the scale of section 2. None of
+Three further cases were filed against the architecture, revision 2, from
+a reading of the plan and the specification, with nothing simulated. They
+were filed without a severity, and the grade given below follows the scale
+of section 2. None of
 the parts concerned is built yet, so the fix of each case is stated as the
 rule that the part must keep when it is built.
 
