@@ -44,5 +44,10 @@ check "unknown argument" "unknown argument" "$crest" build --speck spec/hitcnt.t
 sed 's/B = 0.96/B = 1.44/' "$root/spec/hitcnt.toml" > "$scratch/wrong_track.toml"
 check "pin off its drawn track" "does not cover its track" "$crest" build --spec "$scratch/wrong_track.toml" --out "$scratch/build"
 
+# a cell the generator does not know
+cp "$root/spec/hitcnt.toml" "$scratch/unknown_cell.toml"
+printf '\n[cell.crt_nosuch_x1]\nsites = 4\npins  = { A = 0.48 }\n' >> "$scratch/unknown_cell.toml"
+check "cell with no generator" "crt_nosuch_x1" "$crest" build --spec "$scratch/unknown_cell.toml" --out "$scratch/build"
+
 echo "spec_errors: $passed passed, $failed failed"
 [[ $failed -eq 0 ]]

@@ -21,6 +21,9 @@ pub struct Pin {
     pub name: String,
     pub direction: Direction,
     pub shapes: Vec<(Layer, Rect)>,
+    /// Gate area behind an input and drain area behind an output, in nm², for the router's antenna check.
+    pub gate_area: i64,
+    pub diffusion_area: i64,
 }
 
 /// A drawn row cell with its pins, in the port order of its schematic.
@@ -113,6 +116,18 @@ mod tests {
     fn too_few_sites_are_refused() {
         let error = build("crt_ce2_x1", &tech(), 6, &tracks(480, 960, 2400)).unwrap_err();
         assert!(error.contains("do not fit"), "{error}");
+    }
+
+    // hand figures: both input gates are 0.74 + 1.12 um wide and 0.13 um long; the
+    // output drains run 0.34 um from gate to diffusion edge over the same widths
+    #[test]
+    fn antenna_areas_match_a_hand_calculation() {
+        let cell = build("crt_ce2_x1", &tech(), 7, &tracks(480, 960, 2880)).unwrap();
+        let pin = |name: &str| cell.pins.iter().find(|p| p.name == name).unwrap().clone();
+        assert_eq!(pin("A").gate_area, 241_800);
+        assert_eq!(pin("B").gate_area, 241_800);
+        assert_eq!(pin("Y").diffusion_area, 632_400);
+        assert_eq!(pin("Y").gate_area, 0);
     }
 
     #[test]

@@ -108,6 +108,12 @@ fn build(args: &[String]) -> Result<(), String> {
     let layers = Layers::new(&tech);
     let metals = [MetalLayer { drawing: layers.metal1, name: "Metal1" }];
 
+    for name in spec.cells.keys() {
+        if !cells::CELLS.contains(&name.as_str()) {
+            return Err(format!("{}: [cell.{name}] names a cell that has no generator", spec_path.display()));
+        }
+    }
+
     let mut macros = Vec::new();
     for name in cells::CELLS {
         let cell_spec = spec.cells.get(name).ok_or_else(|| format!("{}: no [cell.{name}]", spec_path.display()))?;

@@ -13,6 +13,12 @@ fn um(value: Coord) -> String {
     if text == "-0" { "0".to_string() } else { text.to_string() }
 }
 
+/// nm² as um², to the 0.0001 um² that the kit's LEF uses.
+fn area(value: i64) -> String {
+    let text = format!("{:.4}", value as f64 / 1e6);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
 fn rect_line(out: &mut String, r: &Rect) {
     writeln!(out, "        RECT {} {} {} {} ;", um(r.x0), um(r.y0), um(r.x1), um(r.y1)).unwrap();
 }
@@ -51,6 +57,13 @@ pub fn write_macro(cell: &RowCell, ports: &[String], metals: &[MetalLayer]) -> R
         writeln!(out, "    USE {usage} ;").unwrap();
         if usage != "SIGNAL" {
             writeln!(out, "    SHAPE ABUTMENT ;").unwrap();
+        }
+        if pin.gate_area > 0 {
+            writeln!(out, "    ANTENNAMODEL OXIDE1 ;").unwrap();
+            writeln!(out, "      ANTENNAGATEAREA {} LAYER Metal1 ;", area(pin.gate_area)).unwrap();
+        }
+        if pin.diffusion_area > 0 {
+            writeln!(out, "    ANTENNADIFFAREA {} LAYER Metal1 ;", area(pin.diffusion_area)).unwrap();
         }
         // every piece of the pin's net, so that no metal is left outside PIN and OBS
         writeln!(out, "    PORT").unwrap();
@@ -136,5 +149,7 @@ mod tests {
         assert_eq!(um(-220), "-0.22");
         assert_eq!(um(0), "0");
         assert_eq!(um(4005), "4.005");
+        assert_eq!(area(241_800), "0.2418");
+        assert_eq!(area(632_400), "0.6324");
     }
 }
