@@ -37,7 +37,8 @@ pub fn build(tech: &Tech, sites: u32) -> Result<RowCell, String> {
     // Rows of the cell
     // ------------------------------------------------------------------------
 
-    // gates keep their endcap off the taps and their distance from the pSD edges
+    // gates keep their endcap off the taps and their distance from the pSD
+    // edges, with 20 nm to spare
     let clearance = rules.gate_to_activ + rules.gate_endcap;
     let n_bottom = (row.tap_half_height + clearance).max(row.tap_psd_half_height + tech.nm("pSD_j")) + 20;
     let n_top = n_bottom + NMOS_WIDTH;
@@ -58,11 +59,13 @@ pub fn build(tech: &Tech, sites: u32) -> Result<RowCell, String> {
     // Columns of the cell
     // ------------------------------------------------------------------------
 
+    // Set so that the Y strap is centred on the 2.88 um track; the other columns
+    // follow from the rules, and the track check catches any drift.
     let activ_left: Coord = 290;
     let rail_cont = activ_left + rules.activ_over_cont;
     let gate_a = rail_cont + cont + rules.cont_to_gate;
     // room between A and B for B's pad on the left of its gate
-    let gate_b = gate_a + gate + rules.gate_space + pad - gate;
+    let gate_b = gate_a + rules.gate_space + pad;
     let x_cont = gate_b + gate + rules.cont_to_gate;
     let neck_left = x_cont + cont + rules.activ_over_cont;
     let gate_keeper = neck_left + rules.gate_to_activ;
