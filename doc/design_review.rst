@@ -166,9 +166,8 @@ so far. Every other test waits for the part named in the last column.
 Three further cases were filed against the architecture, revision 2, from
 a reading of the plan and the specification, with nothing simulated. They
 were filed without a severity, and the grade given below follows the scale
-of section 2. None of
-the parts concerned is built yet, so the fix of each case is stated as the
-rule that the part must keep when it is built.
+of section 2. None of the parts concerned is built yet, so the fix of each
+case is stated as the rule that the part must keep when it is built.
 
 The three cases are listed in the table below, each with the sections of the
 architecture, revision 2, that it concerns.
