@@ -6,7 +6,6 @@
 set -u
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-python=${PYTHON_EXE:-python3}
 target=${CARGO_TARGET_DIR:-$root/target}
 gds21_reader=${READBACK_GDS21:-$target/release/crest dump}
 context_lines=6
@@ -15,19 +14,44 @@ context_lines=6
 # Tools
 # ----------------------------------------------------------------------------
 
+# PYTHON_EXE may be a path or a bare name looked up on PATH. When it is unset,
+# python3 on PATH is taken, and only if it imports klayout.db.
+find_python() {
+    local name=${PYTHON_EXE:-python3} tried found=
+    if [[ -n ${PYTHON_EXE:-} ]]; then
+        tried="PYTHON_EXE=$PYTHON_EXE"
+    else
+        tried="python3 on PATH, PYTHON_EXE is not set"
+    fi
+
+    if [[ $name == */* ]]; then
+        [[ -f $name && -x $name ]] && found=$name
+    else
+        found=$(type -P "$name")
+    fi
+    if [[ -z $found ]]; then
+        echo "readback: no Python found ($tried)" >&2
+        return 2
+    fi
+    if ! "$found" -c "import klayout.db" 2> /dev/null; then
+        echo "readback: $found has no klayout module ($tried)." \
+            "Set PYTHON_EXE to a Python that imports klayout.db." >&2
+        return 2
+    fi
+    echo "$found"
+}
+
+python=$(find_python) || exit 2
+if [[ ${1:-} == --python ]]; then
+    echo "$python"
+    exit 0
+fi
+
 read -r -a gds21_command <<< "$gds21_reader"
 klayout_command=("$python" "$root/scripts/gds_dump.py")
 
 if [[ ! -x ${gds21_command[0]} ]] && ! command -v "${gds21_command[0]}" > /dev/null; then
     echo "readback: gds21 reader ${gds21_command[0]} not found (cargo build --release -p crest)" >&2
-    exit 2
-fi
-if [[ ! -x $python ]]; then
-    echo "readback: Python $python not found (set PYTHON_EXE)" >&2
-    exit 2
-fi
-if ! "$python" -c "import klayout.db" 2> /dev/null; then
-    echo "readback: $python has no klayout module" >&2
     exit 2
 fi
 
@@ -86,6 +110,7 @@ compare() {
 usage() {
     echo "usage: readback.sh DIR_OR_FILE..." >&2
     echo "       readback.sh --pair GDS21_FILE KLAYOUT_FILE" >&2
+    echo "       readback.sh --python" >&2
     exit 2
 }
 

@@ -6,12 +6,12 @@
 set -u
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-python=${PYTHON_EXE:-python3}
 target=${CARGO_TARGET_DIR:-$root/target}
 gds21_reader=${READBACK_GDS21:-$target/release/crest dump}
 read -r -a gds21_command <<< "$gds21_reader"
 
 readback=$root/scripts/readback.sh
+python=$("$readback" --python) || exit 2
 klayout_dump=$root/scripts/gds_dump.py
 original=${1:-${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds}
 garbled=$root/tests/cases/readback/garbled.gds

@@ -58,6 +58,11 @@ struct CellFile {
     pins:  BTreeMap<String, f64>,
 }
 
+// Keys of the structs above, all required
+const TOP_KEYS:   &[&str] = &["kit", "macro", "cell"];
+const MACRO_KEYS: &[&str] = &["name", "columns", "rows", "counter_width"];
+const CELL_KEYS:  &[&str] = &["sites", "pins"];
+
 // -----------------------------------------------------------------------------
 // Loading
 // -----------------------------------------------------------------------------
@@ -70,8 +75,9 @@ pub fn load(path: &Path) -> Result<Spec, String> {
 }
 
 pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
-    let file: SpecFile = toml::from_str(text)
-        .map_err(|err| format!("{origin}: {}", err.to_string().trim_end()))?;
+    let table: toml::Table = toml::from_str(text).map_err(|err| parse_error(err, origin))?;
+    check_keys(&table, origin)?;
+    let file: SpecFile = toml::from_str(text).map_err(|err| parse_error(err, origin))?;
 
     check_kit(&file.kit, origin)?;
     check_macro(&file.macro_, origin)?;
@@ -82,6 +88,57 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
     }
 
     Ok(Spec { kit: file.kit, macro_: file.macro_, cells })
+}
+
+fn parse_error(err: toml::de::Error, origin: &str) -> String {
+    format!("{origin}: {}", err.to_string().trim_end())
+}
+
+// -----------------------------------------------------------------------------
+// Key names
+// -----------------------------------------------------------------------------
+
+// The parser's own messages give a missing or unknown field without its
+// table (`rows`, not `macro.rows`), so the keys are checked here first.
+fn check_keys(table: &toml::Table, origin: &str) -> Result<(), String> {
+    check_table(table, "", TOP_KEYS, origin)?;
+    if let Some(toml::Value::Table(macro_)) = table.get("macro") {
+        check_table(macro_, "macro", MACRO_KEYS, origin)?;
+    }
+    if let Some(toml::Value::Table(cells)) = table.get("cell") {
+        for (name, cell) in cells {
+            if let toml::Value::Table(cell) = cell {
+                check_table(cell, &format!("cell.{name}"), CELL_KEYS, origin)?;
+            }
+        }
+    }
+    Ok(())
+}
+
+fn check_table(table: &toml::Table, prefix: &str, known: &[&str], origin: &str) -> Result<(), String> {
+    let path = |key: &str| if prefix.is_empty() { key.to_string() } else { format!("{prefix}.{key}") };
+    let place = if prefix.is_empty() { "at the top level".to_string() } else { format!("in [{prefix}]") };
+
+    for (key, value) in table {
+        if known.contains(&key.as_str()) {
+            continue;
+        }
+        let named = match value {
+            toml::Value::Table(_) | toml::Value::Array(_) => path(key),
+            scalar => format!("{} = {scalar}", path(key)),
+        };
+        return Err(format!(
+            "{origin}: {named} is not a known key, the keys {place} are {}",
+            known.join(", ")
+        ));
+    }
+
+    for key in known {
+        if !table.contains_key(*key) {
+            return Err(format!("{origin}: required key {} is missing", path(key)));
+        }
+    }
+    Ok(())
 }
 
 // -----------------------------------------------------------------------------
@@ -187,10 +244,10 @@ mod tests {
 
     // Expected failures
     const BAD: &[(&str, &[&str])] = &[
-        ("bad_kit_missing.toml",      &["missing field `kit`"]),
+        ("bad_kit_missing.toml",      &["required key kit is missing"]),
         ("bad_kit_nokit.toml",        &["kit = \"nokit\"", "ihp-sg13g2"]),
         ("bad_syntax.toml",           &["TOML parse error", "counter_width"]),
-        ("bad_unknown_key.toml",      &["unknown field `pitch`"]),
+        ("bad_unknown_key.toml",      &["macro.pitch = 0.48 is not a known key", "counter_width"]),
         ("bad_columns_zero.toml",     &["macro.columns = 0"]),
         ("bad_rows_65.toml",          &["macro.rows = 65"]),
         ("bad_counter_width_33.toml", &["macro.counter_width = 33"]),
@@ -286,6 +343,40 @@ mod tests {
         assert!(parse(&with_pin("0.9606"), "inline").unwrap_err().contains("grid"));
         assert!(parse(&with_pin("nan"), "inline").unwrap_err().contains("pins.A"));
         assert!(parse(&with_pin("inf"), "inline").unwrap_err().contains("pins.A"));
+    }
+
+    // Missing and unknown keys, named with their table
+    #[test]
+    fn missing_key_is_named_in_full() {
+        let cases = [
+            ("columns = 1\n",       "macro.columns"),
+            ("counter_width = 1\n", "macro.counter_width"),
+            ("sites = 4\n",         "cell.c.sites"),
+            ("kit = \"ihp-sg13g2\"\n", "kit"),
+        ];
+        for (line, key) in cases {
+            let text = with_pin("0.48");
+            assert!(text.contains(line), "test spec has no line {line:?}");
+            let message = parse(&text.replacen(line, "", 1), "inline").unwrap_err();
+            assert!(message.contains(&format!("required key {key} is missing")), "{key}: {message}");
+        }
+    }
+
+    #[test]
+    fn unknown_key_is_named_in_full() {
+        let cases = [
+            ("rows = 1\n",  "rowz = 1\n",           "macro.rowz = 1",           "in [macro]"),
+            ("sites = 4\n", "site = 4\n",           "cell.c.site = 4",          "in [cell.c]"),
+            ("[macro]\n",   "[macros]\n",           "macros is not a known key", "at the top level"),
+            ("kit = ",      "pitch = 0.48\nkit = ", "pitch = 0.48",             "at the top level"),
+        ];
+        for (line, replacement, named, place) in cases {
+            let text = with_pin("0.48");
+            assert!(text.contains(line), "test spec has no line {line:?}");
+            let message = parse(&text.replacen(line, replacement, 1), "inline").unwrap_err();
+            assert!(message.contains(named), "{named}: {message}");
+            assert!(message.contains(place), "{named}: {message}");
+        }
     }
 
     #[test]

@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_columns_zero.toml  macro with zero columns
 # ==============================================================================
+# expect: macro.columns 0
 
 kit = "ihp-sg13g2"
 

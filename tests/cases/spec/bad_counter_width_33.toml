@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_counter_width_33.toml  counter one bit wider than allowed
 # ==============================================================================
+# expect: macro.counter_width 33
 
 kit = "ihp-sg13g2"
 

@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_kit_missing.toml  spec without a kit line
 # ==============================================================================
+# expect: kit
 
 [macro]
 name          = "crt_hitcnt_4x4"

@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_kit_nokit.toml  spec naming an unsupported kit
 # ==============================================================================
+# expect: kit nokit
 
 kit = "nokit"
 

@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_pin_at_zero.toml  pin on the left cell edge
 # ==============================================================================
+# expect: cell.crt_ce2_x1.pins.A 0
 
 kit = "ihp-sg13g2"
 

@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_pin_case.toml  pin names differing only in case
 # ==============================================================================
+# expect: cell.crt_ce2_x1.pins.a 1.44
 
 kit = "ihp-sg13g2"
 

@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_pin_off_grid.toml  pin between two site tracks
 # ==============================================================================
+# expect: cell.crt_ce2_x1.pins.B 0.5
 
 kit = "ihp-sg13g2"
 

@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_pin_rail.toml  supply rail listed as a pin
 # ==============================================================================
+# expect: cell.crt_ce2_x1.pins.VDD 0.96
 
 kit = "ihp-sg13g2"
 

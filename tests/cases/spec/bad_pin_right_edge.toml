@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_pin_right_edge.toml  pin on the right cell edge
 # ==============================================================================
+# expect: cell.crt_ce2_x1.pins.Y 2.88
 
 kit = "ihp-sg13g2"
 

@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_pin_same_track.toml  two pins on one track
 # ==============================================================================
+# expect: cell.crt_ce2_x1.pins.Y 1.44
 
 kit = "ihp-sg13g2"
 

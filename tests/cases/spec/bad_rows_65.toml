@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_rows_65.toml  macro with one row too many
 # ==============================================================================
+# expect: macro.rows 65
 
 kit = "ihp-sg13g2"
 

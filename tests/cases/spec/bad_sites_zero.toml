@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_sites_zero.toml  cell with no sites
 # ==============================================================================
+# expect: cell.crt_ce2_x1.sites 0
 
 kit = "ihp-sg13g2"
 

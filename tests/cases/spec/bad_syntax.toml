@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_syntax.toml  spec with a missing equals sign
 # ==============================================================================
+# expect: counter_width 8
 
 kit = "ihp-sg13g2"
 

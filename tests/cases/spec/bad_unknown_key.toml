@@ -1,6 +1,7 @@
 # ==============================================================================
 # bad_unknown_key.toml  macro table with an unknown key
 # ==============================================================================
+# expect: macro.pitch 0.48
 
 kit = "ihp-sg13g2"
 
