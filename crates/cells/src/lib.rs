@@ -8,6 +8,7 @@ use geom::{Cell, Coord, Layer, Rect};
 use sg13g2::Tech;
 
 pub mod ce2;
+pub mod rdz;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Direction {
@@ -37,11 +38,12 @@ pub struct RowCell {
 
 pub type PinTracks = BTreeMap<String, Coord>;
 
-pub const CELLS: [&str; 1] = ["crt_ce2_x1"];
+pub const CELLS: [&str; 2] = ["crt_ce2_x1", "crt_rdz_x2"];
 
 pub fn build(name: &str, tech: &Tech, sites: u32, tracks: &PinTracks) -> Result<RowCell, String> {
     let cell = match name {
         "crt_ce2_x1" => ce2::build(tech, sites)?,
+        "crt_rdz_x2" => rdz::build(tech, sites)?,
         _ => return Err(format!("no generator for cell {name}")),
     };
     check_tracks(&cell, tracks)?;
@@ -138,8 +140,120 @@ mod tests {
     #[test]
     fn every_metal1_shape_carries_a_net() {
         let tech = tech();
-        let cell = build("crt_ce2_x1", &tech, 7, &tracks(480, 960, 2880)).unwrap();
         let metal1 = tech.layer("Metal1.drawing");
-        assert!(cell.cell.on_layer(metal1).all(|s| s.net.is_some()));
+        for cell in [build("crt_ce2_x1", &tech, 7, &tracks(480, 960, 2880)).unwrap(), rdz(&tech, 9, 480, 2880, 2400).unwrap()] {
+            assert!(cell.cell.on_layer(metal1).all(|s| s.net.is_some()), "{}", cell.cell.name);
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // crt_rdz_x2
+    // ------------------------------------------------------------------------
+
+    fn rdz(tech: &Tech, sites: u32, a: Coord, oe: Coord, z: Coord) -> Result<RowCell, String> {
+        let tracks = [("A".to_string(), a), ("OE".to_string(), oe), ("Z".to_string(), z)].into_iter().collect();
+        build("crt_rdz_x2", tech, sites, &tracks)
+    }
+
+    fn rects(cell: &RowCell, layer: Layer) -> Vec<(Rect, String)> {
+        cell.cell.on_layer(layer).map(|s| (s.geometry.bbox(), s.net.clone().unwrap_or_default())).collect()
+    }
+
+    #[test]
+    fn rdz_builds_on_its_tracks() {
+        let cell = rdz(&tech(), 9, 480, 2880, 2400).unwrap();
+        assert_eq!(cell.width, 9 * 480);
+        let names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, ["A", "OE", "Z", "VDD", "VSS"]);
+    }
+
+    #[test]
+    fn rdz_is_the_same_every_time() {
+        let tech = tech();
+        assert_eq!(rdz(&tech, 9, 480, 2880, 2400).unwrap().cell, rdz(&tech, 9, 480, 2880, 2400).unwrap().cell);
+    }
+
+    #[test]
+    fn rdz_refuses_a_track_next_to_the_pin() {
+        let tech = tech();
+        assert!(rdz(&tech, 9, 960, 2880, 2400).unwrap_err().contains("pin A"));
+        assert!(rdz(&tech, 9, 480, 3360, 2400).unwrap_err().contains("pin OE"));
+        assert!(rdz(&tech, 9, 480, 2880, 1920).unwrap_err().contains("pin Z"));
+    }
+
+    #[test]
+    fn rdz_refuses_too_few_sites() {
+        let error = rdz(&tech(), 8, 480, 2880, 2400).unwrap_err();
+        assert!(error.contains("do not fit"), "{error}");
+    }
+
+    #[test]
+    fn rdz_is_wider_only_on_request() {
+        let tech = tech();
+        let narrow = rdz(&tech, 9, 480, 2880, 2400).unwrap();
+        let wide = rdz(&tech, 11, 480, 2880, 2400).unwrap();
+        assert_eq!(wide.width, 11 * 480);
+        let metal1 = tech.layer("Metal1.drawing");
+        // everything but the rails, which start at the left edge
+        let inner = |cell: &RowCell| -> Vec<(Rect, String)> {
+            rects(cell, metal1).into_iter().filter(|(r, _)| r.x0 > 0).collect()
+        };
+        assert_eq!(inner(&narrow), inner(&wide));
+    }
+
+    // hand figures: A drives one N and one P gate, OE three N gates and one P
+    // gate, all 0.13 um long; Z owns the 0.38 um of diffusion between the two
+    // data gates on both rows
+    #[test]
+    fn rdz_antenna_areas_match_a_hand_calculation() {
+        let cell = rdz(&tech(), 9, 480, 2880, 2400).unwrap();
+        let pin = |name: &str| cell.pins.iter().find(|p| p.name == name).unwrap().clone();
+        assert_eq!(pin("A").gate_area, 241_800);
+        assert_eq!(pin("OE").gate_area, 434_200);
+        assert_eq!(pin("Z").diffusion_area, 706_800);
+        assert_eq!(pin("Z").gate_area, 0);
+        assert_eq!(pin("A").diffusion_area, 0);
+    }
+
+    #[test]
+    fn rdz_pins_reach_two_tracks_with_via_pads() {
+        let tech = tech();
+        let cell = rdz(&tech, 9, 480, 2880, 2400).unwrap();
+        let metal1 = tech.layer("Metal1.drawing");
+        let metal1_tracks = tech.tracks("Metal1").unwrap();
+        let via = tech.nm("V1_a");
+        let (half_width, half_height) = (via / 2 + tech.nm("V1_c1"), via / 2 + tech.nm("V1_c"));
+        for (name, x) in [("A", 480), ("OE", 2880), ("Z", 2400)] {
+            let pin = cell.pins.iter().find(|p| p.name == name).unwrap();
+            let [(layer, rect)] = pin.shapes[..] else { panic!("pin {name} is not one rectangle") };
+            assert_eq!(layer, metal1);
+            let pads = (0..)
+                .map(|k| metal1_tracks.offset + k * metal1_tracks.pitch)
+                .take_while(|y| *y <= tech.row.height)
+                .filter(|y| rect.encloses(&Rect::new(x - half_width, y - half_height, x + half_width, y + half_height)))
+                .count();
+            assert!(pads >= 2, "pin {name} covers {pads} via pads");
+            assert!([rect.x0, rect.y0, rect.x1, rect.y1].iter().all(|v| v % tech.grid() == 0));
+        }
+    }
+
+    // shapes of one net may lie closer, since other shapes of the net can fill
+    // the gap; the kit's deck judges those
+    fn assert_nets_apart(cell: &RowCell, layer: Layer, space: Coord) {
+        let shapes = rects(cell, layer);
+        for (i, (a, net_a)) in shapes.iter().enumerate() {
+            for (b, net_b) in shapes[i + 1..].iter().filter(|(_, net)| net != net_a) {
+                let gap = a.gap(b);
+                assert!(gap >= space as f64, "{net_a} {a:?} and {net_b} {b:?} are {gap} nm apart");
+            }
+        }
+    }
+
+    #[test]
+    fn rdz_nets_keep_their_spacing() {
+        let tech = tech();
+        let cell = rdz(&tech, 9, 480, 2880, 2400).unwrap();
+        assert_nets_apart(&cell, tech.layer("Metal1.drawing"), tech.nm("M1_b"));
+        assert_nets_apart(&cell, tech.layer("GatPoly.drawing"), tech.nm("Gat_b"));
     }
 }

@@ -183,6 +183,53 @@ pub fn parse_site(text: &str, origin: &str) -> Result<(Coord, Coord), String> {
 }
 
 // ------------------------------------------------------------------------------
+// Routing tracks
+// ------------------------------------------------------------------------------
+
+/// Preferred-direction tracks of one routing layer, as the technology LEF sets them.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Tracks {
+    pub pitch: Coord,
+    pub offset: Coord,
+}
+
+impl Tracks {
+    /// The first track at or above `value`.
+    pub fn at_or_above(&self, value: Coord) -> Coord {
+        let steps = (value - self.offset + self.pitch - 1).div_euclid(self.pitch);
+        self.offset + steps * self.pitch
+    }
+}
+
+/// PITCH and OFFSET of `layer` in a technology LEF.
+pub fn parse_tracks(text: &str, layer: &str, origin: &str) -> Result<Tracks, String> {
+    let mut lines = text.lines().map(str::trim);
+    lines
+        .find(|l| l.split_whitespace().collect::<Vec<_>>() == ["LAYER", layer])
+        .ok_or_else(|| format!("{origin}: no LAYER {layer}"))?;
+    let end = format!("END {layer}");
+    let mut pitch = None;
+    let mut offset = None;
+    for line in lines.take_while(|l| *l != end) {
+        let words: Vec<&str> = line.trim_end_matches(';').split_whitespace().collect();
+        let value = |key: &str| -> Result<Option<Coord>, String> {
+            match words.as_slice() {
+                [first, number, ..] if *first == key => number
+                    .parse::<f64>()
+                    .map(|v| Some(um_to_nm(v)))
+                    .map_err(|_| format!("{origin}: LAYER {layer} has a bad {key} '{line}'")),
+                _ => Ok(None),
+            }
+        };
+        pitch = pitch.or(value("PITCH")?);
+        offset = offset.or(value("OFFSET")?);
+    }
+    let pitch = pitch.filter(|p| *p > 0).ok_or_else(|| format!("{origin}: LAYER {layer} has no PITCH"))?;
+    let offset = offset.ok_or_else(|| format!("{origin}: LAYER {layer} has no OFFSET"))?;
+    Ok(Tracks { pitch, offset })
+}
+
+// ------------------------------------------------------------------------------
 // Row template
 // ------------------------------------------------------------------------------
 
@@ -331,6 +378,11 @@ impl Tech {
     pub fn grid(&self) -> Coord {
         self.nm("grid")
     }
+
+    /// Routing tracks of `layer` from the kit's technology LEF.
+    pub fn tracks(&self, layer: &str) -> Result<Tracks, String> {
+        parse_tracks(&read(&self.root, TECH_LEF_FILE)?, layer, TECH_LEF_FILE)
+    }
 }
 
 #[cfg(test)]
@@ -369,6 +421,19 @@ mod tests {
         assert!(parse_site("", "t").is_err());
     }
 
+    #[test]
+    fn tracks_are_read_from_the_layer_section() {
+        let lef = "LAYER Cont\n  PITCH 0.1 ;\nEND Cont\n\nLAYER Metal1\n  TYPE ROUTING ;\n  PITCH\t\t0.42 ;\n  OFFSET\t0.0 ;\nEND Metal1\n";
+        let tracks = parse_tracks(lef, "Metal1", "t").unwrap();
+        assert_eq!(tracks, Tracks { pitch: 420, offset: 0 });
+        assert_eq!(tracks.at_or_above(1680), 1680);
+        assert_eq!(tracks.at_or_above(1681), 2100);
+        assert_eq!(tracks.at_or_above(-10), 0);
+        assert!(parse_tracks(lef, "Metal2", "t").unwrap_err().contains("no LAYER Metal2"));
+        assert!(parse_tracks("LAYER Metal1\n  OFFSET 0 ;\nEND Metal1\n", "Metal1", "t").unwrap_err().contains("PITCH"));
+        assert!(parse_tracks("LAYER Metal1\n  PITCH x ;\nEND Metal1\n", "Metal1", "t").is_err());
+    }
+
     fn scratch_kit(name: &str) -> PathBuf {
         let dir = std::env::temp_dir().join(format!("crest-kit-{name}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&dir);
@@ -403,6 +468,7 @@ mod tests {
         assert!(row.nwell_top > row.height && row.nwell_overhang > 0);
         assert!(row.tap_half_height < row.tap_psd_half_height);
         assert!(tech.nm("Cnt_a") > 0 && tech.rule("nosuchrule").is_err());
+        assert_eq!(tech.tracks("Metal1").unwrap().pitch * 9, row.height);
     }
 
     #[test]
