@@ -8,9 +8,9 @@ CREST   := target/release/crest
 STAGE   := scripts/stage.sh
 CARGO   ?= cargo
 
-.PHONY: all library views test unit cli readback signoff pending clean
+.PHONY: all library extract liberty models views datasheets test unit cli readback char-check datasheet-check signoff pending clean
 
-all: library
+all: models
 
 # ------------------------------------------------------------------------------
 # Library
@@ -23,30 +23,63 @@ $(CREST): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml
 library: $(CREST)
 	$(STAGE) cells $(CREST) build --spec $(SPEC) --out $(BUILD)
 
-# Refreshes the committed LEF and CDL from the last build.
-views: library
-	mkdir -p lef cdl
+# Magic's netlist of every cell, which the characteriser and sign-off simulate
+extract: library
+	$(STAGE) extract signoff extract signoff/crest.toml
+
+liberty: extract
+	$(STAGE) char $(CREST) char --out $(BUILD)/lib
+
+models: liberty
+	$(STAGE) verilog $(CREST) verilog --lib $(BUILD)/lib/crest_typ_1p20V_25C.lib --out $(BUILD)/verilog
+
+# Refreshes the committed views from the last build.
+views: models
+	mkdir -p lef cdl lib verilog
 	cp $(BUILD)/lef/crt_*.lef lef/
 	cp $(BUILD)/cdl/crt_*.cdl cdl/
+	cp $(BUILD)/lib/crest_*.lib lib/
+	cp $(BUILD)/verilog/crt_*.v verilog/
+
+# Regenerates the committed datasheets and their layout pictures.
+datasheets: models
+	for cell in $$($(CREST) cells); do \
+	    klayout -zz -r scripts/cell_picture.py -rd gds=$(BUILD)/gds/$$cell.gds -rd cell=$$cell -rd out=doc/datasheets/$$cell.png || exit 1; \
+	done
+	$(STAGE) datasheets $(CREST) datasheet --lib $(BUILD)/lib --out doc/datasheets --figures $(BUILD)/datasheets
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit cli readback signoff
+test: unit cli readback char-check datasheet-check signoff
 
 unit: $(CREST)
 	$(STAGE) unit $(CARGO) test --release --locked --lib --bins
 
 cli: $(CREST)
 	$(STAGE) cli tests/cli/spec_errors.sh
+	$(STAGE) planted-spec tests/cli/planted_spec_key.sh
+	$(STAGE) cli-python tests/cli/readback_python.sh
 
 readback: library
 	$(STAGE) readback scripts/readback.sh $(BUILD)/gds
 	$(STAGE) planted tests/readback/planted_move.sh $(BUILD)/gds/crt_ce2_x1.gds
 
+# Liberty figures that sign-off never simulates, against ngspice's own measures
+char-check: models
+	$(STAGE) char-check $(CARGO) test --release --locked -p char --test second_simulation -- --ignored
+
+# The datasheets' figures against a second simulation and the kit's Liberty text
+datasheet-check: models
+	$(STAGE) datasheet $(CREST) datasheet --lib $(BUILD)/lib --out $(BUILD)/datasheets --figures $(BUILD)/datasheets
+	for cell in $$($(CREST) cells); do \
+	    $(STAGE) hand-check python3 tests/datasheet/hand_check.py $$cell || exit 1; \
+	done
+	$(STAGE) planted-datasheet tests/datasheet/planted_swap.sh
+
 # Exits non-zero on SIGNOFF FAIL or ERROR; OPEN means every failure is pending.
-signoff: library pending
+signoff: models pending
 	$(STAGE) signoff signoff run signoff/crest.toml
 
 pending:

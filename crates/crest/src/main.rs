@@ -13,14 +13,27 @@ mod spec;
 
 const USAGE: &str = "usage:
   crest kit                               print what was read from the PDK
+  crest cells                             list the cells that have a generator
   crest build [--spec FILE] [--out DIR]   draw every cell and write its views
+  crest char [--limits FILE] [--extracted DIR] [--lef DIR] [--out DIR] [--runs DIR] [--jobs N] [--cells A,B]
+                                          characterise every cell with ngspice into Liberty
+  crest verilog [--lib FILE] [--out DIR]  write each cell's Verilog model from a Liberty file
+  crest datasheet [--lib DIR] [--out DIR] [--figures DIR] [CELL ...]
+                                          write each cell's datasheet beside its kit cell
   crest dump FILE.gds                     canonical dump of a GDS, read with gds21";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("kit") => kit(),
+        Some("cells") => {
+            println!("{}", cells::CELLS.join("\n"));
+            Ok(())
+        }
         Some("build") => build(&args[1..]),
+        Some("char") => characterise(&args[1..]),
+        Some("verilog") => verilog(&args[1..]),
+        Some("datasheet") => datasheet(&args[1..]),
         Some("dump") => dump(&args[1..]),
         _ => Err(USAGE.to_string()),
     };
@@ -33,18 +46,23 @@ fn main() -> ExitCode {
     }
 }
 
-fn option(args: &[String], name: &str, default: &str) -> Result<PathBuf, String> {
+const BUILD_OPTIONS: [&str; 2] = ["--spec", "--out"];
+const VERILOG_OPTIONS: [&str; 2] = ["--lib", "--out"];
+const CHAR_OPTIONS: [&str; 7] = ["--limits", "--extracted", "--lef", "--out", "--runs", "--jobs", "--cells"];
+
+/// The value of `name` among `args`, every one of which must be a known option with a value.
+fn option(args: &[String], known: &[&str], name: &str, default: &str) -> Result<PathBuf, String> {
     let mut value = PathBuf::from(default);
     let mut i = 0;
     while i < args.len() {
-        if args[i] == name {
-            value = PathBuf::from(args.get(i + 1).ok_or_else(|| format!("{name} needs a value"))?);
-            i += 2;
-        } else if args[i].starts_with("--") && (args[i] == "--spec" || args[i] == "--out") {
-            i += 2;
-        } else {
+        if !known.contains(&args[i].as_str()) {
             return Err(format!("unknown argument '{}'\n{USAGE}", args[i]));
         }
+        let given = args.get(i + 1).ok_or_else(|| format!("{} needs a value", args[i]))?;
+        if args[i] == name {
+            value = PathBuf::from(given);
+        }
+        i += 2;
     }
     Ok(value)
 }
@@ -101,8 +119,8 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
 }
 
 fn build(args: &[String]) -> Result<(), String> {
-    let spec_path = option(args, "--spec", "spec/hitcnt.toml")?;
-    let out = option(args, "--out", "build")?;
+    let spec_path = option(args, &BUILD_OPTIONS, "--spec", "spec/hitcnt.toml")?;
+    let out = option(args, &BUILD_OPTIONS, "--out", "build")?;
     let spec = spec::load(&spec_path)?;
     let tech = load_tech()?;
     let layers = Layers::new(&tech);
@@ -137,6 +155,120 @@ fn build(args: &[String]) -> Result<(), String> {
         println!("{name:<14} {:>2} sites  {:>7.3} um2  {} shapes", cell_spec.sites, area, drawn.cell.shapes.len());
     }
     write(&out.join("lef").join("crest.lef"), &views::lef::write_library(&macros))?;
+    Ok(())
+}
+
+// ------------------------------------------------------------------------------
+// crest char
+// ------------------------------------------------------------------------------
+
+fn characterise(args: &[String]) -> Result<(), String> {
+    let limits = option(args, &CHAR_OPTIONS, "--limits", "signoff/crest.limits.toml")?;
+    let extracted = option(args, &CHAR_OPTIONS, "--extracted", "build/extracted")?;
+    let lef = option(args, &CHAR_OPTIONS, "--lef", "build/lef")?;
+    let out = option(args, &CHAR_OPTIONS, "--out", "build/lib")?;
+    let runs = option(args, &CHAR_OPTIONS, "--runs", "build/runs/char")?;
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let jobs = option(args, &CHAR_OPTIONS, "--jobs", &cores.to_string())?;
+    let workers: usize = jobs.to_str().and_then(|j| j.parse().ok()).filter(|&n| n > 0)
+        .ok_or_else(|| format!("--jobs {} is not a positive whole number", jobs.display()))?;
+
+    let every = cells::CELLS.join(",");
+    let chosen = option(args, &CHAR_OPTIONS, "--cells", &every)?;
+    let chosen: Vec<String> = chosen.to_string_lossy().split(',').map(str::to_string).collect();
+    if let Some(unknown) = chosen.iter().find(|c| !cells::CELLS.contains(&c.as_str())) {
+        return Err(format!("--cells names {unknown}, which has no generator"));
+    }
+
+    let corners = ::char::corner::read_corners(&limits)?;
+    let options = ::char::characterise::Options {
+        cells: chosen,
+        corners,
+        pdk: Tech::pdk_dir()?,
+        extracted,
+        lef,
+        runs,
+        workers,
+    };
+    let outcome = ::char::characterise::characterise(&options)?;
+
+    let generator = "crest char from the netlists of signoff extract";
+    for (corner, cells) in &outcome.libraries {
+        let path = out.join(format!("{}.lib", ::char::liberty::library_name(corner)));
+        write(&path, &::char::liberty::write_library(corner, generator, cells))?;
+        println!("wrote {}", path.display());
+    }
+    println!("{:<14} {:<18} {:>5} {:>12} {:>9}", "cell", "corner", "runs", "simulations", "cpu (s)");
+    for ((cell, corner), effort) in &outcome.effort {
+        println!("{cell:<14} {corner:<18} {:>5} {:>12} {:>9.1}", effort.runs, effort.simulations, effort.cpu_seconds);
+    }
+    Ok(())
+}
+
+// ------------------------------------------------------------------------------
+// crest verilog
+// ------------------------------------------------------------------------------
+
+fn verilog(args: &[String]) -> Result<(), String> {
+    let lib = option(args, &VERILOG_OPTIONS, "--lib", "build/lib/crest_typ_1p20V_25C.lib")?;
+    let out = option(args, &VERILOG_OPTIONS, "--out", "build/verilog")?;
+    let library = ::char::liberty_reader::read(&lib)?;
+    let source = lib.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    for name in cells::CELLS {
+        let schematic_path = PathBuf::from(format!("cells/{name}/{name}.spice"));
+        let schematic = std::fs::read_to_string(&schematic_path).map_err(|e| format!("{}: {e}", schematic_path.display()))?;
+        let ports = views::cdl::subckt_ports(&schematic, name)?;
+        let text = views::verilog::model(&library, name, &ports, &source).map_err(|e| format!("{}: {e}", lib.display()))?;
+        let path = out.join(format!("{name}.v"));
+        write(&path, &text)?;
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
+// ------------------------------------------------------------------------------
+// crest datasheet
+// ------------------------------------------------------------------------------
+
+fn datasheet(args: &[String]) -> Result<(), String> {
+    let mut folders = [
+        ("--lib",     PathBuf::from("build/lib")),
+        ("--out",     PathBuf::from("doc/datasheets")),
+        ("--figures", PathBuf::from("build/datasheets")),
+    ];
+    let mut chosen = Vec::new();
+    let mut i = 0;
+    while i < args.len() {
+        if let Some(folder) = folders.iter_mut().find(|(name, _)| *name == args[i]) {
+            folder.1 = PathBuf::from(args.get(i + 1).ok_or_else(|| format!("{} needs a value", args[i]))?);
+            i += 2;
+        } else if args[i].starts_with('-') {
+            return Err(format!("unknown argument '{}'\n{USAGE}", args[i]));
+        } else {
+            chosen.push(args[i].clone());
+            i += 1;
+        }
+    }
+    let [(_, lib), (_, out), (_, figures)] = folders;
+    if chosen.is_empty() {
+        chosen = cells::CELLS.iter().map(|c| c.to_string()).collect();
+    }
+    if let Some(unknown) = chosen.iter().find(|c| !cells::CELLS.contains(&c.as_str())) {
+        return Err(format!("{unknown} is not a cell of the library"));
+    }
+
+    let kit = Tech::pdk_dir()?.join("libs.ref/sg13g2_stdcell/lib");
+    let libraries = views::datasheet::read_libraries(&lib, &kit)?;
+    let command: Vec<String> = std::iter::once("crest".to_string()).chain(std::env::args().skip(1)).collect();
+    let provenance = views::datasheet::provenance(&command.join(" "));
+    for name in &chosen {
+        let (page, numbers) = views::datasheet::write(name, &libraries, &provenance, &out, &figures)?;
+        println!("wrote {} and {}", page.display(), numbers.display());
+        let picture = out.join(format!("{name}.png"));
+        if !picture.is_file() {
+            println!("  no picture yet: klayout -zz -r scripts/cell_picture.py -rd gds=build/gds/{name}.gds -rd cell={name} -rd out={}", picture.display());
+        }
+    }
     Ok(())
 }
 

@@ -3,4 +3,6 @@
 // ==============================================================================
 
 pub mod cdl;
+pub mod datasheet;
 pub mod lef;
+pub mod verilog;

@@ -1,0 +1,354 @@
+// ==============================================================================
+// deck.rs  ngspice decks for tables, leakage and capacitance
+// ==============================================================================
+
+use std::fmt::Write;
+use std::path::PathBuf;
+
+use crate::corner::Corner;
+use crate::model::{Edge, Sequence, Vector};
+
+/// Time each set-up vector is held before the next one.
+pub const VECTOR_TIME: f64 = 2e-9;
+/// 0 to 100% time of the set-up edges.
+pub const SETUP_EDGE: f64 = 20e-12;
+/// Share of a straight ramp between the slew thresholds (20% and 80%).
+pub const SLEW_SHARE: f64 = 0.6;
+
+/// What every deck of one cell at one corner shares.
+#[derive(Clone, Debug)]
+pub struct Setup {
+    pub corner: Corner,
+    pub models: PathBuf,
+    pub netlist: PathBuf,
+    pub cell: String,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+}
+
+/// One grid point: input slew (20 to 80%) and output load, in s and F.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    pub slew: f64,
+    pub load: f64,
+}
+
+impl Point {
+    /// 0 to 100% time of a straight ramp with this slew.
+    pub fn ramp(&self) -> f64 {
+        self.slew / SLEW_SHARE
+    }
+}
+
+pub fn spice_number(value: f64) -> String {
+    format!("{value:.6e}")
+}
+
+fn node(name: &str) -> String {
+    name.to_ascii_lowercase()
+}
+
+impl Setup {
+    fn header(&self, title: &str) -> Result<String, String> {
+        let mut deck = String::new();
+        writeln!(deck, "* {title}").unwrap();
+        writeln!(deck, ".lib {} {}", self.models.display(), self.corner.model_section()?).unwrap();
+        writeln!(deck, "{OPTIONS}").unwrap();
+        writeln!(deck, ".temp {}", self.corner.temp).unwrap();
+        writeln!(deck, ".param vdd={} ramp=1e-10 cload=1e-15", self.corner.vdd).unwrap();
+        writeln!(deck, ".include \"{}\"", self.netlist.display()).unwrap();
+        Ok(deck)
+    }
+
+    /// The cell and its supply, with every node name carrying `suffix`.
+    fn instance(&self, deck: &mut String, suffix: &str) {
+        let nodes: Vec<String> = self.ports.iter().map(|p| format!("{}{suffix}", node(p))).collect();
+        writeln!(deck, "xdut{suffix} {} {}", nodes.join(" "), self.cell).unwrap();
+        writeln!(deck, "vvdd{suffix} vdd{suffix} 0 {{vdd}}").unwrap();
+        writeln!(deck, "vvss{suffix} vss{suffix} 0 0").unwrap();
+    }
+
+    /// Sources that walk the inputs through the sequence's vectors, then make its edge
+    /// with the ramp parameter at edge_time(sequence).
+    fn sources(&self, deck: &mut String, sequence: &Sequence, suffix: &str) -> Result<(), String> {
+        for pin in &self.inputs {
+            let level = |vector: &crate::model::Vector| -> Result<bool, String> {
+                vector.get(pin).copied().ok_or_else(|| format!("{}: the sequence does not set {pin}", self.cell))
+            };
+            let mut value = level(&sequence.vectors[0])?;
+            let mut points = vec![format!("0 {}", volts(value))];
+            for (k, vector) in sequence.vectors.iter().enumerate().skip(1) {
+                let next = level(vector)?;
+                if next != value {
+                    let t = k as f64 * VECTOR_TIME;
+                    points.push(format!("{} {}", spice_number(t), volts(value)));
+                    points.push(format!("{} {}", spice_number(t + SETUP_EDGE), volts(next)));
+                    value = next;
+                }
+            }
+            if let Some((edge_pin, edge)) = &sequence.edge {
+                if edge_pin == pin {
+                    let t = edge_time(sequence);
+                    points.push(format!("{} {}", spice_number(t), volts(value)));
+                    points.push(format!("{{{}+ramp}} {}", spice_number(t), volts(*edge == Edge::Rise)));
+                }
+            }
+            writeln!(deck, "v{}{suffix} {}{suffix} 0 pwl({})", node(pin), node(pin), points.join(" ")).unwrap();
+        }
+        Ok(())
+    }
+}
+
+fn volts(high: bool) -> &'static str {
+    if high { "{vdd}" } else { "0" }
+}
+
+/// Start of the measured edge: after every set-up vector has been held.
+pub fn edge_time(sequence: &Sequence) -> f64 {
+    sequence.vectors.len() as f64 * VECTOR_TIME
+}
+
+/// Print step and longest internal step of a point's transient. Gear integration with a
+/// tight truncation tolerance keeps delays within about 2 ps of a run at a fixed 1 ps
+/// step, at a fifth of its cost.
+pub fn steps(point: &Point) -> (f64, f64) {
+    let step = point.ramp() / 8.0;
+    (step, 10.0 * step)
+}
+
+pub const OPTIONS: &str = ".option method=gear trtol=0.15 reltol=1e-4";
+
+/// Simulated time after the edge begins, long enough for the largest load to settle.
+pub fn settle_time(point: &Point, drive: f64) -> f64 {
+    point.ramp() + 2e-9 + 50e-9 * point.load / 1e-12 / drive
+}
+
+// ------------------------------------------------------------------------------
+// Decks
+// ------------------------------------------------------------------------------
+
+/// What the output sees: the point's load, the load with the output held at a rail
+/// until the edge begins (for an enable), or a source at half the supply whose current
+/// shows when a three-state driver lets go.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Load {
+    Capacitor,
+    HeldAt(bool),
+    Hold,
+}
+
+/// Time before the edge over which the hold on an output is let go.
+pub const RELEASE_TIME: f64 = 20e-12;
+
+/// One table: every point in one ngspice process, each written to pNN.txt.
+pub fn table_deck(setup: &Setup, sequence: &Sequence, output: &str, points: &[Point], drive: f64, load: Load) -> Result<String, String> {
+    let (pin, edge) = sequence.edge.as_ref().ok_or("a table needs a sequence that ends on an edge")?;
+    let title = format!("{} {} {} to {}, {}", setup.cell, pin, edge.word(), output, setup.corner.name);
+    let mut deck = setup.header(&title)?;
+    setup.instance(&mut deck, "");
+    setup.sources(&mut deck, sequence, "")?;
+    let start = edge_time(sequence);
+    let extra = match load {
+        Load::Capacitor => {
+            writeln!(deck, "cload {} 0 {{cload}}", node(output)).unwrap();
+            String::new()
+        }
+        Load::HeldAt(high) => {
+            let out = node(output);
+            writeln!(deck, "cload {out} 0 {{cload}}").unwrap();
+            writeln!(deck, "vrelease release 0 pwl(0 1 {} 1 {} 0)", spice_number(start - RELEASE_TIME), spice_number(start)).unwrap();
+            writeln!(deck, "bhold {out} 0 i=v(release)*(v({out})-{})", volts(high)).unwrap();
+            String::new()
+        }
+        Load::Hold => {
+            writeln!(deck, "vhold {} 0 {{vdd/2}}", node(output)).unwrap();
+            " i(vhold)".to_string()
+        }
+    };
+
+    writeln!(deck, ".control").unwrap();
+    writeln!(deck, "set wr_singlescale\nset wr_vecnames").unwrap();
+    for (index, point) in points.iter().enumerate() {
+        writeln!(deck, "destroy all").unwrap();
+        writeln!(deck, "alterparam ramp={}", spice_number(point.ramp())).unwrap();
+        writeln!(deck, "alterparam cload={}", spice_number(point.load)).unwrap();
+        writeln!(deck, "reset").unwrap();
+        let stop = start + settle_time(point, drive);
+        let (step, longest) = steps(point);
+        writeln!(deck, "tran {} {} 0 {}", spice_number(step), spice_number(stop), spice_number(longest)).unwrap();
+        writeln!(deck, "wrdata {} v({}) v({}) i(vvdd) i(v{}){extra}", point_file(index), node(pin), node(output), node(pin)).unwrap();
+    }
+    writeln!(deck, ".endc\n.end").unwrap();
+    Ok(deck)
+}
+
+pub fn point_file(index: usize) -> String {
+    format!("p{index:02}.txt")
+}
+
+/// Every state as one instance at a DC operating point. A stored level is steered by
+/// a nodeset on the outputs that the state's condition names, because a transient
+/// leaves floating stack nodes far from their leakage balance for microseconds.
+pub fn leakage_deck(setup: &Setup, states: &[(Vector, Vec<(String, bool)>)]) -> Result<String, String> {
+    let title = format!("{} leakage, {}", setup.cell, setup.corner.name);
+    let mut deck = setup.header(&title)?;
+    let mut currents = Vec::new();
+    let mut nodesets = Vec::new();
+    for (index, (vector, outputs)) in states.iter().enumerate() {
+        let suffix = format!("_s{index}");
+        setup.instance(&mut deck, &suffix);
+        for pin in &setup.inputs {
+            let level = vector.get(pin).ok_or_else(|| format!("{}: a leakage state does not set {pin}", setup.cell))?;
+            writeln!(deck, "v{}{suffix} {}{suffix} 0 {}", node(pin), node(pin), volts(*level)).unwrap();
+        }
+        for (pin, level) in outputs {
+            nodesets.push(format!("v({}{suffix})={}", node(pin), if *level { setup.corner.vdd } else { 0.0 }));
+        }
+        currents.push(format!("i(vvdd{suffix})"));
+    }
+    if !nodesets.is_empty() {
+        writeln!(deck, ".nodeset {}", nodesets.join(" ")).unwrap();
+    }
+    writeln!(deck, ".control").unwrap();
+    writeln!(deck, "op").unwrap();
+    writeln!(deck, "print {} > leakage.txt", currents.join(" ")).unwrap();
+    writeln!(deck, ".endc\n.end").unwrap();
+    Ok(deck)
+}
+
+/// Values of a file of "name = value" lines that ngspice's print writes after an op.
+pub fn read_printed(text: &str, names: &[String]) -> Result<Vec<f64>, String> {
+    let mut found = std::collections::BTreeMap::new();
+    for line in text.lines().filter(|l| !l.trim().is_empty()) {
+        let (name, value) = line.split_once('=').ok_or_else(|| format!("'{}' is not name = value", line.trim()))?;
+        let value: f64 = value.trim().parse().map_err(|_| format!("'{}' has no number", line.trim()))?;
+        if !value.is_finite() {
+            return Err(format!("'{}' is not finite", line.trim()));
+        }
+        found.insert(name.trim().to_ascii_lowercase(), value);
+    }
+    names
+        .iter()
+        .map(|n| found.get(&n.to_ascii_lowercase()).copied().ok_or_else(|| format!("{n} was not printed")))
+        .collect()
+}
+
+/// A ramp up and down on a pin whose driver is off, for its capacitance.
+pub fn pin_charge_deck(setup: &Setup, state: &Sequence, pin: &str, slew: f64) -> Result<String, String> {
+    let title = format!("{} {} capacitance, {}", setup.cell, pin, setup.corner.name);
+    let mut deck = setup.header(&title)?;
+    setup.instance(&mut deck, "");
+    setup.sources(&mut deck, state, "")?;
+    let ramp = slew / SLEW_SHARE;
+    let up = edge_time(state);
+    let down = up + VECTOR_TIME;
+    writeln!(
+        deck,
+        "vpin {} 0 pwl(0 0 {} 0 {} {{vdd}} {} {{vdd}} {} 0)",
+        node(pin),
+        spice_number(up),
+        spice_number(up + ramp),
+        spice_number(down),
+        spice_number(down + ramp)
+    )
+    .unwrap();
+    writeln!(deck, ".control").unwrap();
+    writeln!(deck, "set wr_singlescale\nset wr_vecnames").unwrap();
+    writeln!(deck, "tran 1e-12 {} 0 {}", spice_number(down + VECTOR_TIME), spice_number(ramp / 20.0)).unwrap();
+    writeln!(deck, "wrdata charge.txt v({}) i(vpin)", node(pin)).unwrap();
+    writeln!(deck, ".endc\n.end").unwrap();
+    Ok(deck)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn setup() -> Setup {
+        Setup {
+            corner: Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 },
+            models: PathBuf::from("/kit/cornerMOSlv.lib"),
+            netlist: PathBuf::from("/build/extracted/crt_ce2_x1.spice"),
+            cell: "crt_ce2_x1".into(),
+            ports: ["A", "B", "Y", "VDD", "VSS"].map(String::from).to_vec(),
+            inputs: vec!["A".into(), "B".into()],
+        }
+    }
+
+    #[test]
+    fn table_deck_walks_the_sequence() {
+        let sequence = Sequence::parse("A=0 B=0; A=0 B=1; A+", &["A", "B"]).unwrap();
+        let points = [Point { slew: 60e-12, load: 1e-15 }, Point { slew: 120e-12, load: 2e-15 }];
+        let deck = table_deck(&setup(), &sequence, "Y", &points, 1.0, Load::Capacitor).unwrap();
+        assert!(deck.contains("xdut a b y vdd vss crt_ce2_x1"));
+        assert!(deck.contains("vb b 0 pwl(0 0 2.000000e-9 0 2.020000e-9 {vdd})"), "{deck}");
+        assert!(deck.contains("va a 0 pwl(0 0 4.000000e-9 0 {4.000000e-9+ramp} {vdd})"), "{deck}");
+        assert!(deck.contains("alterparam ramp=1.000000e-10"));
+        assert!(deck.contains("alterparam cload=2.000000e-15"));
+        assert!(deck.contains("wrdata p01.txt v(a) v(y) i(vvdd) i(va)"));
+        assert!(deck.contains(".lib /kit/cornerMOSlv.lib mos_tt"));
+    }
+
+    #[test]
+    fn a_falling_edge_ends_low() {
+        let sequence = Sequence::parse("A=1 B=1; A=1 B=0; A-", &["A", "B"]).unwrap();
+        let deck = table_deck(&setup(), &sequence, "Y", &[Point { slew: 60e-12, load: 1e-15 }], 1.0, Load::Capacitor).unwrap();
+        assert!(deck.contains("va a 0 pwl(0 {vdd} 4.000000e-9 {vdd} {4.000000e-9+ramp} 0)"), "{deck}");
+    }
+
+    #[test]
+    fn a_table_needs_an_edge() {
+        let state = Sequence::parse("A=1 B=1", &["A", "B"]).unwrap();
+        assert!(table_deck(&setup(), &state, "Y", &[], 1.0, Load::Capacitor).is_err());
+    }
+
+    #[test]
+    fn a_held_output_writes_the_hold_current() {
+        let sequence = Sequence::parse("A=1 B=1; A-", &["A", "B"]).unwrap();
+        let deck = table_deck(&setup(), &sequence, "Y", &[Point { slew: 60e-12, load: 1e-15 }], 1.0, Load::Hold).unwrap();
+        assert!(deck.contains("vhold y 0 {vdd/2}"));
+        assert!(!deck.contains("cload y"));
+        assert!(deck.contains("i(va) i(vhold)"));
+    }
+
+    #[test]
+    fn an_enabled_output_is_held_until_the_edge() {
+        let sequence = Sequence::parse("A=1 B=0; B+", &["A", "B"]).unwrap();
+        let deck = table_deck(&setup(), &sequence, "Y", &[Point { slew: 60e-12, load: 1e-15 }], 1.0, Load::HeldAt(false)).unwrap();
+        assert!(deck.contains("cload y 0 {cload}"));
+        assert!(deck.contains("vrelease release 0 pwl(0 1 1.980000e-9 1 2.000000e-9 0)"), "{deck}");
+        assert!(deck.contains("bhold y 0 i=v(release)*(v(y)-0)"), "{deck}");
+    }
+
+    #[test]
+    fn leakage_deck_has_one_instance_per_state() {
+        let vector = |a: bool, b: bool| Vector::from([("A".to_string(), a), ("B".to_string(), b)]);
+        let states = vec![(vector(false, false), vec![]), (vector(false, true), vec![("Y".to_string(), true)])];
+        let deck = leakage_deck(&setup(), &states).unwrap();
+        assert!(deck.contains("xdut_s1 a_s1 b_s1 y_s1 vdd_s1 vss_s1 crt_ce2_x1"));
+        assert!(deck.contains("vb_s1 b_s1 0 {vdd}"));
+        assert!(deck.contains(".nodeset v(y_s1)=1.2"));
+        assert!(deck.contains("print i(vvdd_s0) i(vvdd_s1) > leakage.txt"));
+    }
+
+    #[test]
+    fn printed_values_are_read_and_checked() {
+        let names = vec!["i(vvdd_s0)".to_string(), "i(vvdd_s1)".to_string()];
+        let values = read_printed("i(vvdd_s0) = -1.3e-10\ni(vvdd_s1) = -2.0e-10\n", &names).unwrap();
+        assert_eq!(values, [-1.3e-10, -2.0e-10]);
+        assert!(read_printed("i(vvdd_s0) = -1.3e-10\n", &names).is_err());
+        assert!(read_printed("i(vvdd_s0) = x\ni(vvdd_s1) = 1\n", &names).is_err());
+        assert!(read_printed("i(vvdd_s0) -1.3e-10\n", &names).is_err());
+        assert!(read_printed("", &names).is_err());
+    }
+
+    #[test]
+    fn steps_and_settling_follow_the_point() {
+        let (step, longest) = steps(&Point { slew: 60e-12, load: 0.0 });
+        assert!((step - 12.5e-12).abs() < 1e-18 && (longest - 125e-12).abs() < 1e-18);
+        let light = settle_time(&Point { slew: 60e-12, load: 1e-15 }, 1.0);
+        let heavy = settle_time(&Point { slew: 60e-12, load: 300e-15 }, 1.0);
+        assert!(heavy > light + 10e-9);
+        assert!(settle_time(&Point { slew: 60e-12, load: 300e-15 }, 2.0) < heavy);
+    }
+}

@@ -1,0 +1,13 @@
+// ==============================================================================
+// lib.rs  characterisation of the crest cells with ngspice
+// ==============================================================================
+
+pub mod characterise;
+pub mod corner;
+pub mod deck;
+pub mod liberty;
+pub mod liberty_reader;
+pub mod measure;
+pub mod model;
+pub mod runner;
+pub mod wave;

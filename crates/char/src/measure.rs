@@ -1,0 +1,229 @@
+// ==============================================================================
+// measure.rs  delay, slew, energy and charge from waveforms
+// ==============================================================================
+
+use crate::deck::Point;
+use crate::model::Edge;
+use crate::wave::Wave;
+
+/// Thresholds as shares of the supply, as the kit's Liberty states them.
+pub const DELAY_SHARE: f64 = 0.5;
+pub const SLEW_LOW: f64 = 0.2;
+pub const SLEW_HIGH: f64 = 0.8;
+/// How close to a rail a settled node must be.
+pub const RAIL_SHARE: f64 = 0.1;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Transition {
+    pub delay: f64,
+    pub slew: f64,
+    /// From the supply, less leakage and the load's C V² when the output rises, in J.
+    pub energy: f64,
+    /// Charge drawn from the input's source over the window, in C.
+    pub input_charge: f64,
+}
+
+/// Names of the vectors that a table deck writes.
+pub struct Probes<'a> {
+    pub input: &'a str,
+    pub output: &'a str,
+    pub supply: &'a str,
+    pub input_source: &'a str,
+}
+
+/// One table point. The input edge starts at `start`; the output moves in `edge`.
+pub fn transition(wave: &Wave, probes: &Probes, vdd: f64, start: f64, input_edge: Edge, edge: Edge, point: &Point) -> Result<Transition, String> {
+    let rising_in = input_edge == Edge::Rise;
+    let rising_out = edge == Edge::Rise;
+    let (from_rail, to_rail) = if rising_out { (0.0, vdd) } else { (vdd, 0.0) };
+
+    let before = wave.at(probes.output, start)?;
+    if (before - from_rail).abs() > RAIL_SHARE * vdd {
+        return Err(format!("{} is at {before:.3} V when the edge starts, not at {from_rail} V", probes.output));
+    }
+    let after = wave.at(probes.output, wave.end())?;
+    if (after - to_rail).abs() > RAIL_SHARE * vdd {
+        return Err(format!("{} ends at {after:.3} V, not at {to_rail} V", probes.output));
+    }
+
+    let cross = |name: &str, share: f64, rising: bool| -> Result<f64, String> {
+        wave.crossing(name, share * vdd, rising, start)?
+            .ok_or_else(|| format!("{name} never crosses {:.0}% of the supply", share * 100.0))
+    };
+    let input_mid = cross(probes.input, DELAY_SHARE, rising_in)?;
+    let output_mid = cross(probes.output, DELAY_SHARE, rising_out)?;
+    let (first, second) = if rising_out { (SLEW_LOW, SLEW_HIGH) } else { (SLEW_HIGH, SLEW_LOW) };
+    let t_first = cross(probes.output, first, rising_out)?;
+    let t_second = wave
+        .crossing(probes.output, second * vdd, rising_out, t_first)?
+        .ok_or_else(|| format!("{} never crosses {:.0}% of the supply", probes.output, second * 100.0))?;
+
+    let stop = wave.end();
+    let window = stop - start;
+    let supplied = -vdd * wave.integral(probes.supply, start, stop)?;
+    let leakage = -vdd * 0.5 * (wave.at(probes.supply, start)? + wave.at(probes.supply, stop)?);
+    let load = if rising_out { point.load * vdd * vdd } else { 0.0 };
+
+    Ok(Transition {
+        delay: output_mid - input_mid,
+        slew: t_second - t_first,
+        energy: supplied - leakage * window - load,
+        input_charge: input_charge(wave, probes, start, input_edge)?,
+    })
+}
+
+/// A three-state driver letting go of an output held at half the supply: the delay runs
+/// from the input's 50% point until the hold current has fallen to 10% of its driven
+/// value, and the slew is the current's fall from 80% to 20% of that value. Neither
+/// depends on the load, and no energy is booked.
+pub fn disable(wave: &Wave, probes: &Probes, hold: &str, vdd: f64, start: f64, input_edge: Edge) -> Result<Transition, String> {
+    let driven = wave.at(hold, start)?;
+    let current = |t: f64| -> Result<f64, String> { Ok(wave.at(hold, t)?.abs()) };
+    if driven.abs() < MIN_HOLD_CURRENT {
+        return Err(format!("the driver gives only {:.3e} A into the held output before it is disabled", driven.abs()));
+    }
+    let rest = current(wave.end())?;
+    if rest > RAIL_SHARE * driven.abs() {
+        return Err(format!("{rest:.3e} A still flows into the held output at the end, of {:.3e} A driven", driven.abs()));
+    }
+    let input_mid = wave
+        .crossing(probes.input, DELAY_SHARE * vdd, input_edge == Edge::Rise, start)?
+        .ok_or_else(|| format!("{} never crosses 50% of the supply", probes.input))?;
+    let magnitude: Vec<f64> = wave.column(hold)?.iter().map(|i| i.abs() / driven.abs()).collect();
+    let shares = Wave { names: vec!["share".into()], time: wave.time.clone(), columns: vec![magnitude] };
+    let fall = |share: f64, after: f64| -> Result<f64, String> {
+        shares.crossing("share", share, false, after)?
+            .ok_or_else(|| format!("the hold current never falls to {:.0}% of its driven value", share * 100.0))
+    };
+    let high = fall(SLEW_HIGH, start)?;
+    let low = fall(SLEW_LOW, high)?;
+    let input_charge = input_charge(wave, probes, start, input_edge)?;
+    Ok(Transition { delay: fall(RELEASED_SHARE, start)? - input_mid, slew: low - high, energy: 0.0, input_charge })
+}
+
+/// Charge that the input's source gives from `start` to the end, positive for either edge.
+fn input_charge(wave: &Wave, probes: &Probes, start: f64, input_edge: Edge) -> Result<f64, String> {
+    let charge = -wave.integral(probes.input_source, start, wave.end())?;
+    Ok(if input_edge == Edge::Rise { charge } else { -charge })
+}
+
+/// Share of the driven current below which a disabled driver counts as let go.
+pub const RELEASED_SHARE: f64 = 0.1;
+
+/// Least current a driver must give into a held output for a disable to be measured.
+pub const MIN_HOLD_CURRENT: f64 = 1e-6;
+
+/// Capacitance of a pin ramped up and back down by its own source: charge over swing,
+/// averaged over the two edges.
+pub fn pin_capacitance(wave: &Wave, pin: &str, source: &str, vdd: f64, up: f64, down: f64) -> Result<(f64, f64), String> {
+    let high = wave.at(pin, down)?;
+    if (high - vdd).abs() > RAIL_SHARE * vdd {
+        return Err(format!("{pin} did not reach the supply before it fell"));
+    }
+    let rise = -wave.integral(source, up, down)? / vdd;
+    let fall = wave.integral(source, down, wave.end())? / vdd;
+    if rise <= 0.0 || fall <= 0.0 {
+        return Err(format!("{pin}: capacitance {rise:e} F rising and {fall:e} F falling is not positive"));
+    }
+    Ok((rise, fall))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// An inverter-like response: input ramps 0 to 1 V from 1 to 2 ns, output falls
+    /// 1 V to 0 from 1.5 to 2.5 ns, supply draws 1 uA of leakage and a 2 uA pulse.
+    fn inverter() -> Wave {
+        let text = " time v(a) v(y) i(vvdd) i(va)\n\
+                    0 0 1 -1e-6 0\n\
+                    1e-9 0 1 -1e-6 0\n\
+                    1.5e-9 0.5 1 -3e-6 -2e-6\n\
+                    2e-9 1 0.5 -3e-6 0\n\
+                    2.5e-9 1 0 -1e-6 0\n\
+                    4e-9 1 0 -1e-6 0\n";
+        Wave::parse(text).unwrap()
+    }
+
+    fn probes() -> Probes<'static> {
+        Probes { input: "v(a)", output: "v(y)", supply: "i(vvdd)", input_source: "i(va)" }
+    }
+
+    #[test]
+    fn falling_output_by_hand() {
+        let point = Point { slew: 0.6e-9, load: 1e-15 };
+        let t = transition(&inverter(), &probes(), 1.0, 1e-9, Edge::Rise, Edge::Fall, &point).unwrap();
+        // input at 50% at 1.5 ns, output at 50% at 2.0 ns
+        assert!((t.delay - 0.5e-9).abs() < 1e-15, "{}", t.delay);
+        // output at 80% at 1.7 ns and 20% at 2.3 ns
+        assert!((t.slew - 0.6e-9).abs() < 1e-15, "{}", t.slew);
+        // 2 uA above leakage for 1 ns as a trapezoid: 2 fC at 1 V, and no C V² when falling
+        assert!((t.energy - 2e-15).abs() < 1e-21, "{}", t.energy);
+        assert!((t.input_charge - 1e-15).abs() < 1e-21, "{}", t.input_charge);
+    }
+
+    #[test]
+    fn a_rising_output_pays_for_its_load() {
+        let text = " time v(a) v(y) i(vvdd) i(va)\n 0 1 0 -1e-6 0\n 1e-9 1 0 -1e-6 0\n 2e-9 0 1 -5e-6 0\n 4e-9 0 1 -1e-6 0\n";
+        let wave = Wave::parse(text).unwrap();
+        let point = Point { slew: 0.6e-9, load: 2e-15 };
+        let t = transition(&wave, &probes(), 1.0, 1e-9, Edge::Fall, Edge::Rise, &point).unwrap();
+        // 4 uA over the leakage as trapezoids from 1 to 4 ns: 2 fC + 4 fC, less 2 fF x 1 V²
+        assert!((t.energy - 4e-15).abs() < 1e-21, "{}", t.energy);
+    }
+
+    #[test]
+    fn swapped_edges_fail() {
+        let point = Point { slew: 0.6e-9, load: 1e-15 };
+        assert!(transition(&inverter(), &probes(), 1.0, 1e-9, Edge::Rise, Edge::Rise, &point).is_err());
+        assert!(transition(&inverter(), &probes(), 1.0, 1e-9, Edge::Fall, Edge::Fall, &point).is_err());
+    }
+
+    #[test]
+    fn an_output_that_stops_short_fails() {
+        let text = " time v(a) v(y) i(vvdd) i(va)\n 0 0 1 0 0\n 1e-9 0 1 0 0\n 2e-9 1 0.15 0 0\n 4e-9 1 0.15 0 0\n";
+        let point = Point { slew: 0.6e-9, load: 1e-15 };
+        let error = transition(&Wave::parse(text).unwrap(), &probes(), 1.0, 1e-9, Edge::Rise, Edge::Fall, &point).unwrap_err();
+        assert!(error.contains("ends at"), "{error}");
+    }
+
+    #[test]
+    fn a_missing_vector_fails() {
+        let text = " time v(a) v(z) i(vvdd) i(va)\n 0 0 1 0 0\n 4e-9 1 0 0 0\n";
+        let point = Point { slew: 0.6e-9, load: 1e-15 };
+        assert!(transition(&Wave::parse(text).unwrap(), &probes(), 1.0, 1e-9, Edge::Rise, Edge::Fall, &point).is_err());
+    }
+
+    #[test]
+    fn disable_by_hand() {
+        // input falls through 50% at 1.5 ns; the hold current falls linearly from
+        // -100 uA at 1.6 ns to 0 at 2.6 ns, so 10% is left at 2.5 ns
+        let text = " time v(oe) v(z) i(vvdd) i(voe) i(vhold)\n\
+                    0 1 0.5 0 0 -1e-4\n 1e-9 1 0.5 0 0 -1e-4\n 1.5e-9 0.5 0.5 0 0 -1e-4\n\
+                    1.6e-9 0 0.5 0 0 -1e-4\n 2.6e-9 0 0.5 0 0 0\n 4e-9 0 0.5 0 0 0\n";
+        let wave = Wave::parse(text).unwrap();
+        let probes = Probes { input: "v(oe)", output: "v(z)", supply: "i(vvdd)", input_source: "i(voe)" };
+        let t = disable(&wave, &probes, "i(vhold)", 1.0, 1e-9, Edge::Fall).unwrap();
+        assert_eq!(t.input_charge, 0.0);
+        assert!((t.delay - 1.0e-9).abs() < 1e-15, "{}", t.delay);
+        assert!((t.slew - 0.6e-9).abs() < 1e-15, "{}", t.slew);
+        assert!(disable(&wave, &probes, "i(vhold)", 1.0, 1e-9, Edge::Rise).is_err());
+    }
+
+    #[test]
+    fn a_driver_that_never_lets_go_fails() {
+        let text = " time v(oe) i(vhold)\n 0 1 -1e-4\n 1e-9 1 -1e-4\n 2e-9 0 -1e-4\n 4e-9 0 -0.5e-4\n";
+        let wave = Wave::parse(text).unwrap();
+        let probes = Probes { input: "v(oe)", output: "v(oe)", supply: "i(hold)", input_source: "i(hold)" };
+        assert!(disable(&wave, &probes, "i(vhold)", 1.0, 1e-9, Edge::Fall).unwrap_err().contains("still flows"));
+        let weak = " time v(oe) i(vhold)\n 0 1 -1e-8\n 4e-9 0 0\n";
+        assert!(disable(&Wave::parse(weak).unwrap(), &probes, "i(vhold)", 1.0, 1e-9, Edge::Fall).unwrap_err().contains("only"));
+    }
+
+    #[test]
+    fn capacitance_is_charge_over_swing() {
+        let text = " time v(z) i(vpin)\n 0 0 0\n 1e-9 0 0\n 1.5e-9 0.5 -4e-6\n 2e-9 1 0\n 3e-9 1 0\n 3.5e-9 0.5 4e-6\n 4e-9 0 0\n 5e-9 0 0\n";
+        let (rise, fall) = pin_capacitance(&Wave::parse(text).unwrap(), "v(z)", "i(vpin)", 1.0, 1e-9, 3e-9).unwrap();
+        assert!((rise - 2e-15).abs() < 1e-21 && (fall - 2e-15).abs() < 1e-21, "{rise} {fall}");
+    }
+}

@@ -1,0 +1,1048 @@
+// ==============================================================================
+// datasheet.rs  one-page cell datasheet beside the kit cell
+// ==============================================================================
+
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use ::char::liberty::LOADS_PF;
+use ::char::liberty_reader::{self, Group, Table};
+
+// ------------------------------------------------------------------------------
+// Conditions and pairings
+// ------------------------------------------------------------------------------
+
+/// Input slew (20 to 80%) of the reported point, a grid point of every table.
+pub const SLEW_NS: f64 = 0.0966;
+/// Load of the reported point for a cell of drive 1; a stronger cell gets a multiple.
+pub const LOAD_PF: f64 = 0.0234;
+
+pub struct Corner {
+    pub key: &'static str,
+    pub title: &'static str,
+    pub process: &'static str,
+    pub vdd: f64,
+    pub temp: f64,
+    pub suffix: &'static str,
+}
+
+pub const CORNERS: [Corner; 2] = [
+    Corner { key: "typ",  title: "Typical", process: "tt", vdd: 1.2,  temp: 25.0,  suffix: "typ_1p20V_25C" },
+    Corner { key: "slow", title: "Slow",    process: "ss", vdd: 1.08, temp: 125.0, suffix: "slow_1p08V_125C" },
+];
+
+/// One arc of a crest cell and the arc of its kit cell that it is reported beside.
+pub struct Pairing {
+    pub cell: &'static str,
+    pub name: &'static str,
+    pub related: &'static str,
+    pub output: &'static str,
+    pub timing_type: &'static str,
+    pub kit_related: &'static str,
+    pub kit_output: &'static str,
+    pub kit_timing_type: &'static str,
+    pub kit_condition: &'static str,
+    pub energy: bool,
+}
+
+// A disable books no energy, so it has none to compare.
+pub const PAIRINGS: [Pairing; 4] = [
+    Pairing { cell: "crt_ce2_x1", name: "A_Y",          related: "A",  output: "Y", timing_type: "combinational",
+              kit_related: "D",    kit_output: "Q", kit_timing_type: "combinational",       kit_condition: "latch transparent", energy: true },
+    Pairing { cell: "crt_rdz_x2", name: "A_Z",          related: "A",  output: "Z", timing_type: "combinational",
+              kit_related: "A",    kit_output: "Z", kit_timing_type: "combinational",       kit_condition: "",                  energy: true },
+    Pairing { cell: "crt_rdz_x2", name: "OE_Z_enable",  related: "OE", output: "Z", timing_type: "three_state_enable",
+              kit_related: "TE_B", kit_output: "Z", kit_timing_type: "three_state_enable",  kit_condition: "",                  energy: true },
+    Pairing { cell: "crt_rdz_x2", name: "OE_Z_disable", related: "OE", output: "Z", timing_type: "three_state_disable",
+              kit_related: "TE_B", kit_output: "Z", kit_timing_type: "three_state_disable", kit_condition: "",                  energy: false },
+];
+
+const SUMMARIES: [(&str, &str); 2] = [
+    ("crt_ce2_x1", "is a two-input C-element of drive strength 1. Its output Y rises once A and B are both high, \
+                    falls once both are low, and keeps its level while they differ."),
+    ("crt_rdz_x2", "is a non-inverting three-state driver of drive strength 2. Its output Z follows A while OE is high \
+                    and is released while OE is low."),
+];
+
+#[derive(Clone, Copy, PartialEq)]
+enum Source {
+    Timing,
+    Power,
+}
+
+struct Quantity {
+    name: &'static str,
+    title: &'static str,
+    group: &'static str,
+    unit: &'static str,
+    source: Source,
+}
+
+const QUANTITIES: [Quantity; 6] = [
+    Quantity { name: "rise_delay",      title: "Rise delay",      group: "cell_rise",       unit: "ns", source: Source::Timing },
+    Quantity { name: "fall_delay",      title: "Fall delay",      group: "cell_fall",       unit: "ns", source: Source::Timing },
+    Quantity { name: "rise_transition", title: "Rise transition", group: "rise_transition", unit: "ns", source: Source::Timing },
+    Quantity { name: "fall_transition", title: "Fall transition", group: "fall_transition", unit: "ns", source: Source::Timing },
+    Quantity { name: "rise_energy",     title: "Rise energy",     group: "rise_power",      unit: "pj", source: Source::Power },
+    Quantity { name: "fall_energy",     title: "Fall energy",     group: "fall_power",      unit: "pj", source: Source::Power },
+];
+
+fn unit_title(unit: &str) -> &str {
+    match unit {
+        "pj" => "pJ",
+        "pw" => "pW",
+        "pf" => "pF",
+        "um2" => "um²",
+        other => other,
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Libraries
+// ------------------------------------------------------------------------------
+
+pub struct Library {
+    pub path: PathBuf,
+    pub group: Group,
+}
+
+pub struct CornerLibraries {
+    pub corner: &'static Corner,
+    pub ours: Library,
+    pub kit: Library,
+}
+
+pub fn our_library_path(dir: &Path, corner: &Corner) -> PathBuf {
+    dir.join(format!("crest_{}.lib", corner.suffix))
+}
+
+pub fn kit_library_path(dir: &Path, corner: &Corner) -> PathBuf {
+    dir.join(format!("sg13g2_stdcell_{}.lib", corner.suffix))
+}
+
+/// A library must have been made at the corner it is read for.
+fn check_corner(library: &Library, corner: &Corner) -> Result<(), String> {
+    for (name, expected) in [("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)] {
+        let value = library.group.number(name).map_err(|e| format!("{}: {e}", library.path.display()))?;
+        if (value - expected).abs() > 1e-6 {
+            return Err(format!("{}: {name} is {value}, not {expected} as the {} corner needs", library.path.display(), corner.key));
+        }
+    }
+    Ok(())
+}
+
+pub fn read_libraries(ours: &Path, kit: &Path) -> Result<Vec<CornerLibraries>, String> {
+    let mut libraries = Vec::new();
+    for corner in &CORNERS {
+        let read = |path: PathBuf| -> Result<Library, String> {
+            let group = liberty_reader::read(&path)?;
+            let library = Library { path, group };
+            check_corner(&library, corner)?;
+            Ok(library)
+        };
+        libraries.push(CornerLibraries {
+            corner,
+            ours: read(our_library_path(ours, corner))?,
+            kit: read(kit_library_path(kit, corner))?,
+        });
+    }
+    Ok(libraries)
+}
+
+fn cell<'a>(library: &'a Library, name: &str) -> Result<&'a Group, String> {
+    library.group.group("cell", name).map_err(|_| format!("{}: no cell {name}", library.path.display()))
+}
+
+fn internal_power<'a>(pin: &'a Group, related: &str) -> Result<&'a Group, String> {
+    pin.groups_of("internal_power")
+        .find(|g| g.simple("related_pin") == Some(related) && g.simple("when").is_none())
+        .ok_or_else(|| format!("pin {}: no internal_power from {related}", pin.name()))
+}
+
+/// The kit counts a three-state output's own capacitance in the load index of its
+/// tables, so such a table is read at the load plus that capacitance to compare
+/// both cells driving the same capacitor.
+fn own_capacitance(pin: &Group, table: &Table) -> f64 {
+    let offset = table.index_2[0] - LOADS_PF[0];
+    let own = ["rise_capacitance", "fall_capacitance", "capacitance"].iter().filter_map(|n| pin.number(n).ok());
+    if offset.abs() > 1e-9 && own.clone().any(|c| (c - offset).abs() < 1e-6) {
+        offset
+    } else {
+        0.0
+    }
+}
+
+/// One table value of an arc at the reported point, and the load index it was read at.
+fn arc_value(library: &Library, cell_name: &str, output: &str, related: &str, timing_type: &str, quantity: &Quantity, load: f64) -> Result<(f64, f64), String> {
+    let context = |e: String| format!("{}: cell {cell_name}: {e}", library.path.display());
+    let pin = cell(library, cell_name)?.group("pin", output).map_err(context)?;
+    let holder = match quantity.source {
+        Source::Timing => pin.timing(related, timing_type),
+        Source::Power => internal_power(pin, related),
+    }
+    .map_err(context)?;
+    let group = holder.groups_of(quantity.group).next()
+        .ok_or_else(|| context(format!("pin {output}: no {} in its {timing_type} arc from {related}", quantity.group)))?;
+    let table = Table::from_group(group).map_err(context)?;
+    let index = load + own_capacitance(pin, &table);
+    let value = table.at(SLEW_NS, index)
+        .map_err(|e| context(format!("pin {output}: {} from {related} at {SLEW_NS} ns, {index} pF: {e}", quantity.group)))?;
+    Ok((value, index))
+}
+
+// ------------------------------------------------------------------------------
+// Figures
+// ------------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Comparison {
+    pub ours: f64,
+    pub kit: f64,
+    pub ratio: f64,
+}
+
+impl Comparison {
+    fn new(ours: f64, kit: f64, what: &str) -> Result<Comparison, String> {
+        if kit == 0.0 || !kit.is_finite() || !ours.is_finite() {
+            return Err(format!("{what}: no ratio of {ours} to {kit}"));
+        }
+        Ok(Comparison { ours, kit, ratio: ours / kit })
+    }
+}
+
+pub struct ArcFigures {
+    pub pairing: &'static Pairing,
+    pub values: Vec<(&'static str, &'static str, Comparison)>,
+    /// Load indices of the kit's tables that differ from the stated load, by table.
+    pub kit_loads: Vec<(&'static str, f64)>,
+}
+
+pub struct CornerFigures {
+    pub corner: &'static Corner,
+    pub arcs: Vec<ArcFigures>,
+    pub leakage: Comparison,
+}
+
+pub struct Pin {
+    pub name: String,
+    pub direction: String,
+    pub three_state: bool,
+    /// By corner, in pF.
+    pub capacitance: Vec<Option<f64>>,
+}
+
+pub struct Figures {
+    pub cell: String,
+    pub kit_cell: String,
+    pub load_pf: f64,
+    pub area: Comparison,
+    pub function: FunctionTable,
+    pub pins: Vec<Pin>,
+    pub corners: Vec<CornerFigures>,
+}
+
+pub fn pairings(cell_name: &str) -> Vec<&'static Pairing> {
+    PAIRINGS.iter().filter(|p| p.cell == cell_name).collect()
+}
+
+pub fn figures(cell_name: &str, libraries: &[CornerLibraries]) -> Result<Figures, String> {
+    let model = ::char::model::model(cell_name)?;
+    let kit_cell = model.kit_reference.to_string();
+    let arcs = pairings(cell_name);
+    if arcs.is_empty() {
+        return Err(format!("{cell_name}: no arc is paired with the kit cell {kit_cell}"));
+    }
+    let first = libraries.first().ok_or("no libraries were read")?;
+    let load = LOAD_PF * model.drive;
+
+    let area = Comparison::new(
+        cell(&first.ours, cell_name)?.number("area").map_err(|e| format!("{}: {e}", first.ours.path.display()))?,
+        cell(&first.kit, &kit_cell)?.number("area").map_err(|e| format!("{}: {e}", first.kit.path.display()))?,
+        "area",
+    )?;
+    let function = function_table(cell(&first.ours, cell_name)?).map_err(|e| format!("{}: {e}", first.ours.path.display()))?;
+
+    // pins
+    let mut pins: Vec<Pin> = Vec::new();
+    for group in cell(&first.ours, cell_name)?.groups_of("pin") {
+        pins.push(Pin {
+            name: group.name().to_string(),
+            direction: group.simple("direction").unwrap_or("").to_string(),
+            three_state: group.simple("three_state").is_some(),
+            capacitance: Vec::new(),
+        });
+    }
+    for corner in libraries {
+        let ours = cell(&corner.ours, cell_name)?;
+        for pin in &mut pins {
+            let group = ours.group("pin", &pin.name).map_err(|e| format!("{}: {e}", corner.ours.path.display()))?;
+            pin.capacitance.push(group.number("capacitance").ok());
+        }
+    }
+    pins.sort_by_key(|p| (p.direction != "input", p.name.clone()));
+
+    // arcs and leakage
+    let mut corners = Vec::new();
+    for corner in libraries {
+        let key = corner.corner.key;
+        let mut arc_figures = Vec::new();
+        for pairing in &arcs {
+            let mut values = Vec::new();
+            let mut kit_loads = Vec::new();
+            for quantity in QUANTITIES.iter().filter(|q| q.source == Source::Timing || pairing.energy) {
+                let (ours, _) = arc_value(&corner.ours, cell_name, pairing.output, pairing.related, pairing.timing_type, quantity, load)?;
+                let (kit, index) = arc_value(&corner.kit, &kit_cell, pairing.kit_output, pairing.kit_related, pairing.kit_timing_type, quantity, load)?;
+                if (index - load).abs() > 1e-9 {
+                    kit_loads.push((quantity.group, index));
+                }
+                let what = format!("{key} {} {}", pairing.name, quantity.name);
+                values.push((quantity.name, quantity.unit, Comparison::new(ours, kit, &what)?));
+            }
+            arc_figures.push(ArcFigures { pairing, values, kit_loads });
+        }
+        let leakage = |library: &Library, name: &str| -> Result<f64, String> {
+            cell(library, name)?.number("cell_leakage_power").map_err(|e| format!("{}: {e}", library.path.display()))
+        };
+        let leakage = Comparison::new(leakage(&corner.ours, cell_name)?, leakage(&corner.kit, &kit_cell)?, "leakage")?;
+        corners.push(CornerFigures { corner: corner.corner, arcs: arc_figures, leakage });
+    }
+
+    Ok(Figures { cell: cell_name.to_string(), kit_cell, load_pf: load, area, function, pins, corners })
+}
+
+// ------------------------------------------------------------------------------
+// Function table
+// ------------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct FunctionTable {
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub rows: Vec<Vec<String>>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Expression {
+    Constant(bool),
+    Pin(String),
+    Not(Box<Expression>),
+    And(Box<Expression>, Box<Expression>),
+    Or(Box<Expression>, Box<Expression>),
+    Xor(Box<Expression>, Box<Expression>),
+}
+
+impl Expression {
+    fn value(&self, levels: &[(String, bool)]) -> Result<bool, String> {
+        Ok(match self {
+            Expression::Constant(level) => *level,
+            Expression::Pin(name) => levels.iter().find(|(n, _)| n == name).map(|(_, l)| *l).ok_or_else(|| format!("the function names {name}, which is no input"))?,
+            Expression::Not(a) => !a.value(levels)?,
+            Expression::And(a, b) => a.value(levels)? && b.value(levels)?,
+            Expression::Or(a, b) => a.value(levels)? || b.value(levels)?,
+            Expression::Xor(a, b) => a.value(levels)? ^ b.value(levels)?,
+        })
+    }
+}
+
+/// Liberty's function syntax: inversion binds first, then XOR, AND and OR.
+struct ExpressionParser {
+    chars: Vec<char>,
+    at: usize,
+    text: String,
+}
+
+impl ExpressionParser {
+    fn parse(text: &str) -> Result<Expression, String> {
+        let mut parser = ExpressionParser { chars: text.chars().collect(), at: 0, text: text.to_string() };
+        let expression = parser.or()?;
+        parser.skip();
+        if parser.at != parser.chars.len() {
+            return Err(parser.fail());
+        }
+        Ok(expression)
+    }
+
+    fn fail(&self) -> String {
+        format!("cannot read the function '{}'", self.text)
+    }
+
+    fn skip(&mut self) {
+        while self.chars.get(self.at).is_some_and(|c| c.is_whitespace()) {
+            self.at += 1;
+        }
+    }
+
+    fn peek(&mut self) -> Option<char> {
+        self.skip();
+        self.chars.get(self.at).copied()
+    }
+
+    fn or(&mut self) -> Result<Expression, String> {
+        let mut left = self.and()?;
+        while matches!(self.peek(), Some('|') | Some('+')) {
+            self.at += 1;
+            left = Expression::Or(Box::new(left), Box::new(self.and()?));
+        }
+        Ok(left)
+    }
+
+    fn and(&mut self) -> Result<Expression, String> {
+        let mut left = self.xor()?;
+        loop {
+            match self.peek() {
+                Some('&') | Some('*') => self.at += 1,
+                Some(c) if c == '!' || c == '(' || c.is_ascii_alphanumeric() || c == '_' => {}
+                _ => return Ok(left),
+            }
+            left = Expression::And(Box::new(left), Box::new(self.xor()?));
+        }
+    }
+
+    fn xor(&mut self) -> Result<Expression, String> {
+        let mut left = self.unary()?;
+        while self.peek() == Some('^') {
+            self.at += 1;
+            left = Expression::Xor(Box::new(left), Box::new(self.unary()?));
+        }
+        Ok(left)
+    }
+
+    fn unary(&mut self) -> Result<Expression, String> {
+        let mut expression = match self.peek() {
+            Some('!') => {
+                self.at += 1;
+                return Ok(Expression::Not(Box::new(self.unary()?)));
+            }
+            Some('(') => {
+                self.at += 1;
+                let inner = self.or()?;
+                if self.peek() != Some(')') {
+                    return Err(self.fail());
+                }
+                self.at += 1;
+                inner
+            }
+            Some(c) if c.is_ascii_alphanumeric() || c == '_' => {
+                let start = self.at;
+                while self.chars.get(self.at).is_some_and(|c| c.is_ascii_alphanumeric() || *c == '_') {
+                    self.at += 1;
+                }
+                let word: String = self.chars[start..self.at].iter().collect();
+                match word.as_str() {
+                    "0" => Expression::Constant(false),
+                    "1" => Expression::Constant(true),
+                    _ => Expression::Pin(word),
+                }
+            }
+            _ => return Err(self.fail()),
+        };
+        while self.chars.get(self.at) == Some(&'\'') {
+            self.at += 1;
+            expression = Expression::Not(Box::new(expression));
+        }
+        Ok(expression)
+    }
+}
+
+fn level_word(level: bool) -> String {
+    if level { "1" } else { "0" }.to_string()
+}
+
+/// Rows of a statetable as written, or every input vector of the output functions.
+pub fn function_table(cell: &Group) -> Result<FunctionTable, String> {
+    let outputs: Vec<&Group> = cell.groups_of("pin").filter(|p| p.simple("direction") == Some("output")).collect();
+    if outputs.is_empty() {
+        return Err(format!("cell {}: no output pin", cell.name()));
+    }
+    let output_names = outputs.iter().map(|p| p.name().to_string()).collect();
+
+    if let Some(statetable) = cell.groups_of("statetable").next() {
+        let inputs: Vec<String> = statetable.args.first().map(|a| a.split_whitespace().map(String::from).collect()).unwrap_or_default();
+        let node = statetable.args.get(1).map(String::as_str).unwrap_or("");
+        for pin in &outputs {
+            let function = pin.simple("state_function").or(pin.simple("function")).unwrap_or("");
+            if function != node {
+                return Err(format!("cell {}: pin {} is '{function}', not the statetable's node {node}", cell.name(), pin.name()));
+            }
+        }
+        let text = statetable.simple("table").ok_or_else(|| format!("cell {}: the statetable has no table", cell.name()))?;
+        let mut rows = Vec::new();
+        for row in text.split(',') {
+            let fields: Vec<&str> = row.split(':').map(str::trim).collect();
+            let levels: Vec<&str> = fields.first().map(|f| f.split_whitespace().collect()).unwrap_or_default();
+            if fields.len() != 3 || levels.len() != inputs.len() {
+                return Err(format!("cell {}: statetable row '{}' does not fit inputs '{}'", cell.name(), row.trim(), inputs.join(" ")));
+            }
+            let word = |symbol: &str| -> Result<String, String> {
+                Ok(match symbol {
+                    "L" => "0",
+                    "H" => "1",
+                    "-" => "x",
+                    "N" => "no change",
+                    "X" => "unknown",
+                    _ => return Err(format!("cell {}: statetable symbol '{symbol}' is not read here", cell.name())),
+                }
+                .to_string())
+            };
+            let mut line = levels.iter().map(|s| word(s)).collect::<Result<Vec<_>, _>>()?;
+            let next = word(fields[2])?;
+            line.extend(outputs.iter().map(|_| next.clone()));
+            rows.push(line);
+        }
+        return Ok(FunctionTable { inputs, outputs: output_names, rows });
+    }
+
+    let inputs: Vec<String> = cell.groups_of("pin").filter(|p| p.simple("direction") == Some("input")).map(|p| p.name().to_string()).collect();
+    let mut functions = Vec::new();
+    for pin in &outputs {
+        let parse = |name: &str| pin.simple(name).map(ExpressionParser::parse).transpose();
+        let function = parse("function").map_err(|e| format!("cell {} pin {}: {e}", cell.name(), pin.name()))?
+            .ok_or_else(|| format!("cell {} pin {}: no function", cell.name(), pin.name()))?;
+        let off = parse("three_state").map_err(|e| format!("cell {} pin {}: {e}", cell.name(), pin.name()))?;
+        functions.push((function, off));
+    }
+    let mut rows = Vec::new();
+    for vector in 0..(1usize << inputs.len()) {
+        let levels: Vec<(String, bool)> = inputs.iter().enumerate().map(|(i, n)| (n.clone(), vector >> (inputs.len() - 1 - i) & 1 == 1)).collect();
+        let mut line: Vec<String> = levels.iter().map(|(_, l)| level_word(*l)).collect();
+        for (function, off) in &functions {
+            let released = match off {
+                Some(off) => off.value(&levels)?,
+                None => false,
+            };
+            line.push(if released { "Z".to_string() } else { level_word(function.value(&levels)?) });
+        }
+        rows.push(line);
+    }
+    Ok(FunctionTable { inputs, outputs: output_names, rows })
+}
+
+// ------------------------------------------------------------------------------
+// Provenance
+// ------------------------------------------------------------------------------
+
+pub struct Provenance {
+    pub command: String,
+    pub commit: String,
+}
+
+/// The command line and the commit of the working tree it ran in.
+pub fn provenance(command: &str) -> Provenance {
+    let git = |args: &[&str]| -> Option<String> {
+        let output = Command::new("git").args(args).output().ok()?;
+        output.status.success().then(|| String::from_utf8_lossy(&output.stdout).trim().to_string())
+    };
+    let commit = match (git(&["rev-parse", "--short", "HEAD"]), git(&["status", "--porcelain"])) {
+        (Some(hash), Some(status)) if status.is_empty() => hash,
+        (Some(hash), Some(_)) => format!("{hash} plus uncommitted changes"),
+        _ => "an unknown commit (git did not answer)".to_string(),
+    };
+    Provenance { command: command.to_string(), commit }
+}
+
+// ------------------------------------------------------------------------------
+// Figures file
+// ------------------------------------------------------------------------------
+
+/// Six significant digits, trailing zeros dropped.
+fn figure(value: f64) -> String {
+    if value == 0.0 || !value.is_finite() {
+        return format!("{value}");
+    }
+    let magnitude = value.abs().log10().floor() as i32;
+    let places = (5 - magnitude).max(0) as usize;
+    let text = format!("{value:.places$}");
+    if text.contains('.') { text.trim_end_matches('0').trim_end_matches('.').to_string() } else { text }
+}
+
+fn comparison_lines(out: &mut String, name: &str, unit: &str, comparison: &Comparison) {
+    let width = 44;
+    writeln!(out, "{:<width$} = {}", format!("{name}_{unit}"), figure(comparison.ours)).unwrap();
+    writeln!(out, "{:<width$} = {}", format!("{name}_kit_{unit}"), figure(comparison.kit)).unwrap();
+    writeln!(out, "{:<width$} = {}", format!("{name}_ratio"), figure(comparison.ratio)).unwrap();
+}
+
+pub fn figures_text(figures: &Figures, provenance: &Provenance) -> String {
+    let mut out = String::new();
+    writeln!(out, "# Generated by {} at commit {}; do not edit.", provenance.command, provenance.commit).unwrap();
+    let width = 44;
+    writeln!(out, "{:<width$} = {}", "cell", figures.cell).unwrap();
+    writeln!(out, "{:<width$} = {}", "kit_cell", figures.kit_cell).unwrap();
+    writeln!(out, "{:<width$} = {}", "slew_ns", figure(SLEW_NS)).unwrap();
+    writeln!(out, "{:<width$} = {}", "load_pf", figure(figures.load_pf)).unwrap();
+    comparison_lines(&mut out, "area", "um2", &figures.area);
+    for (index, corner) in figures.corners.iter().enumerate() {
+        let key = corner.corner.key;
+        writeln!(out, "{:<width$} = {}", format!("{key}.vdd_v"), figure(corner.corner.vdd)).unwrap();
+        writeln!(out, "{:<width$} = {}", format!("{key}.temp_c"), figure(corner.corner.temp)).unwrap();
+        for pin in &figures.pins {
+            if let Some(capacitance) = pin.capacitance[index] {
+                writeln!(out, "{:<width$} = {}", format!("{key}.pin.{}.capacitance_pf", pin.name), figure(capacitance)).unwrap();
+            }
+        }
+        for arc in &corner.arcs {
+            for (name, unit, comparison) in &arc.values {
+                comparison_lines(&mut out, &format!("{key}.{}.{name}", arc.pairing.name), unit, comparison);
+            }
+        }
+        comparison_lines(&mut out, &format!("{key}.leakage"), "pw", &corner.leakage);
+    }
+    out
+}
+
+// ------------------------------------------------------------------------------
+// Page
+// ------------------------------------------------------------------------------
+
+/// A Markdown table with its columns padded to line up in the source.
+fn table(header: &[&str], rows: &[Vec<String>], right: &[bool]) -> String {
+    let mut widths: Vec<usize> = header.iter().map(|h| h.chars().count().max(3)).collect();
+    for row in rows {
+        for (width, cell) in widths.iter_mut().zip(row) {
+            *width = (*width).max(cell.chars().count());
+        }
+    }
+    let line = |cells: Vec<String>| -> String {
+        let padded: Vec<String> = cells
+            .iter()
+            .zip(&widths)
+            .zip(right)
+            .map(|((c, &w), &r)| {
+                let pad = " ".repeat(w.saturating_sub(c.chars().count()));
+                if r { format!("{pad}{c}") } else { format!("{c}{pad}") }
+            })
+            .collect();
+        format!("| {} |\n", padded.join(" | "))
+    };
+    let mut out = line(header.iter().map(|h| h.to_string()).collect());
+    let rules = widths.iter().zip(right).map(|(&w, &r)| if r { format!("{}:", "-".repeat(w - 1)) } else { "-".repeat(w) });
+    out.push_str(&format!("| {} |\n", rules.collect::<Vec<_>>().join(" | ")));
+    for row in rows {
+        out.push_str(&line(row.clone()));
+    }
+    out
+}
+
+/// Four significant digits, kept as written so that a column lines up.
+fn shown(value: f64) -> String {
+    if value == 0.0 || !value.is_finite() {
+        return format!("{value}");
+    }
+    let magnitude = value.abs().log10().floor() as i32;
+    let places = (3 - magnitude).max(0) as usize;
+    format!("{value:.places$}")
+}
+
+fn arc_title(related: &str, output: &str, timing_type: &str) -> String {
+    match timing_type {
+        "three_state_enable" => format!("{related} to {output}, enable"),
+        "three_state_disable" => format!("{related} to {output}, disable"),
+        _ => format!("{related} to {output}"),
+    }
+}
+
+fn display(path: &Path) -> String {
+    let text = path.display().to_string();
+    match std::env::var("PDK_ROOT") {
+        Ok(root) if !root.is_empty() && text.starts_with(&root) => format!("$PDK_ROOT{}", &text[root.len()..]),
+        _ => text,
+    }
+}
+
+pub fn markdown(figures: &Figures, libraries: &[CornerLibraries], provenance: &Provenance, picture: &str) -> String {
+    let cell = &figures.cell;
+    let kit = &figures.kit_cell;
+    let summary = SUMMARIES.iter().find(|(c, _)| c == cell).map(|(_, s)| s.split_whitespace().collect::<Vec<_>>().join(" "));
+    let mut out = String::new();
+    writeln!(out, "<!-- Generated by crest datasheet; do not edit. -->").unwrap();
+    writeln!(out, "# {cell}\n").unwrap();
+    match summary {
+        Some(summary) => writeln!(out, "{cell} {summary}").unwrap(),
+        None => writeln!(out, "{cell} is a cell of the crest library.").unwrap(),
+    }
+    writeln!(out, "It is reported beside the kit cell {kit}, at the typical (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C) corners.\n").unwrap();
+
+    // function
+    writeln!(out, "## 1. Function\n").unwrap();
+    let table_of_function = &figures.function;
+    writeln!(out, "The output levels for each input vector are listed below.\n").unwrap();
+    let header: Vec<&str> = table_of_function.inputs.iter().chain(&table_of_function.outputs).map(String::as_str).collect();
+    let right = vec![false; header.len()];
+    writeln!(out, "{}", table(&header, &table_of_function.rows, &right)).unwrap();
+
+    // pins
+    writeln!(out, "## 2. Pins\n").unwrap();
+    let three_state = figures.pins.iter().any(|p| p.three_state);
+    if three_state {
+        writeln!(out, "The pins and their capacitance are listed below. A three-state output is given its capacitance with the driver off.\n").unwrap();
+    } else {
+        writeln!(out, "The pins and their capacitance are listed below.\n").unwrap();
+    }
+    let rows: Vec<Vec<String>> = figures
+        .pins
+        .iter()
+        .map(|p| {
+            let mut row = vec![p.name.clone(), if p.three_state { format!("{} (three-state)", p.direction) } else { p.direction.clone() }];
+            row.extend(p.capacitance.iter().map(|c| c.map(shown).unwrap_or_else(|| "-".into())));
+            row
+        })
+        .collect();
+    let titles: Vec<String> = libraries.iter().map(|l| format!("{} capacitance (pF)", l.corner.title)).collect();
+    let mut header = vec!["Pin", "Direction"];
+    header.extend(titles.iter().map(String::as_str));
+    let mut right = vec![false, false];
+    right.extend(titles.iter().map(|_| true));
+    writeln!(out, "{}", table(&header, &rows, &right)).unwrap();
+
+    // area
+    writeln!(out, "## 3. Area\n").unwrap();
+    writeln!(out, "The area of the cell is compared with that of {kit} below.\n").unwrap();
+    let rows = vec![vec![shown(figures.area.ours), shown(figures.area.kit), format!("{:.2}", figures.area.ratio)]];
+    writeln!(out, "{}", table(&[&format!("{cell} (um²)"), &format!("{kit} (um²)"), "Ratio"], &rows, &[true, true, true])).unwrap();
+
+    // timing and power
+    writeln!(out, "## 4. Timing and power\n").unwrap();
+    writeln!(
+        out,
+        "Every figure is read from the Liberty tables at an input slew of {} ns (20 to 80%) and a load of {} pF. \
+         Energy is the internal energy of one output transition, and the ratio is {cell} over {kit}. \
+         The arcs are paired with those of {kit} as follows.\n",
+        figure(SLEW_NS),
+        figure(figures.load_pf)
+    )
+    .unwrap();
+    let rows: Vec<Vec<String>> = pairings(cell)
+        .iter()
+        .map(|p| {
+            let mut kit_arc = arc_title(p.kit_related, p.kit_output, p.kit_timing_type);
+            if !p.kit_condition.is_empty() {
+                kit_arc = format!("{kit_arc} ({})", p.kit_condition);
+            }
+            vec![arc_title(p.related, p.output, p.timing_type), kit_arc]
+        })
+        .collect();
+    writeln!(out, "{}", table(&[cell, kit], &rows, &[false, false])).unwrap();
+    if pairings(cell).iter().any(|p| p.timing_type == "three_state_disable") {
+        writeln!(out, "For a disable, rise is the output leaving a low level and fall is the output leaving a high level, as Liberty has it.\n").unwrap();
+    }
+    let mut shifted: Vec<String> = Vec::new();
+    for corner in &figures.corners {
+        let mut loads: Vec<String> = corner.arcs.iter().flat_map(|a| a.kit_loads.iter().map(|(_, load)| shown(*load))).collect();
+        loads.sort();
+        loads.dedup();
+        if !loads.is_empty() {
+            shifted.push(format!("{} pF at the {} corner", loads.join(" and "), corner.corner.title.to_lowercase()));
+        }
+    }
+    if !shifted.is_empty() {
+        writeln!(
+            out,
+            "Note that the tables of {kit} count the output's own capacitance in their load index, \
+             so they are read at the load plus that capacitance ({}).\n",
+            shifted.join(", ")
+        )
+        .unwrap();
+    }
+    for (number, corner) in figures.corners.iter().enumerate() {
+        let c = corner.corner;
+        writeln!(out, "### 4.{} {} corner\n", number + 1, c.title).unwrap();
+        writeln!(out, "The {} corner is {}, {:.2} V and {} °C.\n", c.title.to_lowercase(), c.process, c.vdd, c.temp).unwrap();
+        let mut rows = Vec::new();
+        for arc in &corner.arcs {
+            let p = arc.pairing;
+            for (name, unit, comparison) in &arc.values {
+                let title = QUANTITIES.iter().find(|q| q.name == *name).map(|q| q.title).unwrap_or(name);
+                rows.push(vec![
+                    arc_title(p.related, p.output, p.timing_type),
+                    format!("{title} ({})", unit_title(unit)),
+                    shown(comparison.ours),
+                    shown(comparison.kit),
+                    format!("{:.2}", comparison.ratio),
+                ]);
+            }
+        }
+        rows.push(vec!["".into(), "Leakage (pW)".into(), shown(corner.leakage.ours), shown(corner.leakage.kit), format!("{:.2}", corner.leakage.ratio)]);
+        writeln!(out, "{}", table(&["Arc", "Figure", cell, kit, "Ratio"], &rows, &[false, false, true, true, true])).unwrap();
+    }
+
+    // layout
+    writeln!(out, "## 5. Layout\n").unwrap();
+    writeln!(out, "The layout is drawn below in the kit's layer colours.\n").unwrap();
+    writeln!(out, "![Layout of {cell}]({picture})\n").unwrap();
+
+    // provenance
+    writeln!(out, "## 6. Source of this page\n").unwrap();
+    let mut files: Vec<String> = Vec::new();
+    for library in libraries {
+        files.push(display(&library.ours.path));
+    }
+    for library in libraries {
+        files.push(display(&library.kit.path));
+    }
+    writeln!(
+        out,
+        "This page is generated by `{}` from {}, at commit {}. \
+         The picture is made by scripts/cell_picture.py from build/gds/{cell}.gds.",
+        provenance.command,
+        files.join(", "),
+        provenance.commit
+    )
+    .unwrap();
+    out
+}
+
+// ------------------------------------------------------------------------------
+// Writing
+// ------------------------------------------------------------------------------
+
+fn write_file(path: &Path, text: &str) -> Result<(), String> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).map_err(|e| format!("{}: {e}", parent.display()))?;
+    }
+    std::fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// Writes OUT/CELL.md and FIGURES/CELL.figures, and returns their paths.
+pub fn write(cell_name: &str, libraries: &[CornerLibraries], provenance: &Provenance, out: &Path, figures_dir: &Path) -> Result<(PathBuf, PathBuf), String> {
+    let figures = figures(cell_name, libraries)?;
+    let page = out.join(format!("{cell_name}.md"));
+    let numbers = figures_dir.join(format!("{cell_name}.figures"));
+    write_file(&page, &markdown(&figures, libraries, provenance, &format!("{cell_name}.png")))?;
+    write_file(&numbers, &figures_text(&figures, provenance))?;
+    Ok((page, numbers))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const OURS: &str = r#"library (ours) {
+  nom_voltage : VDD;
+  nom_temperature : TEMP;
+  cell (crt_ce2_x1) {
+    area : 12.7008;
+    cell_leakage_power : 150;
+    pin (Y) {
+      direction : "output";
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_type : combinational;
+        cell_rise (T) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.1, 0.3", "0.2, 0.5"); }
+        cell_fall (T) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.2, 0.4", "0.3, 0.6"); }
+        rise_transition (T) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.05, 0.25", "0.07, 0.27"); }
+        fall_transition (T) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.04, 0.2", "0.06, 0.22"); }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (P) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.006, 0.008", "0.007, 0.009"); }
+        fall_power (P) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.012, 0.016", "0.014, 0.018"); }
+      }
+    }
+    pin (A) { direction : "input"; capacitance : 0.0026; }
+    pin (B) { direction : "input"; capacitance : 0.0032; }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+               H H : - : H, \
+               L H : - : N, \
+               H L : - : N";
+    }
+  }
+}
+"#;
+
+    const KIT: &str = r#"library (kit) {
+  nom_voltage : VDD;
+  nom_temperature : TEMP;
+  cell (sg13g2_dlhq_1) {
+    area : 30.8448;
+    cell_leakage_power : 300;
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "GATE";
+        timing_type : rising_edge;
+        cell_rise (T) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("9, 9", "9, 9"); }
+      }
+      timing () {
+        related_pin : "D";
+        timing_type : combinational;
+        cell_rise (T) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.2, 0.2", "0.2, 0.2"); }
+        cell_fall (T) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.1, 0.3", "0.3, 0.5"); }
+        rise_transition (T) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.1, 0.1", "0.1, 0.1"); }
+        fall_transition (T) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.1, 0.1", "0.1, 0.1"); }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (P) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.01, 0.01", "0.01, 0.01"); }
+        fall_power (P) { index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039"); values ("0.02, 0.02", "0.02, 0.02"); }
+      }
+    }
+  }
+}
+"#;
+
+    fn library(text: &str, corner: &Corner, name: &str) -> Library {
+        let text = text.replace("VDD", &corner.vdd.to_string()).replace("TEMP", &corner.temp.to_string());
+        Library { path: PathBuf::from(format!("{name}_{}.lib", corner.key)), group: liberty_reader::parse(&text).unwrap() }
+    }
+
+    fn libraries(ours: &str, kit: &str) -> Vec<CornerLibraries> {
+        CORNERS.iter().map(|c| CornerLibraries { corner: c, ours: library(ours, c, "ours"), kit: library(kit, c, "kit") }).collect()
+    }
+
+    fn value(figures: &Figures, corner: usize, name: &str) -> Comparison {
+        figures.corners[corner].arcs[0].values.iter().find(|(n, _, _)| *n == name).unwrap().2
+    }
+
+    #[test]
+    fn figures_are_read_at_the_stated_point() {
+        let figures = figures("crt_ce2_x1", &libraries(OURS, KIT)).unwrap();
+        assert_eq!(figures.load_pf, 0.0234);
+        // slew share (0.0966 - 0.0186) / 0.1554 = 0.5019305, load share 0.0224 / 0.038 = 0.5894737
+        let (u, v) = ((0.0966 - 0.0186) / (0.174 - 0.0186), (0.0234 - 0.001) / (0.039 - 0.001));
+        let by_hand = (1.0 - u) * (1.0 - v) * 0.1 + u * (1.0 - v) * 0.2 + (1.0 - u) * v * 0.3 + u * v * 0.5;
+        let rise = value(&figures, 0, "rise_delay");
+        assert!((rise.ours - by_hand).abs() < 1e-12, "{} {by_hand}", rise.ours);
+        assert!((rise.ours - 0.297676).abs() < 1e-6);
+        assert_eq!(rise.kit, 0.2);
+        // the fall table is the rise table plus 0.1, so a swapped pair shows
+        let fall = value(&figures, 0, "fall_delay");
+        assert!((fall.ours - 0.397676).abs() < 1e-6);
+        assert_eq!(figures.corners.len(), 2);
+        assert_eq!(figures.corners[0].arcs[0].values.len(), 6);
+        assert!(figures.corners[0].arcs[0].kit_loads.is_empty());
+    }
+
+    #[test]
+    fn ratio_by_hand() {
+        let figures = figures("crt_ce2_x1", &libraries(OURS, KIT)).unwrap();
+        // kit fall delay at the same point: 0.1 + 0.2 u + 0.2 v, with u and v as above
+        let (u, v) = (0.501930502, 0.589473684);
+        let kit = 0.1 + 0.2 * u + 0.2 * v;
+        let fall = value(&figures, 0, "fall_delay");
+        assert!((fall.kit - kit).abs() < 1e-8, "{} {kit}", fall.kit);
+        let ours = 0.2 + 0.1 * u + 0.2 * v + 0.1 * u * v;
+        assert!((fall.ratio - ours / kit).abs() < 1e-8, "{} {}", fall.ratio, ours / kit);
+        assert!((figures.area.ratio - 12.7008 / 30.8448).abs() < 1e-12);
+        assert!((figures.corners[1].leakage.ratio - 0.5).abs() < 1e-12);
+        let energy = value(&figures, 0, "fall_energy");
+        assert!((energy.kit - 0.02).abs() < 1e-12);
+        assert!(energy.ratio > 0.7 && energy.ratio < 0.8, "{}", energy.ratio);
+    }
+
+    #[test]
+    fn the_figures_file_holds_every_figure() {
+        let figures = figures("crt_ce2_x1", &libraries(OURS, KIT)).unwrap();
+        let provenance = Provenance { command: "crest datasheet crt_ce2_x1".into(), commit: "abc1234".into() };
+        let text = figures_text(&figures, &provenance);
+        let lines: Vec<(&str, &str)> = text.lines().filter(|l| !l.starts_with('#')).map(|l| l.split_once(" = ").unwrap()).map(|(n, v)| (n.trim(), v)).collect();
+        let get = |name: &str| lines.iter().find(|(n, _)| *n == name).map(|(_, v)| *v).unwrap_or_else(|| panic!("no {name}"));
+        assert_eq!(get("typ.A_Y.rise_delay_kit_ns"), "0.2");
+        assert_eq!(get("slow.leakage_ratio"), "0.5");
+        assert_eq!(get("load_pf"), "0.0234");
+        assert_eq!(get("typ.pin.A.capacitance_pf"), "0.0026");
+        assert!(get("typ.A_Y.fall_energy_pj").starts_with("0.01"));
+        assert_eq!(lines.iter().filter(|(n, _)| n.ends_with("_ratio")).count(), 1 + 2 * 7);
+        let page = markdown(&figures, &libraries(OURS, KIT), &provenance, "crt_ce2_x1.png");
+        assert!(page.contains("## 4. Timing and power"));
+        assert!(page.contains("![Layout of crt_ce2_x1](crt_ce2_x1.png)"));
+        assert!(page.contains("at commit abc1234"));
+        assert!(page.contains("| 0   | 0   | 0         |"), "{page}");
+    }
+
+    #[test]
+    fn a_missing_cell_arc_or_file_fails_with_a_message() {
+        let error = figures("crt_ce2_x1", &libraries(&OURS.replace("crt_ce2_x1", "other"), KIT)).err().unwrap();
+        assert!(error.contains("no cell crt_ce2_x1") && error.contains("ours_typ.lib"), "{error}");
+        let error = figures("crt_ce2_x1", &libraries(OURS, &KIT.replace("sg13g2_dlhq_1", "other"))).err().unwrap();
+        assert!(error.contains("no cell sg13g2_dlhq_1"), "{error}");
+        let error = figures("crt_ce2_x1", &libraries(&OURS.replace("related_pin : \"A\";\n        timing_type", "related_pin : \"B\";\n        timing_type"), KIT)).err().unwrap();
+        assert!(error.contains("no combinational timing from A"), "{error}");
+        let error = figures("crt_ce2_x1", &libraries(OURS, &KIT.replace("fall_power", "other_power"))).err().unwrap();
+        assert!(error.contains("no fall_power"), "{error}");
+        let error = figures("crt_nosuch_x1", &libraries(OURS, KIT)).err().unwrap();
+        assert!(error.contains("crt_nosuch_x1"), "{error}");
+        assert!(read_libraries(Path::new("/nonexistent/lib"), Path::new("/nonexistent/kit")).is_err());
+    }
+
+    #[test]
+    fn a_garbled_library_fails() {
+        let folder = std::env::temp_dir().join(format!("crest-datasheet-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        for corner in &CORNERS {
+            let text = OURS.replace("VDD", &corner.vdd.to_string()).replace("TEMP", &corner.temp.to_string());
+            std::fs::write(our_library_path(&folder, corner), &text).unwrap();
+            std::fs::write(kit_library_path(&folder, corner), KIT.replace("VDD", &corner.vdd.to_string()).replace("TEMP", &corner.temp.to_string())).unwrap();
+        }
+        assert!(read_libraries(&folder, &folder).is_ok());
+        std::fs::write(our_library_path(&folder, &CORNERS[1]), OURS.replace("pin (B) {", "pin (B)")).unwrap();
+        let error = read_libraries(&folder, &folder).err().unwrap();
+        assert!(error.contains("crest_slow_1p08V_125C.lib") && error.contains("line"), "{error}");
+        std::fs::write(our_library_path(&folder, &CORNERS[1]), OURS.replace("VDD", "1.2").replace("TEMP", "25")).unwrap();
+        let error = read_libraries(&folder, &folder).err().unwrap();
+        assert!(error.contains("nom_voltage is 1.2, not 1.08"), "{error}");
+        let bad_values = OURS.replace("\"0.2, 0.5\"", "\"0.2\"");
+        let error = figures("crt_ce2_x1", &libraries(&bad_values, KIT)).err().unwrap();
+        assert!(error.contains("values do not fill"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_point_off_the_table_is_refused() {
+        let narrow = OURS.replace("0.001, 0.039", "0.03, 0.039");
+        let error = figures("crt_ce2_x1", &libraries(&narrow, KIT)).err().unwrap();
+        assert!(error.contains("outside index_2"), "{error}");
+    }
+
+    #[test]
+    fn a_table_that_counts_the_pin_is_read_past_it() {
+        let kit = KIT
+            .replace("function : \"IQ\";", "function : \"IQ\";\n      rise_capacitance : 0.0045;")
+            .replacen("index_2 (\"0.001, 0.039\"); values (\"0.2, 0.2\", \"0.2, 0.2\")", "index_2 (\"0.0055, 0.0435\"); values (\"0.1, 0.3\", \"0.1, 0.3\")", 1);
+        let figures = figures("crt_ce2_x1", &libraries(OURS, &kit)).unwrap();
+        let rise = value(&figures, 0, "rise_delay");
+        // read at 0.0234 + 0.0045 pF, the same share of the way as 0.0234 on the plain axis
+        assert!((rise.kit - (0.1 + 0.2 * 0.589473684)).abs() < 1e-8, "{}", rise.kit);
+        assert_eq!(figures.corners[0].arcs[0].kit_loads.len(), 1);
+    }
+
+    #[test]
+    fn function_tables() {
+        let group = liberty_reader::parse(&OURS.replace("VDD", "1.2").replace("TEMP", "25")).unwrap();
+        let table = function_table(group.group("cell", "crt_ce2_x1").unwrap()).unwrap();
+        assert_eq!(table.inputs, ["A", "B"]);
+        assert_eq!(table.outputs, ["Y"]);
+        assert_eq!(table.rows[1], ["1", "1", "1"]);
+        assert_eq!(table.rows[2], ["0", "1", "no change"]);
+
+        let driver = r#"library (x) { cell (d) {
+          pin (Z) { direction : "output"; function : "A"; three_state : "!OE"; }
+          pin (A) { direction : "input"; }
+          pin (OE) { direction : "input"; } } }"#;
+        let group = liberty_reader::parse(driver).unwrap();
+        let table = function_table(group.group("cell", "d").unwrap()).unwrap();
+        assert_eq!(table.rows, [["0", "0", "Z"], ["0", "1", "0"], ["1", "0", "Z"], ["1", "1", "1"]]);
+
+        let levels = |a: bool, b: bool, c: bool| vec![("A".to_string(), a), ("B".to_string(), b), ("C".to_string(), c)];
+        let expression = ExpressionParser::parse("A B + !C").unwrap();
+        assert!(expression.value(&levels(true, true, true)).unwrap());
+        assert!(!expression.value(&levels(true, false, true)).unwrap());
+        assert!(ExpressionParser::parse("(A^B)'").unwrap().value(&levels(true, true, false)).unwrap());
+        assert!(ExpressionParser::parse("A &").is_err());
+        assert!(ExpressionParser::parse("(A").is_err());
+        assert!(ExpressionParser::parse("Q").unwrap().value(&levels(true, true, true)).is_err());
+    }
+
+    #[test]
+    fn figures_keep_six_digits() {
+        assert_eq!(figure(0.164607), "0.164607");
+        assert_eq!(figure(0.00715290), "0.0071529");
+        assert_eq!(figure(156.2954), "156.295");
+        assert_eq!(figure(0.5), "0.5");
+        assert_eq!(shown(0.164607), "0.1646");
+        assert_eq!(shown(12.7008), "12.70");
+    }
+}

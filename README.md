@@ -4,11 +4,12 @@ crest-tile is a library of upset-hardened leaf cells for IHP SG13G2 and the hit-
 
 ## 1. Status
 
-The first central cell, crt_ce2_x1, is drawn and passes the drawn checks of sign-off. The table below gives the cells built so far. The area is the figure `crt_ce2_x1.area_um2` of `signoff run signoff/crest.toml`, and the kit cell's area is taken from its LEF.
+The central cells crt_ce2_x1 and crt_rdz_x2 are drawn, characterised at the typical and slow corners, and pass every drawn and models check of sign-off. The table below gives the cells built so far. The areas are the figures `CELL.area_um2` of `signoff run signoff/crest.toml`, and the kit cell's area is taken from its LEF. Delay, energy and leakage beside the kit cell are given in each cell's datasheet in `doc/datasheets/`.
 
 | cell | function | sites | area (um²) | kit cell for comparison | its area (um²) |
 |---|---|---|---|---|---|
 | crt_ce2_x1 | two-input C-element with keeper | 7 | 12.70 | sg13g2_dlhq_1 | 30.84 |
+| crt_rdz_x2 | three-state column read-out driver, drive 2 | 9 | 16.33 | sg13g2_ebufn_2 | 18.14 |
 
 Everything that is not met or not built yet is listed, one row each with its reason, in `signoff/pending`, which CI prints on every run.
 
@@ -18,10 +19,10 @@ A fresh machine of the project's kind has the tools of section 3. Two commands a
 
 | command | what it does |
 |---|---|
-| `make` | builds the generator and draws every cell from the default spec (`spec/hitcnt.toml`) into `build/` (GDS, LEF, CDL) |
-| `make test` | runs the unit tests, the spec-file tests, the read-back test and `signoff run signoff/crest.toml` |
+| `make` | builds the generator, draws every cell from the default spec (`spec/hitcnt.toml`) and writes its views into `build/`: GDS, LEF and CDL, the netlist of `signoff extract`, Liberty at both corners from `crest char`, and the Verilog models |
+| `make test` | runs the unit tests, the spec-file and read-back tests, the second-simulation checks of the Liberty and the datasheets, and `signoff run signoff/crest.toml` |
 
-`make views` copies the built LEF and CDL into the committed `lef/` and `cdl/` folders. Sign-off holds the committed copies to the rebuilt ones, so they must be refreshed after a layout change.
+`make views` copies the built LEF, CDL, Liberty and Verilog into the committed `lef/`, `cdl/`, `lib/` and `verilog/` folders. Sign-off holds the committed copies to the rebuilt ones, so they must be refreshed after a change to a layout, a schematic or the characteriser. `make datasheets` regenerates the pages and layout pictures in `doc/datasheets/`.
 
 ## 3. Tools
 
@@ -30,8 +31,10 @@ The project needs the tools below. CI (`.ci/run`) installs the Debian packages i
 | tool | use |
 |---|---|
 | Rust (cargo) | the generator (`crest`) and its tests |
-| KLayout with its Python module (`$PYTHON_EXE`) | read-back dump, DRC through sign-off |
-| ngspice, Magic, Netgen | simulation, extraction and LVS through sign-off |
+| KLayout with its Python module (`$PYTHON_EXE`, else `python3` on the PATH) | read-back dump, layout pictures, DRC through sign-off |
+| ngspice | characterisation (`crest char`) and the second-simulation checks |
+| Magic, Netgen | extraction and LVS through sign-off |
+| Python 3 (standard library) | the datasheet hand check |
 | `signoff` | the project's sign-off |
 | the ihp-sg13g2 PDK under `$PDK_ROOT` | rules, layers, models and reference cells |
 
@@ -50,6 +53,9 @@ Every technology value is read from the PDK when the generator runs, and `crest 
 | all other layers | `libs.tech/klayout/tech/sg13g2.lyp` |
 | row template | `libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds`, cell sg13g2_inv_1 |
 | site | `libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, SITE CoreSite |
+| Metal1 track pitch and offset | `libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef` |
+| device models | `libs.tech/ngspice/models/cornerMOSlv.lib` (sections mos_tt and mos_ss) and the compiled models in `libs.tech/ngspice/osdi` |
+| kit cells for comparison | `libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` and `..._slow_1p08V_125C.lib` |
 
 The stream map names only the metal, via and label layers, so the diffusion, poly, well and implant layers are read from the layer properties file. A layer that both files name must have the same number in both, or the generator stops. A missing or unreadable PDK file stops the generator with a message that names the file.
 
@@ -80,7 +86,36 @@ crt_ce2_x1 is a two-input C-element. Y follows A and B when they agree and holds
 
 The schematic in `cells/crt_ce2_x1/crt_ce2_x1.spice` is circuit source, written apart from the layout. The generator draws the devices of that schematic, and LVS holds the two to each other.
 
-## 7. Layout of the repository
+## 7. crt_rdz_x2
+
+crt_rdz_x2 drives the column read-out line. Z follows A while OE is high and floats while OE is low. A and OE are inverted into an and oen, and the output stage is two series stacks on either side of a shared Z contact, with the enable devices (OE on the NMOS side, oen on the PMOS side) at the rails and the data devices (gate an) at Z. Each stack is 1.12 um wide on the PMOS side and 0.74 um on the NMOS side, so the stage matches a drive-2 inverter. The pins are listed below.
+
+| pin | direction | track (um) |
+|---|---|---|
+| A | input | 0.48 |
+| OE | input | 2.88 |
+| Z | three-state output | 2.40 |
+| VDD, VSS | supply rails | |
+
+## 8. Characterisation
+
+`crest char` characterises every cell at the corners of `signoff/crest.limits.toml` on the netlist that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's device models, and writes one Liberty file per corner (`build/lib/crest_typ_1p20V_25C.lib` and `build/lib/crest_slow_1p08V_125C.lib`). The units, thresholds (delay at 50%, slew from 20 to 80%) and 7 by 7 axes are the kit's. The load axis of a drive-2 cell is doubled, as the kit scales its stronger cells. Each table runs in one ngspice process that steps through its 49 points, one thread per process, in its own folder under `build/runs/char`, on as many workers as there are cores. The command prints the number of ngspice runs, simulations and CPU seconds of each cell and corner.
+
+The figures are defined as follows.
+
+| figure | definition |
+|---|---|
+| delay and slew | The input is a straight ramp and the output drives a capacitor. The cell is walked into the arc's state by input vectors held 2 ns each. |
+| enable | As a delay, with the output held at the other rail until the enable edge begins. |
+| disable | The output is held at half the supply by a source. The delay runs from the enable pin's 50% point until the source's current has fallen to 10% of what the driver gave, and the slew is the fall of that current from 80% to 20%. Neither depends on the load. |
+| internal energy | Energy from VDD over the edge, less leakage over the window, and less C V² of the load when the output rises. |
+| input capacitance | Charge drawn from the input's source over the edge at the lightest point, divided by the swing, for each direction. |
+| three-state output capacitance | Charge over swing of a ramp forced onto the output with the driver off. |
+| leakage | VDD power at a DC operating point of each state. A stored level is steered by a nodeset on the output. |
+
+A C-element holds its state without a clock, so crt_ce2_x1 is modelled with a statetable. `crest verilog` writes each Verilog model from the typical Liberty file, a sequential primitive for a statetable and an assignment for a function, with specify delays at an input slew of 0.0966 ns and a load of 0.0234 pF per unit of drive. sign-off does not simulate disable arcs or compare the three-state output's capacitance, so `make char-check` compares both with ngspice's own measures at one point (the disable delays within 5% or 2 ps, the capacitance with an AC run within 20%). `make datasheet-check` compares each datasheet's delays, slews and energies with a second ngspice run and recomputes its ratios from the kit's Liberty text.
+
+## 9. Layout of the repository
 
 The folders are listed below.
 
@@ -89,11 +124,12 @@ The folders are listed below.
 | `crates/geom` | shapes, cells, instances and arrays, transforms, GDS writer, rule-aware builders, gds21 read-back dump |
 | `crates/sg13g2` | PDK reader, row frame, contact and pad builders |
 | `crates/cells` | one generator per cell |
-| `crates/views` | LEF and CDL writers |
+| `crates/char` | cell models for characterisation, ngspice decks and runner, measures, Liberty writer and reader |
+| `crates/views` | LEF, CDL, Verilog and datasheet writers |
 | `crates/crest` | the `crest` command and the spec reader |
 | `cells/` | schematics |
-| `lef/`, `cdl/`, `verilog/` | committed views |
-| `scripts/` | KLayout read-back dump, read-back comparison, stage timer |
+| `lef/`, `cdl/`, `lib/`, `verilog/` | committed views |
+| `scripts/` | KLayout read-back dump and layout picture, read-back comparison, stage timer |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | read-back and command-line tests, with their input cases in `tests/cases/` |
-| `doc/` | design review table |
+| `tests/` | command-line, read-back and datasheet tests, with their input cases in `tests/cases/` |
+| `doc/` | design review table, datasheets |
