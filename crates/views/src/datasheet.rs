@@ -533,7 +533,8 @@ pub fn provenance(command: &str) -> Provenance {
         let output = Command::new("git").args(args).output().ok()?;
         output.status.success().then(|| String::from_utf8_lossy(&output.stdout).trim().to_string())
     };
-    let commit = match (git(&["rev-parse", "--short", "HEAD"]), git(&["status", "--porcelain"])) {
+    // the pages and pictures themselves are left out, so that a regenerated set still names a clean commit
+    let commit = match (git(&["rev-parse", "--short", "HEAD"]), git(&["status", "--porcelain", "--", ".", ":(exclude)doc/datasheets"])) {
         (Some(hash), Some(status)) if status.is_empty() => hash,
         (Some(hash), Some(_)) => format!("{hash} plus uncommitted changes"),
         _ => "an unknown commit (git did not answer)".to_string(),
