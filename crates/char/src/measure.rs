@@ -188,6 +188,20 @@ mod tests {
     }
 
     #[test]
+    fn the_settled_level_is_judged_at_ten_percent() {
+        let point = Point { slew: 0.6e-9, load: 1e-15 };
+        let ends = |level: f64| format!(" time v(a) v(y) i(vvdd) i(va)\n 0 0 1 0 0\n 1e-9 0 1 0 0\n 2e-9 1 {level} 0 0\n 4e-9 1 {level} 0 0\n");
+        let just_in = Wave::parse(&ends(0.095)).unwrap();
+        assert!(transition(&just_in, &probes(), 1.0, 1e-9, Edge::Rise, Edge::Fall, &point).is_ok());
+        let just_out = Wave::parse(&ends(0.105)).unwrap();
+        assert!(transition(&just_out, &probes(), 1.0, 1e-9, Edge::Rise, Edge::Fall, &point).unwrap_err().contains("ends at"));
+        let starts = |level: f64| format!(" time v(a) v(y) i(vvdd) i(va)\n 0 0 {level} 0 0\n 1e-9 0 {level} 0 0\n 2e-9 1 0 0 0\n 4e-9 1 0 0 0\n");
+        assert!(transition(&Wave::parse(&starts(0.905)).unwrap(), &probes(), 1.0, 1e-9, Edge::Rise, Edge::Fall, &point).is_ok());
+        let error = transition(&Wave::parse(&starts(0.895)).unwrap(), &probes(), 1.0, 1e-9, Edge::Rise, Edge::Fall, &point).unwrap_err();
+        assert!(error.contains("when the edge starts"), "{error}");
+    }
+
+    #[test]
     fn a_missing_vector_fails() {
         let text = " time v(a) v(z) i(vvdd) i(va)\n 0 0 1 0 0\n 4e-9 1 0 0 0\n";
         let point = Point { slew: 0.6e-9, load: 1e-15 };
@@ -218,6 +232,19 @@ mod tests {
         assert!(disable(&wave, &probes, "i(vhold)", 1.0, 1e-9, Edge::Fall).unwrap_err().contains("still flows"));
         let weak = " time v(oe) i(vhold)\n 0 1 -1e-8\n 4e-9 0 0\n";
         assert!(disable(&Wave::parse(weak).unwrap(), &probes, "i(vhold)", 1.0, 1e-9, Edge::Fall).unwrap_err().contains("only"));
+    }
+
+    #[test]
+    fn disable_limits_are_sharp() {
+        let probes = Probes { input: "v(oe)", output: "v(oe)", supply: "i(vhold)", input_source: "i(vhold)" };
+        let run = |driven: f64, rest: f64| {
+            let text = format!(" time v(oe) i(vhold)\n 0 1 {driven}\n 1e-9 1 {driven}\n 2e-9 0 0\n 3e-9 0 {rest}\n 4e-9 0 {rest}\n");
+            disable(&Wave::parse(&text).unwrap(), &probes, "i(vhold)", 1.0, 1e-9, Edge::Fall)
+        };
+        assert!(run(1.01e-6, 0.0).is_ok());
+        assert!(run(0.99e-6, 0.0).unwrap_err().contains("only"));
+        assert!(run(-1e-4, -0.95e-5).is_ok());
+        assert!(run(-1e-4, -1.05e-5).unwrap_err().contains("still flows"));
     }
 
     #[test]
