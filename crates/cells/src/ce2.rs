@@ -6,7 +6,7 @@ use geom::{Cell, Coord, Point, Rect};
 use sg13g2::devices::{contact_column, contact_strap, poly_contact, row_frame, Layers, Rules};
 use sg13g2::Tech;
 
-use crate::{Direction, Pin, RowCell};
+use crate::{Direction, RowCell};
 
 // ------------------------------------------------------------------------------
 // Device sizes, as in the schematic
@@ -180,23 +180,12 @@ pub fn build(tech: &Tech, sites: u32) -> Result<RowCell, String> {
 
     let input_gate = (NMOS_WIDTH + PMOS_WIDTH) * gate;
     let output_drain = (activ_right - gate_x - gate) * (NMOS_WIDTH + PMOS_WIDTH);
-    let mut pins = Vec::new();
     let signals = [
         ("A", Direction::Input, a_metal, input_gate, 0),
         ("B", Direction::Input, b_metal, input_gate, 0),
         ("Y", Direction::Output, y_strap, 0, output_drain),
     ];
-    for (name, direction, rect, gate_area, diffusion_area) in signals {
-        cell.net_rect(layers.metal1_pin, rect, name);
-        cell.label(layers.metal1_text, rect.centre(), name);
-        pins.push(Pin { name: name.to_string(), direction, shapes: vec![(layers.metal1, rect)], gate_area, diffusion_area });
-    }
-    let half = row.rail_width / 2;
-    for (name, y) in [("VDD", row.height), ("VSS", 0)] {
-        let rail = Rect::new(0, y - half, width, y + half);
-        let shapes = vec![(layers.metal1, rail)];
-        pins.push(Pin { name: name.to_string(), direction: Direction::Inout, shapes, gate_area: 0, diffusion_area: 0 });
-    }
+    let pins = crate::pins(&mut cell, tech, width, &signals);
 
     Ok(RowCell { cell, width, height: row.height, pins })
 }

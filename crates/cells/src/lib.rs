@@ -38,6 +38,29 @@ pub struct RowCell {
 
 pub type PinTracks = BTreeMap<String, Coord>;
 
+/// A signal pin as drawn: name, direction, its Metal1 rectangle, and the gate and drain
+/// areas behind it in nm².
+pub type SignalPin<'a> = (&'a str, Direction, Rect, i64, i64);
+
+/// Marks each signal's Metal1 rectangle as a pin with its label, and adds the two rails,
+/// in the order given, which must be the schematic's.
+pub fn pins(cell: &mut Cell, tech: &Tech, width: Coord, signals: &[SignalPin]) -> Vec<Pin> {
+    let layers = sg13g2::devices::Layers::new(tech);
+    let row = &tech.row;
+    let mut pins = Vec::new();
+    for &(name, direction, rect, gate_area, diffusion_area) in signals {
+        cell.net_rect(layers.metal1_pin, rect, name);
+        cell.label(layers.metal1_text, rect.centre(), name);
+        pins.push(Pin { name: name.to_string(), direction, shapes: vec![(layers.metal1, rect)], gate_area, diffusion_area });
+    }
+    let half = row.rail_width / 2;
+    for (name, y) in [("VDD", row.height), ("VSS", 0)] {
+        let rail = Rect::new(0, y - half, width, y + half);
+        pins.push(Pin { name: name.to_string(), direction: Direction::Inout, shapes: vec![(layers.metal1, rail)], gate_area: 0, diffusion_area: 0 });
+    }
+    pins
+}
+
 pub const CELLS: [&str; 2] = ["crt_ce2_x1", "crt_rdz_x2"];
 
 pub fn build(name: &str, tech: &Tech, sites: u32, tracks: &PinTracks) -> Result<RowCell, String> {

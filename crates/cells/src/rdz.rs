@@ -7,7 +7,7 @@ use geom::{Cell, Coord, Point, Rect};
 use sg13g2::devices::{contact_column, contact_strap, poly_contact, row_frame, Layers, Rules};
 use sg13g2::Tech;
 
-use crate::{Direction, Pin, RowCell};
+use crate::{Direction, RowCell};
 
 // ------------------------------------------------------------------------------
 // Device sizes, as in the schematic
@@ -310,22 +310,15 @@ pub fn build(tech: &Tech, sites: u32) -> Result<RowCell, String> {
     let input_gate = (NMOS_WIDTH + PMOS_WIDTH) * gate;
     let enable_gate = (3 * NMOS_WIDTH + PMOS_WIDTH) * gate;
     let output_drain = (gate_an_right - gate_an_left - gate) * (NMOS_WIDTH + PMOS_WIDTH);
-    let mut pins = Vec::new();
     let signals = [
         ("A", Direction::Input, a_pin, input_gate, 0),
         ("OE", Direction::Input, oe_pin, enable_gate, 0),
         ("Z", Direction::Output, z_pin, 0, output_drain),
     ];
-    for (name, direction, rect, gate_area, diffusion_area) in signals {
+    for &(name, _, rect, _, _) in &signals {
         cell.net_rect(layers.metal1, rect, name);
-        cell.net_rect(layers.metal1_pin, rect, name);
-        cell.label(layers.metal1_text, rect.centre(), name);
-        pins.push(Pin { name: name.to_string(), direction, shapes: vec![(layers.metal1, rect)], gate_area, diffusion_area });
     }
-    for (name, y) in [("VDD", row.height), ("VSS", 0)] {
-        let rail = Rect::new(0, y - half_rail, width, y + half_rail);
-        pins.push(Pin { name: name.to_string(), direction: Direction::Inout, shapes: vec![(layers.metal1, rail)], gate_area: 0, diffusion_area: 0 });
-    }
+    let pins = crate::pins(&mut cell, tech, width, &signals);
 
     Ok(RowCell { cell, width, height: row.height, pins })
 }
