@@ -379,7 +379,7 @@ library (demo) {
 
     #[test]
     fn reads_the_kit_library() {
-        let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+        let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set");
         let path = Path::new(&pdk).join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
         let library = read(&path).unwrap();
         let cell = library.group("cell", "sg13g2_inv_1").unwrap();

@@ -18,7 +18,7 @@ fn root() -> PathBuf {
 }
 
 fn pdk() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())).join("ihp-sg13g2")
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is not set")).join("ihp-sg13g2")
 }
 
 fn library() -> Group {
