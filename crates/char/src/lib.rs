@@ -9,5 +9,7 @@ pub mod liberty;
 pub mod liberty_reader;
 pub mod measure;
 pub mod model;
+pub mod polarity;
 pub mod runner;
+pub mod strike;
 pub mod wave;
