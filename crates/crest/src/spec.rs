@@ -13,6 +13,8 @@ pub const SITE_NM: i64 = 480;
 const MAX_ARRAY: u32 = 64;
 const MAX_COUNTER_WIDTH: u32 = 32;
 const RAILS: [&str; 2] = ["VDD", "VSS"];
+const MAX_CHARGE_FC: f64 = 2000.0;
+const COULOMB_PER_FC: f64 = 1.0e-15;
 
 // -----------------------------------------------------------------------------
 // Spec types
@@ -22,6 +24,7 @@ const RAILS: [&str; 2] = ["VDD", "VSS"];
 pub struct Spec {
     pub kit:    String,
     pub macro_: Macro,
+    pub inject: Inject,
     pub cells:  BTreeMap<String, CellSpec>,
 }
 
@@ -32,6 +35,22 @@ pub struct Macro {
     pub columns:       u32,
     pub rows:          u32,
     pub counter_width: u32,
+}
+
+// Charge of the long (50 ps / 200 ps) and short (0.1 ps / 3 ps) pulses
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Inject {
+    pub charge_long_fc:  f64,
+    pub charge_short_fc: f64,
+}
+
+impl Inject {
+    /// Charge of one pulse shape in coulombs, because the benches work in SI units.
+    pub fn charge(&self, long: bool) -> f64 {
+        let fc = if long { self.charge_long_fc } else { self.charge_short_fc };
+        fc * COULOMB_PER_FC
+    }
 }
 
 /// Pin positions are held as x in nm from the cell's left edge.
@@ -48,6 +67,7 @@ struct SpecFile {
     kit:    String,
     #[serde(rename = "macro")]
     macro_: Macro,
+    inject: Inject,
     cell:   BTreeMap<String, CellFile>,
 }
 
@@ -59,9 +79,10 @@ struct CellFile {
 }
 
 // Keys of the structs above, all required
-const TOP_KEYS:   &[&str] = &["kit", "macro", "cell"];
-const MACRO_KEYS: &[&str] = &["name", "columns", "rows", "counter_width"];
-const CELL_KEYS:  &[&str] = &["sites", "pins"];
+const TOP_KEYS:    &[&str] = &["kit", "macro", "inject", "cell"];
+const MACRO_KEYS:  &[&str] = &["name", "columns", "rows", "counter_width"];
+const INJECT_KEYS: &[&str] = &["charge_long_fc", "charge_short_fc"];
+const CELL_KEYS:   &[&str] = &["sites", "pins"];
 
 // -----------------------------------------------------------------------------
 // Loading
@@ -81,13 +102,14 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
 
     check_kit(&file.kit, origin)?;
     check_macro(&file.macro_, origin)?;
+    check_inject(&file.inject, origin)?;
 
     let mut cells = BTreeMap::new();
     for (name, cell) in &file.cell {
         cells.insert(name.clone(), check_cell(name, cell, origin)?);
     }
 
-    Ok(Spec { kit: file.kit, macro_: file.macro_, cells })
+    Ok(Spec { kit: file.kit, macro_: file.macro_, inject: file.inject, cells })
 }
 
 fn parse_error(err: toml::de::Error, origin: &str) -> String {
@@ -104,6 +126,9 @@ fn check_keys(table: &toml::Table, origin: &str) -> Result<(), String> {
     check_table(table, "", TOP_KEYS, origin)?;
     if let Some(toml::Value::Table(macro_)) = table.get("macro") {
         check_table(macro_, "macro", MACRO_KEYS, origin)?;
+    }
+    if let Some(toml::Value::Table(inject)) = table.get("inject") {
+        check_table(inject, "inject", INJECT_KEYS, origin)?;
     }
     if let Some(toml::Value::Table(cells)) = table.get("cell") {
         for (name, cell) in cells {
@@ -167,6 +192,22 @@ fn check_macro(spec: &Macro, origin: &str) -> Result<(), String> {
     for (key, value, max) in limits {
         if value == 0 || value > max {
             return Err(format!("{origin}: macro.{key} = {value} must lie between 1 and {max}"));
+        }
+    }
+    Ok(())
+}
+
+// The top of the range is the top of the critical-charge search (2 pC).
+fn check_inject(spec: &Inject, origin: &str) -> Result<(), String> {
+    let charges = [
+        ("charge_long_fc",  spec.charge_long_fc),
+        ("charge_short_fc", spec.charge_short_fc),
+    ];
+    for (key, value) in charges {
+        if !(value.is_finite() && value > 0.0 && value <= MAX_CHARGE_FC) {
+            return Err(format!(
+                "{origin}: inject.{key} = {value} must lie above 0 fC and at most {MAX_CHARGE_FC} fC"
+            ));
         }
     }
     Ok(())
@@ -244,20 +285,25 @@ mod tests {
 
     // Expected failures
     const BAD: &[(&str, &[&str])] = &[
-        ("bad_kit_missing.toml",      &["required key kit is missing"]),
-        ("bad_kit_nokit.toml",        &["kit = \"nokit\"", "ihp-sg13g2"]),
-        ("bad_syntax.toml",           &["TOML parse error", "counter_width"]),
-        ("bad_unknown_key.toml",      &["macro.pitch = 0.48 is not a known key", "counter_width"]),
-        ("bad_columns_zero.toml",     &["macro.columns = 0"]),
-        ("bad_rows_65.toml",          &["macro.rows = 65"]),
-        ("bad_counter_width_33.toml", &["macro.counter_width = 33"]),
-        ("bad_sites_zero.toml",       &["cell.crt_ce2_x1.sites = 0"]),
-        ("bad_pin_off_grid.toml",     &["cell.crt_ce2_x1.pins.B = 0.5 um", "grid"]),
-        ("bad_pin_at_zero.toml",      &["cell.crt_ce2_x1.pins.A = 0 um", "strictly"]),
-        ("bad_pin_right_edge.toml",   &["cell.crt_ce2_x1.pins.Y = 2.88 um", "strictly"]),
-        ("bad_pin_same_track.toml",   &["cell.crt_ce2_x1.pins.Y = 1.44 um", "pin B"]),
-        ("bad_pin_rail.toml",         &["cell.crt_ce2_x1.pins.VDD = 0.96 um", "rail"]),
-        ("bad_pin_case.toml",         &["cell.crt_ce2_x1.pins.a = 1.44 um", "pin A"]),
+        ("bad_kit_missing.toml",        &["required key kit is missing"]),
+        ("bad_kit_nokit.toml",          &["kit = \"nokit\"", "ihp-sg13g2"]),
+        ("bad_syntax.toml",             &["TOML parse error", "counter_width"]),
+        ("bad_unknown_key.toml",        &["macro.pitch = 0.48 is not a known key", "counter_width"]),
+        ("bad_columns_zero.toml",       &["macro.columns = 0"]),
+        ("bad_rows_65.toml",            &["macro.rows = 65"]),
+        ("bad_counter_width_33.toml",   &["macro.counter_width = 33"]),
+        ("bad_sites_zero.toml",         &["cell.crt_ce2_x1.sites = 0"]),
+        ("bad_pin_off_grid.toml",       &["cell.crt_ce2_x1.pins.B = 0.5 um", "grid"]),
+        ("bad_pin_at_zero.toml",        &["cell.crt_ce2_x1.pins.A = 0 um", "strictly"]),
+        ("bad_pin_right_edge.toml",     &["cell.crt_ce2_x1.pins.Y = 2.88 um", "strictly"]),
+        ("bad_pin_same_track.toml",     &["cell.crt_ce2_x1.pins.Y = 1.44 um", "pin B"]),
+        ("bad_pin_rail.toml",           &["cell.crt_ce2_x1.pins.VDD = 0.96 um", "rail"]),
+        ("bad_pin_case.toml",           &["cell.crt_ce2_x1.pins.a = 1.44 um", "pin A"]),
+        ("bad_inject_missing.toml",     &["required key inject is missing"]),
+        ("bad_inject_unknown_key.toml", &["inject.charge_fc = 100 is not a known key", "charge_short_fc"]),
+        ("bad_charge_zero.toml",        &["inject.charge_long_fc = 0 must lie above 0 fC"]),
+        ("bad_charge_negative.toml",    &["inject.charge_short_fc = -1 must lie above 0 fC"]),
+        ("bad_charge_over.toml",        &["inject.charge_short_fc = 2000.5", "at most 2000 fC"]),
     ];
 
     // Cases at the limits, with the value that must survive loading
@@ -269,6 +315,9 @@ mod tests {
         ("good_pin_last_site.toml",    |spec| {
             let cell = &spec.cells["crt_ce2_x1"];
             cell.pins["Y"] == (i64::from(cell.sites) - 1) * SITE_NM
+        }),
+        ("good_charge_2000.toml",      |spec| {
+            spec.inject.charge_long_fc == 2000.0 && spec.inject.charge_short_fc == 2000.0
         }),
     ];
 
@@ -325,16 +374,25 @@ mod tests {
         assert_eq!(spec.macro_.rows, 4);
         assert_eq!(spec.macro_.counter_width, 8);
         assert!(!spec.cells.is_empty());
+        assert!(spec.inject.charge_long_fc > 0.0, "{:?}", spec.inject);
+        assert!(spec.inject.charge_short_fc > 0.0, "{:?}", spec.inject);
     }
 
-    // Rounding to the nm grid
+    // Inline specs
     fn with_pin(value: &str) -> String {
         format!(
             "kit = \"ihp-sg13g2\"\n\
              [macro]\nname = \"m\"\ncolumns = 1\nrows = 1\ncounter_width = 1\n\
+             [inject]\ncharge_long_fc = 150\ncharge_short_fc = 60\n\
              [cell.c]\nsites = 4\npins = {{ A = {value} }}\n"
         )
     }
+
+    fn with_charge(value: &str) -> String {
+        with_pin("0.48").replace("charge_long_fc = 150", &format!("charge_long_fc = {value}"))
+    }
+
+    // Rounding to the nm grid
 
     #[test]
     fn pin_rounds_to_nearest_nm() {
@@ -349,10 +407,11 @@ mod tests {
     #[test]
     fn missing_key_is_named_in_full() {
         let cases = [
-            ("columns = 1\n",       "macro.columns"),
-            ("counter_width = 1\n", "macro.counter_width"),
-            ("sites = 4\n",         "cell.c.sites"),
-            ("kit = \"ihp-sg13g2\"\n", "kit"),
+            ("columns = 1\n",           "macro.columns"),
+            ("counter_width = 1\n",     "macro.counter_width"),
+            ("sites = 4\n",             "cell.c.sites"),
+            ("charge_short_fc = 60\n",  "inject.charge_short_fc"),
+            ("kit = \"ihp-sg13g2\"\n",  "kit"),
         ];
         for (line, key) in cases {
             let text = with_pin("0.48");
@@ -365,10 +424,11 @@ mod tests {
     #[test]
     fn unknown_key_is_named_in_full() {
         let cases = [
-            ("rows = 1\n",  "rowz = 1\n",           "macro.rowz = 1",           "in [macro]"),
-            ("sites = 4\n", "site = 4\n",           "cell.c.site = 4",          "in [cell.c]"),
-            ("[macro]\n",   "[macros]\n",           "macros is not a known key", "at the top level"),
-            ("kit = ",      "pitch = 0.48\nkit = ", "pitch = 0.48",             "at the top level"),
+            ("rows = 1\n",             "rowz = 1\n",                            "macro.rowz = 1",            "in [macro]"),
+            ("sites = 4\n",            "site = 4\n",                            "cell.c.site = 4",           "in [cell.c]"),
+            ("charge_short_fc = 60\n", "charge_short_fc = 60\ncharge_fc = 1\n", "inject.charge_fc = 1",      "in [inject]"),
+            ("[macro]\n",              "[macros]\n",                            "macros is not a known key", "at the top level"),
+            ("kit = ",                 "pitch = 0.48\nkit = ",                  "pitch = 0.48",              "at the top level"),
         ];
         for (line, replacement, named, place) in cases {
             let text = with_pin("0.48");
@@ -385,5 +445,27 @@ mod tests {
         assert!(parse(&text, "inline").unwrap_err().contains("grid"));
         let text = with_pin("24").replace("sites = 4", "sites = 100");
         assert_eq!(parse(&text, "inline").unwrap().cells["c"].pins["A"], 50 * SITE_NM);
+    }
+
+    // Charge range and units
+    #[test]
+    fn charge_limits_hold() {
+        let spec = parse(&with_charge("2000"), "inline").unwrap();
+        assert_eq!(spec.inject.charge_long_fc, MAX_CHARGE_FC);
+        assert!(parse(&with_charge("1e-3"), "inline").is_ok());
+        assert!(parse(&with_charge("2000.001"), "inline").unwrap_err().contains("inject.charge_long_fc = 2000.001"));
+        assert!(parse(&with_charge("0.0"), "inline").unwrap_err().contains("inject.charge_long_fc = 0 "));
+        assert!(parse(&with_charge("-0.0"), "inline").unwrap_err().contains("inject.charge_long_fc = -0 "));
+        assert!(parse(&with_charge("nan"), "inline").unwrap_err().contains("inject.charge_long_fc = NaN"));
+        assert!(parse(&with_charge("inf"), "inline").unwrap_err().contains("inject.charge_long_fc = inf"));
+        assert!(parse(&with_charge("\"150\""), "inline").unwrap_err().contains("charge_long_fc"));
+        assert!(parse(&with_charge("true"), "inline").unwrap_err().contains("charge_long_fc"));
+    }
+
+    #[test]
+    fn charge_is_in_coulombs() {
+        let spec = parse(&with_pin("0.48"), "inline").unwrap();
+        assert!((spec.inject.charge(true) - 150.0e-15).abs() < 1.0e-24);
+        assert!((spec.inject.charge(false) - 60.0e-15).abs() < 1.0e-24);
     }
 }

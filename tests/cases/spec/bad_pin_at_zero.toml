@@ -11,6 +11,10 @@ columns       = 4
 rows          = 4
 counter_width = 8
 
+[inject]
+charge_long_fc  = 150
+charge_short_fc = 60
+
 [cell.crt_ce2_x1]
 sites = 6
 pins  = { A = 0.0, B = 1.44, Y = 2.40 }

@@ -12,6 +12,10 @@ rows          = 4
 counter_width = 8
 pitch         = 0.48
 
+[inject]
+charge_long_fc  = 150
+charge_short_fc = 60
+
 [cell.crt_ce2_x1]
 sites = 6
 pins  = { A = 0.48, B = 1.44, Y = 2.40 }

@@ -1,0 +1,20 @@
+# ==============================================================================
+# bad_charge_over.toml  short pulse charge just past 2 pC
+# ==============================================================================
+# expect: inject.charge_short_fc 2000.5
+
+kit = "ihp-sg13g2"
+
+[macro]
+name          = "crt_hitcnt_4x4"
+columns       = 4
+rows          = 4
+counter_width = 8
+
+[inject]
+charge_long_fc  = 150
+charge_short_fc = 2000.5
+
+[cell.crt_ce2_x1]
+sites = 6
+pins  = { A = 0.48, B = 1.44, Y = 2.40 }

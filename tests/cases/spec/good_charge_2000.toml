@@ -1,0 +1,19 @@
+# ==============================================================================
+# good_charge_2000.toml  largest allowed charge on both pulses
+# ==============================================================================
+
+kit = "ihp-sg13g2"
+
+[macro]
+name          = "crt_hitcnt_4x4"
+columns       = 4
+rows          = 4
+counter_width = 8
+
+[inject]
+charge_long_fc  = 2000
+charge_short_fc = 2000
+
+[cell.crt_ce2_x1]
+sites = 6
+pins  = { A = 0.48, B = 1.44, Y = 2.40 }
