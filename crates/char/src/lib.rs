@@ -12,4 +12,5 @@ pub mod model;
 pub mod polarity;
 pub mod runner;
 pub mod strike;
+pub mod upset;
 pub mod wave;

@@ -9,6 +9,7 @@ use sg13g2::devices::Layers;
 use sg13g2::Tech;
 use views::lef::MetalLayer;
 
+mod bench;
 mod spec;
 
 const USAGE: &str = "usage:
@@ -20,6 +21,11 @@ const USAGE: &str = "usage:
   crest verilog [--lib FILE] [--out DIR]  write each cell's Verilog model from a Liberty file
   crest datasheet [--lib DIR] [--out DIR] [--figures DIR] [CELL ...]
                                           write each cell's datasheet beside its kit cell
+  crest paper [--spec FILE] [--template FILE] [--jobs N]
+                                          the paper bench of crt_tnul_x1, run by signoff
+  crest strike levels|paper|section4|flip [--corner NAME] [--netlist FILE] [--spec FILE]
+               [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]
+                                          strike cases of crt_tnul_x1 outside signoff
   crest dump FILE.gds                     canonical dump of a GDS, read with gds21";
 
 fn main() -> ExitCode {
@@ -34,6 +40,8 @@ fn main() -> ExitCode {
         Some("char") => characterise(&args[1..]),
         Some("verilog") => verilog(&args[1..]),
         Some("datasheet") => datasheet(&args[1..]),
+        Some("paper") => bench::paper(&args[1..]),
+        Some("strike") => bench::strike(&args[1..]),
         Some("dump") => dump(&args[1..]),
         _ => Err(USAGE.to_string()),
     };
