@@ -348,8 +348,12 @@ fn flip(setup: &Setup) -> Result<(), String> {
 
 /// DC levels of the storage nodes and the pin in each stored state, with the gate
 /// closed and D at the complement. Nodesets steer the operating point to the state.
+/// A stacked node is set below VDD and every other high node at VDD, because with
+/// every high node at 0.75 VDD the slow corner's point fell into the other state.
 fn dc_levels(setup: &Setup, high: &[BTreeMap<String, bool>; 2]) -> Result<[BTreeMap<String, f64>; 2], String> {
     let bench = &setup.bench;
+    let nets = polarity::diffusions(&setup.netlist_text, CELL)?;
+    let stacked = |node: &str| nets.get(node).is_some_and(|d| d.nmos && !d.pmos);
     let mut result = [BTreeMap::new(), BTreeMap::new()];
     for (index, stored_one) in [false, true].into_iter().enumerate() {
         let vdd = bench.vdd;
@@ -359,7 +363,14 @@ fn dc_levels(setup: &Setup, high: &[BTreeMap<String, bool>; 2]) -> Result<[BTree
         deck += &format!("vd d 0 {}\nvg gate 0 0\n", if stored_one { 0.0 } else { vdd });
         let nodesets: Vec<String> = high[index]
             .iter()
-            .map(|(node, level)| format!("v(xdut.{node})={}", if *level { 0.75 * vdd } else { 0.0 }))
+            .map(|(node, level)| {
+                let volts = match (*level, stacked(node)) {
+                    (false, _) => 0.0,
+                    (true, true) => 0.75 * vdd,
+                    (true, false) => vdd,
+                };
+                format!("v(xdut.{node})={volts}")
+            })
             .collect();
         deck += &format!(".nodeset {}\n.control\nop\n", nodesets.join(" "));
         let mut names = Vec::new();
