@@ -8,7 +8,7 @@ CREST   := target/release/crest
 STAGE   := scripts/stage.sh
 CARGO   ?= cargo
 
-.PHONY: all library extract liberty models views datasheets test unit cli readback char-check datasheet-check signoff pending clean
+.PHONY: all library extract liberty models views datasheets tnul-study test unit cli readback char-check strike-check datasheet-check signoff pending clean
 
 all: models
 
@@ -48,11 +48,24 @@ datasheets: models
 	done
 	$(STAGE) datasheets $(CREST) datasheet --lib $(BUILD)/lib --out doc/datasheets --figures $(BUILD)/datasheets
 
+# Strike cases of the crt_tnul_x1 schematic at both corners, for its
+# reconstruction document. Not part of CI: the flip searches take minutes.
+STUDY   ?= $(BUILD)/study
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+
+tnul-study: $(CREST)
+	mkdir -p $(STUDY)
+	for corner in $(CORNERS); do \
+	    for set in levels degraded paper section4 flip; do \
+	        $(STAGE) $$set-$$corner $(CREST) strike $$set --corner $$corner > $(STUDY)/$$set-$$corner.txt || exit 1; \
+	    done; \
+	done
+
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit cli readback char-check datasheet-check signoff
+test: unit cli readback char-check strike-check datasheet-check signoff
 
 unit: $(CREST)
 	$(STAGE) unit $(CARGO) test --release --locked --lib --bins
@@ -69,6 +82,11 @@ readback: library
 # Liberty figures that sign-off never simulates, against ngspice's own measures
 char-check: models
 	$(STAGE) char-check $(CARGO) test --release --locked -p char --test second_simulation -- --ignored
+
+# The latch against its reconstruction document and the paper's lists of
+# struck nodes, the injection shape, and an inverter's flip charge by hand
+strike-check: $(CREST)
+	$(STAGE) strike-check $(CARGO) test --release --locked -p char --test reconstruction --test strike_shape --test paper_polarity -- --include-ignored --nocapture
 
 # The datasheets' figures against a second simulation and the kit's Liberty text
 datasheet-check: models

@@ -59,7 +59,8 @@ so far. Every other test waits for the part named in the last column.
      - Recovery is judged on n1 to n11, qs and the pin Q within 10% of VDD.
        The leftover level of a struck h node is printed.
      - inject bench singles on h nodes, printed leftover levels
-     - no, needs the inject bench
+     - in part: the paper bench judges n1 to n11, qs and Q and prints the
+       leftover level of a struck h node; the inject bench is not written
    * - R3 Second plant lowers the transparent current
      - The clocked element of module one is already off while the latch is
        transparent, so deleting it forms no loop and only removes junction
@@ -83,7 +84,9 @@ so far. Every other test waits for the part named in the last column.
        the paper's lists of struck nodes, and the plant is run once before
        its row gates.
      - polarity test, fault n3_pulldown_min, paper bench
-     - no, needs the extracted crt_tnul_x1 and the paper bench
+     - in part: the polarity test (make strike-check) and the paper bench
+       run on the schematic; the extracted cell and the MN1 plant wait for
+       the layout
    * - R5 Injection study does not fit the CI budget
      - The full study came to 6,300 to 8,000 runs of about 2.4 s, which is
        32 to 40 minutes on 8 cores. Characterisation (about 2 CPU hours),

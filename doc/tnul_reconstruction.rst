@@ -233,22 +233,247 @@ follows in the next revision of the cell, so that the counter survives a
 strike on a clock node.
 
 
-SIZING
+5  Sizes chosen by simulation
+=============================
+
+The sizes were chosen by simulating the schematic with the write-then-strike
+case of section 9 at both corners. Three findings set them.
+
+- Module two has neither a clocked element nor a direct write of n7 and n8,
+  so its pull-ups fight the write. MN11 and MN8 must flip n8 and n7 from
+  gates that a stacked NMOS holds about 0.4 V below VDD. With 0.30 um
+  pull-ups the write of module two had not finished 2 ns after the gate
+  closed at the slow corner, so MP8 and MP10 are 0.15 um wide and 0.26 um
+  long. Modules one and three need no such weak pull-up, because their
+  clocked elements and transmission gates write n4 and qs directly.
+- The pull-downs of the C and E nodes (MN1, MN8, MN15 with MN14, and MN4,
+  MN11, MN18 with MN7) are 1.2 um wide, so that they win over a pull-up of
+  their own module from a stacked-node gate.
+- The pull-downs that join the A and B nodes of a module (MN5, MN6 and their
+  counterparts) are 0.39 um long. With them at 0.13 um, a triple strike could
+  leave n1 and n2 holding each other at a wrong state after n3 and n4 had
+  recovered.
+
+A larger MN1 group does not help, because it raises the flip charge of n3
+and with it the spec charge of section 8. The widths of the pull-up and
+pull-down groups were varied around the chosen values at 16 points, each
+judged on the section IV cases at both corners with the spec charge restated
+from its own flip charges. No point had fewer than the six misses of
+section 10, and of the points with six misses the chosen sizes have the
+lowest spec charge.
 
 
-LEVELS
+6  Stacked-NMOS levels
+======================
+
+A node pulled up through a stacked NMOS rises quickly to about VDD less the
+NMOS threshold, then creeps up by subthreshold current for microseconds. The
+table below gives, for every such node, its level 2 ns after the write (the
+level the strike cases start from), its DC level with the gate closed and D
+at the complement, and its level at the check after it was struck down alone
+at the spec charge. The figures are from ``crest strike`` at commit e946efe, run for each set and corner as ``make tnul-study`` runs it.
+
+=====  ====  =======  ==========  ======  ===========  ============  ==========
+D      node  corner   written V   DC V    long, 3 ns   short, 1 ns   gates
+=====  ====  =======  ==========  ======  ===========  ============  ==========
+0      n2    typical  0.751       0.960   0.735        0.711         MN6 MN8
+0      n6    typical  0.755       0.960   0.735        0.713         MN13 MN15
+0      n10   typical  0.753       0.960   0.735        0.711         MN1 MN20
+1      n1    typical  0.752       0.960   0.735        0.710         MN5 MN11
+1      n5    typical  0.753       0.960   0.735        0.714         MN12 MN18
+1      n9    typical  0.751       0.960   0.735        0.712         MN4 MN19
+0      n2    slow     0.644       0.843   0.629        0.598         MN6 MN8
+0      n6    slow     0.656       0.843   0.629        0.603         MN13 MN15
+0      n10   slow     0.650       0.843   0.629        0.599         MN1 MN20
+1      n1    slow     0.646       0.843   0.629        0.598         MN5 MN11
+1      n5    slow     0.651       0.843   0.629        0.604         MN12 MN18
+1      n9    slow     0.647       0.843   0.629        0.600         MN4 MN19
+=====  ====  =======  ==========  ======  ===========  ============  ==========
+
+Every stacked node drives NMOS gates only, so none leaves a static current
+in a PMOS, and every stored level is restored by an NMOS pull-down sized in
+section 5. Q is at its rail (0.0% of VDD away) in both states at both
+corners.
+
+Note that a struck stacked node comes back to the level it had after the
+write, not to its DC level. The strike cases are judged against the level
+10 ps before the strike, 2 ns after a write, as a counter stage sees it. A
+latch that has held its value for microseconds has its stacked nodes near
+the DC level, 0.2 V higher, and a strike there would be judged a miss at the
+check even though every node is on its stored side.
 
 
-POLARITY
+7  Polarity against the paper
+=============================
+
+The polarity rule (a node at 1 with NMOS diffusion is struck down, a node at
+0 with PMOS diffusion is struck up) was applied to the schematic's levels
+just before the strike time, with no strike, for both stored values. Every
+storage node that the paper strikes in sections III and IV comes out
+strikeable in the paper's direction, including n3, n7 and qs, which rise
+from 0 at D = 0. n1, n5 and n9 at D = 0 and n2, n6 and n10 at D = 1 carry
+NMOS diffusion only and are not strikeable, as the paper's lists imply.
+
+The differences are listed below. They are the same at both corners, and
+``make strike-check`` fails when they change.
+
+==============================  ========  ==========================================
+nodes                           D         difference and reason
+==============================  ========  ==========================================
+h2, h6, h10                     0         struck in the paper, not strikeable here.
+                                          They lie between the two PMOS of an A
+                                          stack, carry PMOS diffusion only and
+                                          float near VDD at D = 0.
+h3, h7, h11                     0         strikeable down, not struck in the
+                                          paper, which considers only the
+                                          floating h nodes. They are driven to
+                                          VDD and carry the stack NMOS's
+                                          diffusion.
+h3, h4, h7, h8, h11, h12        1         strikeable, not struck in the paper,
+                                          which strikes h nodes only at D = 0.
+n8, n9                          1         strikeable, not struck in the paper.
+                                          Its D = 1 lists are examples, and n8
+                                          and n9 are the counterparts of n4 and
+                                          n1, which it does strike.
+k1n, k1p, k3n, k3p              0 and 1   inner nodes of the clocked elements,
+                                          which the paper does not draw.
+clk, nck, dn, qn                0 and 1   clock phases, inverted data and the
+                                          output pair's inner node, which are
+                                          not storage nodes of the paper.
+==============================  ========  ==========================================
 
 
-FLIPS
+8  Flip charges and the spec charge
+===================================
+
+The least charge that flips each strikeable storage node past VDD/2 was found
+by bisection on a log scale between 0.1 fC and 2 pC to 2%, the short pulse
+bracketed from the long one. The table below lists it in fC, from ``crest strike`` at commit e946efe, run for each set and corner as ``make tnul-study`` runs it.
+
+====  ====  =====  ============  =============  =========  ==========
+D     node  sense  typical long  typical short  slow long  slow short
+====  ====  =====  ============  =============  =========  ==========
+0     n2    down   1.28          0.56           0.67       0.35
+0     n3    up     55.84         3.19           25.27      2.33
+0     n4    down   21.23         2.83           13.34      2.38
+0     n6    down   1.28          0.59           0.71       0.40
+0     n7    up     55.84         2.77           23.84      1.96
+0     n8    down   8.07          1.57           4.98       1.33
+0     n10   down   1.28          0.57           0.69       0.37
+0     n11   down   15.28         1.75           8.55       1.45
+0     qs    up     42.59         4.58           21.23      3.65
+1     n1    down   1.28          0.57           0.68       0.36
+1     n3    down   20.42         2.17           12.35      1.78
+1     n4    up     40.98         4.24           20.03      3.36
+1     n5    down   1.26          0.57           0.69       0.38
+1     n7    down   8.07          1.57           4.98       1.33
+1     n8    up     55.84         2.77           24.31      1.98
+1     n9    down   1.26          0.57           0.68       0.37
+1     n11   up     55.84         2.81           24.78      2.02
+1     qs    down   13.87         2.88           8.72       2.46
+====  ====  =====  ============  =============  =========  ==========
+
+The largest flip charges are 55.84 fC (long pulse, n3 at D = 0, typical
+corner) and 4.58 fC (short pulse, qs at D = 0, typical corner). The spec file
+states 84 fC and 6.9 fC, 1.50 and 1.51 times these, so every struck node of a
+multi-node case flips at both corners. At the slow corner the same charges
+are 3.32 and 1.89 times the largest flip charge. The stacked nodes flip at
+about 1 fC, because their pull-up is a source follower near its threshold.
+These are figures of the schematic. The extracted cell's flip charges and the
+qinj_margin rows come with the inject bench.
 
 
-PAPER
+9  Paper bench on the schematic
+===============================
+
+Each case writes the latch as a counter stage does. The run starts
+transparent at the complement of the value to store, GATE is high for 2 ns
+with D at the value, D returns to the complement 0.2 ns after GATE falls,
+and the strike lands 2 ns after GATE falls. The check is 3 ns after a long
+strike and 1 ns after a short one, and the case is recovered when n1 to n11,
+qs and Q are within 10% of VDD of their levels 10 ps before the strike, after
+a write that left every storage node at its stored level. The charge is the
+spec charge of the shape.
+
+The paper bench (``crest paper``, signoff bench ``paper``) strikes the
+triples n2, n3, n4 and n6, n8, qs with D = 0 in the paper's directions. Its
+results on the schematic are given below, from ``crest strike`` at commit e946efe, run for each set and corner as ``make tnul-study`` runs it and from
+``signoff sim signoff/crest.toml paper --schematic``, which gave the same
+verdicts.
+
+=======  ==========  =====  ===============  ==================================
+corner   triple      shape  verdict          largest change at the check
+=======  ==========  =====  ===============  ==================================
+typical  n2 n3 n4    long   recovered        n10, 0.020 V
+typical  n2 n3 n4    short  recovered        n2, 0.046 V
+typical  n6 n8 qs    long   recovered        n10, 0.055 V
+typical  n6 n8 qs    short  recovered        n6, 0.084 V
+slow     n2 n3 n4    long   not recovered    n8, 1.167 V (module two flipped)
+slow     n2 n3 n4    short  recovered        n2, 0.060 V
+slow     n6 n8 qs    long   recovered        n6, 0.080 V
+slow     n6 n8 qs    short  not recovered    Q, 1.083 V (qs still high)
+=======  ==========  =====  ===============  ==================================
+
+The figures are n2n3n4 = 1 and n6n8q = 1 at the typical corner, and 0 and 0
+at the slow corner.
 
 
-SECTION4
+10  Section IV cases on the schematic
+=====================================
+
+Every single, double and triple strike of section IV of the paper was run
+with both shapes at both corners, in the directions the polarity rule gives,
+58 runs per corner. The h2 and h6 of the cases (H2), (H2, H4) and (H6, H8,
+N4) are not strikeable (section 7), so the first case is not run and the
+other two are run without them. The results, from ``crest strike`` at commit e946efe, run for each set and corner as ``make tnul-study`` runs it, are
+summarised below.
+
+=======  =====  =============  ===================  ================================
+corner   runs   not recovered  a node left on the   cases not recovered
+                               wrong side of VDD/2
+=======  =====  =============  ===================  ================================
+typical  58     1              1                    (N1, N5, Q) long
+slow     58     5              5                    (N2, N3, N4) long, (N6, N8, Q)
+                                                    short, (N7, N8, N11) long,
+                                                    (N1, N5, Q) long, (N3, H4) long
+=======  =====  =============  ===================  ================================
+
+Every single and double strike of storage nodes recovered at both corners,
+as did every case with h nodes alone. A struck h node is judged by the
+storage nodes and Q, and its leftover level is printed. h4, struck up at
+D = 0, is left at about 1.4 V, because nothing drives it in that state.
 
 
-MISSES
+11  Misses and open points
+==========================
+
+Every case that did not recover is kept as a miss. The mechanism of each,
+read from the node waveforms of its run, is given below.
+
+- (N2, N3, N4) long, slow. n1 rises through its stack while n3 and n4 are
+  flipped, MN11 then pulls n8 down against the weak MP8, and module two
+  flips. After n3 and n4 recover, MN8 pulls n7 down only from the stacked
+  level of n2 (about 0.55 V) against MP10, and module two is still wrong at
+  the check.
+- (N6, N8, Q) short, slow. qs is pulled up to 1.0 V, and its pull-down MN15
+  waits for n6, which comes back through its stack only after n8 does. qs is
+  still above VDD/2 at the 1 ns check, so Q has flipped.
+- (N7, N8, N11) long, slow. Module two and n11 of module three are held wrong
+  for the length of the long pulse, and module three follows before module
+  one can restore module two.
+- (N1, N5, Q) long, both corners. qs is pulled down while n5, the gate of
+  MN18, is also down, so n11 rises through MP14 and turns off MP17, the
+  pull-up that would restore qs. qs recovers only after n5 and then n11 do.
+- (N3, H4) long, slow. h4 floats near 0 V at D = 0 and is struck up, and h2
+  floats above VDD. When the strike on n3 turns on MN3, the charge of h4 and
+  h2 lifts n1, and the A and B nodes of module one and then module two
+  follow.
+
+The paper rows therefore read 1 at the typical corner and 0 at the slow
+corner on the schematic, and signoff/pending holds them with these reasons.
+Two further weaknesses are recorded. The recovery rule compares a stacked
+node with its level 2 ns after a write (section 6), so a latch that has held
+its value for microseconds would be judged against a level 0.2 V higher that
+a struck node does not regain within the check. The schematic has no wiring
+capacitance, and the extracted cell will move every figure of sections 6
+to 10.

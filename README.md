@@ -11,6 +11,8 @@ The central cells crt_ce2_x1 and crt_rdz_x2 are drawn, characterised at the typi
 | crt_ce2_x1 | two-input C-element with keeper | 7 | 12.70 | sg13g2_dlhq_1 | 30.84 |
 | crt_rdz_x2 | three-state column read-out driver, drive 2 | 9 | 16.33 | sg13g2_ebufn_2 | 18.14 |
 
+The TNU latch crt_tnul_x1 exists as a schematic, reconstructed from the stacked-transistor paper in `doc/tnul_reconstruction.rst`. Its paper bench runs on that schematic until the cell is drawn.
+
 Everything that is not met or not built yet is listed, one row each with its reason, in `signoff/pending`, which CI prints on every run.
 
 ## 2. Getting started
@@ -20,7 +22,7 @@ A fresh machine of the project's kind has the tools of section 3. Two commands a
 | command | what it does |
 |---|---|
 | `make` | builds the generator, draws every cell from the default spec (`spec/hitcnt.toml`) and writes its views into `build/`: GDS, LEF and CDL, the netlist of `signoff extract`, Liberty at both corners from `crest char`, and the Verilog models |
-| `make test` | runs the unit tests, the spec-file and read-back tests, the second-simulation checks of the Liberty and the datasheets, and `signoff run signoff/crest.toml` |
+| `make test` | runs the unit tests, the spec-file and read-back tests, the second-simulation checks of the Liberty and the datasheets, the strike checks of crt_tnul_x1, and `signoff run signoff/crest.toml` |
 
 `make views` copies the built LEF, CDL, Liberty and Verilog into the committed `lef/`, `cdl/`, `lib/` and `verilog/` folders. Sign-off holds the committed copies to the rebuilt ones, so they must be refreshed after a change to a layout, a schematic or the characteriser. `make datasheets` regenerates the pages and layout pictures in `doc/datasheets/`.
 
@@ -70,6 +72,8 @@ The stream map names only the metal, via and label layers, so the diffusion, pol
 | `macro.counter_width` | bits per pixel | 1 to 32 |
 | `cell.NAME.sites` | cell width in sites | 1 or more |
 | `cell.NAME.pins` | pin name to track x (um) | on the site grid, inside the cell |
+| `inject.charge_long_fc` | charge of a multi-node strike with the 50/200 ps pulse (fC) | above 0, at most 2000 |
+| `inject.charge_short_fc` | charge of a multi-node strike with the 0.1/3 ps pulse (fC) | above 0, at most 2000 |
 
 A missing or garbled file, an unknown key, a value out of range and any kit name other than ihp-sg13g2 are refused with a message that names the file and the key.
 
@@ -97,7 +101,32 @@ crt_rdz_x2 drives the column read-out line. Z follows A while OE is high and flo
 | Z | three-state output | 2.40 |
 | VDD, VSS | supply rails | |
 
-## 8. Characterisation
+## 8. crt_tnul_x1
+
+crt_tnul_x1 is the triple-node-upset self-recovering latch of the stacked-transistor paper, transparent while GATE is high. Its schematic, `cells/crt_tnul_x1/crt_tnul_x1.spice`, is rebuilt from section III of the paper, and `doc/tnul_reconstruction.rst` lists every device with the sentence that places it, the inferred devices with their reasons, the reason for every size, and the results of the strike benches on the schematic. The cell is not drawn yet, so it has no LEF, Liberty or Verilog. The pins are listed below.
+
+| pin | direction | function |
+|---|---|---|
+| D | input | data |
+| GATE | input | transparent while high |
+| Q | output | stored value, through an output inverter pair |
+| VDD, VSS | supply rails | |
+
+A strike case writes the latch as a counter stage does. The run starts transparent at the complement of the value to store, GATE is pulsed high for 2 ns with D at the value, D returns to the complement 0.2 ns after GATE falls, and the strike lands 2 ns after GATE falls. A strike is a double-exponential current between the node and ground, 50/200 ps or 0.1/3 ps, at the charge that `spec/hitcnt.toml` states for the shape. The case is recovered when n1 to n11, qs and Q are, 3 ns (long pulse) or 1 ns (short pulse) after the strike, within 10% of VDD of their levels 10 ps before it. The commands are listed below.
+
+| command | what it does |
+|---|---|
+| `crest paper` | the signoff bench `paper`: the triples n2, n3, n4 and n6, n8, qs with D = 0 in the paper's directions, both shapes, printing `n2n3n4` and `n6n8q` |
+| `crest strike levels` | node levels with no strike, the strikeable nodes by the polarity rule and their differences from the paper's lists |
+| `crest strike degraded` | levels of the nodes pulled up through a stacked NMOS, after a write, at DC and after a strike, and the gates they drive |
+| `crest strike section4` | the single, double and triple strikes of the paper's section IV |
+| `crest strike flip` | the least charge that flips each strikeable storage node, for each shape |
+| `make tnul-study` | all of the above at both corners into `build/study/` |
+| `make strike-check` | the reconstruction table against the schematic, the polarity test against the paper, the injected charge of each shape, and an inverter's flip charge against a hand calculation |
+
+On the schematic the paper bench reads 1 for both triples at the typical corner and 0 for both at the slow corner, where one shape of each triple is still upset at the check. Section 11 of the reconstruction document gives the mechanism of every miss, and `signoff/pending` holds both rows.
+
+## 9. Characterisation
 
 `crest char` characterises every cell at the corners of `signoff/crest.limits.toml` on the netlist that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's device models, and writes one Liberty file per corner (`build/lib/crest_typ_1p20V_25C.lib` and `build/lib/crest_slow_1p08V_125C.lib`). The units, thresholds (delay at 50%, slew from 20 to 80%) and 7 by 7 axes are the kit's. The load axis of a drive-2 cell is doubled, as the kit scales its stronger cells. Each table runs in one ngspice process that steps through its 49 points, one thread per process, in its own folder under `build/runs/char`, on as many workers as there are cores. The command prints the number of ngspice runs, simulations and CPU seconds of each cell and corner.
 
@@ -115,7 +144,7 @@ The figures are defined as follows.
 
 A C-element holds its state without a clock, so crt_ce2_x1 is modelled with a statetable. `crest verilog` writes each Verilog model from the typical Liberty file, a sequential primitive for a statetable and an assignment for a function, with specify delays at an input slew of 0.0966 ns and a load of 0.0234 pF per unit of drive. sign-off does not simulate disable arcs or compare the three-state output's capacitance, so `make char-check` compares both with ngspice's own measures at one point (the disable delays within 5% or 2 ps, the capacitance with an AC run within 20%). `make datasheet-check` compares each datasheet's delays, slews and energies with a second ngspice run and recomputes its ratios from the kit's Liberty text.
 
-## 9. Layout of the repository
+## 10. Layout of the repository
 
 The folders are listed below.
 
@@ -124,12 +153,13 @@ The folders are listed below.
 | `crates/geom` | shapes, cells, instances and arrays, transforms, GDS writer, rule-aware builders, gds21 read-back dump |
 | `crates/sg13g2` | PDK reader, row frame, contact and pad builders |
 | `crates/cells` | one generator per cell |
-| `crates/char` | cell models for characterisation, ngspice decks and runner, measures, Liberty writer and reader |
+| `crates/char` | cell models for characterisation, ngspice decks and runner, measures, Liberty writer and reader, strike sources, polarity rule, strike cases and their judge |
 | `crates/views` | LEF, CDL, Verilog and datasheet writers |
 | `crates/crest` | the `crest` command and the spec reader |
 | `cells/` | schematics |
+| `benches/` | the strike deck of crt_tnul_x1 |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views |
 | `scripts/` | KLayout read-back dump and layout picture, read-back comparison, stage timer |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | command-line, read-back and datasheet tests, with their input cases in `tests/cases/` |
-| `doc/` | design review table, datasheets |
+| `doc/` | design review table, datasheets, reconstruction of crt_tnul_x1 |
