@@ -221,8 +221,9 @@ each with its reason.
 - Write devices. "D supplies values directly to the nodes N1, N5, and N9" is
   read as one NMOS each, so that these nodes keep the NMOS-only diffusion
   that the D = 0 lists of section III imply. Without a direct write the
-  latch cannot be written at all, because MN1 holds n3 at 0 until n10 falls,
-  and n10 would fall only after n3 rose.
+  latch could not be written through its loop alone. Traced by hand, MN1
+  holds n3 at 0 until n10 falls, and n10 falls only after n3 has risen and
+  the change has passed through modules two and three.
 - Count. The 20 PMOS, 20 NMOS, inverter, two transmission gates and six
   write devices come to 52, the count of section IV, Table I.
 
