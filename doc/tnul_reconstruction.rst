@@ -32,7 +32,7 @@ drive the stacked nodes n1, n5 and n9 from D and n2, n6 and n10 from the
 inverted D. The clocked elements of modules one and three sit in the drivers
 of n4 and qs, so the transmission gates write those nodes unopposed and no
 loop closes in modules one and three. Module two has no clocked element. Its
-nodes n7 and n8 follow from modules one and two through ratioed pull-downs.
+nodes n7 and n8 follow module one through ratioed pull-downs.
 While GATE is low the three modules hold each other. The pin Q is driven
 from qs by an output inverter pair, so the load on Q never reaches the loop.
 
