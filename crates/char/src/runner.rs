@@ -34,19 +34,26 @@ pub fn spiceinit(pdk: &Path) -> String {
 
 /// Runs every job on `workers` threads and returns the results in job order.
 pub fn run_all(jobs: &[Job], workers: usize, spiceinit: &str) -> Vec<Result<Done, String>> {
+    map_indexed(jobs.len(), workers, |index| run_one(&jobs[index], spiceinit))
+}
+
+/// `work(0)` to `work(count - 1)` on `workers` threads, results in index order.
+pub fn map_indexed<T: Send>(count: usize, workers: usize, work: impl Fn(usize) -> T + Sync) -> Vec<T> {
     let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<Done, String>>>> = Mutex::new(vec![None; jobs.len()]);
+    let results: Mutex<Vec<Option<T>>> = Mutex::new((0..count).map(|_| None).collect());
     std::thread::scope(|scope| {
-        for _ in 0..workers.max(1).min(jobs.len().max(1)) {
+        for _ in 0..workers.max(1).min(count.max(1)) {
             scope.spawn(|| loop {
                 let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(job) = jobs.get(index) else { break };
-                let result = run_one(job, spiceinit);
+                if index >= count {
+                    break;
+                }
+                let result = work(index);
                 results.lock().unwrap()[index] = Some(result);
             });
         }
     });
-    results.into_inner().unwrap().into_iter().map(|r| r.expect("every job ran")).collect()
+    results.into_inner().unwrap().into_iter().map(|r| r.expect("every index ran")).collect()
 }
 
 fn run_one(job: &Job, spiceinit: &str) -> Result<Done, String> {
@@ -116,6 +123,13 @@ mod tests {
         assert!(check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n").is_err());
         assert!(check_log("Warning: singular matrix:  check node x\n").is_err());
         assert!(check_log("  tran simulation(s) aborted\nError: measure  failed\n").is_err());
+    }
+
+    #[test]
+    fn indexed_work_comes_back_in_order() {
+        assert_eq!(map_indexed(5, 3, |index| index * 10), vec![0, 10, 20, 30, 40]);
+        assert_eq!(map_indexed(2, 8, |index| index), vec![0, 1]);
+        assert!(map_indexed(0, 4, |index| index).is_empty());
     }
 
     #[test]

@@ -5,8 +5,6 @@
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use crate::corner::Corner;
 use crate::deck::spice_number;
@@ -384,19 +382,7 @@ impl Bench {
                 return Err(format!("{}: a flip search strikes exactly one node", case.name));
             }
         }
-        let next = AtomicUsize::new(0);
-        let results: Mutex<Vec<Option<Result<(Search, f64), String>>>> = Mutex::new(vec![None; cases.len()]);
-        std::thread::scope(|scope| {
-            for _ in 0..workers.max(1).min(cases.len().max(1)) {
-                scope.spawn(|| loop {
-                    let index = next.fetch_add(1, Ordering::SeqCst);
-                    let Some((case, hint)) = cases.get(index) else { break };
-                    let result = self.flip_search(case, *hint);
-                    results.lock().unwrap()[index] = Some(result);
-                });
-            }
-        });
-        results.into_inner().unwrap().into_iter().map(|r| r.expect("every search ran")).collect()
+        runner::map_indexed(cases.len(), workers, |index| self.flip_search(&cases[index].0, cases[index].1)).into_iter().collect()
     }
 
     fn flip_search(&self, case: &Case, hint: Option<f64>) -> Result<(Search, f64), String> {
@@ -436,10 +422,21 @@ pub fn held_levels(bench: &Bench, netlist: &str, workers: usize) -> Result<[BTre
         })
         .collect();
     let outcomes = bench.run(&cases, workers)?;
-    let level = |outcome: &Outcome| -> BTreeMap<String, f64> {
-        levels_before(&outcome.values).into_iter().filter(|(node, _)| inner.contains(node)).collect()
-    };
-    Ok([level(&outcomes[0]), level(&outcomes[1])])
+    Ok([inner_levels(&inner, &outcomes[0].values)?, inner_levels(&inner, &outcomes[1].values)?])
+}
+
+/// Levels before the strike of `nodes`, spelt as the netlist spells them. ngspice
+/// prints names in lower case, so they are matched without case, and a node with
+/// no printed level is an error.
+pub fn inner_levels(nodes: &[String], values: &BTreeMap<String, f64>) -> Result<BTreeMap<String, f64>, String> {
+    let printed = levels_before(values);
+    nodes
+        .iter()
+        .map(|node| {
+            let level = printed.get(&node.to_ascii_lowercase()).copied().ok_or_else(|| format!("no level was printed for {node}"))?;
+            Ok((node.clone(), level))
+        })
+        .collect()
 }
 
 /// Strikeable nodes of both states, from the levels of a run with no strike.
@@ -617,6 +614,16 @@ mod tests {
         let mut values = settled(vdd);
         values.remove("x_n3");
         assert!(judge(&values, &case(), vdd).unwrap_err().contains("x_n3"));
+    }
+
+    #[test]
+    fn inner_levels_keep_the_netlist_spelling_and_miss_nothing() {
+        let mut values = settled(1.2);
+        values.insert("b_ck".into(), 0.0);
+        let levels = inner_levels(&["CK".to_string(), "n2".to_string()], &values).unwrap();
+        assert_eq!(levels["CK"], 0.0);
+        assert_eq!(levels["n2"], 1.2);
+        assert!(inner_levels(&["h7".to_string()], &values).unwrap_err().contains("h7"));
     }
 
     #[test]

@@ -8,9 +8,10 @@ use std::path::{Path, PathBuf};
 use ::char::corner::{read_corners, Corner};
 use ::char::polarity;
 use ::char::runner;
-use ::char::strike::{Polarity, Shape};
+use ::char::strike::{self, Polarity, Search, Shape};
 use ::char::upset::{self, Bench, Case, Outcome, CELL};
 
+use crate::args::{options, workers};
 use crate::spec;
 
 pub const TEMPLATE: &str = "benches/paper.sp";
@@ -20,29 +21,6 @@ pub const PAPER_TRIPLES: [(&str, [(&str, Polarity); 3]); 2] = [
     ("n2n3n4", [("n2", Polarity::Down), ("n3", Polarity::Up), ("n4", Polarity::Down)]),
     ("n6n8q",  [("n6", Polarity::Down), ("n8", Polarity::Down), ("qs", Polarity::Up)]),
 ];
-
-fn workers(value: Option<&String>) -> Result<usize, String> {
-    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    match value {
-        None => Ok(cores),
-        Some(text) => text.parse().ok().filter(|&n: &usize| n > 0).ok_or_else(|| format!("--jobs {text} is not a positive whole number")),
-    }
-}
-
-/// Options of the form --name value, every one of them known.
-fn options(args: &[String], known: &[&str]) -> Result<BTreeMap<String, String>, String> {
-    let mut found = BTreeMap::new();
-    let mut i = 0;
-    while i < args.len() {
-        if !known.contains(&args[i].as_str()) {
-            return Err(format!("unknown argument '{}'", args[i]));
-        }
-        let value = args.get(i + 1).ok_or_else(|| format!("{} needs a value", args[i]))?;
-        found.insert(args[i].clone(), value.clone());
-        i += 2;
-    }
-    Ok(found)
-}
 
 fn read(path: &Path) -> Result<String, String> {
     std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))
@@ -84,14 +62,19 @@ fn describe(outcome: &Outcome) -> String {
     text
 }
 
-/// 1 when every case of the triple recovered, with both shapes.
-fn triple_figures(outcomes: &[Outcome]) -> Vec<(&'static str, u8)> {
+/// 1 when the triple recovered with both shapes. A triple without exactly one
+/// outcome for each shape is an error, never a pass.
+fn triple_figures(outcomes: &[Outcome]) -> Result<Vec<(&'static str, u8)>, String> {
     PAPER_TRIPLES
         .iter()
         .map(|(name, _)| {
             let prefix = format!("{name}_");
-            let all = outcomes.iter().filter(|o| o.case.name.starts_with(&prefix)).all(|o| o.judgement.recovered);
-            (*name, u8::from(all))
+            let cases: Vec<&Outcome> = outcomes.iter().filter(|o| o.case.name.starts_with(&prefix)).collect();
+            let shapes = Shape::all().filter(|shape| cases.iter().filter(|o| o.case.shape == *shape).count() == 1).count();
+            if cases.len() != Shape::ALL.len() || shapes != Shape::ALL.len() {
+                return Err(format!("triple {name} has {} outcomes, not one for each shape", cases.len()));
+            }
+            Ok((*name, u8::from(cases.iter().all(|o| o.judgement.recovered))))
         })
         .collect()
 }
@@ -130,7 +113,7 @@ pub fn paper(args: &[String]) -> Result<(), String> {
     for outcome in &outcomes {
         println!("  {} at {:.1} fC", describe(outcome), outcome.case.charge * 1e15);
     }
-    for (name, figure) in triple_figures(&outcomes) {
+    for (name, figure) in triple_figures(&outcomes)? {
         println!("{name} = {figure}");
     }
     Ok(())
@@ -202,7 +185,7 @@ pub fn strike(args: &[String]) -> Result<(), String> {
             for outcome in &outcomes {
                 println!("  {} at {:.1} fC", describe(outcome), outcome.case.charge * 1e15);
             }
-            for (name, figure) in triple_figures(&outcomes) {
+            for (name, figure) in triple_figures(&outcomes)? {
                 println!("{name} = {figure}");
             }
             Ok(())
@@ -290,9 +273,14 @@ fn flip(setup: &Setup) -> Result<(), String> {
             }
         }
     }
+    for node in setup.nodes.iter().flatten() {
+        if !targets.iter().any(|(_, target, _)| target == node) {
+            return Err(format!("--nodes names {node}, which is strikeable in neither state"));
+        }
+    }
 
     // long shape first, then the short one bracketed from it
-    let mut charges: BTreeMap<(bool, String, &str), Option<f64>> = BTreeMap::new();
+    let mut searches: BTreeMap<(bool, String, Shape), Search> = BTreeMap::new();
     let mut cpu = 0.0;
     let mut runs = 0;
     for shape in Shape::all() {
@@ -300,12 +288,13 @@ fn flip(setup: &Setup) -> Result<(), String> {
             .iter()
             .map(|(stored_one, node, polarity)| {
                 let name = format!("d{}_{node}_{}", u8::from(*stored_one), shape.name());
-                let hint = charges.get(&(*stored_one, node.clone(), "long")).copied().flatten().filter(|_| shape == Shape::Short);
+                let long = searches.get(&(*stored_one, node.clone(), Shape::Long));
+                let hint = long.and_then(Search::charge).filter(|_| shape == Shape::Short);
                 (Case::new(&name, *stored_one, &[(node, *polarity)], shape, 0.0), hint)
             })
             .collect();
         for ((stored_one, node, _), (search, seconds)) in targets.iter().zip(setup.bench.flip_charges(&cases, setup.workers)?) {
-            charges.insert((*stored_one, node.clone(), shape.name()), search.charge());
+            searches.insert((*stored_one, node.clone(), shape), search);
             cpu += seconds;
             runs += search.runs;
         }
@@ -313,33 +302,47 @@ fn flip(setup: &Setup) -> Result<(), String> {
 
     println!("{:<4} {:<5} {:<5} {:>10} {:>10}", "D", "node", "sense", "long fC", "short fC");
     for (stored_one, node, polarity) in &targets {
-        let shown = |shape: &str| match charges[&(*stored_one, node.clone(), shape)] {
-            Some(charge) => format!("{:.2}", charge * 1e15),
-            None => "none".to_string(),
+        let shown = |shape: Shape| match searches[&(*stored_one, node.clone(), shape)].outcome {
+            strike::Outcome::Flips(charge) => format!("{:.2}", charge * 1e15),
+            strike::Outcome::NeverFlips => format!("> {:.0}", strike::HIGHEST_CHARGE * 1e15),
+            strike::Outcome::FlipsAtLow => format!("< {:.1}", strike::LOWEST_CHARGE * 1e15),
         };
         let sense = if *polarity == Polarity::Down { "down" } else { "up" };
-        println!("{:<4} {:<5} {:<5} {:>10} {:>10}", u8::from(*stored_one), node, sense, shown("long"), shown("short"));
+        println!("{:<4} {:<5} {:<5} {:>10} {:>10}", u8::from(*stored_one), node, sense, shown(Shape::Long), shown(Shape::Short));
     }
     for shape in Shape::all() {
-        let largest = charges
-            .iter()
-            .filter(|((_, _, s), _)| *s == shape.name())
-            .filter_map(|((d, node, _), charge)| charge.map(|c| (c, format!("{node} at D = {}", u8::from(*d)))))
-            .fold(None, |best: Option<(f64, String)>, item| if best.as_ref().map_or(true, |b| item.0 > b.0) { Some(item) } else { best });
+        let (charge, at) = largest_flip(&searches, shape)?;
         let spec_charge = setup.spec.inject.charge(shape == Shape::Long);
-        match largest {
-            Some((charge, at)) => println!(
-                "largest {} flip charge {:.2} fC ({at}); spec charge {:.1} fC is {:.2} times it",
-                shape.name(),
-                charge * 1e15,
-                spec_charge * 1e15,
-                spec_charge / charge
-            ),
-            None => return Err(format!("no node flipped with the {} shape", shape.name())),
-        }
+        println!(
+            "largest {} flip charge {:.2} fC ({at}); spec charge {:.1} fC is {:.2} times it",
+            shape.name(),
+            charge * 1e15,
+            spec_charge * 1e15,
+            spec_charge / charge
+        );
     }
     println!("{runs} runs, {cpu:.1} s of CPU");
     Ok(())
+}
+
+/// Largest flip charge of a shape and where it was found. A node that never
+/// flipped within the search leaves the largest unknown, which is an error.
+fn largest_flip(searches: &BTreeMap<(bool, String, Shape), Search>, shape: Shape) -> Result<(f64, String), String> {
+    let mut largest: Option<(f64, String)> = None;
+    for ((stored_one, node, _), search) in searches.iter().filter(|((_, _, s), _)| *s == shape) {
+        let at = format!("{node} at D = {}", u8::from(*stored_one));
+        let charge = match search.outcome {
+            strike::Outcome::Flips(charge) => charge,
+            strike::Outcome::FlipsAtLow => strike::LOWEST_CHARGE,
+            strike::Outcome::NeverFlips => {
+                return Err(format!("{at} never flipped with the {} shape up to {:.0} fC", shape.name(), strike::HIGHEST_CHARGE * 1e15))
+            }
+        };
+        if largest.as_ref().map_or(true, |(best, _)| charge > *best) {
+            largest = Some((charge, at));
+        }
+    }
+    largest.ok_or_else(|| format!("no node was searched with the {} shape", shape.name()))
 }
 
 // ------------------------------------------------------------------------------
@@ -474,4 +477,62 @@ fn degraded(setup: &Setup) -> Result<(), String> {
     }
     println!("no node pulled up through a stacked NMOS drives a PMOS gate, so none leaves a static PMOS current");
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use ::char::upset::Judgement;
+
+    fn search(outcome: strike::Outcome) -> Search {
+        Search { outcome, runs: 7 }
+    }
+
+    fn searches(entries: &[(&str, Shape, strike::Outcome)]) -> BTreeMap<(bool, String, Shape), Search> {
+        entries.iter().map(|(node, shape, outcome)| ((false, node.to_string(), *shape), search(*outcome))).collect()
+    }
+
+    #[test]
+    fn largest_flip_is_found_in_either_order() {
+        let first = searches(&[("n3", Shape::Long, strike::Outcome::Flips(5e-14)), ("n4", Shape::Long, strike::Outcome::Flips(2e-14))]);
+        assert_eq!(largest_flip(&first, Shape::Long).unwrap().1, "n3 at D = 0");
+        let second = searches(&[("n3", Shape::Long, strike::Outcome::Flips(2e-14)), ("n4", Shape::Long, strike::Outcome::Flips(5e-14))]);
+        assert_eq!(largest_flip(&second, Shape::Long).unwrap().1, "n4 at D = 0");
+    }
+
+    #[test]
+    fn a_node_that_never_flips_or_no_node_at_all_fails() {
+        let never = searches(&[("n3", Shape::Long, strike::Outcome::Flips(5e-14)), ("n4", Shape::Long, strike::Outcome::NeverFlips)]);
+        assert!(largest_flip(&never, Shape::Long).unwrap_err().contains("n4"));
+        assert!(largest_flip(&never, Shape::Short).is_err());
+        let low = searches(&[("n2", Shape::Short, strike::Outcome::FlipsAtLow)]);
+        assert_eq!(largest_flip(&low, Shape::Short).unwrap().0, strike::LOWEST_CHARGE);
+    }
+
+    fn outcome(name: &str, shape: Shape, recovered: bool) -> Outcome {
+        let judgement = Judgement {
+            recovered,
+            unwritten: Vec::new(),
+            worst: ("n2".to_string(), 0.0),
+            logic_kept: true,
+            flipped: Vec::new(),
+            held: Vec::new(),
+            leftover: Vec::new(),
+        };
+        Outcome { case: Case::new(name, false, &[], shape, 1e-15), values: BTreeMap::new(), judgement, cpu_seconds: 0.0 }
+    }
+
+    #[test]
+    fn a_triple_passes_only_with_both_shapes_recovered() {
+        let all = vec![
+            outcome("n2n3n4_long", Shape::Long, true),
+            outcome("n2n3n4_short", Shape::Short, false),
+            outcome("n6n8q_long", Shape::Long, true),
+            outcome("n6n8q_short", Shape::Short, true),
+        ];
+        assert_eq!(triple_figures(&all).unwrap(), vec![("n2n3n4", 0), ("n6n8q", 1)]);
+        assert!(triple_figures(&all[1..]).unwrap_err().contains("n2n3n4"));
+        let doubled = vec![outcome("n2n3n4_long", Shape::Long, true), outcome("n2n3n4_short", Shape::Long, true)];
+        assert!(triple_figures(&doubled).is_err());
+    }
 }

@@ -9,6 +9,7 @@ use sg13g2::devices::Layers;
 use sg13g2::Tech;
 use views::lef::MetalLayer;
 
+mod args;
 mod bench;
 mod spec;
 
@@ -60,19 +61,8 @@ const CHAR_OPTIONS: [&str; 7] = ["--limits", "--extracted", "--lef", "--out", "-
 
 /// The value of `name` among `args`, every one of which must be a known option with a value.
 fn option(args: &[String], known: &[&str], name: &str, default: &str) -> Result<PathBuf, String> {
-    let mut value = PathBuf::from(default);
-    let mut i = 0;
-    while i < args.len() {
-        if !known.contains(&args[i].as_str()) {
-            return Err(format!("unknown argument '{}'\n{USAGE}", args[i]));
-        }
-        let given = args.get(i + 1).ok_or_else(|| format!("{} needs a value", args[i]))?;
-        if args[i] == name {
-            value = PathBuf::from(given);
-        }
-        i += 2;
-    }
-    Ok(value)
+    let found = args::options(args, known).map_err(|e| format!("{e}\n{USAGE}"))?;
+    Ok(PathBuf::from(found.get(name).map_or(default, String::as_str)))
 }
 
 fn load_tech() -> Result<Tech, String> {
@@ -176,10 +166,7 @@ fn characterise(args: &[String]) -> Result<(), String> {
     let lef = option(args, &CHAR_OPTIONS, "--lef", "build/lef")?;
     let out = option(args, &CHAR_OPTIONS, "--out", "build/lib")?;
     let runs = option(args, &CHAR_OPTIONS, "--runs", "build/runs/char")?;
-    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let jobs = option(args, &CHAR_OPTIONS, "--jobs", &cores.to_string())?;
-    let workers: usize = jobs.to_str().and_then(|j| j.parse().ok()).filter(|&n| n > 0)
-        .ok_or_else(|| format!("--jobs {} is not a positive whole number", jobs.display()))?;
+    let workers = args::workers(args::options(args, &CHAR_OPTIONS)?.get("--jobs"))?;
 
     let every = cells::CELLS.join(",");
     let chosen = option(args, &CHAR_OPTIONS, "--cells", &every)?;
