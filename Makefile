@@ -4,11 +4,13 @@
 
 SPEC    ?= spec/hitcnt.toml
 BUILD   ?= build
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 CREST   := target/release/crest
 STAGE   := scripts/stage.sh
 CARGO   ?= cargo
 
-.PHONY: all library extract liberty models views datasheets tnul-study test unit cli readback char-check strike-check datasheet-check signoff pending clean
+.PHONY: all library extract liberty models views datasheets tnul-study routed test unit cli readback char-check strike-check datasheet-check block-sim signoff pending clean
 
 all: models
 
@@ -62,10 +64,40 @@ tnul-study: $(CREST)
 	done
 
 # ------------------------------------------------------------------------------
+# Routed block
+# ------------------------------------------------------------------------------
+
+# crest_vote_bus through OpenROAD-flow-scripts in its own run folder. Every
+# run starts afresh, so the block always holds the cells as now drawn.
+BLOCK_RUN     ?= $(BUILD)/block
+BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/crest_vote_bus/base
+BLOCK_CORES   ?= $(shell nproc)
+KIT_TYP_LIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+MIN_UTILISATION := 0.60
+
+routed: liberty $(CREST)
+	rm -rf $(BLOCK_RUN)
+	mkdir -p $(BLOCK_RUN)/synth
+	$(STAGE) block-synth env KIT_LIB=$(KIT_TYP_LIB) CREST_LIB=$(BUILD)/lib/crest_typ_1p20V_25C.lib \
+	    TOP_V=flow/routed/src/crest_vote_bus.v DRIVE_V=flow/routed/src/crest_vote_bus_drive.v \
+	    REPORT=$(BLOCK_RUN)/synth/stat.txt NETLIST=$(BLOCK_RUN)/synth/crest_vote_bus.v \
+	    yosys -q -l $(BLOCK_RUN)/synth/yosys.log -c flow/routed/synth.tcl
+	$(STAGE) block-flow sh -c 'exec "$$@" > $(BLOCK_RUN)/flow.log 2>&1' flow \
+	    $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(abspath flow/routed/config.mk) WORK_HOME=$(abspath $(BLOCK_RUN)) \
+	    CREST_BUILD=$(abspath $(BUILD)) NUM_CORES=$(BLOCK_CORES) \
+	    || { tail -n 40 $(BLOCK_RUN)/flow.log; exit 1; }
+	ODB=$(BLOCK_RESULTS)/6_final.odb OUT=$(BLOCK_RUN)/placement.txt \
+	    openroad -exit -no_init -no_splash flow/routed/placement.tcl > $(BLOCK_RUN)/placement.log 2>&1 \
+	    || { cat $(BLOCK_RUN)/placement.log; exit 1; }
+	$(CREST) block --placement $(BLOCK_RUN)/placement.txt --min-utilisation $(MIN_UTILISATION) \
+	    --design-area-log $(BLOCK_RUN)/logs/ihp-sg13g2/crest_vote_bus/base/6_report.log
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit cli readback char-check strike-check datasheet-check signoff
+test: unit cli readback char-check strike-check datasheet-check block-sim signoff
 
 unit: $(CREST)
 	$(STAGE) unit $(CARGO) test --release --locked --lib --bins
@@ -96,8 +128,15 @@ datasheet-check: models
 	done
 	$(STAGE) planted-datasheet tests/datasheet/planted_swap.sh
 
+# The routed block's design with the cells' Verilog models
+block-sim: models
+	mkdir -p $(BUILD)/runs/block-sim
+	iverilog -g2012 -o $(BUILD)/runs/block-sim/crest_vote_bus.vvp tests/routed/crest_vote_bus_tb.v \
+	    flow/routed/src/crest_vote_bus.v flow/routed/src/crest_vote_bus_drive.v $(BUILD)/verilog/crt_*.v
+	$(STAGE) block-sim vvp -n $(BUILD)/runs/block-sim/crest_vote_bus.vvp
+
 # Exits non-zero on SIGNOFF FAIL or ERROR; OPEN means every failure is pending.
-signoff: models pending
+signoff: models routed pending
 	$(STAGE) signoff signoff run signoff/crest.toml
 
 pending:

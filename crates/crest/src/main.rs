@@ -11,6 +11,7 @@ use views::lef::MetalLayer;
 
 mod args;
 mod bench;
+mod block;
 mod spec;
 
 const USAGE: &str = "usage:
@@ -27,6 +28,8 @@ const USAGE: &str = "usage:
   crest strike levels|paper|section4|flip [--corner NAME] [--netlist FILE] [--spec FILE]
                [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]
                                           strike cases of crt_tnul_x1 outside signoff
+  crest block --placement FILE --design-area-log FILE [--min-utilisation X]
+                                          cell counts, flips and utilisation of the routed block
   crest dump FILE.gds                     canonical dump of a GDS, read with gds21";
 
 fn main() -> ExitCode {
@@ -43,6 +46,7 @@ fn main() -> ExitCode {
         Some("datasheet") => datasheet(&args[1..]),
         Some("paper") => bench::paper(&args[1..]),
         Some("strike") => bench::strike(&args[1..]),
+        Some("block") => block(&args[1..]),
         Some("dump") => dump(&args[1..]),
         _ => Err(USAGE.to_string()),
     };
@@ -265,6 +269,43 @@ fn datasheet(args: &[String]) -> Result<(), String> {
         }
     }
     Ok(())
+}
+
+// ------------------------------------------------------------------------------
+// crest block
+// ------------------------------------------------------------------------------
+
+fn block(args: &[String]) -> Result<(), String> {
+    let known = ["--placement", "--design-area-log", "--min-utilisation"];
+    let found = args::options(args, &known).map_err(|e| format!("{e}\n{USAGE}"))?;
+    let path = found.get("--placement").ok_or_else(|| format!("--placement is needed\n{USAGE}"))?;
+    let log_path = found.get("--design-area-log").ok_or_else(|| format!("--design-area-log is needed\n{USAGE}"))?;
+    let minimum: f64 = match found.get("--min-utilisation") {
+        None => 0.60,
+        Some(text) => text
+            .parse()
+            .ok()
+            .filter(|v: &f64| (0.0..=1.0).contains(v))
+            .ok_or_else(|| format!("--min-utilisation {text} is not a fraction"))?,
+    };
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{path}: {e}"))?;
+    let placement = block::parse(&text).map_err(|e| format!("{path}: {e}"))?;
+    let summary = block::summarise(&placement).map_err(|e| format!("{path}: {e}"))?;
+    print!("{}", block::report(&summary, minimum));
+
+    // second calculation of the same figure
+    let log = std::fs::read_to_string(log_path).map_err(|e| format!("{log_path}: {e}"))?;
+    let (area, percent) = block::design_area(&log).map_err(|e| format!("{log_path}: {e}"))?;
+    println!("openroad     {area} um2 used, {percent}%");
+    let mut faults = block::judge(&summary, &cells::CELLS, minimum);
+    if let Err(difference) = block::compare_design_area(&summary, area, percent) {
+        faults.push(difference);
+    }
+    if faults.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("{path}:\n  {}", faults.join("\n  ")))
+    }
 }
 
 // ------------------------------------------------------------------------------

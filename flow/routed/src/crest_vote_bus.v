@@ -1,0 +1,74 @@
+// ==============================================================================
+// crest_vote_bus.v  voted sources on a shared three-state bus
+// ==============================================================================
+
+module crest_vote_bus (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire [3:0] load,
+    input  wire [3:0] d_a,
+    input  wire [3:0] d_b,
+    output reg  [3:0] q,
+    output reg  [1:0] source
+);
+
+    // Copies of each source word
+    reg [15:0] copy_a;
+    reg [15:0] copy_b;
+
+    always @(posedge clk) begin : copies
+        integer k;
+        for (k = 0; k < 4; k = k + 1) begin
+            if (load[k]) begin
+                copy_a[4*k +: 4] <= d_a;
+                copy_b[4*k +: 4] <= d_b;
+            end
+        end
+    end
+
+    // One-hot turn of the sources
+    reg [3:0] turn;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            turn <= 4'b0001;
+        else
+            turn <= {turn[2:0], turn[3]};
+    end
+
+    // Vote
+    wire [15:0] agreed;
+    wire [3:0]  bus;
+
+    genvar slot;
+    generate
+        for (slot = 0; slot < 16; slot = slot + 1) begin : vote
+            (* keep *)
+            crt_ce2_x1 element (
+                .A(copy_a[slot]),
+                .B(copy_b[slot]),
+                .Y(agreed[slot])
+            );
+        end
+    endgenerate
+
+    // Drive
+    (* keep *)
+    crest_vote_bus_drive drive (
+        .agreed(agreed),
+        .turn(turn),
+        .bus(bus)
+    );
+
+    // Capture
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            q      <= 4'b0000;
+            source <= 2'd0;
+        end else begin
+            q      <= bus;
+            source <= {turn[3] | turn[2], turn[3] | turn[1]};
+        end
+    end
+
+endmodule
