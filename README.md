@@ -11,6 +11,8 @@ The central cells crt_ce2_x1 and crt_rdz_x2 are drawn, characterised at the typi
 | crt_ce2_x1 | two-input C-element with keeper | 7 | 12.70 | sg13g2_dlhq_1 | 30.84 |
 | crt_rdz_x2 | three-state column read-out driver, drive 2 | 9 | 16.33 | sg13g2_ebufn_2 | 18.14 |
 
+Both cells are placed and routed by OpenROAD beside the kit's cells in the block crest_vote_bus of `flow/routed` (section 10), whose GDS passes the kit's DRC and LVS in sign-off's routed check.
+
 The TNU latch crt_tnul_x1 exists as a schematic, reconstructed from the stacked-transistor paper in `doc/tnul_reconstruction.rst`. Its paper bench runs on that schematic until the cell is drawn.
 
 Everything that is not met or not built yet is listed, one row each with its reason, in `signoff/pending`, which CI prints on every run.
@@ -22,7 +24,7 @@ A fresh machine of the project's kind has the tools of section 3. Two commands a
 | command | what it does |
 |---|---|
 | `make` | builds the generator, draws every cell from the default spec (`spec/hitcnt.toml`) and writes its views into `build/`: GDS, LEF and CDL, the netlist of `signoff extract`, Liberty at both corners from `crest char`, and the Verilog models |
-| `make test` | runs the unit tests, the spec-file and read-back tests, the second-simulation checks of the Liberty and the datasheets, the strike checks of crt_tnul_x1, and `signoff run signoff/crest.toml` |
+| `make test` | runs the unit tests, the spec-file and read-back tests, the second-simulation checks of the Liberty and the datasheets, the strike checks of crt_tnul_x1, the routed block (`make routed`) and its testbench, and `signoff run signoff/crest.toml` |
 
 `make views` copies the built LEF, CDL, Liberty and Verilog into the committed `lef/`, `cdl/`, `lib/` and `verilog/` folders. Sign-off holds the committed copies to the rebuilt ones, so they must be refreshed after a change to a layout, a schematic or the characteriser. `make datasheets` regenerates the pages and layout pictures in `doc/datasheets/`.
 
@@ -36,6 +38,8 @@ The project needs the tools below. CI (`.ci/run`) installs the Debian packages i
 | KLayout with its Python module (`$PYTHON_EXE`, else `python3` on the PATH) | read-back dump, layout pictures, DRC through sign-off |
 | ngspice | characterisation (`crest char`) and the second-simulation checks |
 | Magic, Netgen | extraction and LVS through sign-off |
+| Yosys, OpenROAD and OpenROAD-flow-scripts with its ihp-sg13g2 platform (`$FLOW_HOME`, default `/opt/orfs/flow`) | the routed block |
+| Icarus Verilog | the routed block's testbench |
 | Python 3 (standard library) | the datasheet hand check |
 | `signoff` | the project's sign-off |
 | the ihp-sg13g2 PDK under `$PDK_ROOT` | rules, layers, models and reference cells |
@@ -144,7 +148,25 @@ The figures are defined as follows.
 
 A C-element holds its state without a clock, so crt_ce2_x1 is modelled with a statetable. `crest verilog` writes each Verilog model from the typical Liberty file, a sequential primitive for a statetable and an assignment for a function, with specify delays at an input slew of 0.0966 ns and a load of 0.0234 pF per unit of drive. sign-off does not simulate disable arcs or compare the three-state output's capacitance, so `make char-check` compares both with ngspice's own measures at one point (the disable delays within 5% or 2 ps, the capacitance with an AC run within 20%). `make datasheet-check` compares each datasheet's delays, slews and energies with a second ngspice run and recomputes its ratios from the kit's Liberty text.
 
-## 10. Layout of the repository
+## 10. Routed block
+
+`make routed` places and routes crest_vote_bus, a small design of `flow/routed` in which four sources, each kept in two copies and voted bit by bit by crt_ce2_x1, take turns on a three-state bus through crt_rdz_x2. The flow is OpenROAD-flow-scripts on the ihp-sg13g2 platform, run in `build/block`. `flow/routed/README.md` describes the design, the flow settings and how a new row cell joins the block. Sign-off's routed check reads the final database and GDS that `[routed]` in `signoff/crest.toml` names.
+
+The block's figures are listed below. They come from `make routed` at commit 3d371df on 8 cores, and the flow's time is that of its stage line.
+
+| figure | value |
+|---|---|
+| crest cells | 32 (16 crt_ce2_x1, 16 crt_rdz_x2), 464.5 um² |
+| kit cells other than fill | 145, 3207.9 um² |
+| kit fill cells | 368, 1226.5 um² |
+| core | 72.00 by 68.04 um, 4898.9 um² |
+| utilisation | 0.750 (OpenROAD reports 3672 um², 75%) |
+| crest cells upright and flipped | crt_ce2_x1 7 and 9, crt_rdz_x2 5 and 11 |
+| flow CPU and wall time on 8 cores | 153.8 s CPU, 97.4 s wall |
+
+The detailed router reached every pin of both cells with no change to a pin shape or track, and finished with no violation.
+
+## 11. Layout of the repository
 
 The folders are listed below.
 
@@ -155,11 +177,12 @@ The folders are listed below.
 | `crates/cells` | one generator per cell |
 | `crates/char` | cell models for characterisation, ngspice decks and runner, measures, Liberty writer and reader, strike sources, polarity rule, strike cases and their judge |
 | `crates/views` | LEF, CDL, Verilog and datasheet writers |
-| `crates/crest` | the `crest` command and the spec reader |
+| `crates/crest` | the `crest` command, the spec reader and the routed block's report |
 | `cells/` | schematics |
 | `benches/` | the strike deck of crt_tnul_x1 |
+| `flow/routed/` | the routed block: its design, synthesis script, flow configuration and report script |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views |
 | `scripts/` | KLayout read-back dump and layout picture, read-back comparison, stage timer |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | command-line, read-back and datasheet tests, with their input cases in `tests/cases/` |
+| `tests/` | command-line, read-back, datasheet and routed-block tests, with their input cases in `tests/cases/` |
 | `doc/` | design review table, datasheets, reconstruction of crt_tnul_x1 |
