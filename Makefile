@@ -128,12 +128,21 @@ datasheet-check: models
 	done
 	$(STAGE) planted-datasheet tests/datasheet/planted_swap.sh
 
-# The routed block's design with the cells' Verilog models
-block-sim: models
-	mkdir -p $(BUILD)/runs/block-sim
-	iverilog -g2012 -o $(BUILD)/runs/block-sim/crest_vote_bus.vvp tests/routed/crest_vote_bus_tb.v \
+# The routed block's design and its routed netlist, with the cells' Verilog
+# models. Icarus prints a 'sorry' for every ifnone of the kit's models, so
+# the compile log is shown only when it fails.
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+BLOCK_SIM   := $(BUILD)/runs/block-sim
+
+block-sim: models routed
+	mkdir -p $(BLOCK_SIM)
+	iverilog -g2012 -o $(BLOCK_SIM)/rtl.vvp tests/routed/crest_vote_bus_tb.v \
 	    flow/routed/src/crest_vote_bus.v flow/routed/src/crest_vote_bus_drive.v $(BUILD)/verilog/crt_*.v
-	$(STAGE) block-sim vvp -n $(BUILD)/runs/block-sim/crest_vote_bus.vvp
+	$(STAGE) block-sim vvp -n $(BLOCK_SIM)/rtl.vvp
+	iverilog -g2012 -o $(BLOCK_SIM)/routed.vvp tests/routed/crest_vote_bus_tb.v $(BLOCK_RESULTS)/6_final.v \
+	    $(BUILD)/verilog/crt_*.v $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v \
+	    > $(BLOCK_SIM)/routed.compile.log 2>&1 || { cat $(BLOCK_SIM)/routed.compile.log; exit 1; }
+	$(STAGE) block-sim-routed vvp -n $(BLOCK_SIM)/routed.vvp
 
 # Exits non-zero on SIGNOFF FAIL or ERROR; OPEN means every failure is pending.
 signoff: models routed pending

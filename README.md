@@ -24,7 +24,7 @@ A fresh machine of the project's kind has the tools of section 3. Two commands a
 | command | what it does |
 |---|---|
 | `make` | builds the generator, draws every cell from the default spec (`spec/hitcnt.toml`) and writes its views into `build/`: GDS, LEF and CDL, the netlist of `signoff extract`, Liberty at both corners from `crest char`, and the Verilog models |
-| `make test` | runs the unit tests, the spec-file and read-back tests, the second-simulation checks of the Liberty and the datasheets, the strike checks of crt_tnul_x1, the routed block (`make routed`) and its testbench, and `signoff run signoff/crest.toml` |
+| `make test` | runs the unit tests, the spec-file and read-back tests, the second-simulation checks of the Liberty and the datasheets, the strike checks of crt_tnul_x1, the routed block (`make routed`) and its testbench on the design and on the routed netlist, and `signoff run signoff/crest.toml` |
 
 `make views` copies the built LEF, CDL, Liberty and Verilog into the committed `lef/`, `cdl/`, `lib/` and `verilog/` folders. Sign-off holds the committed copies to the rebuilt ones, so they must be refreshed after a change to a layout, a schematic or the characteriser. `make datasheets` regenerates the pages and layout pictures in `doc/datasheets/`.
 

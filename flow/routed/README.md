@@ -15,7 +15,7 @@ Four sources take turns on a shared 4-bit three-state bus. Each source keeps its
 | q[3:0] | output | the bus value of the last cycle |
 | source[1:0] | output | the source that drove q |
 
-The block holds 16 crt_ce2_x1 and 16 crt_rdz_x2. The copies, the turn and the output registers, the input multiplexers and the clock buffers are kit cells from synthesis. `tests/routed/crest_vote_bus_tb.v` runs the design with the cells' Verilog models (`make block-sim`): agreeing copies pass, a disagreeing bit keeps its last agreed value, and every source reaches q in turn.
+The block holds 16 crt_ce2_x1 and 16 crt_rdz_x2. The copies, the turn and the output registers, the input multiplexers and the clock buffers are kit cells from synthesis. `tests/routed/crest_vote_bus_tb.v` runs the design with the cells' Verilog models (`make block-sim`): agreeing copies pass, a disagreeing bit keeps its last agreed value, and every source reaches q in turn. The same testbench runs on the routed netlist (`6_final.v`) with the kit's Verilog models.
 
 ## 2. Flow
 
