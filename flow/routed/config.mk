@@ -12,7 +12,7 @@ export PLATFORM        = ihp-sg13g2
 
 # Netlist from synth.tcl, with the drive module added
 export VERILOG_FILES       = $(ROUTED_DIR)src/crest_vote_bus.v $(ROUTED_DIR)src/crest_vote_bus_drive.v
-export SYNTH_NETLIST_FILES = $(CREST_BUILD)/block/synth/crest_vote_bus.v $(ROUTED_DIR)src/crest_vote_bus_drive.v
+export SYNTH_NETLIST_FILES = $(WORK_HOME)/synth/crest_vote_bus.v $(ROUTED_DIR)src/crest_vote_bus_drive.v
 export SDC_FILE            = $(ROUTED_DIR)constraint.sdc
 
 # Library cells
@@ -22,7 +22,9 @@ export ADDITIONAL_TYP_LIBS  = $(CREST_BUILD)/lib/crest_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(CREST_BUILD)/lib/crest_slow_1p08V_125C.lib
 
 # Metal2 and Metal4 tracks on the site pitch
-export MAKE_TRACKS  = $(ROUTED_DIR)make_tracks.tcl
+export MAKE_TRACKS = $(ROUTED_DIR)make_tracks.tcl
+
+# dont_touch marks
 export POST_SYNTH_TCL = $(ROUTED_DIR)keep_bus.tcl
 export POST_PDN_TCL   = $(ROUTED_DIR)keep_cells.tcl
 

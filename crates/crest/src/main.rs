@@ -28,7 +28,7 @@ const USAGE: &str = "usage:
   crest strike levels|paper|section4|flip [--corner NAME] [--netlist FILE] [--spec FILE]
                [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]
                                           strike cases of crt_tnul_x1 outside signoff
-  crest block --placement FILE --design-area-log FILE [--min-utilisation X]
+  crest block --placement FILE --design-area-log FILE --min-utilisation X
                                           cell counts, flips and utilisation of the routed block
   crest dump FILE.gds                     canonical dump of a GDS, read with gds21";
 
@@ -280,14 +280,12 @@ fn block(args: &[String]) -> Result<(), String> {
     let found = args::options(args, &known).map_err(|e| format!("{e}\n{USAGE}"))?;
     let path = found.get("--placement").ok_or_else(|| format!("--placement is needed\n{USAGE}"))?;
     let log_path = found.get("--design-area-log").ok_or_else(|| format!("--design-area-log is needed\n{USAGE}"))?;
-    let minimum: f64 = match found.get("--min-utilisation") {
-        None => 0.60,
-        Some(text) => text
-            .parse()
-            .ok()
-            .filter(|v: &f64| (0.0..=1.0).contains(v))
-            .ok_or_else(|| format!("--min-utilisation {text} is not a fraction"))?,
-    };
+    let text = found.get("--min-utilisation").ok_or_else(|| format!("--min-utilisation is needed\n{USAGE}"))?;
+    let minimum: f64 = text
+        .parse()
+        .ok()
+        .filter(|v: &f64| (0.0..=1.0).contains(v))
+        .ok_or_else(|| format!("--min-utilisation {text} is not a fraction"))?;
     let text = std::fs::read_to_string(path).map_err(|e| format!("{path}: {e}"))?;
     let placement = block::parse(&text).map_err(|e| format!("{path}: {e}"))?;
     let summary = block::summarise(&placement).map_err(|e| format!("{path}: {e}"))?;
