@@ -2,45 +2,63 @@
 * crt_tnul_x1.spice  TNU self-recovering latch on stacked transistors
 * ==============================================================================
 
-.subckt crt_tnul_x1 D GATE Q VDD VSS
+.subckt crt_tnul_x1 D GATE1 GATE2 Q VDD VSS
 
 * ------------------------------------------------------------------------------
-* Clock phases and data inverter
+* Clock phases of each rail, and the data inverter
 * ------------------------------------------------------------------------------
 
-XMC1 nck  GATE VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XMC2 nck  GATE VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-XMC3 clk  nck  VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XMC4 clk  nck  VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+* rail 1, beside module one
+XMC1 nck1 GATE1 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMC2 nck1 GATE1 VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XMC3 clk1 nck1  VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMC4 clk1 nck1  VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+
+* rail 2, beside module three
+XMC5 nck2 GATE2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMC6 nck2 GATE2 VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XMC7 clk2 nck2  VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMC8 clk2 nck2  VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+
 XMI1 dn   D    VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XMI2 dn   D    VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
-* Write path, open while GATE is high
+* Write path, open only while GATE1 and GATE2 are both high
 * ------------------------------------------------------------------------------
 
-* transmission gates to qs and n4
-XMT1 qs   clk  D    VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XMT2 qs   nck  D    VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-XMT3 n4   clk  dn   VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XMT4 n4   nck  dn   VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+* transmission gates to qs and n4, each a rail-1 gate in series with a rail-2 gate
+XMT1 mq   clk1 D    VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMT2 mq   nck1 D    VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XMT5 qs   clk2 mq   VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMT6 qs   nck2 mq   VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XMT3 m4   clk1 dn   VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMT4 m4   nck1 dn   VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XMT7 n4   clk2 m4   VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMT8 n4   nck2 m4   VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 
 * NMOS-only nodes are written through NMOS alone, so that they keep one polarity
-XMW1 n1   clk  D    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW2 n5   clk  D    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW3 n9   clk  D    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW4 n2   clk  dn   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW5 n6   clk  dn   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW6 n10  clk  dn   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW1  w1   clk1 D    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW7  n1   clk2 w1   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW2  w2   clk1 D    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW8  n5   clk2 w2   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW3  w3   clk1 D    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW9  n9   clk2 w3   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW4  w4   clk1 dn   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW10 n2   clk2 w4   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW5  w5   clk1 dn   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW11 n6   clk2 w5   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW6  w6   clk1 dn   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW12 n10  clk2 w6   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Module one
 * ------------------------------------------------------------------------------
 
-* n4, clocked element of MP1, MP7, MN7 and MN4
+* n4, clocked element of MP1, MP7, MN7 and MN4, on rail 1
 XMP1 k1p  n3   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMP7 n4   clk  k1p  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMN7 n4   nck  k1n  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMP7 n4   clk1 k1p  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMN7 n4   nck1 k1n  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XMN4 k1n  n9   VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * n3, restored by the large MN1
@@ -86,10 +104,10 @@ XMN13 n5  n6   VSS  VSS sg13_lv_nmos w=0.15u l=0.39u ng=1
 XMP14 n11 qs   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMN18 n11 n5   VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
-* qs, clocked element of MP17, MP15, MN14 and MN15
+* qs, clocked element of MP17, MP15, MN14 and MN15, on rail 2
 XMP17 k3p n11  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMP15 qs  clk  k3p  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMN14 qs  nck  k3n  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMP15 qs  clk2 k3p  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN14 qs  nck2 k3n  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XMN15 k3n n6   VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 XMP16 h9  qs   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
