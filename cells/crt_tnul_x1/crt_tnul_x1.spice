@@ -55,10 +55,13 @@ XMW12 n10  clk2 w6   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Module one
 * ------------------------------------------------------------------------------
 
-* n4, clocked element of MP1, MP7, MN7 and MN4, on rail 1
+* n4, clocked element of MP1, MP7, MN7 and MN4, on rail 1, with rail-2 devices
+* in parallel so that n4 is driven unless both rails are high
 XMP1 k1p  n3   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMP7 n4   clk1 k1p  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMN7 n4   nck1 k1n  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMP21 n4  clk2 k1p  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMN21 n4  nck2 k1n  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XMN4 k1n  n9   VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * n3, restored by the large MN1
@@ -104,10 +107,13 @@ XMN13 n5  n6   VSS  VSS sg13_lv_nmos w=0.15u l=0.39u ng=1
 XMP14 n11 qs   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMN18 n11 n5   VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
-* qs, clocked element of MP17, MP15, MN14 and MN15, on rail 2
+* qs, clocked element of MP17, MP15, MN14 and MN15, on rail 2, with rail-1
+* devices in parallel so that qs is driven unless both rails are high
 XMP17 k3p n11  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMP15 qs  clk2 k3p  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN14 qs  nck2 k3n  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMP22 qs  clk1 k3p  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN22 qs  nck1 k3n  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XMN15 k3n n6   VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 XMP16 h9  qs   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

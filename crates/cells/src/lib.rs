@@ -8,7 +8,10 @@ use geom::{Cell, Coord, Layer, Rect};
 use sg13g2::Tech;
 
 pub mod ce2;
+pub mod grid;
 pub mod rdz;
+pub mod router;
+pub mod tnul;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Direction {
@@ -61,12 +64,13 @@ pub fn pins(cell: &mut Cell, tech: &Tech, width: Coord, signals: &[SignalPin]) -
     pins
 }
 
-pub const CELLS: [&str; 2] = ["crt_ce2_x1", "crt_rdz_x2"];
+pub const CELLS: [&str; 3] = ["crt_ce2_x1", "crt_rdz_x2", "crt_tnul_x1"];
 
 pub fn build(name: &str, tech: &Tech, sites: u32, tracks: &PinTracks) -> Result<RowCell, String> {
     let cell = match name {
         "crt_ce2_x1" => ce2::build(tech, sites)?,
         "crt_rdz_x2" => rdz::build(tech, sites)?,
+        "crt_tnul_x1" => tnul::build(tech, sites, tracks)?,
         _ => return Err(format!("no generator for cell {name}")),
     };
     check_tracks(&cell, tracks)?;
@@ -153,6 +157,60 @@ mod tests {
         assert_eq!(pin("B").gate_area, 241_800);
         assert_eq!(pin("Y").diffusion_area, 632_400);
         assert_eq!(pin("Y").gate_area, 0);
+    }
+
+    // ------------------------------------------------------------------------
+    // crt_tnul_x1
+    // ------------------------------------------------------------------------
+
+    fn tnul_tracks() -> PinTracks {
+        [("D", 1440), ("GATE1", 2400), ("GATE2", 67200), ("Q", 71520)].into_iter().map(|(p, x)| (p.to_string(), x)).collect()
+    }
+
+    #[test]
+    fn tnul_is_drawn_as_specified() {
+        let tech = tech();
+        let cell = build("crt_tnul_x1", &tech, 151, &tnul_tracks()).unwrap();
+        let names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, ["D", "GATE1", "GATE2", "Q", "VDD", "VSS"]);
+
+        // every storage net carries its label in the top cell
+        for net in ["n1", "n2", "n3", "n4", "n5", "n6", "n7", "n8", "n9", "n10", "n11", "qs"]
+            .into_iter()
+            .chain(["h1", "h2", "h3", "h4", "h5", "h6", "h7", "h8", "h9", "h10", "h11", "h12"])
+        {
+            assert!(cell.cell.labels.iter().any(|l| l.text == net), "{net} has no label");
+        }
+
+        // rail-1 and rail-2 diffusions at least 3 um apart
+        let activ = tech.layer("Activ.drawing");
+        let rail = |nets: [&str; 2]| -> Vec<Rect> {
+            cell.cell.on_layer(activ).filter(|s| s.net.as_deref().is_some_and(|n| nets.contains(&n))).map(|s| s.geometry.bbox()).collect()
+        };
+        let (one, two) = (rail(["nck1", "clk1"]), rail(["nck2", "clk2"]));
+        assert!(!one.is_empty() && !two.is_empty());
+        let nearest = one.iter().flat_map(|a| two.iter().map(move |b| a.gap(b))).fold(f64::MAX, f64::min);
+        assert!(nearest >= 3000.0, "rail diffusions {nearest} nm apart");
+
+        // the upper access point of every pin is free of Metal2 and Metal3
+        let metal1_tracks = tech.tracks("Metal1").unwrap();
+        for pin in cell.pins.iter().filter(|p| p.name != "VDD" && p.name != "VSS") {
+            let rect = pin.shapes[0].1;
+            let upper = metal1_tracks.at_or_above(rect.y1 - 145 - metal1_tracks.pitch) + metal1_tracks.pitch;
+            let x = (rect.x0 + rect.x1) / 2;
+            let landing = Rect::new(x - 145, upper - 145, x + 145, upper + 145);
+            for layer in [tech.layer("Metal2.drawing"), tech.layer("Metal3.drawing")] {
+                for shape in cell.cell.on_layer(layer) {
+                    assert!(shape.geometry.bbox().gap(&landing) >= 210.0, "{} near the access point of pin {}", layer, pin.name);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn tnul_is_the_same_every_time() {
+        let tech = tech();
+        assert_eq!(build("crt_tnul_x1", &tech, 151, &tnul_tracks()).unwrap().cell, build("crt_tnul_x1", &tech, 151, &tnul_tracks()).unwrap().cell);
     }
 
     #[test]

@@ -126,7 +126,11 @@ fn build(args: &[String]) -> Result<(), String> {
     let spec = spec::load(&spec_path)?;
     let tech = load_tech()?;
     let layers = Layers::new(&tech);
-    let metals = [MetalLayer { drawing: layers.metal1, name: "Metal1" }];
+    let metals = [
+        MetalLayer { drawing: layers.metal1, name: "Metal1", pins: true },
+        MetalLayer { drawing: tech.layer("Metal2.drawing"), name: "Metal2", pins: false },
+        MetalLayer { drawing: tech.layer("Metal3.drawing"), name: "Metal3", pins: false },
+    ];
 
     for name in spec.cells.keys() {
         if !cells::CELLS.contains(&name.as_str()) {

@@ -27,6 +27,8 @@ fn rect_line(out: &mut String, r: &Rect) {
 pub struct MetalLayer {
     pub drawing: Layer,
     pub name: &'static str,
+    /// false where every shape is an obstruction, pin nets' too
+    pub pins: bool,
 }
 
 /// A row cell's MACRO, with pins in `ports` order and every other metal shape as OBS.
@@ -67,7 +69,7 @@ pub fn write_macro(cell: &RowCell, ports: &[String], metals: &[MetalLayer]) -> R
         }
         // every piece of the pin's net, so that no metal is left outside PIN and OBS
         writeln!(out, "    PORT").unwrap();
-        for metal in metals {
+        for metal in metals.iter().filter(|m| m.pins) {
             let mut shapes: Vec<Rect> = pin.shapes.iter().filter(|(l, _)| *l == metal.drawing).map(|(_, r)| *r).collect();
             for shape in cell.cell.on_layer(metal.drawing) {
                 let rect = shape.geometry.bbox();
@@ -100,7 +102,7 @@ pub fn write_macro(cell: &RowCell, ports: &[String], metals: &[MetalLayer]) -> R
     for metal in metals {
         let mut rects: Vec<Rect> = Vec::new();
         for shape in cell.cell.on_layer(metal.drawing) {
-            if shape.net.as_ref().is_some_and(|n| pin_nets.contains(n)) {
+            if metal.pins && shape.net.as_ref().is_some_and(|n| pin_nets.contains(n)) {
                 continue;
             }
             match &shape.geometry {
