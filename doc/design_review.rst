@@ -85,8 +85,9 @@ so far. Every other test waits for the part named in the last column.
        its row gates.
      - polarity test, fault n3_pulldown_min, paper bench
      - in part: the polarity test (make strike-check) and the paper bench
-       run on the schematic; the extracted cell and the MN1 plant wait for
-       the layout
+       ran on the one-rail schematic, and their deck does not take the
+       two-rail cell of commit 164d98e yet. The extracted cell and the MN1
+       plant wait for the layout.
    * - R5 Injection study does not fit the CI budget
      - The full study came to 6,300 to 8,000 runs of about 2.4 s, which is
        32 to 40 minutes on 8 cores. Characterisation (about 2 CPU hours),
@@ -166,18 +167,15 @@ so far. Every other test waits for the part named in the last column.
 3  Second review
 ================
 
-Three further cases were filed against the architecture, revision 2, from
-a reading of the plan and the specification, with nothing simulated. They
-were filed without a severity, and the grade given below follows the scale
-of section 2. None of the parts concerned is built yet, so the fix of each
-case is stated as the rule that the part must keep when it is built.
-
-The three cases are listed in the table below, each with the sections of the
-architecture, revision 2, that it concerns.
+Three cases were raised against the architecture, revision 2, after the
+first design work, from a reading of the plan and the specification.
+Revision 3 holds their fixes. The cases are listed in the table below, each
+with the sections of revision 2 that it concerns. The last column says what
+of the covering test or run is in this repository at commit 164d98e.
 
 .. list-table::
    :header-rows: 1
-   :widths: 13 24 7 22 14 7 13
+   :widths: 14 26 7 25 16 12
 
    * - Finding
      - Failing case
@@ -185,58 +183,310 @@ architecture, revision 2, that it concerns.
      - Fix
      - Covered by
      - Exists yet
-     - Status
-   * - Case 1 A recovered strike clocks the next counter bit (sections 4.1
-       and 6.3)
-     - In a cleared pixel a strike pulls qs of the output latch of bit 0 to
-       1, and the latch recovers, but its Q pulses high for some hundred
-       picoseconds. Bit 1 toggles and the ripple leaves 11111110 (two hits),
-       while the study of a lone latch scores the case as recovered. A
-       strike on GHIT, on the crt_ldmx_x1 output or on a latch clock buffer
-       does the same.
+   * - S1 A recovered strike clocks the next counter bit (section 4.1)
+     - In the ripple counter bit 1 was clocked by Q of bit 0. A strike on
+       the output latch of bit 0 that the latch recovers from still drives
+       Q 0-1-0 for some hundred picoseconds, bit 1 toggles, and the pixel
+       reads 11111110 after no hit. Strikes on GHIT, on the multiplexer
+       output or on a clock buffer of a latch do the same, while every
+       injection row passes.
      - high
-     - A glitch on the Q of a recovered latch or on a clock node must not
-       reach the next bit as a clock edge. The suggested means is two
-       separately filtered copies of each bit clock (delay and C-element),
-       with latches that open only when both copies agree.
-     - two-bit counter injection bench on the extracted cells, striking Q
-       and clock nodes and requiring an unchanged count
-     - no
-     - not built yet, the counter, latch and injection benches do not
-       exist
-   * - Case 2 The injection bench does not hold the latch as the counter
-       does (section 6.3)
-     - In count mode the toggle path feeds back NOT Q, so an opaque latch
-       has D opposite to its stored value, but the bench starts from an
-       operating point with D equal to it. When qs = 1 is struck below
-       ground, the off transmission gate then helps to restore qs from
-       D = 1, which it cannot do in the counter, and nodes charged through
-       stacked NMOS creep above VDD minus the threshold.
+     - The counter is synchronous, and its clocks run on two rails from the
+       shutter gate to every latch. A latch is written only while both
+       rails agree, so crt_tnul_x1 takes GATE1 and GATE2. A count bench on
+       extracted stages strikes data, clock and driver nodes and requires
+       the count to stay unchanged.
+     - count bench (count_upsets_long, count_upsets_short), reconstruction
+       test of the two-rail crt_tnul_x1
+     - in part. The schematic of crt_tnul_x1 has GATE1 and GATE2, and the
+       reconstruction test (crates/char/tests/reconstruction.rs) holds the
+       device tables of doc/tnul_reconstruction.rst to it. Not yet: the count bench is
+       not written and crt_tcnt_x1 is not drawn.
+   * - S2 The injection cases do not hold the latch as the counter does
+       (section 6.3)
+     - In count mode an opaque latch has D at the complement of its stored
+       value, but the cases started from an operating point with D equal
+       to it. The off transmission gate then helped to restore a struck
+       qs, and the stacked-NMOS nodes stood above the level they have in
+       the counter.
      - high
-     - Every injection case writes the value with a GATE pulse, closes the
-       latch, drives D to the complement as the counter does and strikes a
-       few nanoseconds later. Recovery is judged against the levels just
-       before the strike.
-     - inject bench and paper bench, every case
-     - no
-     - not built yet, the inject bench does not exist
-   * - Case 3 The macro Liberty has no constraint arcs (sections 4.4 and 5)
-     - MODE must be stable 5 ns before the first SCK edge and may change
-       only while SCK is low, but the macro Liberty holds only capacitances
-       and the SCK to DOUT and OE to DOUT arcs. OpenSTA checks nothing at
-       MODE, so a late MODE corrupts the read-out while the drop-in test
-       passes.
+     - Every case writes the value with a gate pulse, drives D to the
+       complement and strikes 2 ns after the gates close. Recovery is
+       judged against the levels just before the strike.
+     - paper bench and inject bench, every case
+     - in progress in the two-rail latch work (the paper bench from the
+       written and the held start). The paper bench of the one-rail cell
+       already writes with a gate pulse and holds D at the complement
+       (benches/paper.sp). Not yet: the inject bench is not written.
+   * - S3 The macro Liberty has no constraint arcs (sections 4.4 and 5)
+     - A MODE edge 1 ns after the rising SCK edge passes static timing
+       analysis at the macro's pins and corrupts the read-out, because the
+       macro Liberty holds no constraint arc.
      - medium
-     - The macro Liberty carries setup and hold of MODE and SIN against SCK
-       for both MODE edges, the rule that MODE changes only while SCK is
-       low, and minimum pulse widths of SCK and HIT. The drop-in test
-       reports each of these checks.
+     - The macro Liberty carries min_pulse_width on HIT and SCK,
+       setup_rising and hold_falling of MODE against SCK, and setup and
+       hold of SIN. The drop-in test reports them.
      - macro Liberty test, timing report of the drop-in test
-     - no
-     - not built yet, the macro Liberty does not exist
+     - not yet. The macro Liberty is not written, because crt_hitcnt_4x4
+       is not started, and the drop-in flow is not built.
 
 
-4  Later changes
+4  Review of revision 3
+=======================
+
+Revision 3 went through one review that took the requirements, the plan,
+the earlier findings and the two papers as input and looked for faults
+between the parts across the whole design. Five faults were reported with
+failing cases and all five were accepted. Revision 4 holds the fixes. They
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 25 16 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists yet
+   * - T1 One strike can still move both rails (sections 4.5 and 5)
+     - Both shutter gates of a pixel sat in one row a few micrometres
+       apart, so one particle that reached both latches flipped both while
+       HIT was high and added a count. SHUT and EN were also one net per
+       column, so a strike on the SHUT buffer just before a HIT edge with
+       the shutter closed opened both rails in four pixels.
+     - high
+     - SHUT and EN are buffered per rail. The rail-1 and rail-2 diffusions
+       of a latch, and the two members of every rail pair, are at least
+       3 um apart. The spacing script reports these distances, and rail
+       pairs are struck together in the count bench as a score.
+     - spacing report of the rail separations, rail-pair strikes of the
+       count bench (score)
+     - in progress in the two-rail latch work (the device-grid layout of
+       crt_tnul_x1 with its rails at least 3 um apart, measured by the
+       generator's own test until the spacing script exists). Not yet: the
+       spacing script and the count bench are not written, and crt_buf_x4,
+       crt_shut_x1 and crt_ldmx_x1 are not started.
+   * - T2 The carry ripple outlasts the 1 ns exclusion (sections 4.1 and
+       4.5)
+     - Seven CO gates take about 1.0 to 1.15 ns at the slow corner. At the
+       count 127, a strike on the output of bit 0 1.5 ns before a HIT edge
+       left the carry of bit 7 low at the edge, and the pixel read 0
+       instead of 128. A two-bit count bench cannot see the chain.
+     - high
+     - The window is stated as 2 ns before to 1 ns after each rising edge.
+       The count bench measures the real window by bisection on a full
+       8-bit counter at the counts 127 and 126.
+     - count bench window runs (count_window_long, count_window_short, at
+       most 2 ns)
+     - not yet. The rows are locked and stand in signoff/pending. The count
+       bench is not written and crt_tcnt_x1 is not drawn.
+   * - T3 The budget is low and the count bench cannot run as one deck
+       (sections 6.6 and 9)
+     - With the plan's own scaling the count bench needs about 117 CPU
+       minutes, the constraints of crt_tcnt_x1 about 84 and the macro stage
+       about 30. A plain deck would run the count bench in one thread for
+       about an hour.
+     - high
+     - The inject and count benches are command benches that hand their
+       cases to the crest runner on every core, and cases restart from
+       saved node voltages. The budget is stated for the 8-core machine,
+       and the 2-core claim is dropped. U4 restates it.
+     - CPU time printed by every CI stage, CI wall time
+     - in part. scripts/stage.sh prints the CPU and wall time of the make
+       stages it wraps, and ``crest paper`` is a command bench on the
+       worker pool of crates/char. Not yet: the inject and count command
+       benches and the restart from saved node voltages are not written.
+   * - T4 The counter stage's Liberty captures on the wrong rail edge
+       (sections 3 and 3.4)
+     - The master closes when the first rail rises, but clocked_on
+       "CLK1&CLK2" captures when the second one does. With CI rising
+       between the edges of the two rails, the transistors keep Q and the
+       model toggles it.
+     - medium
+     - clocked_on "CLK1|CLK2" with clocked_on_also "CLK1&CLK2", and a
+       Verilog model with the same two steps. An Icarus case changes the
+       data between the edges of the two rails, and a project test checks
+       the setup and hold of the extracted stage, because signoff does not
+       simulate the constraints of such a cell.
+     - counter stage test (Icarus), stage constraint test
+     - not yet. crt_tcnt_x1 is not started.
+   * - T5 The one-rail rule is tested for 20 ns, but one rail can stay high
+       alone for a whole HIT pulse (sections 3.2 and 4.2)
+     - A shutter edge that races HIT, a strike on one shutter latch or a
+       strike on one MODE buffer leaves one rail high for the rest of the
+       pulse. A node held only by its charge drifts by about 1 V per
+       microsecond at 125 C.
+     - medium
+     - The rule is static. A DC operating point with either gate high alone
+       and D at the complement, and the 20 ns release case, are checked by
+       the rails bench at both corners.
+     - rails bench (one_rail)
+     - in progress in the two-rail latch work (the rails bench). The
+       one_rail row is locked and stands in signoff/pending.
+
+
+5  First simulations of the latch
+=================================
+
+The reconstructed crt_tnul_x1 was simulated on its schematic, and three
+findings changed the plan. Revision 5 of the architecture holds their
+fixes. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 25 16 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists yet
+   * - F1 Two paper triples recover after the check at the slow corner
+       (sections 3.2 and 6.3)
+     - With the first sizing, n2, n3, n4 struck with the long pulse left
+       module two flipped at the 3 ns check (n8 came back 3.57 ns after the
+       strike). n6, n8, qs struck with the short pulse left Q wrong until
+       1.24 ns after the strike, past the 1 ns check. Both recovered at
+       the typical corner.
+     - high
+     - The latch is sized by a bounded, logged search at both corners, with
+       the spec charges restated from the flip charges of each point. A
+       point is accepted only when both triples recover at both corners
+       from both starts.
+     - paper bench (paper_n2n3n4, paper_n6n8q) at both corners and from
+       both starts, the search log cited by the reconstruction document
+     - in part. The paper bench exists and gives 1 at the typical and 0 at
+       the slow corner on the one-rail schematic, which signoff/pending
+       holds with reasons. Not yet: the sizing search and its log are not
+       in the repository, and the sizes of doc/tnul_reconstruction.rst,
+       section 5, still miss both triples at the slow corner.
+   * - F2 A latch that has held its value fails every case on the level
+       rule (section 6.3)
+     - From the DC point of the holding latch a stacked node stands at
+       0.96 V (typical) and 0.84 V (slow), against 0.75 V and 0.65 V 2 ns
+       after a write. A struck stacked node comes back to the lower level
+       within nanoseconds, so all eight paper cases from that start failed
+       the 10% rule, although seven kept their value.
+     - high
+     - A held start beside the written one, judged against the range
+       between the written level of each node and its level before the
+       strike.
+     - paper bench and inject bench from the held start, recovery judge
+       test
+     - in progress in the two-rail latch work (the paper bench from the
+       written and the held start). Not yet: the inject bench is not
+       written.
+   * - F3 A sampled strike source can lose charge to the solver's steps
+       (section 6.1)
+     - A current source sampled at fixed points delivered 6.9 fC into a
+       resistor in the project's test, but 7.24 fC into a capacitor with a
+       10 ps maximum step, because ngspice stepped over its corners.
+     - medium
+     - A source whose charge is exact by construction, tested in a
+       capacitor with the benches' options and with a 1 ps maximum step.
+     - injection shape test
+     - not yet. The source is still the sampled PWL of
+       crates/char/src/strike.rs, and crates/char/tests/strike_shape.rs
+       delivers it into a resistor only. The capacitor test is not
+       written.
+
+
+6  Review of revision 5
+=======================
+
+Revision 5 went through one review that took the requirements, the plan,
+the earlier findings, the locked limits and the latch's paper as input.
+Five faults were reported with failing cases and all five were accepted.
+The fixes are in revision 5 as committed. They are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 25 16 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists yet
+   * - U1 Nothing covers the slave latch closing on the falling edge
+       (sections 4.5 and 6.6)
+     - A long strike on the master's qs about 0.3 ns before the first rail
+       falls leaves the master's Q wrong for some hundred picoseconds while
+       the slave is transparent. The slave closes holding the wrong bit in
+       all three modules, and nothing is left to recover. The window was
+       defined around rising edges only.
+     - high
+     - A second window before the first falling rail, measured by the count
+       bench with strikes on the master's qs and Q and on the slave's D
+       inverter. The rows count_window_fall_long and
+       count_window_fall_short are locked at 2 ns.
+     - count bench falling-edge window runs
+     - not yet. The two rows are locked and stand in signoff/pending. The
+       count bench is not written and crt_tcnt_x1 is not drawn.
+   * - U2 The written level can come from a write that did not toggle
+       (section 6.3)
+     - A run that opened at an operating point already holding the value
+       left the stacked nodes at their DC level after the write, and a
+       struck node then missed a healthy latch by about 0.2 V.
+     - high
+     - Every written run starts transparent at the complement, and a run in
+       which a storage node did not cross VDD/2 during the write fails.
+     - written runs of the paper and inject benches, recovery judge test of
+       a write that did not toggle
+     - in progress in the two-rail latch work. The one-rail paper bench
+       already starts transparent at the complement (benches/paper.sp),
+       and the judge test a_failed_write_is_never_recovered
+       (crates/char/src/upset.rs) fails a storage node that is off its
+       stored side before the strike. The check that every storage node
+       crossed VDD/2 during the write is what is missing.
+   * - U3 A held point in the wrong state makes every held case pass
+       (section 6.3)
+     - With the held point converged to the other stored value, the range
+       between the written and held levels spans both rails, and every
+       strike scores as recovered. A sizing search could exploit this.
+     - high
+     - Every held run checks that n1 to n11, qs and Q stand on their stored
+       side at the held point and fails otherwise. Every judged node must
+       also end on its stored side. The judge has tests just past each side
+       of the band, with the held level above and below the written one,
+       and with a held point in the wrong state.
+     - recovery judge tests, held runs of the paper and inject benches
+     - in progress in the two-rail latch work. The judge tests of
+       crates/char/src/upset.rs cover the 10% limit and a node on the wrong
+       side of VDD/2 for the written start only.
+   * - U4 The count bench's mid-phase strikes fall inside the window, and
+       its stage is over budget (sections 6.6 and 9)
+     - A 6 ns case fits one cycle only with a clock of about 4.8 ns, which
+       puts the strike in the middle of the low phase 1.2 ns before a
+       rising edge.
+     - medium
+     - Clock phases of 5 ns, and restarted cases that end once every node
+       is within 5 mV of the unstruck run. Window runs are counted at
+       3.5 ns, and the stage is restated at 120 CPU minutes (379 in all,
+       about 53 minutes on 8 cores).
+     - count bench, count judge test, CPU time printed by every CI stage
+     - not yet. The count bench and its judge are not written.
+       scripts/stage.sh prints the CPU time of the make stages it wraps.
+   * - U5 The sizing search never checks the rows that CI gates (section
+       3.2)
+     - A point chosen on the paper triples and section IV alone, sized to
+       the edge of n2, n3, n4, could miss same-module triples such as n6,
+       n7, n8 and push triples_long below 90%, or break the one-rail rule.
+     - medium
+     - The best few points are run on every lone-latch row that CI gates,
+       and the chosen point is the one with the fewest enumerated misses
+       that meets them.
+     - search log, inject bench rows, rails bench
+     - not yet. The sizing search and the inject bench are not written.
+       The rails bench is in progress in the two-rail latch work.
+
+
+7  Later changes
 ================
 
 A later change of the architecture is reviewed in the same way before

@@ -14,10 +14,22 @@ crt_tnul_x1 reconstruction and schematic
 crt_tnul_x1 is the triple-node-upset self-recovering latch of "A Low
 Area-Overhead and Low Delay Triple-Node-Upset Self-Recoverable Design Based
 on Stacked Transistors" (section III), re-sized for the SG13G2 low-voltage
-devices. The paper's schematic figure is not in its text, so the latch is
-rebuilt here from the sentences of section III that name devices and nodes.
-The circuit source is ``cells/crt_tnul_x1/crt_tnul_x1.spice``, with the pins
-D, GATE, Q, VDD and VSS. The latch is transparent while GATE is high.
+devices and split onto two clock rails. The paper's schematic figure is not
+in its text, so the latch is rebuilt here from the sentences of section III
+that name devices and nodes. The circuit source is
+``cells/crt_tnul_x1/crt_tnul_x1.spice``, with the pins listed below.
+
+=====  =========  ==============================================
+pin    direction  function
+=====  =========  ==============================================
+D      input      data
+GATE1  input      rail-1 gate, transparent while GATE1 and GATE2
+                  are both high
+GATE2  input      rail-2 gate
+Q      output     stored value, driven from qs by the output pair
+VDD    supply     1.2 V
+VSS    supply     ground
+=====  =========  ==============================================
 
 The storage is three modules of the same structure. Each holds four storage
 nodes and four stack nodes, and each module is restored by the one before it
@@ -26,20 +38,34 @@ only through a stacked NMOS, so they carry NMOS diffusion alone and collect
 only negative charge (section II.A of the paper). The other two carry both
 diffusion types.
 
-While GATE is high, D is written into all three modules at once. Two
-transmission gates drive qs (the paper's Q) and n4, and single NMOS devices
-drive the stacked nodes n1, n5 and n9 from D and n2, n6 and n10 from the
-inverted D. The clocked elements of modules one and three sit in the drivers
-of n4 and qs, so the transmission gates write those nodes unopposed and no
-loop closes in modules one and three. Module two has no clocked element. Its
-nodes n7 and n8 follow module one through ratioed pull-downs.
-While GATE is low the three modules hold each other. The pin Q is driven
-from qs by an output inverter pair, so the load on Q never reaches the loop.
+While GATE1 and GATE2 are both high, D is written into all three modules at
+once. Two transmission gates drive qs (the paper's Q) and n4, and NMOS write
+devices drive the stacked nodes n1, n5 and n9 from D and n2, n6 and n10 from
+the inverted D. The clocked elements of modules one and three sit in the
+drivers of n4 and qs, so the transmission gates write those nodes unopposed
+and no loop closes in modules one and three. Module two has no clocked
+element. Its nodes n7 and n8 follow module one through ratioed pull-downs.
+While both gates are low the three modules hold each other. The pin Q is
+driven from qs by an output inverter pair, so the load on Q never reaches
+the loop.
+
+The paper's latch has one clock. Here each rail has its own phase
+inverters, which make clk1 and nck1 from GATE1 beside module one and clk2
+and nck2 from GATE2 beside module three. Every transmission gate and write
+device of the paper is on rail 1 and is followed in series by a device of
+the same kind on rail 2, so D reaches a storage node only while both rails
+are high. The clocked element of module one is on rail 1 and that of module
+three on rail 2, and each has a device of the other rail in parallel, so
+that it conducts unless both rails are high. With GATE1 and GATE2 tied, the
+cell is the paper's latch with a longer write path. The split is the project's change, listed beside
+the paper's devices in section 3 and with its reason in section 4.
 
 The paper's node Q is named qs, because SPICE ignores case and a node q
-would be the pin Q. The latch has one GATE pin here. The split into two
-clock rails (GATE1 and GATE2) is a later change of the project, listed in
-section 4.
+would be the pin Q.
+
+Note that sections 5 to 11 give simulations of the one-rail schematic,
+which had a single GATE pin. None of them has been repeated on the two-rail
+schematic.
 
 
 2  Nodes
@@ -91,8 +117,14 @@ without widening under it.
 
 The paper's 52 devices (section IV, Table I) are the 20 PMOS and 20 NMOS of
 the three modules, the data inverter (MI1, MI2), the two transmission gates
-(MT1 to MT4) and the six write devices (MW1 to MW6). The GATE buffer
-(MC1 to MC4) and the output pair (MO1 to MO4) are the project's.
+(MT1 to MT4) and the six write devices (MW1 to MW6). The project adds 26
+devices, so the schematic holds 78: the rail-2 halves of the write path
+(MT5 to MT8 and MW7 to MW12), the other-rail devices of the clocked elements
+(MP21, MN21, MP22, MN22), the phase inverters of both rails (MC1 to MC8) and
+the output pair (MO1 to MO4). The devices of the two-rail change are
+placed by section 3.2 of the crest-tile architecture and by case S1 of the
+second design review, and their rows cite those as "architecture 3.2" and
+"review S1".
 
 Module one holds n1 to n4 and h1 to h4.
 
@@ -105,14 +137,16 @@ MP3     p     n3     n4     VDD     0.30   0.13   III, SNU case 3: turned on whe
 MP4     p     h2     n4     VDD     0.30   0.13   III, SNU case 3 (gate n4) and TNU case 1, where MP4, MP6 and MN3 on flip N1. size: contacted width
 MP5     p     h3     n3     h1      0.30   0.13   III, SNU cases 1 and 2, and "H1 = H3 = N2 = 1", which places it between h1 and h3. size: contacted width
 MP6     p     h4     n4     h2      0.30   0.13   III, SNU case 3 (gate n4) and TNU case 1. Order in the stack inferred from the pair (N3, H4) of section IV. size: contacted width
-MP7     p     n4     clk    k1p     0.60   0.13   III, hold mode, listed in module one only. Inferred: the PMOS half of the clocked element, in series with MP1 at n4, so that the transmission gate writes n4 unopposed. size: as MP1
+MP7     p     n4     clk1   k1p     0.60   0.13   III, hold mode, listed in module one only. Inferred: the PMOS half of the clocked element, in series with MP1 at n4, so that the transmission gate writes n4 unopposed. On rail 1, by architecture 3.2. size: as MP1
 MN1     n     n3     n10    VSS     1.20   0.13   III, SNU case 2: "node N3 can be restored by node N10 driving MN1". DNU case 1: "MN1 is ON-state and has a large size". size: the large restoring pull-down, which must beat the pull-up of its node from a gate that a stacked NMOS holds below VDD
 MN2     n     n2     n4     h3      0.30   0.13   III, SNU case 1 (on with N2 at 1) and SNU case 3: "MN2 is temporarily turned OFF" when N4 falls. The NMOS that isolates n2 from the PMOS (II.A). size: contacted width
 MN3     n     n1     n3     h4      0.30   0.13   III, SNU case 2: "MN3 is temporarily turned ON" when N3 rises. TNU case 1 places it in the stack of n1. size: contacted width
 MN4     n     k1n    n9     VSS     1.20   0.13   Inferred from MN11 in TNU case 1 ("causing node N1 to flip, which leads to MN11 turn ON"), module three feeding module one. III, hold mode lists it in module one. In series with MN7. size: driven from a stacked-NMOS node, it must flip its node against the pull-up when the latch is written and after a strike
 MN5     n     n2     n1     VSS     0.15   0.39   Inferred: no sentence names the pull-down of N2. n2 needs one at D = 1, and n1 is the gate that SNU cases 2 and 3 leave free. size: long, so that the stack overpowers it once the C and E nodes of its module are restored, and the A and B nodes of a module cannot hold a wrong state between them
 MN6     n     n1     n2     VSS     0.15   0.39   III, transparent mode: "MN6, MN13, and MN20 turn ON to strongly pull-down nodes N1, N5, and N9". SNU case 1: off when N2 falls, so its gate is n2. size: long, so that the stack overpowers it once the C and E nodes of its module are restored, and the A and B nodes of a module cannot hold a wrong state between them
-MN7     n     n4     nck    k1n     1.20   0.13   III, hold mode, listed in module one only. Inferred: the NMOS half of the clocked element, in series with MN4 at n4. size: driven from a stacked-NMOS node, it must flip its node against the pull-up when the latch is written and after a strike
+MN7     n     n4     nck1   k1n     1.20   0.13   III, hold mode, listed in module one only. Inferred: the NMOS half of the clocked element, in series with MN4 at n4. On rail 1, by architecture 3.2. size: driven from a stacked-NMOS node, it must flip its node against the pull-up when the latch is written and after a strike
+MP21    p     n4     clk2   k1p     0.60   0.13   The project's, not the paper's: in parallel with MP7 on rail 2, so that n4 is pulled up through MP1 unless both rails are high (architecture 3.2, the one-rail rule). size: as MP7
+MN21    n     n4     nck2   k1n     1.20   0.13   The project's, not the paper's: in parallel with MN7 on rail 2, so that n4 is pulled down through MN4 unless both rails are high (architecture 3.2, the one-rail rule). size: as MN7
 ======  ====  =====  =====  ======  =====  =====  ============================================
 
 
@@ -142,13 +176,15 @@ Module three holds n9, n10, n11, qs and h9 to h12.
 device  type  drain  gate   source  W um   L um   placed by, and the reason for its size
 ======  ====  =====  =====  ======  =====  =====  ============================================
 MP14    p     n11    qs     VDD     0.15   0.13   III, transparent mode: driven by Q, pulls N11 up. TNU case 2: off when Q rises. The text numbers it MP14, so the clocked PMOS of module three takes MP15.
-MP15    p     qs     clk    k3p     0.30   0.13   Inferred: the PMOS half of the clocked element of module three, numbered from the gap the text leaves, in series with MP17 at qs. size: contacted width
+MP15    p     qs     clk2   k3p     0.30   0.13   Inferred: the PMOS half of the clocked element of module three, numbered from the gap the text leaves, in series with MP17 at qs. On rail 2, by architecture 3.2. size: contacted width
 MP16    p     h9     qs     VDD     0.30   0.13   III, TNU case 2: off when Q rises. The counterpart of MP2. size: contacted width
 MP17    p     k3p    n11    VDD     0.30   0.13   III, hold-mode list of module three. The counterpart of MP3, in series with MP15. size: contacted width
+MP22    p     qs     clk1   k3p     0.30   0.13   The project's, not the paper's: in parallel with MP15 on rail 1, so that qs is pulled up through MP17 unless both rails are high (architecture 3.2, the one-rail rule). size: as MP15
 MP18    p     h10    n11    VDD     0.30   0.13   III, hold-mode list of module three. The counterpart of MP4. size: contacted width
 MP19    p     h11    qs     h9      0.30   0.13   III, TNU case 2: off when Q rises. The counterpart of MP5. size: contacted width
 MP20    p     h12    n11    h10     0.30   0.13   III, hold-mode list of module three. The counterpart of MP6. size: contacted width
-MN14    n     qs     nck    k3n     1.20   0.13   Inferred: the NMOS half of the clocked element of module three, the number the text leaves free, in series with MN15 at qs. size: the large restoring pull-down, which must beat the pull-up of its node from a gate that a stacked NMOS holds below VDD
+MN14    n     qs     nck2   k3n     1.20   0.13   Inferred: the NMOS half of the clocked element of module three, the number the text leaves free, in series with MN15 at qs. On rail 2, by architecture 3.2. size: the large restoring pull-down, which must beat the pull-up of its node from a gate that a stacked NMOS holds below VDD
+MN22    n     qs     nck1   k3n     1.20   0.13   The project's, not the paper's: in parallel with MN14 on rail 1, so that qs is pulled down through MN15 unless both rails are high (architecture 3.2, the one-rail rule). size: as MN14
 MN15    n     k3n    n6     VSS     1.20   0.13   III, TNU case 2: "the correct value of node N6 drives MN15 ON, so node Q can be restored". TNU case 1: "MN15 has a large size". size: the large restoring pull-down, which must beat the pull-up of its node from a gate that a stacked NMOS holds below VDD
 MN16    n     n10    n11    h11     0.30   0.13   Inferred as the counterpart of MN2 in the stack of n10, gate n11. size: contacted width
 MN17    n     n9     qs     h12     0.30   0.13   III, TNU case 2: turned on when Q rises. Hold-mode list of module three. The counterpart of MN3. size: contacted width
@@ -158,35 +194,53 @@ MN20    n     n9     n10    VSS     0.15   0.39   III, transparent mode (pulls N
 ======  ====  =====  =====  ======  =====  =====  ============================================
 
 
-The write path is listed below.
+The write path is listed below, with each rail-2 device after the paper's
+device that it is in series with. The middle nodes mq, m4 and w1 to w6 are
+not storage nodes of the paper. Whether the series pairs write qs and n4
+within the 2 ns gate pulse at the slow corner has not been simulated yet.
 
 ======  ====  =====  =====  ======  =====  =====  ============================================
 device  type  drain  gate   source  W um   L um   placed by, and the reason for its size
 ======  ====  =====  =====  ======  =====  =====  ============================================
 MI1     n     dn     D      VSS     0.42   0.13   III: "to nodes N2, N6, and N10 through the inverter". size: drives the transmission gate to n4 and three write devices within the 2 ns gate pulse
 MI2     p     dn     D      VDD     0.64   0.13   III, the same inverter. size: half as wide again as MI1, so that dn rises about as fast as it falls
-MT1     n     qs     clk    D       0.42   0.13   III: "Nodes Q and N4 are derived through the transmission gate". size: the paper strengthens its transmission gates (IV), and 0.42 um writes qs and n4 well inside the 2 ns gate pulse at the slow corner
-MT2     p     qs     nck    D       0.42   0.13   III, the same transmission gate. size: the paper strengthens its transmission gates (IV), and 0.42 um writes qs and n4 well inside the 2 ns gate pulse at the slow corner
-MT3     n     n4     clk    dn      0.42   0.13   III, the transmission gate to N4, fed from the inverter. size: the paper strengthens its transmission gates (IV), and 0.42 um writes qs and n4 well inside the 2 ns gate pulse at the slow corner
-MT4     p     n4     nck    dn      0.42   0.13   III, the same transmission gate. size: the paper strengthens its transmission gates (IV), and 0.42 um writes qs and n4 well inside the 2 ns gate pulse at the slow corner
-MW1     n     n1     clk    D       0.30   0.13   III: "D supplies values directly to the nodes N1, N5, and N9". Inferred as one NMOS, so that n1 keeps the NMOS-only diffusion that the D = 0 lists imply. size: contacted width
-MW2     n     n5     clk    D       0.30   0.13   III, as MW1, for n5. size: contacted width
-MW3     n     n9     clk    D       0.30   0.13   III, as MW1, for n9. size: contacted width
-MW4     n     n2     clk    dn      0.30   0.13   III: "and to nodes N2, N6, and N10 through the inverter". Inferred as one NMOS, as MW1. size: contacted width
-MW5     n     n6     clk    dn      0.30   0.13   III, as MW4, for n6. size: contacted width
-MW6     n     n10    clk    dn      0.30   0.13   III, as MW4, for n10. size: contacted width
+MT1     n     mq     clk1   D       0.42   0.13   III: "Nodes Q and N4 are derived through the transmission gate". The rail-1 half of the gate to qs, which reaches qs through MT5 and MT6. size: the paper strengthens its transmission gates (IV), and on the one-rail schematic 0.42 um wrote qs and n4 well inside the 2 ns gate pulse at the slow corner
+MT2     p     mq     nck1   D       0.42   0.13   III, the same transmission gate, rail-1 half. size: as MT1
+MT5     n     qs     clk2   mq      0.42   0.13   Project's change, architecture 3.2 and review S1: the rail-2 half of the gate to qs, in series with MT1 and MT2 through mq, so that D reaches qs only while both rails are high and one disturbed rail cannot write the latch. size: as MT1, so that both halves of the pair are alike
+MT6     p     qs     nck2   mq      0.42   0.13   Project's change, architecture 3.2 and review S1: the PMOS of the rail-2 half of the gate to qs, as MT5. size: as MT1, so that both halves of the pair are alike
+MT3     n     m4     clk1   dn      0.42   0.13   III, the transmission gate to N4, fed from the inverter. The rail-1 half, which reaches n4 through MT7 and MT8. size: as MT1
+MT4     p     m4     nck1   dn      0.42   0.13   III, the same transmission gate, rail-1 half. size: as MT1
+MT7     n     n4     clk2   m4      0.42   0.13   Project's change, architecture 3.2 and review S1: the rail-2 half of the gate to n4, in series with MT3 and MT4 through m4, as MT5. size: as MT1, so that both halves of the pair are alike
+MT8     p     n4     nck2   m4      0.42   0.13   Project's change, architecture 3.2 and review S1: the PMOS of the rail-2 half of the gate to n4, as MT5. size: as MT1, so that both halves of the pair are alike
+MW1     n     w1     clk1   D       0.30   0.13   III: "D supplies values directly to the nodes N1, N5, and N9". Inferred as one NMOS, so that n1 keeps the NMOS-only diffusion that the D = 0 lists imply. The rail-1 half, which reaches n1 through MW7. size: contacted width
+MW7     n     n1     clk2   w1      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW1 through w1, so that D reaches n1 only while both rails are high. Architecture 3.2 names only the transmission gates, and the write devices are split the same way because a write device on one rail would let that rail alone write the latch. An NMOS, so that n1 keeps its NMOS-only diffusion. size: contacted width
+MW2     n     w2     clk1   D       0.30   0.13   III, as MW1, for n5, rail-1 half. size: contacted width
+MW8     n     n5     clk2   w2      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW2 through w2, as MW7. size: contacted width
+MW3     n     w3     clk1   D       0.30   0.13   III, as MW1, for n9, rail-1 half. size: contacted width
+MW9     n     n9     clk2   w3      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW3 through w3, as MW7. size: contacted width
+MW4     n     w4     clk1   dn      0.30   0.13   III: "and to nodes N2, N6, and N10 through the inverter". Inferred as one NMOS, as MW1. The rail-1 half, which reaches n2 through MW10. size: contacted width
+MW10    n     n2     clk2   w4      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW4 through w4, as MW7. size: contacted width
+MW5     n     w5     clk1   dn      0.30   0.13   III, as MW4, for n6, rail-1 half. size: contacted width
+MW11    n     n6     clk2   w5      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW5 through w5, as MW7. size: contacted width
+MW6     n     w6     clk1   dn      0.30   0.13   III, as MW4, for n10, rail-1 half. size: contacted width
+MW12    n     n10    clk2   w6      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW6 through w6, as MW7. size: contacted width
 ======  ====  =====  =====  ======  =====  =====  ============================================
 
 
-The GATE buffer and the output pair are listed below.
+The phase inverters of both rails and the output pair are listed below. The
+paper takes CLK and NCK from outside the latch.
 
 ======  ====  =====  =====  ======  =====  =====  ============================================
 device  type  drain  gate   source  W um   L um   placed by, and the reason for its size
 ======  ====  =====  =====  ======  =====  =====  ============================================
-MC1     n     nck    GATE   VSS     0.42   0.13   The project's GATE buffer, nck = not GATE. The paper takes CLK and NCK. size: each phase drives eight or more gates
-MC2     p     nck    GATE   VDD     0.64   0.13   GATE buffer. size: PMOS half as wide again as the NMOS, to balance the edges
-MC3     n     clk    nck    VSS     0.42   0.13   GATE buffer, clk = not nck. size: as MC1
-MC4     p     clk    nck    VDD     0.64   0.13   GATE buffer. size: PMOS half as wide again as the NMOS, to balance the edges
+MC1     n     nck1   GATE1  VSS     0.42   0.13   Project's change, architecture 3.2: rail-1 phase inverter beside module one, nck1 = not GATE1. size: nck1 drives MT2, MT4, MN7 and the clk1 inverter, one gate fewer than the one-rail nck, so the one-rail width is kept
+MC2     p     nck1   GATE1  VDD     0.64   0.13   Rail-1 phase inverter. size: PMOS half as wide again as the NMOS, to balance the edges
+MC3     n     clk1   nck1   VSS     0.42   0.13   Rail-1 phase inverter, clk1 = not nck1. size: clk1 drives MT1, MT3, MW1 to MW6 and MP7, one gate fewer than the one-rail clk, so the one-rail width is kept
+MC4     p     clk1   nck1   VDD     0.64   0.13   Rail-1 phase inverter. size: PMOS half as wide again as the NMOS, to balance the edges
+MC5     n     nck2   GATE2  VSS     0.42   0.13   Project's change, architecture 3.2: rail-2 phase inverter beside module three, nck2 = not GATE2. size: as MC1, because nck2 drives MT6, MT8, MN14 and the clk2 inverter
+MC6     p     nck2   GATE2  VDD     0.64   0.13   Rail-2 phase inverter. size: PMOS half as wide again as the NMOS, to balance the edges
+MC7     n     clk2   nck2   VSS     0.42   0.13   Rail-2 phase inverter, clk2 = not nck2. size: as MC3, because clk2 drives MT5, MT7, MW7 to MW12 and MP15
+MC8     p     clk2   nck2   VDD     0.64   0.13   Rail-2 phase inverter. size: PMOS half as wide again as the NMOS, to balance the edges
 MO1     n     qn     qs     VSS     0.30   0.13   The project's output pair, qs to qn, so that the load on Q never reaches the loop. size: contacted width
 MO2     p     qn     qs     VDD     0.42   0.13   Output pair. size: PMOS wider than the NMOS to balance the edges
 MO3     n     Q      qn     VSS     0.74   0.13   Output pair, qn to Q. size: the drive of the kit's x1 output stage
@@ -221,24 +275,59 @@ each with its reason.
 - Write devices. "D supplies values directly to the nodes N1, N5, and N9" is
   read as one NMOS each, so that these nodes keep the NMOS-only diffusion
   that the D = 0 lists of section III imply. Without a direct write the
-  latch could not be written through its loop alone. Traced by hand, MN1
-  holds n3 at 0 until n10 falls, and n10 falls only after n3 has risen and
-  the change has passed through modules two and three.
+  latch could not be written through its loop alone, because MN1 holds n3
+  at 0 until n10 falls, and n10 falls only after n3 has risen and the change
+  has passed through modules two and three.
 - Count. The 20 PMOS, 20 NMOS, inverter, two transmission gates and six
   write devices come to 52, the count of section IV, Table I.
 
-Two changes are the project's own and are not part of the paper's latch:
-the GATE buffer and the output pair. The split of the write path into two
-clock rails (GATE1 and GATE2, with each transmission gate a series pair)
-follows in the next revision of the cell, so that the counter survives a
-strike on a clock node.
+The changes that are the project's own and not part of the paper's latch
+are listed below with their reasons.
+
+===================  ======================  ==================================
+change               devices                 reason
+===================  ======================  ==================================
+two clock rails      MT5 to MT8, MW7 to      A counter built from the latch
+                     MW12, and the rail of   must survive a strike on a clock
+                     each clocked element    node (architecture 3.2, review
+                     (MP7, MN7, MP15, MN14)  S1). D reaches a storage node only
+                                             while both rails are high, so one
+                                             disturbed rail cannot write the
+                                             latch.
+clocked elements on  MP21, MN21, MP22, MN22  The one-rail rule (architecture
+both rails                                   3.2): with one gate high alone,
+                                             n4 and qs must stay driven.
+phase inverters in   MC1 to MC8              Each rail is buffered by its own
+the cell                                     inverters beside the module whose
+                                             clocked element it drives, so
+                                             that module two can lie between
+                                             the diffusions of the two rails
+                                             in the layout.
+output pair          MO1 to MO4              The load on Q never reaches the
+                                             loop.
+===================  ======================  ==================================
+
+A clocked element on one rail only breaks the one-rail rule. With GATE1
+alone high, MP7 and MN7 are off and the write path is closed, so n4 is held
+by its charge alone against the leakage of the off rail-2 half (MT7, MT8),
+whose far side m4 stands at dn, the complement of n4. With GATE2 alone high,
+qs is held in the same way against the off rail-1 half (MT1, MT2). The
+rails bench (``crest rails``) ran this schematic without MP21, MN21, MP22
+and MN22 and found n4 on the wrong side of VDD/2 at the DC operating point
+with GATE1 alone at both corners, and qs (and with it Q) on the wrong side
+with GATE2 alone in one state at each corner. The four devices in parallel
+keep each clocked element conducting unless both rails are high. The same
+bench on the schematic with them holds all eight cases at both corners.
+They add the capacitance of MN22 to qs, and its short-pulse flip charge
+rises (section 8).
 
 
 5  Sizes chosen by simulation
 =============================
 
-The sizes were chosen by simulating the schematic with the write-then-strike
-case of section 9 at both corners. Three findings set them.
+The sizes were chosen by simulating the one-rail schematic with the
+write-then-strike case of section 9 at both corners. Three findings set
+them.
 
 - Module two has neither a clocked element nor a direct write of n7 and n8,
   so its pull-ups fight the write. MN11 and MN8 must flip n8 and n7 from
@@ -261,7 +350,9 @@ pull-down groups were varied around the chosen values at 16 points, each
 judged on the section IV cases at both corners with the spec charge restated
 from its own flip charges. No point had fewer than the six misses of
 section 10, and of the points with six misses the chosen sizes have the
-lowest spec charge.
+lowest spec charge. The devices of the two-rail change were not part of
+this variation. They take the sizes of the devices they pair with
+(section 3).
 
 
 6  Stacked-NMOS levels
@@ -308,15 +399,18 @@ check even though every node is on its stored side.
 =============================
 
 The polarity rule (a node at 1 with NMOS diffusion is struck down, a node at
-0 with PMOS diffusion is struck up) was applied to the schematic's levels
-just before the strike time, with no strike, for both stored values. Every
-storage node that the paper strikes in sections III and IV comes out
-strikeable in the paper's direction, including n3, n7 and qs, which rise
-from 0 at D = 0. n1, n5 and n9 at D = 0 and n2, n6 and n10 at D = 1 carry
+0 with PMOS diffusion is struck up) was applied to the levels of the
+one-rail schematic just before the strike time, with no strike, for both
+stored values. Every storage node that the paper strikes in sections III
+and IV comes out strikeable in the paper's direction, including n3, n7 and
+qs, which rise from 0 at D = 0. n1, n5 and n9 at D = 0 and n2, n6 and n10 at D = 1 carry
 NMOS diffusion only and are not strikeable, as the paper's lists imply.
 
-The differences are listed below. They are the same at both corners, and
-``make strike-check`` fails when they change.
+The differences are listed below, as the polarity test printed them at
+commit 2e46b89, the last commit with one rail
+(``cargo test --release --locked -p char --test paper_polarity -- --ignored``).
+They are the same at both corners, and ``make strike-check`` fails when
+they change. The row of clk and nck names the one-rail phases.
 
 ==============================  ========  ==========================================
 nodes                           D         difference and reason
@@ -380,17 +474,18 @@ states 84 fC and 6.9 fC, 1.50 and 1.51 times these, so every struck node of a
 multi-node case flips at both corners. At the slow corner the same charges
 are 3.32 and 1.89 times the largest flip charge. The stacked nodes flip at
 about 1 fC, because their pull-up is a source follower near its threshold.
-These are figures of the schematic. The extracted cell's flip charges and the
-qinj_margin rows come with the inject bench.
+These are figures of the one-rail schematic. The extracted cell's flip
+charges and the qinj_margin rows come with the inject bench.
 
 
 9  Paper bench on the schematic
 ===============================
 
-Each case writes the latch as a counter stage does. The run starts
-transparent at the complement of the value to store, GATE is high for 2 ns
-with D at the value, D returns to the complement 0.2 ns after GATE falls,
-and the strike lands 2 ns after GATE falls. The check is 3 ns after a long
+Each case writes the latch as a counter stage does. The runs below drove
+the single GATE pin of the one-rail schematic. The run starts transparent
+at the complement of the value to store, GATE is high for 2 ns with D at
+the value, D returns to the complement 0.2 ns after GATE falls, and the
+strike lands 2 ns after GATE falls. The check is 3 ns after a long
 strike and 1 ns after a short one, and the case is recovered when n1 to n11,
 qs and Q are within 10% of VDD of their levels 10 ps before the strike, after
 a write that left every storage node at its stored level. The charge is the
@@ -471,7 +566,8 @@ read from the node waveforms of its run, is given below.
   follow.
 
 The paper rows therefore read 1 at the typical corner and 0 at the slow
-corner on the schematic, and signoff/pending holds them with these reasons.
+corner on the one-rail schematic, and signoff/pending holds them with
+these reasons.
 Two further weaknesses are recorded. The recovery rule compares a stacked
 node with its level 2 ns after a write (section 6), so a latch that has held
 its value for microseconds would be judged against a level 0.2 V higher that

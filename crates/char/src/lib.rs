@@ -10,6 +10,7 @@ pub mod liberty_reader;
 pub mod measure;
 pub mod model;
 pub mod polarity;
+pub mod rails;
 pub mod runner;
 pub mod strike;
 pub mod upset;

@@ -1,5 +1,5 @@
 // ==============================================================================
-// upset.rs  write-then-strike cases of crt_tnul_x1 and their judge
+// upset.rs  strike cases of crt_tnul_x1 and their judge
 // ==============================================================================
 
 use std::collections::BTreeMap;
@@ -26,8 +26,8 @@ pub const D_FLIP_DELAY: f64 = 0.2e-9;
 pub const STRIKE_DELAY: f64 = 2e-9;
 pub const BEFORE:       f64 = 10e-12;
 
-/// Largest change of a judged node between just before the strike and the check,
-/// as a share of VDD.
+/// Largest distance of a judged node at the check from the range between its
+/// written level and its level before the strike, as a share of VDD.
 pub const RECOVERY_SHARE: f64 = 0.1;
 
 /// Storage nodes that every case judges, with the pin Q.
@@ -50,6 +50,26 @@ pub fn check_delay(shape: Shape) -> f64 {
     }
 }
 
+/// How the latch holds its value when the strike lands.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Start {
+    /// 2 ns after a write that toggled the latch
+    Written,
+    /// at the DC point of the closed latch with D at the complement
+    Held,
+}
+
+impl Start {
+    pub const ALL: [Start; 2] = [Start::Written, Start::Held];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Start::Written => "written",
+            Start::Held    => "held",
+        }
+    }
+}
+
 // ------------------------------------------------------------------------------
 // Cases
 // ------------------------------------------------------------------------------
@@ -67,11 +87,15 @@ pub struct Case {
     pub hits: Vec<Hit>,
     pub shape: Shape,
     pub charge: f64,
+    pub start: Start,
     /// further nodes whose level before the strike is printed
     pub probes: Vec<String>,
+    /// levels that steer the held start's operating point, by node (the pin as q)
+    pub nodesets: BTreeMap<String, f64>,
 }
 
 impl Case {
+    /// A case from the written start.
     pub fn new(name: &str, stored_one: bool, hits: &[(&str, Polarity)], shape: Shape, charge: f64) -> Case {
         Case {
             name: name.to_string(),
@@ -79,7 +103,9 @@ impl Case {
             hits: hits.iter().map(|&(node, polarity)| Hit { node: node.to_string(), polarity }).collect(),
             shape,
             charge,
+            start: Start::Written,
             probes: Vec::new(),
+            nodesets: BTreeMap::new(),
         }
     }
 
@@ -93,7 +119,7 @@ fn measure_name(prefix: &str, node: &str) -> String {
 }
 
 fn probe(node: &str) -> String {
-    if node == PIN {
+    if node.eq_ignore_ascii_case(PIN) {
         "v(q)".to_string()
     } else {
         format!("v(xdut.{node})")
@@ -102,6 +128,39 @@ fn probe(node: &str) -> String {
 
 fn usable_node(node: &str) -> bool {
     !node.is_empty() && node.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+/// Judged nodes first, then every struck node outside them.
+fn judged_and_struck(case: &Case) -> Vec<&str> {
+    let mut nodes: Vec<&str> = STORAGE.to_vec();
+    nodes.push(PIN);
+    for hit in &case.hits {
+        if !nodes.contains(&hit.node.as_str()) {
+            nodes.push(&hit.node);
+        }
+    }
+    nodes
+}
+
+fn nodeset_lines(case: &Case) -> Result<String, String> {
+    match case.start {
+        Start::Written if case.nodesets.is_empty() => return Ok("* written start, no nodesets".to_string()),
+        Start::Written => return Err(format!("{}: the written start takes no nodesets", case.name)),
+        Start::Held if case.nodesets.is_empty() => return Err(format!("{}: the held start needs the written run's levels", case.name)),
+        Start::Held => {}
+    }
+    let mut entries = Vec::new();
+    for (node, level) in &case.nodesets {
+        if !usable_node(node) {
+            return Err(format!("{}: '{node}' cannot take a nodeset", case.name));
+        }
+        if !level.is_finite() {
+            return Err(format!("{}: nodeset of {node} is {level}", case.name));
+        }
+        entries.push(format!("{}={}", probe(node), spice_number(*level)));
+    }
+    let lines: Vec<String> = entries.chunks(6).map(|chunk| chunk.join(" ")).collect();
+    Ok(format!(".nodeset {}", lines.join("\n+ ")))
 }
 
 /// The deck of one case from the template's @NAME@ fields.
@@ -116,9 +175,16 @@ pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64
     let check = strike + check_delay(case.shape);
     let (stored, complement) = if case.stored_one { (vdd, 0.0) } else { (0.0, vdd) };
 
+    // The held start keeps both gates low and D at the complement from time 0,
+    // so the same template gives it a run with no write at all.
+    let (data, gate_high) = match case.start {
+        Start::Written => (stored, vdd),
+        Start::Held    => (complement, 0.0),
+    };
+
     let mut strikes = String::new();
     for (index, hit) in case.hits.iter().enumerate() {
-        if !usable_node(&hit.node) || hit.node == PIN {
+        if !usable_node(&hit.node) || hit.node.eq_ignore_ascii_case(PIN) {
             return Err(format!("{}: '{}' cannot be struck", case.name, hit.node));
         }
         let node = format!("xdut.{}", hit.node);
@@ -128,12 +194,15 @@ pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64
         strikes.push_str("* none\n");
     }
 
+    // measures
     let mut measures = String::new();
-    let mut judged: Vec<&str> = STORAGE.to_vec();
-    judged.push(PIN);
-    for hit in &case.hits {
-        if !judged.contains(&hit.node.as_str()) {
-            judged.push(&hit.node);
+    let judged = judged_and_struck(case);
+    for node in STORAGE {
+        writeln!(measures, "meas tran {} find {} at={}", measure_name("o", node), probe(node), spice_number(GATE_RISE - BEFORE)).unwrap();
+    }
+    if case.start == Start::Held {
+        for node in STORAGE.iter().chain([&PIN]) {
+            writeln!(measures, "meas tran {} find {} at=0", measure_name("p", node), probe(node)).unwrap();
         }
     }
     for node in &judged {
@@ -144,7 +213,7 @@ pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64
         if !usable_node(node) {
             return Err(format!("{}: '{node}' cannot be probed", case.name));
         }
-        if !judged.contains(&node.as_str()) {
+        if !judged.iter().any(|judged| judged.eq_ignore_ascii_case(node)) {
             writeln!(measures, "meas tran {} find {} at={}", measure_name("b", node), probe(node), spice_number(strike - BEFORE)).unwrap();
         }
     }
@@ -165,24 +234,26 @@ pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64
     }
 
     let fields = [
-        ("HEADER",        header.display().to_string()),
-        ("NETLIST",       netlist.display().to_string()),
-        ("VDD",           spice_number(vdd)),
-        ("D_STORED",      spice_number(stored)),
-        ("D_COMPLEMENT",  spice_number(complement)),
-        ("D_WRITE",       spice_number(D_WRITE)),
-        ("D_WRITE_END",   spice_number(D_WRITE + EDGE)),
-        ("PRESET_CLOSE",  spice_number(PRESET_CLOSE)),
+        ("HEADER",           header.display().to_string()),
+        ("NETLIST",          netlist.display().to_string()),
+        ("VDD",              spice_number(vdd)),
+        ("D_HOLD",           spice_number(complement)),
+        ("D_DATA",           spice_number(data)),
+        ("GATE_HIGH",        spice_number(gate_high)),
+        ("D_WRITE",          spice_number(D_WRITE)),
+        ("D_WRITE_END",      spice_number(D_WRITE + EDGE)),
+        ("PRESET_CLOSE",     spice_number(PRESET_CLOSE)),
         ("PRESET_CLOSE_END", spice_number(PRESET_CLOSE + EDGE)),
-        ("D_FLIP",        spice_number(gate_fall() + D_FLIP_DELAY)),
-        ("D_FLIP_END",    spice_number(gate_fall() + D_FLIP_DELAY + EDGE)),
-        ("GATE_RISE",     spice_number(GATE_RISE)),
-        ("GATE_RISE_END", spice_number(GATE_RISE + EDGE)),
-        ("GATE_FALL",     spice_number(gate_fall())),
-        ("GATE_FALL_END", spice_number(gate_fall() + EDGE)),
-        ("STOP",          spice_number(check + BEFORE)),
-        ("STRIKES",       strikes.trim_end().to_string()),
-        ("MEASURES",      measures.trim_end().to_string()),
+        ("D_FLIP",           spice_number(gate_fall() + D_FLIP_DELAY)),
+        ("D_FLIP_END",       spice_number(gate_fall() + D_FLIP_DELAY + EDGE)),
+        ("GATE_RISE",        spice_number(GATE_RISE)),
+        ("GATE_RISE_END",    spice_number(GATE_RISE + EDGE)),
+        ("GATE_FALL",        spice_number(gate_fall())),
+        ("GATE_FALL_END",    spice_number(gate_fall() + EDGE)),
+        ("STOP",             spice_number(check + BEFORE)),
+        ("NODESETS",         nodeset_lines(case)?),
+        ("STRIKES",          strikes.trim_end().to_string()),
+        ("MEASURES",         measures.trim_end().to_string()),
     ];
     let mut text = format!("* {}\n{template}", case.name);
     for (name, value) in fields {
@@ -204,13 +275,15 @@ pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64
 // Results
 // ------------------------------------------------------------------------------
 
-/// The b_, a_ and x_ measures that ngspice printed, as "name = value ...".
+const PREFIXES: [&str; 5] = ["o_", "p_", "b_", "a_", "x_"];
+
+/// The measures of a case that ngspice printed, as "name = value ...".
 pub fn read_values(log: &str) -> Result<BTreeMap<String, f64>, String> {
     let mut values = BTreeMap::new();
     for line in log.lines() {
         let Some((name, rest)) = line.split_once('=') else { continue };
         let name = name.trim().to_ascii_lowercase();
-        let ours = ["b_", "a_", "x_"].iter().any(|prefix| name.starts_with(prefix));
+        let ours = PREFIXES.iter().any(|prefix| name.starts_with(prefix));
         if !ours || name.contains(char::is_whitespace) {
             continue;
         }
@@ -228,18 +301,21 @@ pub fn read_values(log: &str) -> Result<BTreeMap<String, f64>, String> {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Judgement {
-    /// every judged node within RECOVERY_SHARE of VDD of its level before the strike,
-    /// after a write that left every storage node at its stored level
+    /// every judged node ends on its stored side of VDD/2 and within RECOVERY_SHARE
+    /// of VDD of its range, after a write that toggled and from a held point in
+    /// the stored state
     pub recovered: bool,
-    /// storage nodes off their stored level just before the strike
-    pub unwritten: Vec<String>,
-    /// judged node with the largest change, and the change in V
+    /// storage nodes that did not cross VDD/2 during the write of the written run
+    pub untoggled: Vec<String>,
+    /// judged nodes off their stored side at the held point or before the strike
+    pub misheld: Vec<String>,
+    /// judged node furthest outside its range at the check, and the distance in V
     pub worst: (String, f64),
-    /// every judged node ends on the side of VDD/2 where it started
-    pub logic_kept: bool,
+    /// every judged node ends on its stored side of VDD/2
+    pub sides_kept: bool,
     /// struck nodes that passed VDD/2, and those that did not
     pub flipped: Vec<String>,
-    pub held: Vec<String>,
+    pub unflipped: Vec<String>,
     /// struck nodes outside the judged set, with their level at the check
     pub leftover: Vec<(String, f64)>,
 }
@@ -249,47 +325,85 @@ fn value(values: &BTreeMap<String, f64>, prefix: &str, node: &str) -> Result<f64
     values.get(&name).copied().ok_or_else(|| format!("measure {name} is missing"))
 }
 
-pub fn judge(values: &BTreeMap<String, f64>, case: &Case, vdd: f64) -> Result<Judgement, String> {
+fn stored_high(node: &str, stored_one: bool) -> Result<bool, String> {
+    if node == PIN {
+        return Ok(stored_one);
+    }
+    crate::polarity::stored_level(node, stored_one).ok_or_else(|| format!("{node} has no stored level"))
+}
+
+/// Distance of `level` outside the range between `first` and `second`, zero inside.
+pub fn outside(level: f64, first: f64, second: f64) -> f64 {
+    (first.min(second) - level).max(level - first.max(second)).max(0.0)
+}
+
+/// Judges one run. `written` holds the measures of the written run of the same
+/// stored value at the same corner, which is the run itself for a written start.
+pub fn judge(values: &BTreeMap<String, f64>, written: &BTreeMap<String, f64>, case: &Case, vdd: f64) -> Result<Judgement, String> {
+    let half = vdd / 2.0;
     let mut judged: Vec<&str> = STORAGE.to_vec();
     judged.push(PIN);
 
+    // write of the written run
+    let mut untoggled = Vec::new();
+    for node in STORAGE {
+        let high = stored_high(node, case.stored_one)?;
+        let opened = value(written, "o", node)?;
+        let closed = value(written, "b", node)?;
+        if (opened > half) == high || (closed > half) != high {
+            untoggled.push(node.to_string());
+        }
+    }
+
+    // held point
+    let mut misheld = Vec::new();
+    if case.start == Start::Held {
+        for node in &judged {
+            let high = stored_high(node, case.stored_one)?;
+            let point = value(values, "p", node)?;
+            let before = value(values, "b", node)?;
+            if (point > half) != high || (before > half) != high {
+                misheld.push(node.to_string());
+            }
+        }
+    }
+
+    // judged nodes at the check
     let mut worst: Option<(String, f64)> = None;
-    let mut logic_kept = true;
-    let mut unwritten = Vec::new();
+    let mut sides_kept = true;
     for node in &judged {
+        let high = stored_high(node, case.stored_one)?;
+        let level = value(written, "b", node)?;
         let before = value(values, "b", node)?;
-        let stored = if *node == PIN { Some(case.stored_one) } else { crate::polarity::stored_level(node, case.stored_one) };
-        if stored.is_some_and(|high| (before > vdd / 2.0) != high) {
-            unwritten.push(node.to_string());
-        }
         let after = value(values, "a", node)?;
-        let change = (after - before).abs();
-        if worst.as_ref().map_or(true, |(_, largest)| change > *largest) {
-            worst = Some((node.to_string(), change));
+        let distance = outside(after, level, before);
+        if worst.as_ref().map_or(true, |(_, largest)| distance > *largest) {
+            worst = Some((node.to_string(), distance));
         }
-        if (before > vdd / 2.0) != (after > vdd / 2.0) {
-            logic_kept = false;
+        if (after > half) != high {
+            sides_kept = false;
         }
     }
     let worst = worst.expect("the judged set is not empty");
 
+    // struck nodes
     let mut flipped = Vec::new();
-    let mut held = Vec::new();
+    let mut unflipped = Vec::new();
     let mut leftover = Vec::new();
     for hit in &case.hits {
         let extreme = value(values, "x", &hit.node)?;
         let passed = match hit.polarity {
-            Polarity::Down => extreme < vdd / 2.0,
-            Polarity::Up   => extreme > vdd / 2.0,
+            Polarity::Down => extreme < half,
+            Polarity::Up   => extreme > half,
         };
-        if passed { flipped.push(hit.node.clone()) } else { held.push(hit.node.clone()) }
+        if passed { flipped.push(hit.node.clone()) } else { unflipped.push(hit.node.clone()) }
         if !judged.contains(&hit.node.as_str()) {
             leftover.push((hit.node.clone(), value(values, "a", &hit.node)?));
         }
     }
 
-    let recovered = unwritten.is_empty() && worst.1 <= RECOVERY_SHARE * vdd;
-    Ok(Judgement { recovered, unwritten, worst, logic_kept, flipped, held, leftover })
+    let recovered = untoggled.is_empty() && misheld.is_empty() && sides_kept && worst.1 <= RECOVERY_SHARE * vdd;
+    Ok(Judgement { recovered, untoggled, misheld, worst, sides_kept, flipped, unflipped, leftover })
 }
 
 /// Levels before the strike of every node that a case printed, by node name.
@@ -299,6 +413,42 @@ pub fn levels_before(values: &BTreeMap<String, f64>) -> BTreeMap<String, f64> {
         .filter_map(|(name, value)| name.strip_prefix("b_").map(|node| (node.to_string(), *value)))
         .filter(|(node, _)| node != PIN)
         .collect()
+}
+
+/// Levels before the strike of `nodes`, spelt as the netlist spells them. ngspice
+/// prints names in lower case, so they are matched without case, and a node with
+/// no printed level is an error.
+pub fn inner_levels(nodes: &[String], values: &BTreeMap<String, f64>) -> Result<BTreeMap<String, f64>, String> {
+    let printed = levels_before(values);
+    nodes
+        .iter()
+        .map(|node| {
+            let level = printed.get(&node.to_ascii_lowercase()).copied().ok_or_else(|| format!("no level was printed for {node}"))?;
+            Ok((node.clone(), level))
+        })
+        .collect()
+}
+
+/// The held twin of a written case, steered by the written run's levels of every
+/// inner net and of the pin.
+pub fn held_case(written: &Case, nets: &[String], values: &BTreeMap<String, f64>) -> Result<Case, String> {
+    if written.start != Start::Written {
+        return Err(format!("{}: a held case is made from a written one", written.name));
+    }
+    let mut nodesets = inner_levels(nets, values).map_err(|e| format!("{}: {e}", written.name))?;
+    nodesets.insert(PIN.to_string(), value(values, "b", PIN).map_err(|e| format!("{}: {e}", written.name))?);
+    let name = match written.name.strip_suffix(Start::Written.name()) {
+        Some(base) => format!("{base}{}", Start::Held.name()),
+        None => format!("{}_{}", written.name, Start::Held.name()),
+    };
+    Ok(Case { name, start: Start::Held, nodesets, probes: Vec::new(), ..written.clone() })
+}
+
+/// Nets inside the cell, the ports left out, as the netlist spells them.
+pub fn inner_nets(netlist: &str) -> Result<Vec<String>, String> {
+    let nets = crate::polarity::diffusions(netlist, CELL)?;
+    let ports = crate::characterise::subckt_ports(netlist, CELL)?;
+    Ok(nets.keys().filter(|net| !ports.iter().any(|port| port.eq_ignore_ascii_case(net))).cloned().collect())
 }
 
 // ------------------------------------------------------------------------------
@@ -357,20 +507,52 @@ impl Bench {
         })
     }
 
-    fn outcome(&self, case: &Case, done: Result<runner::Done, String>) -> Result<Outcome, String> {
+    fn outcome(&self, case: &Case, done: Result<runner::Done, String>, written: Option<&BTreeMap<String, f64>>) -> Result<Outcome, String> {
         let done = done?;
         let log_path = done.dir.join("ngspice.log");
         let log = std::fs::read_to_string(&log_path).map_err(|e| format!("{}: {e}", log_path.display()))?;
         let values = read_values(&log).map_err(|e| format!("{}: {e}", case.name))?;
-        let judgement = judge(&values, case, self.vdd).map_err(|e| format!("{}: {e}", case.name))?;
+        let written = match (case.start, written) {
+            (Start::Written, None) => &values,
+            (Start::Held, Some(written)) => written,
+            (Start::Written, Some(_)) => return Err(format!("{}: a written run is judged on its own levels", case.name)),
+            (Start::Held, None) => return Err(format!("{}: a held run needs its written run", case.name)),
+        };
+        let judgement = judge(&values, written, case, self.vdd).map_err(|e| format!("{}: {e}", case.name))?;
         Ok(Outcome { case: case.clone(), values, judgement, cpu_seconds: done.cpu_seconds })
     }
 
-    /// Runs every case on `workers` threads. Any failed run fails the whole set.
+    /// Runs written cases on `workers` threads. Any failed run fails the whole set.
     pub fn run(&self, cases: &[Case], workers: usize) -> Result<Vec<Outcome>, String> {
         let jobs = cases.iter().map(|case| self.job(case)).collect::<Result<Vec<_>, _>>()?;
         let done = runner::run_all(&jobs, workers, &self.spiceinit);
-        cases.iter().zip(done).map(|(case, done)| self.outcome(case, done)).collect()
+        cases.iter().zip(done).map(|(case, done)| self.outcome(case, done, None)).collect()
+    }
+
+    /// Runs every case from the written start, then from the held start with the
+    /// written run's levels as nodesets. The outcomes come in that order.
+    pub fn run_both(&self, cases: &[Case], workers: usize) -> Result<Vec<Outcome>, String> {
+        let nets = inner_nets(&read_text(&self.netlist)?)?;
+        let written_cases: Vec<Case> = cases
+            .iter()
+            .map(|case| {
+                let mut written = Case { start: Start::Written, nodesets: BTreeMap::new(), ..case.clone() };
+                written.name = format!("{}_{}", case.name, Start::Written.name());
+                written.probes.extend(nets.iter().cloned());
+                written
+            })
+            .collect();
+        let mut outcomes = self.run(&written_cases, workers)?;
+
+        let held_cases = outcomes.iter().map(|o| held_case(&o.case, &nets, &o.values)).collect::<Result<Vec<_>, _>>()?;
+        let jobs = held_cases.iter().map(|case| self.job(case)).collect::<Result<Vec<_>, _>>()?;
+        let done = runner::run_all(&jobs, workers, &self.spiceinit);
+        let mut held = Vec::new();
+        for ((case, done), written) in held_cases.iter().zip(done).zip(&outcomes) {
+            held.push(self.outcome(case, done, Some(&written.values))?);
+        }
+        outcomes.extend(held);
+        Ok(outcomes)
     }
 
     /// Least charge that flips each case's single struck node past VDD/2, one
@@ -380,6 +562,9 @@ impl Bench {
         for (case, _) in cases {
             if case.hits.len() != 1 {
                 return Err(format!("{}: a flip search strikes exactly one node", case.name));
+            }
+            if case.start != Start::Written {
+                return Err(format!("{}: a flip search runs from the written start", case.name));
             }
         }
         runner::map_indexed(cases.len(), workers, |index| self.flip_search(&cases[index].0, cases[index].1)).into_iter().collect()
@@ -399,7 +584,7 @@ impl Bench {
                 let trial = Case { name: format!("{}_{runs}", case.name), charge, ..case.clone() };
                 let job = self.job(&trial)?;
                 let done = runner::run_all(std::slice::from_ref(&job), 1, &self.spiceinit).remove(0);
-                let outcome = self.outcome(&trial, done)?;
+                let outcome = self.outcome(&trial, done, None)?;
                 cpu += outcome.cpu_seconds;
                 Ok(!outcome.judgement.flipped.is_empty())
             },
@@ -409,40 +594,34 @@ impl Bench {
     }
 }
 
-/// Node levels of both stored states, just before the strike time, with no strike.
-pub fn held_levels(bench: &Bench, netlist: &str, workers: usize) -> Result<[BTreeMap<String, f64>; 2], String> {
-    let nets = crate::polarity::diffusions(netlist, CELL)?;
-    let ports = crate::characterise::subckt_ports(netlist, CELL)?;
-    let inner: Vec<String> = nets.keys().filter(|net| !ports.iter().any(|p| p.eq_ignore_ascii_case(net))).cloned().collect();
+fn read_text(path: &Path) -> Result<String, String> {
+    std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// Levels of every inner net in both stored states, 10 ps before the strike
+/// time of a written run with no strike.
+pub fn written_levels(bench: &Bench, netlist: &str, workers: usize) -> Result<[BTreeMap<String, f64>; 2], String> {
+    let inner = inner_nets(netlist)?;
     let cases: Vec<Case> = [false, true]
         .iter()
         .map(|&stored_one| Case {
             probes: inner.clone(),
-            ..Case::new(&format!("held_d{}", u8::from(stored_one)), stored_one, &[], Shape::Long, 0.0)
+            ..Case::new(&format!("written_d{}", u8::from(stored_one)), stored_one, &[], Shape::Long, 0.0)
         })
         .collect();
     let outcomes = bench.run(&cases, workers)?;
+    for outcome in &outcomes {
+        if !outcome.judgement.untoggled.is_empty() {
+            return Err(format!("{}: the write did not toggle {}", outcome.case.name, outcome.judgement.untoggled.join(" ")));
+        }
+    }
     Ok([inner_levels(&inner, &outcomes[0].values)?, inner_levels(&inner, &outcomes[1].values)?])
 }
 
-/// Levels before the strike of `nodes`, spelt as the netlist spells them. ngspice
-/// prints names in lower case, so they are matched without case, and a node with
-/// no printed level is an error.
-pub fn inner_levels(nodes: &[String], values: &BTreeMap<String, f64>) -> Result<BTreeMap<String, f64>, String> {
-    let printed = levels_before(values);
-    nodes
-        .iter()
-        .map(|node| {
-            let level = printed.get(&node.to_ascii_lowercase()).copied().ok_or_else(|| format!("no level was printed for {node}"))?;
-            Ok((node.clone(), level))
-        })
-        .collect()
-}
-
-/// Strikeable nodes of both states, from the levels of a run with no strike.
+/// Strikeable nodes of both states, from the levels of a written run with no strike.
 pub fn derived_strikes(bench: &Bench, netlist: &str, workers: usize) -> Result<[(BTreeMap<String, f64>, Vec<crate::polarity::Strike>); 2], String> {
     let nets = crate::polarity::diffusions(netlist, CELL)?;
-    let [zero, one] = held_levels(bench, netlist, workers)?;
+    let [zero, one] = written_levels(bench, netlist, workers)?;
     let zero_strikes = crate::polarity::strikeable(&nets, &zero, bench.vdd)?;
     let one_strikes = crate::polarity::strikeable(&nets, &one, bench.vdd)?;
     Ok([(zero, zero_strikes), (one, one_strikes)])
@@ -460,38 +639,107 @@ mod tests {
     use super::*;
 
     const TEMPLATE: &str = "* t\n.include \"@HEADER@\"\n.include \"@NETLIST@\"\nvvdd vdd 0 @VDD@\n\
-        vd d 0 pwl(0 @D_COMPLEMENT@ @D_WRITE@ @D_COMPLEMENT@ @D_WRITE_END@ @D_STORED@ \
-        @D_FLIP@ @D_STORED@ @D_FLIP_END@ @D_COMPLEMENT@)\n\
-        vg gate 0 pwl(0 @VDD@ @PRESET_CLOSE@ @VDD@ @PRESET_CLOSE_END@ 0 \
-        @GATE_RISE@ 0 @GATE_RISE_END@ @VDD@ @GATE_FALL@ @VDD@ @GATE_FALL_END@ 0)\n\
-        @STRIKES@\n.control\ntran 20p @STOP@\n@MEASURES@\n.endc\n.end\n";
+        vd d 0 pwl(0 @D_HOLD@ @D_WRITE@ @D_HOLD@ @D_WRITE_END@ @D_DATA@ \
+        @D_FLIP@ @D_DATA@ @D_FLIP_END@ @D_HOLD@)\n\
+        vg1 gate1 0 pwl(0 @GATE_HIGH@ @PRESET_CLOSE@ @GATE_HIGH@ @PRESET_CLOSE_END@ 0 \
+        @GATE_RISE@ 0 @GATE_RISE_END@ @GATE_HIGH@ @GATE_FALL@ @GATE_HIGH@ @GATE_FALL_END@ 0)\n\
+        @NODESETS@\n@STRIKES@\n.control\ntran 20p @STOP@\n@MEASURES@\n.endc\n.end\n";
+
+    const VDD: f64 = 1.2;
+    const HIGH_AT_ZERO: [&str; 6] = ["n2", "n4", "n6", "n8", "n10", "n11"];
 
     fn case() -> Case {
         Case::new("n2n3n4_long", false, &[("n2", Polarity::Down), ("n3", Polarity::Up)], Shape::Long, 30e-15)
     }
 
-    fn settled(vdd: f64) -> BTreeMap<String, f64> {
+    fn held(written: &Case) -> Case {
+        let nodesets = [("n2".to_string(), 0.75), ("q".to_string(), 0.0)].into_iter().collect();
+        Case { name: "n2n3n4_long_held".into(), start: Start::Held, nodesets, ..written.clone() }
+    }
+
+    /// Measures of a written run at D = 0 that toggled and recovered exactly.
+    fn settled() -> BTreeMap<String, f64> {
         let mut values = BTreeMap::new();
         for node in STORAGE.iter().chain([&PIN]) {
-            let level = if ["n2", "n4", "n6", "n8", "n10", "n11"].contains(node) { vdd } else { 0.0 };
+            let level = if HIGH_AT_ZERO.contains(node) { VDD } else { 0.0 };
+            values.insert(format!("o_{node}"), VDD - level);
             values.insert(format!("b_{node}"), level);
             values.insert(format!("a_{node}"), level);
         }
+        values.remove("o_q");
         values.insert("x_n2".into(), 0.1);
         values.insert("x_n3".into(), 1.0);
         values
     }
 
+    /// Measures of a held run whose point stands where the written run ended.
+    fn settled_held() -> BTreeMap<String, f64> {
+        let mut values = settled();
+        for node in STORAGE.iter().chain([&PIN]) {
+            let level = values[&format!("b_{node}")];
+            values.insert(format!("p_{node}"), level);
+        }
+        values
+    }
+
+    fn written_judge(values: &BTreeMap<String, f64>) -> Judgement {
+        judge(values, values, &case(), VDD).unwrap()
+    }
+
+    // decks
+
     #[test]
     fn deck_fills_every_field() {
-        let text = deck(TEMPLATE, Path::new("h.sp"), Path::new("c.sp"), &case(), 1.2).unwrap();
+        let text = deck(TEMPLATE, Path::new("h.sp"), Path::new("c.sp"), &case(), VDD).unwrap();
         assert!(!text.contains('@'), "{text}");
         assert!(text.contains("Istrike0 xdut.n2 0 PWL("));
         assert!(text.contains("Istrike1 0 xdut.n3 PWL("));
+        assert!(text.contains("meas tran o_n1 find v(xdut.n1) at=4.900000e-10"));
         assert!(text.contains("meas tran b_n1 find v(xdut.n1) at=4.490000e-9"));
         assert!(text.contains("meas tran a_q find v(q) at=7.500000e-9"));
         assert!(text.contains("meas tran x_n3 max v(xdut.n3) from=4.500000e-9 to=7.500000e-9"));
         assert!(text.contains("vd d 0 pwl(0 1.200000e0 4.000000e-10 1.200000e0 4.200000e-10 0.000000e0 2.700000e-9 0.000000e0 2.720000e-9 1.200000e0)"));
+        assert!(text.contains("vg1 gate1 0 pwl(0 1.200000e0 3.000000e-10 1.200000e0 3.200000e-10 0 5.000000e-10 0 5.200000e-10 1.200000e0"));
+        assert!(text.contains("* written start, no nodesets"));
+        assert!(!text.contains("p_n1"));
+    }
+
+    #[test]
+    fn held_deck_keeps_the_gates_low_and_sets_the_nodes() {
+        let text = deck(TEMPLATE, Path::new("h.sp"), Path::new("c.sp"), &held(&case()), VDD).unwrap();
+        assert!(text.contains("vd d 0 pwl(0 1.200000e0 4.000000e-10 1.200000e0 4.200000e-10 1.200000e0 2.700000e-9 1.200000e0 2.720000e-9 1.200000e0)"), "{text}");
+        assert!(text.contains("vg1 gate1 0 pwl(0 0.000000e0 3.000000e-10 0.000000e0 3.200000e-10 0 5.000000e-10 0 5.200000e-10 0.000000e0"));
+        assert!(text.contains(".nodeset v(xdut.n2)=7.500000e-1 v(q)=0.000000e0"));
+        assert!(text.contains("meas tran p_q find v(q) at=0"));
+        assert!(text.contains("meas tran p_n11 find v(xdut.n11) at=0"));
+        assert!(text.contains("Istrike0 xdut.n2 0 PWL(4.500000000000e-9"));
+    }
+
+    #[test]
+    fn long_nodesets_are_continued() {
+        let mut many = held(&case());
+        many.nodesets = (1..=13).map(|index| (format!("h{index}"), 0.5)).collect();
+        let text = deck(TEMPLATE, Path::new("h.sp"), Path::new("c.sp"), &many, VDD).unwrap();
+        let line = text.lines().position(|l| l.starts_with(".nodeset")).unwrap();
+        let lines: Vec<&str> = text.lines().skip(line).take(4).collect();
+        assert_eq!(lines[1].matches('=').count(), 6, "{text}");
+        assert!(lines[1].starts_with("+ ") && lines[2].starts_with("+ ") && !lines[3].starts_with('+'));
+    }
+
+    #[test]
+    fn starts_and_nodesets_must_agree() {
+        let mut written = case();
+        written.nodesets.insert("n2".into(), 0.7);
+        assert!(deck(TEMPLATE, Path::new("h"), Path::new("c"), &written, VDD).unwrap_err().contains("no nodesets"));
+        let mut bare = held(&case());
+        bare.nodesets.clear();
+        assert!(deck(TEMPLATE, Path::new("h"), Path::new("c"), &bare, VDD).unwrap_err().contains("written run"));
+        let mut garbled = held(&case());
+        garbled.nodesets.insert("n2 0".into(), 0.7);
+        assert!(deck(TEMPLATE, Path::new("h"), Path::new("c"), &garbled, VDD).is_err());
+        let mut infinite = held(&case());
+        infinite.nodesets.insert("n3".into(), f64::NAN);
+        assert!(deck(TEMPLATE, Path::new("h"), Path::new("c"), &infinite, VDD).is_err());
     }
 
     #[test]
@@ -506,119 +754,293 @@ mod tests {
     #[test]
     fn broken_templates_and_cases_fail() {
         let missing = TEMPLATE.replace("@STRIKES@", "");
-        assert!(deck(&missing, Path::new("h"), Path::new("c"), &case(), 1.2).unwrap_err().contains("@STRIKES@"));
+        assert!(deck(&missing, Path::new("h"), Path::new("c"), &case(), VDD).unwrap_err().contains("@STRIKES@"));
+        let no_nodesets = TEMPLATE.replace("@NODESETS@", "");
+        assert!(deck(&no_nodesets, Path::new("h"), Path::new("c"), &case(), VDD).unwrap_err().contains("@NODESETS@"));
         let unknown = format!("{TEMPLATE}* @CLOCK@\n");
-        assert!(deck(&unknown, Path::new("h"), Path::new("c"), &case(), 1.2).unwrap_err().contains("@CLOCK@"));
+        assert!(deck(&unknown, Path::new("h"), Path::new("c"), &case(), VDD).unwrap_err().contains("@CLOCK@"));
         let mut pin = case();
         pin.hits[0].node = "q".into();
-        assert!(deck(TEMPLATE, Path::new("h"), Path::new("c"), &pin, 1.2).is_err());
+        assert!(deck(TEMPLATE, Path::new("h"), Path::new("c"), &pin, VDD).is_err());
         let mut odd = case();
         odd.hits[0].node = "n2 0".into();
-        assert!(deck(TEMPLATE, Path::new("h"), Path::new("c"), &odd, 1.2).is_err());
+        assert!(deck(TEMPLATE, Path::new("h"), Path::new("c"), &odd, VDD).is_err());
         let mut negative = case();
         negative.charge = -1e-15;
-        assert!(deck(TEMPLATE, Path::new("h"), Path::new("c"), &negative, 1.2).is_err());
+        assert!(deck(TEMPLATE, Path::new("h"), Path::new("c"), &negative, VDD).is_err());
         assert!(deck(TEMPLATE, Path::new("h"), Path::new("c"), &case(), 0.0).is_err());
     }
 
     #[test]
+    fn benches_template_fills() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../benches/paper.sp");
+        let template = std::fs::read_to_string(&path).unwrap();
+        for start in [case(), held(&case())] {
+            let text = deck(&template, Path::new("h.sp"), Path::new("c.sp"), &start, VDD).unwrap();
+            assert!(text.contains("gate1 gate2 q vdd vss crt_tnul_x1"), "{text}");
+            let pulse = |name: &str| {
+                let start = text.find(&format!("{name} ")).unwrap();
+                text[start..].split_once("pwl(").unwrap().1.split_once(')').unwrap().0.split_whitespace().filter(|word| *word != "+").collect::<Vec<_>>()
+            };
+            assert_eq!(pulse("vg1"), pulse("vg2"));
+            assert_eq!(pulse("vg1").len(), 14);
+        }
+    }
+
+    // measures
+
+    #[test]
     fn measures_are_read_and_garbage_fails() {
-        let log = "Note: ok\nb_n1                =  1.200000e+00\nx_n2 = -3.0e-01 at= 4.6e-09\ntrr = 5\n";
+        let log = "Note: ok\nb_n1                =  1.200000e+00\nx_n2 = -3.0e-01 at= 4.6e-09\np_q = 0\no_n4 = 1e-3\ntrr = 5\n";
         let values = read_values(log).unwrap();
         assert_eq!(values["b_n1"], 1.2);
         assert_eq!(values["x_n2"], -0.3);
-        assert_eq!(values.len(), 2);
+        assert_eq!(values["p_q"], 0.0);
+        assert_eq!(values["o_n4"], 1e-3);
+        assert_eq!(values.len(), 4);
         assert!(read_values("a_n1 = failed\n").is_err());
         assert!(read_values("a_n1 = nan\n").is_err());
         assert!(read_values("a_n1 = 1\na_n1 = 2\n").is_err());
-    }
-
-    #[test]
-    fn recovery_limit_is_ten_percent_of_vdd() {
-        let vdd = 1.2;
-        let mut values = settled(vdd);
-        values.insert("a_n2".into(), vdd - 0.119);
-        let judgement = judge(&values, &case(), vdd).unwrap();
-        assert!(judgement.recovered);
-        assert_eq!(judgement.worst.0, "n2");
-
-        values.insert("a_n2".into(), vdd - 0.121);
-        let judgement = judge(&values, &case(), vdd).unwrap();
-        assert!(!judgement.recovered);
-        assert!(judgement.logic_kept);
-    }
-
-    #[test]
-    fn worst_node_is_the_largest_change_in_either_order() {
-        let vdd = 1.2;
-        let mut values = settled(vdd);
-        values.insert("a_n3".into(), 0.05);
-        values.insert("a_qs".into(), 0.30);
-        assert_eq!(judge(&values, &case(), vdd).unwrap().worst.0, "qs");
-        values.insert("a_n3".into(), 0.30);
-        values.insert("a_qs".into(), 0.05);
-        assert_eq!(judge(&values, &case(), vdd).unwrap().worst.0, "n3");
-    }
-
-    #[test]
-    fn a_node_on_the_wrong_side_breaks_the_logic() {
-        let vdd = 1.2;
-        let mut values = settled(vdd);
-        values.insert("a_q".into(), 0.61);
-        let judgement = judge(&values, &case(), vdd).unwrap();
-        assert!(!judgement.logic_kept && !judgement.recovered);
-        assert_eq!(judgement.worst.0, "q");
-    }
-
-    #[test]
-    fn flips_follow_the_polarity() {
-        let vdd = 1.2;
-        let mut values = settled(vdd);
-        values.insert("x_n2".into(), 0.59);
-        values.insert("x_n3".into(), 0.59);
-        let judgement = judge(&values, &case(), vdd).unwrap();
-        assert_eq!(judgement.flipped, vec!["n2".to_string()]);
-        assert_eq!(judgement.held, vec!["n3".to_string()]);
-    }
-
-    #[test]
-    fn struck_h_node_is_left_out_of_the_judge() {
-        let vdd = 1.2;
-        let mut values = settled(vdd);
-        let h = Case::new("h2", false, &[("h2", Polarity::Down)], Shape::Short, 5e-15);
-        values.insert("x_h2".into(), -0.2);
-        values.insert("b_h2".into(), 1.2);
-        values.insert("a_h2".into(), 0.1);
-        let judgement = judge(&values, &h, vdd).unwrap();
-        assert!(judgement.recovered);
-        assert_eq!(judgement.leftover, vec![("h2".to_string(), 0.1)]);
-    }
-
-    #[test]
-    fn a_failed_write_is_never_recovered() {
-        let vdd = 1.2;
-        let mut values = settled(vdd);
-        values.insert("b_n7".into(), vdd);
-        values.insert("a_n7".into(), vdd);
-        let judgement = judge(&values, &case(), vdd).unwrap();
-        assert!(!judgement.recovered);
-        assert_eq!(judgement.unwritten, vec!["n7".to_string()]);
+        assert!(read_values("p_n1 =\n").is_err());
     }
 
     #[test]
     fn missing_measures_fail() {
-        let vdd = 1.2;
-        let mut values = settled(vdd);
-        values.remove("a_n7");
-        assert!(judge(&values, &case(), vdd).unwrap_err().contains("a_n7"));
-        let mut values = settled(vdd);
-        values.remove("x_n3");
-        assert!(judge(&values, &case(), vdd).unwrap_err().contains("x_n3"));
+        for name in ["a_n7", "b_q", "o_qs", "x_n3"] {
+            let mut values = settled();
+            values.remove(name);
+            assert!(judge(&values, &values, &case(), VDD).unwrap_err().contains(name), "{name}");
+        }
+        let written = settled();
+        let mut values = settled_held();
+        values.remove("p_n10");
+        assert!(judge(&values, &written, &held(&case()), VDD).unwrap_err().contains("p_n10"));
+        let mut reference = settled();
+        reference.remove("b_n4");
+        assert!(judge(&settled_held(), &reference, &held(&case()), VDD).unwrap_err().contains("b_n4"));
+    }
+
+    // band
+
+    #[test]
+    fn distance_outside_a_range_either_way_round() {
+        assert_eq!(outside(0.5, 0.4, 0.6), 0.0);
+        assert_eq!(outside(0.5, 0.6, 0.4), 0.0);
+        assert!((outside(0.3, 0.6, 0.4) - 0.1).abs() < 1e-12);
+        assert!((outside(0.9, 0.4, 0.6) - 0.3).abs() < 1e-12);
+        assert_eq!(outside(0.7, 0.7, 0.7), 0.0);
+    }
+
+    #[test]
+    fn written_band_is_ten_percent_of_vdd_on_each_side() {
+        let mut values = settled();
+        values.insert("b_n2".into(), 0.80);
+        values.insert("a_n2".into(), 0.80 - 0.119);
+        let judgement = written_judge(&values);
+        assert!(judgement.recovered, "{judgement:?}");
+        assert_eq!(judgement.worst.0, "n2");
+        values.insert("a_n2".into(), 0.80 - 0.121);
+        assert!(!written_judge(&values).recovered);
+
+        values.insert("a_n2".into(), 0.80 + 0.119);
+        assert!(written_judge(&values).recovered);
+        values.insert("a_n2".into(), 0.80 + 0.121);
+        let judgement = written_judge(&values);
+        assert!(!judgement.recovered && judgement.sides_kept);
+    }
+
+    fn held_judge(written_level: f64, held_level: f64, after: f64) -> Judgement {
+        let mut written = settled();
+        written.insert("b_n2".into(), written_level);
+        let mut values = settled_held();
+        values.insert("p_n2".into(), held_level);
+        values.insert("b_n2".into(), held_level);
+        values.insert("a_n2".into(), after);
+        judge(&values, &written, &held(&case()), VDD).unwrap()
+    }
+
+    #[test]
+    fn held_above_written_spans_the_band() {
+        let (written, held) = (0.75, 0.96);
+        assert!(held_judge(written, held, written - 0.119).recovered);
+        assert!(!held_judge(written, held, written - 0.121).recovered);
+        assert!(held_judge(written, held, 0.85).recovered);
+        assert!(held_judge(written, held, held + 0.119).recovered);
+        let judgement = held_judge(written, held, held + 0.121);
+        assert!(!judgement.recovered);
+        assert_eq!(judgement.worst.0, "n2");
+        assert!((judgement.worst.1 - 0.121).abs() < 1e-9);
+    }
+
+    #[test]
+    fn held_below_written_spans_the_band() {
+        let (written, held) = (0.96, 0.75);
+        assert!(held_judge(written, held, held - 0.119).recovered);
+        assert!(!held_judge(written, held, held - 0.121).recovered);
+        assert!(held_judge(written, held, written + 0.119).recovered);
+        assert!(!held_judge(written, held, written + 0.121).recovered);
+    }
+
+    #[test]
+    fn wrong_side_inside_the_band_fails() {
+        let judgement = held_judge(0.65, 0.70, 0.58);
+        assert!(judgement.worst.1 <= RECOVERY_SHARE * VDD);
+        assert!(!judgement.sides_kept && !judgement.recovered);
+
+        let mut values = settled();
+        values.insert("b_qs".into(), 0.55);
+        values.insert("a_qs".into(), 0.61);
+        let judgement = written_judge(&values);
+        assert!(judgement.worst.1 <= RECOVERY_SHARE * VDD);
+        assert!(!judgement.sides_kept && !judgement.recovered);
+    }
+
+    #[test]
+    fn pin_on_the_wrong_side_fails() {
+        let mut values = settled();
+        values.insert("a_q".into(), 0.61);
+        let judgement = written_judge(&values);
+        assert!(!judgement.sides_kept && !judgement.recovered);
+        assert_eq!(judgement.worst.0, "q");
+    }
+
+    #[test]
+    fn worst_node_is_the_furthest_out_in_either_order() {
+        let mut values = settled();
+        values.insert("a_n3".into(), 0.05);
+        values.insert("a_qs".into(), 0.30);
+        assert_eq!(written_judge(&values).worst.0, "qs");
+        values.insert("a_n3".into(), 0.30);
+        values.insert("a_qs".into(), 0.05);
+        assert_eq!(written_judge(&values).worst.0, "n3");
+    }
+
+    #[test]
+    fn worst_node_is_measured_from_the_range_not_the_written_level() {
+        let mut written = settled();
+        written.insert("b_n2".into(), 0.75);
+        written.insert("b_n6".into(), 0.75);
+        let mut values = settled_held();
+        for (node, held_level, after) in [("n2", 0.96, 0.95), ("n6", 0.75, 0.70)] {
+            values.insert(format!("p_{node}"), held_level);
+            values.insert(format!("b_{node}"), held_level);
+            values.insert(format!("a_{node}"), after);
+        }
+        let judgement = judge(&values, &written, &held(&case()), VDD).unwrap();
+        assert_eq!(judgement.worst.0, "n6");
+        assert!(judgement.recovered);
+    }
+
+    // write and held point
+
+    #[test]
+    fn a_write_that_did_not_toggle_is_never_recovered() {
+        let mut values = settled();
+        values.insert("o_n7".into(), 0.0);
+        let judgement = written_judge(&values);
+        assert!(!judgement.recovered);
+        assert_eq!(judgement.untoggled, vec!["n7".to_string()]);
+
+        let mut values = settled();
+        values.insert("b_n8".into(), 0.2);
+        values.insert("a_n8".into(), 0.2);
+        assert_eq!(written_judge(&values).untoggled, vec!["n8".to_string()]);
+
+        let mut written = settled();
+        written.insert("o_qs".into(), 0.1);
+        let judgement = judge(&settled_held(), &written, &held(&case()), VDD).unwrap();
+        assert!(!judgement.recovered);
+        assert_eq!(judgement.untoggled, vec!["qs".to_string()]);
+    }
+
+    #[test]
+    fn a_held_point_in_the_wrong_state_fails() {
+        let written = settled();
+        let mut values = settled_held();
+        for node in STORAGE.iter().chain([&PIN]) {
+            let level = VDD - values[&format!("p_{node}")];
+            for prefix in ["p", "b", "a"] {
+                values.insert(format!("{prefix}_{node}"), level);
+            }
+        }
+        let judgement = judge(&values, &written, &held(&case()), VDD).unwrap();
+        assert!(!judgement.recovered);
+        assert_eq!(judgement.misheld.len(), STORAGE.len() + 1);
+
+        let mut values = settled_held();
+        values.insert("p_q".into(), 0.61);
+        let judgement = judge(&values, &written, &held(&case()), VDD).unwrap();
+        assert!(!judgement.recovered && judgement.sides_kept);
+        assert_eq!(judgement.misheld, vec!["q".to_string()]);
+
+        let mut values = settled_held();
+        values.insert("b_n5".into(), 0.61);
+        values.insert("a_n5".into(), 0.0);
+        assert_eq!(judge(&values, &written, &held(&case()), VDD).unwrap().misheld, vec!["n5".to_string()]);
+    }
+
+    #[test]
+    fn a_settled_held_run_recovers() {
+        let judgement = judge(&settled_held(), &settled(), &held(&case()), VDD).unwrap();
+        assert!(judgement.recovered, "{judgement:?}");
+        assert!(judgement.misheld.is_empty() && judgement.untoggled.is_empty());
+    }
+
+    // struck nodes
+
+    #[test]
+    fn flips_follow_the_polarity() {
+        let mut values = settled();
+        values.insert("x_n2".into(), 0.59);
+        values.insert("x_n3".into(), 0.59);
+        let judgement = written_judge(&values);
+        assert_eq!(judgement.flipped, vec!["n2".to_string()]);
+        assert_eq!(judgement.unflipped, vec!["n3".to_string()]);
+    }
+
+    #[test]
+    fn struck_h_or_middle_node_is_left_out_of_the_judge() {
+        for node in ["h2", "w4", "mq"] {
+            let mut values = settled();
+            let struck = Case::new(node, false, &[(node, Polarity::Down)], Shape::Short, 5e-15);
+            values.insert(format!("x_{node}"), -0.2);
+            values.insert(format!("b_{node}"), 1.2);
+            values.insert(format!("a_{node}"), 0.1);
+            let judgement = judge(&values, &values, &struck, VDD).unwrap();
+            assert!(judgement.recovered, "{node}");
+            assert_eq!(judgement.leftover, vec![(node.to_string(), 0.1)]);
+        }
+    }
+
+    // held twins
+
+    #[test]
+    fn held_twin_takes_every_written_level() {
+        let mut values = settled();
+        values.insert("b_ck1".into(), 0.0);
+        values.insert("b_h3".into(), 0.8);
+        let nets = vec!["CK1".to_string(), "h3".to_string(), "n2".to_string()];
+        let mut written = case();
+        written.name = "n2n3n4_long_written".into();
+        written.probes = nets.clone();
+        let twin = held_case(&written, &nets, &values).unwrap();
+        assert_eq!(twin.name, "n2n3n4_long_held");
+        assert_eq!(twin.start, Start::Held);
+        assert!(twin.probes.is_empty());
+        assert_eq!(twin.hits, written.hits);
+        assert_eq!(twin.nodesets.len(), 4);
+        assert_eq!(twin.nodesets["CK1"], 0.0);
+        assert_eq!(twin.nodesets["h3"], 0.8);
+        assert_eq!(twin.nodesets["q"], 0.0);
+
+        let missing = vec!["h7".to_string()];
+        assert!(held_case(&written, &missing, &values).unwrap_err().contains("h7"));
+        assert!(held_case(&twin, &nets, &values).is_err());
     }
 
     #[test]
     fn inner_levels_keep_the_netlist_spelling_and_miss_nothing() {
-        let mut values = settled(1.2);
+        let mut values = settled();
         values.insert("b_ck".into(), 0.0);
         let levels = inner_levels(&["CK".to_string(), "n2".to_string()], &values).unwrap();
         assert_eq!(levels["CK"], 0.0);
@@ -628,9 +1050,22 @@ mod tests {
 
     #[test]
     fn levels_leave_out_the_pin() {
-        let values = settled(1.2);
+        let values = settled();
         let levels = levels_before(&values);
         assert_eq!(levels.len(), STORAGE.len());
         assert!(!levels.contains_key("q"));
+    }
+
+    #[test]
+    fn inner_nets_leave_out_the_ports() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells/crt_tnul_x1/crt_tnul_x1.spice");
+        let nets = inner_nets(&std::fs::read_to_string(path).unwrap()).unwrap();
+        for port in ["D", "GATE1", "GATE2", "Q", "VDD", "VSS"] {
+            assert!(!nets.iter().any(|net| net.eq_ignore_ascii_case(port)), "{port}");
+        }
+        for net in ["n1", "qs", "h12", "clk1", "nck2", "m4", "mq", "w6"] {
+            assert!(nets.iter().any(|n| n == net), "{net}");
+        }
+        assert!(inner_nets(".subckt other a\n.ends\n").is_err());
     }
 }

@@ -9,7 +9,7 @@ use ::char::corner::{read_corners, Corner};
 use ::char::polarity;
 use ::char::runner;
 use ::char::strike::{self, Polarity, Search, Shape};
-use ::char::upset::{self, Bench, Case, Outcome, CELL};
+use ::char::upset::{self, Bench, Case, Outcome, Start, CELL};
 
 use crate::args::{options, workers};
 use crate::spec;
@@ -40,21 +40,24 @@ fn paper_cases(charges: &spec::Inject) -> Vec<Case> {
 fn describe(outcome: &Outcome) -> String {
     let judgement = &outcome.judgement;
     let verdict = if judgement.recovered { "recovered" } else { "NOT RECOVERED" };
-    let logic = if judgement.logic_kept { "logic kept" } else { "logic lost" };
+    let sides = if judgement.sides_kept { "sides kept" } else { "sides lost" };
     let mut text = format!(
-        "{:<24} {:<13} {:<10} largest change {} {:.3} V, flipped [{}]",
+        "{:<30} {:<13} {:<10} largest deviation {} {:.3} V, flipped [{}]",
         outcome.case.name,
         verdict,
-        logic,
+        sides,
         judgement.worst.0,
         judgement.worst.1,
         judgement.flipped.join(" ")
     );
-    if !judgement.unwritten.is_empty() {
-        text.push_str(&format!(", NOT WRITTEN [{}]", judgement.unwritten.join(" ")));
+    if !judgement.untoggled.is_empty() {
+        text.push_str(&format!(", WRITE DID NOT TOGGLE [{}]", judgement.untoggled.join(" ")));
     }
-    if !judgement.held.is_empty() {
-        text.push_str(&format!(", not flipped [{}]", judgement.held.join(" ")));
+    if !judgement.misheld.is_empty() {
+        text.push_str(&format!(", HELD POINT OFF ITS STATE [{}]", judgement.misheld.join(" ")));
+    }
+    if !judgement.unflipped.is_empty() {
+        text.push_str(&format!(", not flipped [{}]", judgement.unflipped.join(" ")));
     }
     for (node, level) in &judgement.leftover {
         text.push_str(&format!(", {node} left at {level:.3} V"));
@@ -62,21 +65,37 @@ fn describe(outcome: &Outcome) -> String {
     text
 }
 
-/// 1 when the triple recovered with both shapes. A triple without exactly one
-/// outcome for each shape is an error, never a pass.
+/// 1 when the triple recovered with both shapes from both starts. A triple
+/// without exactly one outcome for each shape and start is an error, never a pass.
 fn triple_figures(outcomes: &[Outcome]) -> Result<Vec<(&'static str, u8)>, String> {
     PAPER_TRIPLES
         .iter()
         .map(|(name, _)| {
             let prefix = format!("{name}_");
             let cases: Vec<&Outcome> = outcomes.iter().filter(|o| o.case.name.starts_with(&prefix)).collect();
-            let shapes = Shape::all().filter(|shape| cases.iter().filter(|o| o.case.shape == *shape).count() == 1).count();
-            if cases.len() != Shape::ALL.len() || shapes != Shape::ALL.len() {
-                return Err(format!("triple {name} has {} outcomes, not one for each shape", cases.len()));
+            let expected = Shape::ALL.len() * Start::ALL.len();
+            let mut complete = cases.len() == expected;
+            for shape in Shape::all() {
+                for start in Start::ALL {
+                    complete &= cases.iter().filter(|o| o.case.shape == shape && o.case.start == start).count() == 1;
+                }
+            }
+            if !complete {
+                return Err(format!("triple {name} has {} outcomes, not one for each shape and start", cases.len()));
             }
             Ok((*name, u8::from(cases.iter().all(|o| o.judgement.recovered))))
         })
         .collect()
+}
+
+fn print_paper(outcomes: &[Outcome]) -> Result<(), String> {
+    for outcome in outcomes {
+        println!("  {} at {:.1} fC", describe(outcome), outcome.case.charge * 1e15);
+    }
+    for (name, figure) in triple_figures(outcomes)? {
+        println!("{name} = {figure}");
+    }
+    Ok(())
 }
 
 // ------------------------------------------------------------------------------
@@ -95,6 +114,7 @@ pub fn paper(args: &[String]) -> Result<(), String> {
     let header = PathBuf::from(variable("SIGNOFF_HEADER")?);
     let netlist = PathBuf::from(variable("SIGNOFF_NETLIST")?);
     let dir = PathBuf::from(variable("SIGNOFF_DIR")?);
+    let corner = variable("SIGNOFF_CORNER")?;
     let vdd_text = variable("SIGNOFF_VDD")?;
     let vdd: f64 = vdd_text.parse().map_err(|_| format!("SIGNOFF_VDD = {vdd_text} is not a number"))?;
 
@@ -106,17 +126,11 @@ pub fn paper(args: &[String]) -> Result<(), String> {
         runs: dir.join("runs"),
         spiceinit: runner::spiceinit(&sg13g2::Tech::pdk_dir()?),
     };
-    let outcomes = bench.run(&paper_cases(&spec.inject), workers)?;
+    let outcomes = bench.run_both(&paper_cases(&spec.inject), workers)?;
     let cpu: f64 = outcomes.iter().map(|o| o.cpu_seconds).sum();
 
-    println!("paper bench of {CELL}, stored 0, {} runs, {cpu:.1} s of CPU", outcomes.len());
-    for outcome in &outcomes {
-        println!("  {} at {:.1} fC", describe(outcome), outcome.case.charge * 1e15);
-    }
-    for (name, figure) in triple_figures(&outcomes)? {
-        println!("{name} = {figure}");
-    }
-    Ok(())
+    println!("paper bench of {CELL} at {corner}, stored 0, {} runs, {cpu:.1} s of CPU", outcomes.len());
+    print_paper(&outcomes)
 }
 
 // ------------------------------------------------------------------------------
@@ -180,16 +194,7 @@ pub fn strike(args: &[String]) -> Result<(), String> {
     println!("{set} of {CELL} at {}, netlist {}", setup.corner.name, setup.bench.netlist.display());
     match set.as_str() {
         "levels" => levels(&setup),
-        "paper" => {
-            let outcomes = setup.bench.run(&paper_cases(&setup.spec.inject), setup.workers)?;
-            for outcome in &outcomes {
-                println!("  {} at {:.1} fC", describe(outcome), outcome.case.charge * 1e15);
-            }
-            for (name, figure) in triple_figures(&outcomes)? {
-                println!("{name} = {figure}");
-            }
-            Ok(())
-        }
+        "paper" => print_paper(&setup.bench.run_both(&paper_cases(&setup.spec.inject), setup.workers)?),
         "section4" => section4(&setup),
         "flip" => flip(&setup),
         "degraded" => degraded(&setup),
@@ -248,13 +253,20 @@ fn section4(setup: &Setup) -> Result<(), String> {
     for line in &dropped {
         println!("  left out: {line}");
     }
-    let outcomes = setup.bench.run(&cases, setup.workers)?;
-    let missed = outcomes.iter().filter(|o| !o.judgement.recovered).count();
-    let lost = outcomes.iter().filter(|o| !o.judgement.logic_kept).count();
+    let outcomes = setup.bench.run_both(&cases, setup.workers)?;
     for outcome in &outcomes {
         println!("  {} ({})", describe(outcome), outcome.case.nodes());
     }
-    println!("section IV cases: {} runs, {missed} not recovered, {lost} with a node on the wrong side of VDD/2", outcomes.len());
+    for start in Start::ALL {
+        let started: Vec<&Outcome> = outcomes.iter().filter(|o| o.case.start == start).collect();
+        let missed = started.iter().filter(|o| !o.judgement.recovered).count();
+        let lost = started.iter().filter(|o| !o.judgement.sides_kept).count();
+        println!(
+            "section IV cases from the {} start: {} runs, {missed} not recovered, {lost} with a node off its stored side of VDD/2",
+            start.name(),
+            started.len()
+        );
+    }
     Ok(())
 }
 
@@ -349,80 +361,37 @@ fn largest_flip(searches: &BTreeMap<(bool, String, Shape), Search>, shape: Shape
 // Levels of the nodes pulled up through a stacked NMOS
 // ------------------------------------------------------------------------------
 
-/// DC levels of the storage nodes and the pin in each stored state, with the gate
-/// closed and D at the complement. Nodesets steer the operating point to the state.
-/// A stacked node is set below VDD and every other high node at VDD, because with
-/// every high node at 0.75 VDD the slow corner's point fell into the other state.
-fn dc_levels(setup: &Setup, high: &[BTreeMap<String, bool>; 2]) -> Result<[BTreeMap<String, f64>; 2], String> {
-    let bench = &setup.bench;
-    let nets = polarity::diffusions(&setup.netlist_text, CELL)?;
-    let stacked = |node: &str| nets.get(node).is_some_and(|d| d.nmos && !d.pmos);
-    let mut result = [BTreeMap::new(), BTreeMap::new()];
-    for (index, stored_one) in [false, true].into_iter().enumerate() {
-        let vdd = bench.vdd;
-        let mut deck = format!("* {CELL} held at D = {}\n", u8::from(stored_one));
-        deck += &format!(".include \"{}\"\n.include \"{}\"\n", bench.header.display(), bench.netlist.display());
-        deck += &format!("xdut d gate q vdd vss {CELL}\nvvdd vdd 0 {vdd}\nvvss vss 0 0\n");
-        deck += &format!("vd d 0 {}\nvg gate 0 0\n", if stored_one { 0.0 } else { vdd });
-        let nodesets: Vec<String> = high[index]
-            .iter()
-            .map(|(node, level)| {
-                let volts = match (*level, stacked(node)) {
-                    (false, _) => 0.0,
-                    (true, true) => 0.75 * vdd,
-                    (true, false) => vdd,
-                };
-                format!("v(xdut.{node})={volts}")
-            })
-            .collect();
-        deck += &format!(".nodeset {}\n.control\nop\n", nodesets.join(" "));
-        let mut names = Vec::new();
-        for node in upset::STORAGE.iter().chain([&upset::PIN]) {
-            let probe = if *node == upset::PIN { "v(q)".to_string() } else { format!("v(xdut.{node})") };
-            deck += &format!("print {probe} > {node}.txt\n");
-            names.push(node.to_string());
-        }
-        deck += ".endc\n.end\n";
-        let job = runner::Job { name: format!("dc_d{}", u8::from(stored_one)), dir: bench.runs.join(format!("dc_d{}", u8::from(stored_one))), deck };
-        let done = runner::run_all(std::slice::from_ref(&job), 1, &bench.spiceinit).remove(0)?;
-        for name in names {
-            let path = done.dir.join(format!("{name}.txt"));
-            let text = read(&path)?;
-            let value = text
-                .split('=')
-                .nth(1)
-                .and_then(|v| v.trim().parse::<f64>().ok())
-                .filter(|v| v.is_finite())
-                .ok_or_else(|| format!("{}: no level in '{}'", path.display(), text.trim()))?;
-            result[index].insert(name, value);
-        }
-    }
-    Ok(result)
-}
-
 fn degraded(setup: &Setup) -> Result<(), String> {
     let nets = polarity::diffusions(&setup.netlist_text, CELL)?;
     let loads = polarity::gate_loads(&setup.netlist_text, CELL)?;
-    let derived = upset::derived_strikes(&setup.bench, &setup.netlist_text, setup.workers)?;
     let vdd = setup.bench.vdd;
 
-    let high: [BTreeMap<String, bool>; 2] = [0, 1].map(|index| {
-        upset::STORAGE.iter().map(|node| (node.to_string(), derived[index].0[*node] > vdd / 2.0)).collect()
-    });
-    let dc = dc_levels(setup, &high)?;
+    // written levels and held points with no strike
+    let quiet: Vec<Case> = [false, true].into_iter().map(|one| Case::new(&format!("quiet_d{}", u8::from(one)), one, &[], Shape::Long, 0.0)).collect();
+    let quiet = setup.bench.run_both(&quiet, setup.workers)?;
+    for outcome in &quiet {
+        if !outcome.judgement.recovered {
+            return Err(format!("{} with no strike: {}", outcome.case.name, describe(outcome)));
+        }
+    }
+    let level = |stored_one: bool, start: Start, node: &str| -> Result<f64, String> {
+        let outcome = quiet.iter().find(|o| o.case.stored_one == stored_one && o.case.start == start).ok_or("no quiet run")?;
+        let prefix = if start == Start::Held { "p" } else { "b" };
+        outcome.values.get(&format!("{prefix}_{node}")).copied().ok_or_else(|| format!("{}: no level of {node}", outcome.case.name))
+    };
 
     // nodes at 1 with NMOS diffusion alone
     let mut stacked = Vec::new();
-    for (index, stored_one) in [false, true].into_iter().enumerate() {
+    for stored_one in [false, true] {
         for node in upset::STORAGE {
             let diffusion = nets.get(node).copied().unwrap_or_default();
-            if high[index][node] && diffusion.nmos && !diffusion.pmos {
+            if level(stored_one, Start::Written, node)? > vdd / 2.0 && diffusion.nmos && !diffusion.pmos {
                 stacked.push((stored_one, node));
             }
         }
     }
 
-    // each struck alone at the spec charge
+    // each struck alone at the spec charge, from both starts
     let mut cases = Vec::new();
     for (stored_one, node) in &stacked {
         for shape in Shape::all() {
@@ -430,17 +399,19 @@ fn degraded(setup: &Setup) -> Result<(), String> {
             cases.push(Case::new(&name, *stored_one, &[(node, Polarity::Down)], shape, setup.spec.inject.charge(shape == Shape::Long)));
         }
     }
-    let outcomes = setup.bench.run(&cases, setup.workers)?;
-    let after = |stored_one: bool, node: &str, shape: Shape| -> Result<f64, String> {
-        let name = format!("d{}_{node}_{}", u8::from(stored_one), shape.name());
+    let outcomes = setup.bench.run_both(&cases, setup.workers)?;
+    let after = |stored_one: bool, node: &str, shape: Shape, start: Start| -> Result<f64, String> {
+        let name = format!("d{}_{node}_{}_{}", u8::from(stored_one), shape.name(), start.name());
         let outcome = outcomes.iter().find(|o| o.case.name == name).ok_or_else(|| format!("no run {name}"))?;
         outcome.values.get(&format!("a_{node}")).copied().ok_or_else(|| format!("{name}: no level at the check"))
     };
 
-    println!("{:<3} {:<5} {:>9} {:>8} {:>10} {:>10}  gates", "D", "node", "written V", "DC V", "long 3ns V", "short 1ns V");
+    println!(
+        "{:<3} {:<5} {:>9} {:>8} {:>9} {:>9} {:>9} {:>9}  gates",
+        "D", "node", "written V", "held V", "long w V", "long h V", "short w V", "short h V"
+    );
     let mut pmos_gates = Vec::new();
     for (stored_one, node) in &stacked {
-        let index = usize::from(*stored_one);
         let gates = loads.get(*node).cloned().unwrap_or_default();
         for (device, pmos) in &gates {
             if *pmos {
@@ -449,27 +420,29 @@ fn degraded(setup: &Setup) -> Result<(), String> {
         }
         let names: Vec<&str> = gates.iter().map(|(device, _)| device.as_str()).collect();
         println!(
-            "{:<3} {:<5} {:>9.3} {:>8.3} {:>10.3} {:>10.3}  {}",
-            index,
+            "{:<3} {:<5} {:>9.3} {:>8.3} {:>9.3} {:>9.3} {:>9.3} {:>9.3}  {}",
+            u8::from(*stored_one),
             node,
-            derived[index].0[*node],
-            dc[index][*node],
-            after(*stored_one, node, Shape::Long)?,
-            after(*stored_one, node, Shape::Short)?,
+            level(*stored_one, Start::Written, node)?,
+            level(*stored_one, Start::Held, node)?,
+            after(*stored_one, node, Shape::Long, Start::Written)?,
+            after(*stored_one, node, Shape::Long, Start::Held)?,
+            after(*stored_one, node, Shape::Short, Start::Written)?,
+            after(*stored_one, node, Shape::Short, Start::Held)?,
             names.join(" ")
         );
     }
-    for (index, levels) in dc.iter().enumerate() {
-        let pin = levels[upset::PIN];
-        let rail = if high[index]["qs"] { vdd } else { 0.0 };
-        println!("Q at D = {index}: {pin:.3} V DC, {:.1}% of VDD from its rail", 100.0 * (pin - rail).abs() / vdd);
+    for outcome in &outcomes {
+        println!("  {}", describe(outcome));
+    }
+
+    for stored_one in [false, true] {
+        let index = u8::from(stored_one);
+        let pin = level(stored_one, Start::Held, upset::PIN)?;
+        let rail = if stored_one { vdd } else { 0.0 };
+        println!("Q at D = {index}: {pin:.3} V at the held point, {:.1}% of VDD from its rail", 100.0 * (pin - rail).abs() / vdd);
         if (pin - rail).abs() > 0.1 * vdd {
-            return Err(format!("Q at D = {index} is {pin:.3} V, more than 10% of VDD from its rail"));
-        }
-        for node in upset::STORAGE {
-            if (levels[node] > vdd / 2.0) != high[index][node] {
-                return Err(format!("the DC point at D = {index} left {node} at {:.3} V, off its stored level", levels[node]));
-            }
+            return Err(format!("Q at D = {index} is {pin:.3} V at the held point, more than 10% of VDD from its rail"));
         }
     }
     if !pmos_gates.is_empty() {
@@ -509,30 +482,72 @@ mod tests {
         assert_eq!(largest_flip(&low, Shape::Short).unwrap().0, strike::LOWEST_CHARGE);
     }
 
-    fn outcome(name: &str, shape: Shape, recovered: bool) -> Outcome {
+    fn outcome(triple: &str, shape: Shape, start: Start, recovered: bool) -> Outcome {
         let judgement = Judgement {
             recovered,
-            unwritten: Vec::new(),
+            untoggled: Vec::new(),
+            misheld: Vec::new(),
             worst: ("n2".to_string(), 0.0),
-            logic_kept: true,
+            sides_kept: true,
             flipped: Vec::new(),
-            held: Vec::new(),
+            unflipped: Vec::new(),
             leftover: Vec::new(),
         };
-        Outcome { case: Case::new(name, false, &[], shape, 1e-15), values: BTreeMap::new(), judgement, cpu_seconds: 0.0 }
+        let name = format!("{triple}_{}_{}", shape.name(), start.name());
+        let case = Case { start, ..Case::new(&name, false, &[], shape, 1e-15) };
+        Outcome { case, values: BTreeMap::new(), judgement, cpu_seconds: 0.0 }
+    }
+
+    fn all_recovered() -> Vec<Outcome> {
+        let mut outcomes = Vec::new();
+        for start in Start::ALL {
+            for (triple, _) in PAPER_TRIPLES {
+                for shape in Shape::all() {
+                    outcomes.push(outcome(triple, shape, start, true));
+                }
+            }
+        }
+        outcomes
     }
 
     #[test]
-    fn a_triple_passes_only_with_both_shapes_recovered() {
-        let all = vec![
-            outcome("n2n3n4_long", Shape::Long, true),
-            outcome("n2n3n4_short", Shape::Short, false),
-            outcome("n6n8q_long", Shape::Long, true),
-            outcome("n6n8q_short", Shape::Short, true),
-        ];
-        assert_eq!(triple_figures(&all).unwrap(), vec![("n2n3n4", 0), ("n6n8q", 1)]);
-        assert!(triple_figures(&all[1..]).unwrap_err().contains("n2n3n4"));
-        let doubled = vec![outcome("n2n3n4_long", Shape::Long, true), outcome("n2n3n4_short", Shape::Long, true)];
-        assert!(triple_figures(&doubled).is_err());
+    fn a_triple_passes_only_with_both_shapes_from_both_starts() {
+        assert_eq!(triple_figures(&all_recovered()).unwrap(), vec![("n2n3n4", 1), ("n6n8q", 1)]);
+        for index in 0..8 {
+            let mut outcomes = all_recovered();
+            outcomes[index].judgement.recovered = false;
+            let triple = outcomes[index].case.name.split('_').next().unwrap().to_string();
+            let figures = triple_figures(&outcomes).unwrap();
+            for (name, figure) in figures {
+                assert_eq!(figure, u8::from(name != triple), "{} failed, {name}", outcomes[index].case.name);
+            }
+        }
+    }
+
+    #[test]
+    fn a_triple_with_a_missing_or_doubled_run_fails() {
+        for index in 0..8 {
+            let mut outcomes = all_recovered();
+            let removed = outcomes.remove(index);
+            let triple = removed.case.name.split('_').next().unwrap().to_string();
+            assert!(triple_figures(&outcomes).unwrap_err().contains(&triple));
+        }
+        let mut doubled = all_recovered();
+        doubled[1] = outcome("n2n3n4", Shape::Long, Start::Written, true);
+        assert!(triple_figures(&doubled).unwrap_err().contains("n2n3n4"));
+        let mut restarted = all_recovered();
+        restarted[4] = outcome("n2n3n4", Shape::Long, Start::Written, true);
+        assert!(triple_figures(&restarted).is_err());
+        assert!(triple_figures(&[]).is_err());
+    }
+
+    #[test]
+    fn paper_cases_are_the_two_triples_with_both_shapes_at_d0() {
+        let charges = spec::Inject { charge_long_fc: 84.0, charge_short_fc: 6.9 };
+        let cases = paper_cases(&charges);
+        let names: Vec<&str> = cases.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, ["n2n3n4_long", "n2n3n4_short", "n6n8q_long", "n6n8q_short"]);
+        assert!(cases.iter().all(|c| !c.stored_one && c.start == Start::Written && c.hits.len() == 3));
+        assert!((cases[1].charge - 6.9e-15).abs() < 1e-20);
     }
 }

@@ -12,6 +12,7 @@ use views::lef::MetalLayer;
 mod args;
 mod bench;
 mod block;
+mod rails;
 mod spec;
 
 const USAGE: &str = "usage:
@@ -28,6 +29,8 @@ const USAGE: &str = "usage:
   crest strike levels|paper|section4|flip [--corner NAME] [--netlist FILE] [--spec FILE]
                [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]
                                           strike cases of crt_tnul_x1 outside signoff
+  crest rails [--corner NAME] [--netlist FILE] [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]
+                                          one-rail bench of crt_tnul_x1, run by signoff or at --corner
   crest block --placement FILE --design-area-log FILE --min-utilisation X
                                           cell counts, flips and utilisation of the routed block
   crest dump FILE.gds                     canonical dump of a GDS, read with gds21";
@@ -46,6 +49,7 @@ fn main() -> ExitCode {
         Some("datasheet") => datasheet(&args[1..]),
         Some("paper") => bench::paper(&args[1..]),
         Some("strike") => bench::strike(&args[1..]),
+        Some("rails") => rails::run(&args[1..]),
         Some("block") => block(&args[1..]),
         Some("dump") => dump(&args[1..]),
         _ => Err(USAGE.to_string()),

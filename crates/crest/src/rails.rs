@@ -1,0 +1,180 @@
+// ==============================================================================
+// rails.rs  crest rails, the one-rail bench of crt_tnul_x1
+// ==============================================================================
+
+use std::path::{Path, PathBuf};
+
+use ::char::corner::read_corners;
+use ::char::rails::{self, Bench, Outcome, Setup, Test, CELL};
+use ::char::runner;
+
+use crate::args::{options, workers};
+
+pub const TEMPLATE: &str = "benches/rails.sp";
+
+const OPTIONS: [&str; 7] = ["--corner", "--netlist", "--limits", "--template", "--runs", "--jobs", "--pdk"];
+
+fn read(path: &Path) -> Result<String, String> {
+    std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+fn absolute(path: &Path) -> Result<PathBuf, String> {
+    path.canonicalize().map_err(|e| format!("{}: {e}", path.display()))
+}
+
+fn variable(name: &str) -> Result<String, String> {
+    std::env::var(name).map_err(|_| format!("{name} is not set; crest rails runs as a signoff command bench, or with --corner"))
+}
+
+struct Place {
+    corner: String,
+    header: PathBuf,
+    netlist: PathBuf,
+    vdd: f64,
+    runs: PathBuf,
+}
+
+// ------------------------------------------------------------------------------
+// Corner, header and netlist
+// ------------------------------------------------------------------------------
+
+/// From signoff's variables, or for --corner from the limits file with a header written here.
+fn place(found: &std::collections::BTreeMap<String, String>, pdk: &Path) -> Result<Place, String> {
+    let given_netlist = found.get("--netlist").map(PathBuf::from);
+
+    let Some(name) = found.get("--corner") else {
+        let vdd_text = variable("SIGNOFF_VDD")?;
+        let vdd: f64 = vdd_text.parse().map_err(|_| format!("SIGNOFF_VDD = {vdd_text} is not a number"))?;
+        let netlist = match given_netlist {
+            Some(path) => path,
+            None => PathBuf::from(variable("SIGNOFF_NETLIST")?),
+        };
+        return Ok(Place {
+            corner: variable("SIGNOFF_CORNER")?,
+            header: absolute(Path::new(&variable("SIGNOFF_HEADER")?))?,
+            netlist: absolute(&netlist)?,
+            vdd,
+            runs: match found.get("--runs") {
+                Some(path) => PathBuf::from(path),
+                None => PathBuf::from(variable("SIGNOFF_DIR")?).join("runs"),
+            },
+        });
+    };
+
+    let limits = PathBuf::from(found.get("--limits").map_or("signoff/crest.limits.toml", String::as_str));
+    let corners = read_corners(&limits)?;
+    let corner = corners
+        .iter()
+        .find(|c| &c.name == name)
+        .ok_or_else(|| format!("--corner {name} is not a corner of {}", limits.display()))?;
+    let runs = PathBuf::from(found.get("--runs").map_or("build/runs/rails", String::as_str)).join(&corner.name);
+    std::fs::create_dir_all(&runs).map_err(|e| format!("{}: {e}", runs.display()))?;
+    let runs = absolute(&runs)?;
+    let header = runs.join("header.spice");
+    rails::write_header(corner, pdk, &header)?;
+    let netlist = given_netlist.unwrap_or_else(|| PathBuf::from(format!("cells/{CELL}/{CELL}.spice")));
+    Ok(Place { corner: corner.name.clone(), header, netlist: absolute(&netlist)?, vdd: corner.vdd, runs })
+}
+
+// ------------------------------------------------------------------------------
+// Case lines
+// ------------------------------------------------------------------------------
+
+fn listed(levels: &[rails::Level]) -> String {
+    levels.iter().map(|l| format!("{} {:.3} V", l.node, l.volts)).collect::<Vec<_>>().join(", ")
+}
+
+fn describe(outcome: &Outcome, vdd: f64) -> String {
+    let verdict = &outcome.verdict;
+    let worst = &verdict.worst;
+    let mut text = format!("{:<16} {:<6} worst {} {:.3} V", outcome.case.name(), if verdict.holds { "holds" } else { "FAILS" }, worst.node, worst.volts);
+    match outcome.case.test {
+        Test::Pulse => {
+            let rail = if rails::stored_high(&worst.node, outcome.case.stored_one).unwrap_or(false) { vdd } else { 0.0 };
+            text.push_str(&format!(" ({:.3} V from its rail)", (worst.volts - rail).abs()));
+        }
+        Test::Dc => {
+            if let Ok((node, gap)) = rails::settle_gap(&outcome.values) {
+                text.push_str(&format!(", op within {:.1} mV of the hold ({node})", gap * 1e3));
+            }
+        }
+    }
+    if !verdict.wrong_side.is_empty() {
+        text.push_str(&format!(", wrong side [{}]", listed(&verdict.wrong_side)));
+    }
+    if !verdict.unwritten.is_empty() {
+        text.push_str(&format!(", NOT WRITTEN [{}]", listed(&verdict.unwritten)));
+    }
+    text
+}
+
+// ------------------------------------------------------------------------------
+// crest rails
+// ------------------------------------------------------------------------------
+
+pub fn run(args: &[String]) -> Result<(), String> {
+    let found = options(args, &OPTIONS)?;
+    let pdk = match found.get("--pdk") {
+        Some(path) => PathBuf::from(path),
+        None => sg13g2::Tech::pdk_dir()?,
+    };
+    let place = place(&found, &pdk)?;
+    let template = read(Path::new(found.get("--template").map_or(TEMPLATE, String::as_str)))?;
+    let inner = rails::inner_nets(&read(&place.netlist)?).map_err(|e| format!("{}: {e}", place.netlist.display()))?;
+
+    let bench = Bench {
+        setup: Setup { template, header: place.header.clone(), netlist: place.netlist.clone(), vdd: place.vdd },
+        inner,
+        runs: place.runs.clone(),
+        spiceinit: runner::spiceinit(&pdk),
+    };
+    let outcomes = bench.run(workers(found.get("--jobs"))?)?;
+    let cpu: f64 = outcomes.iter().map(|o| o.cpu_seconds).sum();
+    let runs = outcomes.len() + outcomes.iter().filter(|o| o.case.test == Test::Dc).count();
+
+    println!("rails bench of {CELL} at {}, vdd {} V, {} cases, {runs} runs, {cpu:.1} s of CPU", place.corner, place.vdd, outcomes.len());
+    println!("  netlist {}", place.netlist.display());
+    for outcome in &outcomes {
+        println!("  {}", describe(outcome, place.vdd));
+    }
+    let verdicts: Vec<_> = outcomes.iter().map(|o| (o.case, o.verdict.clone())).collect();
+    println!("one_rail = {}", rails::one_rail(&verdicts)?);
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use ::char::rails::{Case, Level, Rail, Verdict};
+
+    fn outcome(test: Test, holds: bool) -> Outcome {
+        let verdict = Verdict {
+            holds,
+            worst: Level { node: "qs".into(), volts: 0.2 },
+            wrong_side: vec![Level { node: "n4".into(), volts: 0.31 }],
+            unwritten: Vec::new(),
+        };
+        Outcome { case: Case { stored_one: false, rail: Rail::One, test }, values: Default::default(), verdict, cpu_seconds: 0.0 }
+    }
+
+    #[test]
+    fn case_lines_give_the_verdict_and_the_levels() {
+        let line = describe(&outcome(Test::Pulse, false), 1.2);
+        assert!(line.starts_with("d0_gate1_pulse   FAILS  worst qs 0.200 V (0.200 V from its rail)"), "{line}");
+        assert!(line.ends_with("wrong side [n4 0.310 V]"), "{line}");
+        let line = describe(&outcome(Test::Dc, true), 1.2);
+        assert!(line.contains("holds") && !line.contains("from its rail"), "{line}");
+        assert!(!line.contains('='), "a case line must not read as a figure: {line}");
+    }
+
+    #[test]
+    fn an_unknown_corner_fails() {
+        let limits = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../signoff/crest.limits.toml");
+        let found = std::collections::BTreeMap::from([
+            ("--corner".to_string(), "nokit".to_string()),
+            ("--limits".to_string(), limits.display().to_string()),
+        ]);
+        let error = place(&found, Path::new("/nonexistent")).err().unwrap();
+        assert!(error.contains("nokit"), "{error}");
+    }
+}
