@@ -38,18 +38,18 @@ XMT7 n4   clk2 m4   VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XMT8 n4   nck2 m4   VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 
 * NMOS-only nodes are written through NMOS alone, so that they keep one polarity
-XMW1  w1   clk1 D    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW7  n1   clk2 w1   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW2  w2   clk1 D    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW8  n5   clk2 w2   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW3  w3   clk1 D    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW9  n9   clk2 w3   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW4  w4   clk1 dn   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW10 n2   clk2 w4   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW5  w5   clk1 dn   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW11 n6   clk2 w5   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW6  w6   clk1 dn   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMW12 n10  clk2 w6   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMW1  w1   clk1 D    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMW7  n1   clk2 w1   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMW2  w2   clk1 D    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMW8  n5   clk2 w2   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMW3  w3   clk1 D    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMW9  n9   clk2 w3   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMW4  w4   clk1 dn   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMW10 n2   clk2 w4   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMW5  w5   clk1 dn   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMW11 n6   clk2 w5   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMW6  w6   clk1 dn   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMW12 n10  clk2 w6   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Module one

@@ -13,10 +13,11 @@ module crest_vote_bus_tb;
     reg  [3:0] d_b = 4'b0000;
     wire [3:0] q;
     wire [1:0] source;
+    wire [3:0] held;
 
     crest_vote_bus dut (
         .clk(clk), .rst_n(rst_n), .load(load), .d_a(d_a), .d_b(d_b),
-        .q(q), .source(source)
+        .q(q), .source(source), .held(held)
     );
 
     always #5 clk = ~clk;
@@ -51,6 +52,18 @@ module crest_vote_bus_tb;
         end
     endtask
 
+    // The hold latches keep source 0's word from its last turn
+    task check_held;
+        begin
+            @(negedge clk);
+            checks = checks + 1;
+            if (held !== expected[0]) begin
+                errors = errors + 1;
+                $display("FAIL t=%0t held=%b, expected %b", $time, held, expected[0]);
+            end
+        end
+    endtask
+
     initial begin
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
@@ -65,6 +78,7 @@ module crest_vote_bus_tb;
         expected[2] = 4'b1100;
         expected[3] = 4'b0011;
         check_round;
+        check_held;
 
         // A bit whose copies disagree keeps its last agreed value
         write_source(2, 4'b1111, 4'b1001);
@@ -80,6 +94,13 @@ module crest_vote_bus_tb;
         expected[2] = 4'b1111;
         expected[1] = 4'b0110;
         check_round;
+
+        // A new word of source 0 reaches the hold latches
+        write_source(0, 4'b1001, 4'b1001);
+        expected[0] = 4'b1001;
+        check_round;
+        check_round;
+        check_held;
 
         if (errors == 0)
             $display("PASS crest_vote_bus: %0d checks", checks);

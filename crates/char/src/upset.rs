@@ -18,8 +18,8 @@ use crate::strike::{self, Polarity, Search, Shape};
 pub const CELL: &str = "crt_tnul_x1";
 
 pub const PRESET_CLOSE: f64 = 0.3e-9;
-pub const D_WRITE:      f64 = 0.4e-9;
-pub const GATE_RISE:    f64 = 0.5e-9;
+pub const D_WRITE:      f64 = 1.4e-9;
+pub const GATE_RISE:    f64 = 1.5e-9;
 pub const GATE_HIGH:    f64 = 2e-9;
 pub const EDGE:         f64 = 20e-12;
 pub const D_FLIP_DELAY: f64 = 0.2e-9;
@@ -694,12 +694,12 @@ mod tests {
         assert!(!text.contains('@'), "{text}");
         assert!(text.contains("Istrike0 xdut.n2 0 PWL("));
         assert!(text.contains("Istrike1 0 xdut.n3 PWL("));
-        assert!(text.contains("meas tran o_n1 find v(xdut.n1) at=4.900000e-10"));
-        assert!(text.contains("meas tran b_n1 find v(xdut.n1) at=4.490000e-9"));
-        assert!(text.contains("meas tran a_q find v(q) at=7.500000e-9"));
-        assert!(text.contains("meas tran x_n3 max v(xdut.n3) from=4.500000e-9 to=7.500000e-9"));
-        assert!(text.contains("vd d 0 pwl(0 1.200000e0 4.000000e-10 1.200000e0 4.200000e-10 0.000000e0 2.700000e-9 0.000000e0 2.720000e-9 1.200000e0)"));
-        assert!(text.contains("vg1 gate1 0 pwl(0 1.200000e0 3.000000e-10 1.200000e0 3.200000e-10 0 5.000000e-10 0 5.200000e-10 1.200000e0"));
+        assert!(text.contains("meas tran o_n1 find v(xdut.n1) at=1.490000e-9"));
+        assert!(text.contains("meas tran b_n1 find v(xdut.n1) at=5.490000e-9"));
+        assert!(text.contains("meas tran a_q find v(q) at=8.500000e-9"));
+        assert!(text.contains("meas tran x_n3 max v(xdut.n3) from=5.500000e-9 to=8.500000e-9"));
+        assert!(text.contains("vd d 0 pwl(0 1.200000e0 1.400000e-9 1.200000e0 1.420000e-9 0.000000e0 3.700000e-9 0.000000e0 3.720000e-9 1.200000e0)"));
+        assert!(text.contains("vg1 gate1 0 pwl(0 1.200000e0 3.000000e-10 1.200000e0 3.200000e-10 0 1.500000e-9 0 1.520000e-9 1.200000e0"));
         assert!(text.contains("* written start, no nodesets"));
         assert!(!text.contains("p_n1"));
     }
@@ -707,12 +707,12 @@ mod tests {
     #[test]
     fn held_deck_keeps_the_gates_low_and_sets_the_nodes() {
         let text = deck(TEMPLATE, Path::new("h.sp"), Path::new("c.sp"), &held(&case()), VDD).unwrap();
-        assert!(text.contains("vd d 0 pwl(0 1.200000e0 4.000000e-10 1.200000e0 4.200000e-10 1.200000e0 2.700000e-9 1.200000e0 2.720000e-9 1.200000e0)"), "{text}");
-        assert!(text.contains("vg1 gate1 0 pwl(0 0.000000e0 3.000000e-10 0.000000e0 3.200000e-10 0 5.000000e-10 0 5.200000e-10 0.000000e0"));
+        assert!(text.contains("vd d 0 pwl(0 1.200000e0 1.400000e-9 1.200000e0 1.420000e-9 1.200000e0 3.700000e-9 1.200000e0 3.720000e-9 1.200000e0)"), "{text}");
+        assert!(text.contains("vg1 gate1 0 pwl(0 0.000000e0 3.000000e-10 0.000000e0 3.200000e-10 0 1.500000e-9 0 1.520000e-9 0.000000e0"));
         assert!(text.contains(".nodeset v(xdut.n2)=7.500000e-1 v(q)=0.000000e0"));
         assert!(text.contains("meas tran p_q find v(q) at=0"));
         assert!(text.contains("meas tran p_n11 find v(xdut.n11) at=0"));
-        assert!(text.contains("Istrike0 xdut.n2 0 PWL(4.500000000000e-9"));
+        assert!(text.contains("Istrike0 xdut.n2 0 PWL(5.500000000000e-9"));
     }
 
     #[test]
@@ -747,8 +747,8 @@ mod tests {
         let mut short = case();
         short.shape = Shape::Short;
         let text = deck(TEMPLATE, Path::new("h.sp"), Path::new("c.sp"), &short, 1.08).unwrap();
-        assert!(text.contains("at=5.500000e-9"));
-        assert!(text.contains("tran 20p 5.510000e-9"));
+        assert!(text.contains("at=6.500000e-9"));
+        assert!(text.contains("tran 20p 6.510000e-9"));
     }
 
     #[test]

@@ -9,7 +9,8 @@ module crest_vote_bus (
     input  wire [3:0] d_a,
     input  wire [3:0] d_b,
     output reg  [3:0] q,
-    output reg  [1:0] source
+    output reg  [1:0] source,
+    output wire [3:0] held
 );
 
     // Copies of each source word
@@ -70,5 +71,21 @@ module crest_vote_bus (
             source <= {turn[3] | turn[2], turn[3] | turn[1]};
         end
     end
+
+    // Hold of source 0's word, open in the first half of the cycle after its turn
+    wire open = clk & turn[1];
+
+    genvar bit;
+    generate
+        for (bit = 0; bit < 4; bit = bit + 1) begin : hold
+            (* keep *)
+            crt_tnul_x1 latch (
+                .D(q[bit]),
+                .GATE1(open),
+                .GATE2(open),
+                .Q(held[bit])
+            );
+        end
+    endgenerate
 
 endmodule
