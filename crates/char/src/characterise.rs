@@ -6,10 +6,10 @@ use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use crate::corner::Corner;
-use crate::deck::{self, Point, Setup};
-use crate::liberty::{self, ArcTables, CellTables, EdgeTables, Grid};
+use crate::deck::{self, Point, Setup, Trial};
+use crate::liberty::{self, ArcTables, CellTables, CheckTables, EdgeTables, Grid};
 use crate::measure::{self, Probes, Transition};
-use crate::model::{ArcKind, CellModel, Edge, Sequence};
+use crate::model::{ArcKind, CellModel, Check, Edge, Sequence};
 use crate::runner::{self, Done, Job};
 use crate::wave::Wave;
 
@@ -83,8 +83,9 @@ pub fn arc_grid(model: &CellModel, kind: ArcKind) -> Vec<Point> {
 
 enum Task {
     Table { cell: usize, arc: usize, edge: Edge, sequence: Sequence },
-    Leakage { cell: usize, states: Vec<(crate::model::Vector, Vec<(String, bool)>)> },
+    Leakage { cell: usize, states: Vec<(crate::model::Vector, Vec<(String, bool)>)>, sweep: bool },
     Off { cell: usize, pin: String, sequence: Sequence },
+    Charge { cell: usize, sequence: Sequence },
 }
 
 struct CellInput {
@@ -114,8 +115,9 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
             }
         }
         let lef_path = options.lef.join(format!("{name}.lef"));
-        let area = lef_area(&std::fs::read_to_string(&lef_path).map_err(|e| format!("{}: {e}", lef_path.display()))?)
-            .map_err(|e| format!("{}: {e}", lef_path.display()))?;
+        let lef_text = std::fs::read_to_string(&lef_path)
+            .map_err(|e| format!("{}: {e}; the area of {name} is read from its LEF, so the cell must be drawn first", lef_path.display()))?;
+        let area = lef_area(&lef_text).map_err(|e| format!("{}: {e}", lef_path.display()))?;
         let cell = name.clone();
         let cell_inputs: Vec<String> = model.inputs.iter().map(|s| s.to_string()).collect();
         let models_lib = models_lib.clone();
@@ -146,7 +148,7 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
                 let points = arc_grid(model, arc.kind);
                 for (edge, text) in [(Edge::Rise, arc.rise), (Edge::Fall, arc.fall)] {
                     let load = match arc.kind {
-                        ArcKind::Combinational => deck::Load::Capacitor,
+                        ArcKind::Combinational | ArcKind::RisingEdge => deck::Load::Capacitor,
                         ArcKind::Enable => deck::Load::HeldAt(edge == Edge::Fall),
                         ArcKind::Disable => deck::Load::Hold,
                     };
@@ -158,9 +160,19 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
                 }
             }
             let states: Vec<_> = model.leakage.iter().map(|s| model.leakage_state(s)).collect::<Result<_, _>>()?;
-            let deck = deck::leakage_deck(&setup, &states)?;
-            jobs.push(Job { name: format!("{}/{}/leakage", corner.name, model.name), dir: folder.join("leakage"), deck });
-            tasks.push((corner.clone(), Task::Leakage { cell: c, states }));
+            if model.sweep_leakage {
+                // one state to a run, because ngspice loses its way in a sweep of several
+                for (index, (leakage, state)) in model.leakage.iter().zip(states).enumerate() {
+                    let deck = deck::leakage_sweep_deck(&setup, &[(model.sequence(leakage.sequence)?, state.1.clone())])?;
+                    let name = format!("leakage_{index:02}");
+                    jobs.push(Job { name: format!("{}/{}/{name}", corner.name, model.name), dir: folder.join(&name), deck });
+                    tasks.push((corner.clone(), Task::Leakage { cell: c, states: vec![state], sweep: true }));
+                }
+            } else {
+                let deck = deck::leakage_deck(&setup, &states)?;
+                jobs.push(Job { name: format!("{}/{}/leakage", corner.name, model.name), dir: folder.join("leakage"), deck });
+                tasks.push((corner.clone(), Task::Leakage { cell: c, states, sweep: false }));
+            }
             if let Some(text) = model.off_state {
                 for output in model.outputs.iter().filter(|o| o.three_state.is_some()) {
                     let sequence = model.sequence(text)?;
@@ -169,6 +181,15 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
                     jobs.push(Job { name: format!("{}/{}/{name}", corner.name, model.name), dir: folder.join(&name), deck });
                     tasks.push((corner.clone(), Task::Off { cell: c, pin: output.name.to_string(), sequence }));
                 }
+            }
+            for text in &model.charges {
+                let sequence = model.sequence(text)?;
+                let (pin, edge) = sequence.edge.clone().unwrap();
+                let output = model.outputs[0].name;
+                let deck = deck::table_deck(&setup, &sequence, output, &grid(model.drive)[..1], model.drive, deck::Load::Capacitor)?;
+                let name = format!("{pin}_{}_charge", edge.word());
+                jobs.push(Job { name: format!("{}/{}/{name}", corner.name, model.name), dir: folder.join(&name), deck });
+                tasks.push((corner.clone(), Task::Charge { cell: c, sequence }));
             }
         }
     }
@@ -208,12 +229,23 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
                 partials[*cell].tables.insert((*arc, *edge), measured);
                 (*cell, count)
             }
-            Task::Leakage { cell, states } => {
+            Task::Leakage { cell, states, sweep } => {
                 let path = finished.dir.join("leakage.txt");
                 let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
-                let names: Vec<String> = (0..states.len()).map(|i| format!("i(vvdd_s{i})")).collect();
+                let names: Vec<String> = (0..states.len()).map(|i| deck::supply_name(i, *sweep)).collect();
                 let currents = deck::read_printed(&text, &names).map_err(|e| format!("{}: {e}", path.display()))?;
-                partials[*cell].leakage = currents.iter().map(|i| -i * corner.vdd).collect();
+                check_states(&text, states, corner.vdd, *sweep).map_err(|e| format!("{}: {e}", path.display()))?;
+                partials[*cell].leakage.extend(currents.iter().map(|i| -i * corner.vdd));
+                (*cell, 1)
+            }
+            Task::Charge { cell, sequence } => {
+                let (pin, edge) = sequence.edge.clone().unwrap();
+                let node = format!("v({})", pin.to_ascii_lowercase());
+                let source = format!("i(v{})", pin.to_ascii_lowercase());
+                let probes = Probes { input: &node, output: &node, supply: "i(vvdd)", input_source: &source };
+                let wave = Wave::read(&finished.dir.join(deck::point_file(0))).map_err(|e| format!("{}: {e}", finished.name))?;
+                let charge = measure::input_charge(&wave, &probes, deck::edge_time(sequence), edge).map_err(|e| format!("{}: {e}", finished.name))?;
+                partials[*cell].charges.push((pin, edge, charge / corner.vdd));
                 (*cell, 1)
             }
             Task::Off { cell, pin, sequence } => {
@@ -230,6 +262,44 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
         entry.runs += 1;
         entry.simulations += simulations;
         entry.cpu_seconds += finished.cpu_seconds;
+    }
+
+    // setup and hold
+    let mut searches = Vec::new();
+    for corner in &options.corners {
+        for (c, input) in inputs.iter().enumerate() {
+            for k in 0..input.model.constraints.len() {
+                for edge in [Edge::Rise, Edge::Fall] {
+                    searches.push(CheckSearch::new(corner, c, k, edge, (input.setup_of)(corner), &input.model)?);
+                }
+            }
+        }
+    }
+    for round in 0..=CHECK_ROUNDS {
+        let last = round == CHECK_ROUNDS;
+        let active: Vec<usize> = (0..searches.len()).filter(|&k| last || !searches[k].settled()).collect();
+        if active.is_empty() {
+            continue;
+        }
+        let jobs: Vec<Job> = active
+            .iter()
+            .map(|&k| searches[k].job(&options.runs, &inputs[searches[k].cell].model, last))
+            .collect::<Result<_, _>>()?;
+        let results = runner::run_all(&jobs, options.workers, &spiceinit);
+        for (&k, result) in active.iter().zip(results) {
+            let finished = result?;
+            let search = &mut searches[k];
+            let model = &inputs[search.cell].model;
+            let simulations = search.judge(&finished, model, last).map_err(|e| format!("{}: {e}", finished.name))?;
+            let entry = effort.entry((model.name.to_string(), search.corner.name.clone())).or_default();
+            entry.runs += 1;
+            entry.simulations += simulations;
+            entry.cpu_seconds += finished.cpu_seconds;
+        }
+    }
+    for search in &searches {
+        let partials = per_corner.get_mut(&search.corner.name).unwrap();
+        partials[search.cell].checks.insert((search.constraint, search.edge), search.table()?);
     }
 
     let mut libraries = Vec::new();
@@ -249,7 +319,23 @@ fn kind_word(kind: ArcKind) -> &'static str {
         ArcKind::Combinational => "comb",
         ArcKind::Enable => "enable",
         ArcKind::Disable => "disable",
+        ArcKind::RisingEdge => "edge",
     }
+}
+
+/// Every output that a leakage state names must have settled at its level.
+fn check_states(text: &str, states: &[(crate::model::Vector, Vec<(String, bool)>)], vdd: f64, sweep: bool) -> Result<(), String> {
+    for (index, (_, outputs)) in states.iter().enumerate() {
+        for (pin, high) in outputs {
+            let name = deck::level_name(pin, index, sweep);
+            let level = deck::read_printed(text, std::slice::from_ref(&name))?[0];
+            let rail = if *high { vdd } else { 0.0 };
+            if (level - rail).abs() > measure::RAIL_SHARE * vdd {
+                return Err(format!("leakage state {index}: {pin} settled at {level:.3} V, not at {rail} V"));
+            }
+        }
+    }
+    Ok(())
 }
 
 fn read_table(done: &Done, model: &CellModel, arc: usize, edge: Edge, sequence: &Sequence, corner: &Corner) -> Result<Vec<Transition>, String> {
@@ -285,11 +371,14 @@ struct Partial {
     tables: BTreeMap<(usize, Edge), Vec<Transition>>,
     leakage: Vec<f64>,
     off: Vec<(String, f64)>,
+    /// Pin charges over the supply from runs that only move the pin, in F.
+    charges: Vec<(String, Edge, f64)>,
+    checks: BTreeMap<(usize, Edge), Grid>,
 }
 
 impl Partial {
     fn new(_model: &CellModel) -> Partial {
-        Partial { tables: BTreeMap::new(), leakage: Vec::new(), off: Vec::new() }
+        Partial { tables: BTreeMap::new(), leakage: Vec::new(), off: Vec::new(), charges: Vec::new(), checks: BTreeMap::new() }
     }
 
     fn finish(mut self, model: &CellModel, area: f64, corner: &Corner) -> Result<CellTables, String> {
@@ -316,7 +405,19 @@ impl Partial {
             }
             let fall = edges.pop().unwrap();
             let rise = edges.pop().unwrap();
-            arcs.push(ArcTables { related: arc.related.into(), output: arc.output.into(), kind: arc.kind, sense: arc.sense, rise, fall });
+            arcs.push(ArcTables {
+                related: arc.related.into(),
+                output: arc.output.into(),
+                kind: arc.kind,
+                sense: arc.sense,
+                when: arc.when.map(str::to_string),
+                rise,
+                fall,
+            });
+        }
+        for (pin, edge, charge) in &self.charges {
+            let entry = charges.entry(model.inputs.iter().find(|p| *p == pin).copied().ok_or_else(|| format!("{}: {pin} is no input", model.name))?).or_default();
+            if *edge == Edge::Rise { entry.0.push(*charge) } else { entry.1.push(*charge) }
         }
         let mut input_capacitance = Vec::new();
         for pin in model.inputs {
@@ -334,13 +435,205 @@ impl Partial {
         }
         let leakage_pw = model.leakage.iter().zip(&self.leakage).map(|(s, p)| (s.when.to_string(), p * 1e12)).collect();
         let off_capacitance = self.off.iter().map(|(pin, c)| (pin.clone(), c * 1e12)).collect();
-        Ok(CellTables { model: model.clone(), area_um2: area, input_capacitance, off_capacitance, leakage_pw, arcs })
+        let mut constraints = Vec::new();
+        for (k, constraint) in model.constraints.iter().enumerate() {
+            let mut take = |edge: Edge| {
+                self.checks.remove(&(k, edge)).ok_or_else(|| format!("{}: no {} table of {} against {}", model.name, constraint.check.word(), constraint.pin, constraint.related))
+            };
+            let (rise_ns, fall_ns) = (take(Edge::Rise)?, take(Edge::Fall)?);
+            constraints.push(CheckTables {
+                pin: constraint.pin.into(),
+                related: constraint.related.into(),
+                related_edge: constraint.related_edge,
+                check: constraint.check,
+                when: constraint.when.into(),
+                rise_ns,
+                fall_ns,
+            });
+        }
+        Ok(CellTables { model: model.clone(), area_um2: area, input_capacitance, off_capacitance, leakage_pw, arcs, constraints })
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Setup and hold
+// ------------------------------------------------------------------------------
+
+/// Most bisection rounds of a setup and hold point, after which one more round runs
+/// every point at its table value.
+pub const CHECK_ROUNDS: usize = 12;
+/// Half the first bracket, beyond half the two ramps' sum.
+pub const CHECK_SPAN: f64 = 0.5e-9;
+/// A point stops once its bracket is narrower than this plus a share of its value.
+pub const CHECK_RESOLUTION: f64 = 1e-12;
+pub const CHECK_RESOLUTION_SHARE: f64 = 0.02;
+/// The table holds the boundary plus this guard, so that a run with other time steps
+/// still sees the cell work at the table value. The guard stays well inside the 30%
+/// by which a value that is too long would show.
+pub const CHECK_GUARD: f64 = 2e-12;
+pub const CHECK_GUARD_SHARE: f64 = 0.05;
+
+pub fn guarded(boundary: f64) -> f64 {
+    boundary + CHECK_GUARD + CHECK_GUARD_SHARE * boundary.abs()
+}
+
+/// The trials of one table: every constrained-pin slew with every related-pin slew.
+pub fn check_grid() -> Vec<(f64, f64)> {
+    let mut slews = Vec::new();
+    for pin in liberty::CHECK_SLEWS_NS {
+        for related in liberty::CHECK_SLEWS_NS {
+            slews.push((pin * 1e-9, related * 1e-9));
+        }
+    }
+    slews
+}
+
+/// A bracket per point: the longest value that failed and the shortest that worked.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Bracket {
+    pub low: f64,
+    pub high: f64,
+    pub failed: bool,
+    pub worked: bool,
+}
+
+impl Bracket {
+    pub fn new(pin_slew: f64, related_slew: f64) -> Bracket {
+        let half = CHECK_SPAN + 0.5 * (pin_slew + related_slew) / deck::SLEW_SHARE;
+        Bracket { low: -half, high: half, failed: false, worked: false }
+    }
+
+    pub fn middle(&self) -> f64 {
+        0.5 * (self.low + self.high)
+    }
+
+    /// Narrow enough to stop, once both sides have been seen.
+    pub fn settled(&self) -> bool {
+        self.failed && self.worked && self.high - self.low < CHECK_RESOLUTION + CHECK_RESOLUTION_SHARE * self.middle().abs()
+    }
+
+    pub fn record(&mut self, value: f64, works: bool) {
+        if works {
+            self.high = value;
+            self.worked = true;
+        } else {
+            self.low = value;
+            self.failed = true;
+        }
+    }
+
+    /// The shortest value that worked, once both sides have been seen.
+    pub fn boundary(&self) -> Result<f64, String> {
+        match (self.failed, self.worked) {
+            (true, true) => Ok(self.high),
+            (false, _) => Err(format!("it works at every trial down to {:.1} ps, so the search never saw it fail", self.low * 1e12)),
+            (_, false) => Err(format!("it fails at every trial up to {:.1} ps, so the search never saw it work", self.high * 1e12)),
+        }
+    }
+}
+
+struct CheckSearch {
+    corner: Corner,
+    cell: usize,
+    constraint: usize,
+    edge: Edge,
+    setup: Setup,
+    start: Sequence,
+    trials: Vec<(f64, f64)>,
+    brackets: Vec<Bracket>,
+}
+
+impl CheckSearch {
+    fn new(corner: &Corner, cell: usize, constraint: usize, edge: Edge, setup: Setup, model: &CellModel) -> Result<CheckSearch, String> {
+        let start = model.sequence(model.constraints[constraint].start(edge))?;
+        let trials = check_grid();
+        let brackets = trials.iter().map(|(pin, related)| Bracket::new(*pin, *related)).collect();
+        Ok(CheckSearch { corner: corner.clone(), cell, constraint, edge, setup, start, trials, brackets })
+    }
+
+    fn name(&self, model: &CellModel) -> String {
+        let constraint = &model.constraints[self.constraint];
+        format!("{}_{}_{}_{}", constraint.check.word(), constraint.pin, self.edge.word(), constraint.related)
+    }
+
+    fn settled(&self) -> bool {
+        self.brackets.iter().all(Bracket::settled)
+    }
+
+    /// The points of a round and the value each is tried at: every point at its table
+    /// value in the last round, else those still open at their bracket's middle.
+    fn round(&self, last: bool) -> Result<Vec<(usize, f64)>, String> {
+        let mut points = Vec::new();
+        for (index, bracket) in self.brackets.iter().enumerate() {
+            if last {
+                points.push((index, guarded(bracket.boundary()?)));
+            } else if !bracket.settled() {
+                points.push((index, bracket.middle()));
+            }
+        }
+        Ok(points)
+    }
+
+    /// Search rounds integrate with the trapezoidal rule, which is about a fifth cheaper
+    /// here. The last round runs with the tables' own gear options, so every table
+    /// value is confirmed by the method that the delays are measured with.
+    fn job(&self, runs: &std::path::Path, model: &CellModel, last: bool) -> Result<Job, String> {
+        let constraint = &model.constraints[self.constraint];
+        let name = self.name(model);
+        let points = self.round(last).map_err(|e| format!("{}/{}/{name}: {e}", self.corner.name, model.name))?;
+        let trials: Vec<(usize, Trial)> = points
+            .iter()
+            .map(|&(index, value)| (index, Trial { pin_slew: self.trials[index].0, related_slew: self.trials[index].1, value }))
+            .collect();
+        let edges = ((constraint.pin, self.edge), (constraint.related, constraint.related_edge));
+        let options = if last { None } else { Some("method=trap") };
+        let deck = deck::check_deck(&self.setup, &self.start, constraint.check, edges, model.outputs[0].name, &trials, options)?;
+        Ok(Job { name: format!("{}/{}/{name}", self.corner.name, model.name), dir: runs.join(&self.corner.name).join(model.name).join(&name), deck })
+    }
+
+    /// Reads a round's trials into the brackets and returns how many there were.
+    fn judge(&mut self, done: &Done, model: &CellModel, last: bool) -> Result<usize, String> {
+        let constraint = &model.constraints[self.constraint];
+        let output = format!("v({})", model.outputs[0].name.to_ascii_lowercase());
+        // the stored level is the one the pin holds before its edge
+        let held = self.edge == Edge::Fall;
+        let expected = match constraint.check {
+            Check::Setup => !held,
+            Check::Hold => held,
+        };
+        let ready = deck::check_ready(&self.start);
+        let points = self.round(last)?;
+        for &(index, value) in &points {
+            let wave = Wave::read(&done.dir.join(deck::trial_file(index)))?;
+            let works = measure::check_works(&wave, &output, self.corner.vdd, ready, held, expected)
+                .map_err(|e| format!("trial {index} at {:.1} ps: {e}", value * 1e12))?;
+            if last && !works {
+                let (pin, related) = self.trials[index];
+                return Err(format!(
+                    "the cell fails at its own table value {:.1} ps (slews {:.4} and {:.4} ns)",
+                    value * 1e12,
+                    pin * 1e9,
+                    related * 1e9
+                ));
+            }
+            if !last {
+                self.brackets[index].record(value, works);
+            }
+        }
+        Ok(points.len())
+    }
+
+    /// Rows by the constrained pin's slew, columns by the related pin's, in ns.
+    fn table(&self) -> Result<Grid, String> {
+        let values: Vec<f64> = self.round(true)?.into_iter().map(|(_, value)| value).collect();
+        Ok(values.chunks(liberty::CHECK_SLEWS_NS.len()).map(|row| row.iter().map(|v| v * 1e9).collect()).collect())
     }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::path::Path;
 
     #[test]
     fn ports_and_area_are_read() {
@@ -359,6 +652,118 @@ mod tests {
         assert_eq!(points[1].slew, points[0].slew);
         assert!(points[1].load > points[0].load);
         assert!(points[7].slew > points[0].slew);
+    }
+
+    #[test]
+    fn a_bracket_closes_on_the_boundary() {
+        let mut bracket = Bracket::new(0.0186e-9, 0.0186e-9);
+        let half = bracket.high;
+        assert!((half - CHECK_SPAN - 0.0186e-9 / deck::SLEW_SHARE).abs() < 1e-18);
+        // a cell that works from 23 ps
+        for _ in 0..CHECK_ROUNDS {
+            let value = bracket.middle();
+            bracket.record(value, value >= 23e-12);
+        }
+        let boundary = bracket.boundary().unwrap();
+        assert!(boundary >= 23e-12 && boundary - 23e-12 < 2.0 * half / 4096.0, "{boundary}");
+        assert!((guarded(boundary) - boundary - CHECK_GUARD - CHECK_GUARD_SHARE * boundary).abs() < 1e-18);
+        assert!((guarded(-40e-12) - (-40e-12 + CHECK_GUARD + CHECK_GUARD_SHARE * 40e-12)).abs() < 1e-18);
+    }
+
+    #[test]
+    fn a_bracket_that_misses_the_boundary_fails() {
+        let mut always = Bracket::new(0.0186e-9, 0.0186e-9);
+        let mut never = always.clone();
+        for _ in 0..CHECK_ROUNDS {
+            let (a, n) = (always.middle(), never.middle());
+            always.record(a, true);
+            never.record(n, false);
+        }
+        assert!(always.boundary().unwrap_err().contains("never saw it fail"));
+        assert!(never.boundary().unwrap_err().contains("never saw it work"));
+        // results in both orders give the same bracket
+        let (mut first, mut second) = (Bracket::new(0.0, 0.0), Bracket::new(0.0, 0.0));
+        first.record(-10e-12, false);
+        first.record(10e-12, true);
+        second.record(10e-12, true);
+        second.record(-10e-12, false);
+        assert_eq!(first, second);
+        assert_eq!(first.boundary().unwrap(), 10e-12);
+    }
+
+    #[test]
+    fn a_bracket_settles_by_its_width() {
+        let settled = |low: f64, high: f64| Bracket { low, high, failed: true, worked: true }.settled();
+        // 1 ps plus 2% of the middle: 1.2 ps wide at 10 ps, 21 ps wide at -1 ns
+        assert!(settled(9.41e-12, 10.59e-12));
+        assert!(!settled(9.39e-12, 10.61e-12));
+        assert!(settled(-1.0104e-9, -0.9896e-9));
+        assert!(!settled(-1.0106e-9, -0.9894e-9));
+        assert!(!Bracket { low: 9.9e-12, high: 10e-12, failed: false, worked: true }.settled());
+    }
+
+    #[test]
+    fn check_grid_runs_the_related_slew_fastest() {
+        let trials = check_grid();
+        assert_eq!(trials.len(), 16);
+        assert_eq!(trials[1].0, trials[0].0);
+        assert!(trials[1].1 > trials[0].1);
+        assert!(trials[4].0 > trials[0].0);
+    }
+
+    #[test]
+    fn a_leakage_state_that_settled_elsewhere_fails() {
+        let vector = crate::model::Vector::new();
+        let states = vec![(vector.clone(), vec![]), (vector, vec![("Q".to_string(), true)])];
+        let text = |q: f64| format!("i(vvdd_s0) = -1e-10\ni(vvdd_s1) = -2e-10\nv(q_s1) = {q}\n");
+        assert!(check_states(&text(1.09), &states, 1.2, false).is_ok());
+        assert!(check_states(&text(1.07), &states, 1.2, false).unwrap_err().contains("settled at"));
+        assert!(check_states("i(vvdd_s0) = -1e-10\ni(vvdd_s1) = -2e-10\n", &states, 1.2, false).is_err());
+        assert!(check_states("v(q_s1) = high\n", &states, 1.2, false).is_err());
+        assert!(check_states("supply_s1 = -2e-10\nlevel_q_s1 = 0.05\n", &states, 1.2, true).unwrap_err().contains("settled at"));
+        assert!(check_states(&text(1.2), &states, 1.2, true).is_err());
+    }
+
+    #[test]
+    fn the_latch_leakage_sweep_builds() {
+        let model = crate::model::model("crt_tnul_x1").unwrap();
+        let setup = Setup {
+            corner: Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 },
+            models: PathBuf::from("/kit/cornerMOSlv.lib"),
+            netlist: PathBuf::from("/build/crt_tnul_x1.spice"),
+            cell: model.name.into(),
+            ports: ["D", "GATE1", "GATE2", "Q", "VDD", "VSS"].map(String::from).to_vec(),
+            inputs: model.inputs.iter().map(|p| p.to_string()).collect(),
+        };
+        let walks: Vec<_> = model
+            .leakage
+            .iter()
+            .map(|s| (model.sequence(s.sequence).unwrap(), model.leakage_state(s).unwrap().1))
+            .collect();
+        let deck = deck::leakage_sweep_deck(&setup, &walks).unwrap();
+        assert_eq!(deck.matches("\nxdut_s").count(), model.leakage.len());
+        assert!(deck.contains("dc vstep 0 3 "), "{deck}");
+    }
+
+    #[test]
+    fn a_cell_without_a_lef_fails_clearly() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let scratch = std::env::temp_dir().join(format!("crest-char-lef-{}", std::process::id()));
+        let extracted = scratch.join("extracted");
+        std::fs::create_dir_all(&extracted).unwrap();
+        std::fs::copy(root.join("cells/crt_tnul_x1/crt_tnul_x1.spice"), extracted.join("crt_tnul_x1.spice")).unwrap();
+        let options = Options {
+            cells: vec!["crt_tnul_x1".into()],
+            corners: vec![Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 }],
+            pdk: PathBuf::from("/nonexistent/pdk"),
+            extracted,
+            lef: scratch.join("lef"),
+            runs: scratch.join("runs"),
+            workers: 1,
+        };
+        let error = characterise(&options).err().unwrap();
+        std::fs::remove_dir_all(&scratch).unwrap();
+        assert!(error.contains("crt_tnul_x1.lef") && error.contains("must be drawn first"), "{error}");
     }
 
     #[test]

@@ -6,7 +6,7 @@ use std::fmt::Write;
 use std::path::PathBuf;
 
 use crate::corner::Corner;
-use crate::model::{Edge, Sequence, Vector};
+use crate::model::{Check, Edge, Sequence, Vector};
 
 /// Time each set-up vector is held before the next one.
 pub const VECTOR_TIME: f64 = 2e-9;
@@ -188,11 +188,13 @@ pub fn point_file(index: usize) -> String {
 
 /// Every state as one instance at a DC operating point. A stored level is steered by
 /// a nodeset on the outputs that the state's condition names, because a transient
-/// leaves floating stack nodes far from their leakage balance for microseconds.
+/// leaves floating stack nodes far from their leakage balance for microseconds. The
+/// named outputs are printed beside the currents, so that a state that settled
+/// elsewhere is seen.
 pub fn leakage_deck(setup: &Setup, states: &[(Vector, Vec<(String, bool)>)]) -> Result<String, String> {
     let title = format!("{} leakage, {}", setup.cell, setup.corner.name);
     let mut deck = setup.header(&title)?;
-    let mut currents = Vec::new();
+    let mut printed = Vec::new();
     let mut nodesets = Vec::new();
     for (index, (vector, outputs)) in states.iter().enumerate() {
         let suffix = format!("_s{index}");
@@ -201,19 +203,79 @@ pub fn leakage_deck(setup: &Setup, states: &[(Vector, Vec<(String, bool)>)]) -> 
             let level = vector.get(pin).ok_or_else(|| format!("{}: a leakage state does not set {pin}", setup.cell))?;
             writeln!(deck, "v{}{suffix} {}{suffix} 0 {}", node(pin), node(pin), volts(*level)).unwrap();
         }
-        for (pin, level) in outputs {
-            nodesets.push(format!("v({}{suffix})={}", node(pin), if *level { setup.corner.vdd } else { 0.0 }));
+        printed.push(supply_name(index, false));
+        for (pin, high) in outputs {
+            nodesets.push(format!("v({}{suffix})={}", node(pin), if *high { setup.corner.vdd } else { 0.0 }));
+            printed.push(level_name(pin, index, false));
         }
-        currents.push(format!("i(vvdd{suffix})"));
     }
     if !nodesets.is_empty() {
         writeln!(deck, ".nodeset {}", nodesets.join(" ")).unwrap();
     }
     writeln!(deck, ".control").unwrap();
     writeln!(deck, "op").unwrap();
-    writeln!(deck, "print {} > leakage.txt", currents.join(" ")).unwrap();
+    writeln!(deck, "print {} > leakage.txt", printed.join(" ")).unwrap();
     writeln!(deck, ".endc\n.end").unwrap();
     Ok(deck)
+}
+
+/// Steps of a leakage sweep per change of one input.
+pub const SWEEP_STEPS: usize = 50;
+
+/// Every state as one instance whose inputs walk through its sequence in a DC sweep.
+/// Each point starts from the last one's solution, so a latch keeps the level that its
+/// sequence wrote, and the last point is its DC operating point in that state. A
+/// nodeset cannot do this for a cell with many inner nodes, because ngspice drops the
+/// nodesets once it falls back to gmin stepping. The path between two vectors must
+/// hold the state at DC, which the sequence has to see to.
+pub fn leakage_sweep_deck(setup: &Setup, states: &[(Sequence, Vec<(String, bool)>)]) -> Result<String, String> {
+    let title = format!("{} leakage by a DC sweep, {}", setup.cell, setup.corner.name);
+    let mut deck = setup.header(&title)?;
+    // one step past the last change, so that the sweep's last point has every input
+    // at its final level whatever the rounding of its step
+    let steps = states.iter().map(|(sequence, _)| sequence.vectors.len()).max().unwrap_or(1);
+    writeln!(deck, "vstep step 0 0").unwrap();
+    for (index, (sequence, _)) in states.iter().enumerate() {
+        if sequence.edge.is_some() {
+            return Err(format!("{}: a leakage sequence ends on an edge", setup.cell));
+        }
+        let suffix = format!("_s{index}");
+        setup.instance(&mut deck, &suffix);
+        for pin in &setup.inputs {
+            let mut points = Vec::new();
+            for (k, vector) in sequence.vectors.iter().enumerate() {
+                let level = vector.get(pin).ok_or_else(|| format!("{}: a leakage state does not set {pin}", setup.cell))?;
+                points.push(format!("{k}, {}", volts(*level)));
+            }
+            points.push(format!("{steps}, {}", volts(sequence.last()[pin])));
+            writeln!(deck, "b{}{suffix} {}{suffix} 0 v=pwl(v(step), {})", node(pin), node(pin), points.join(", ")).unwrap();
+        }
+    }
+    writeln!(deck, ".control").unwrap();
+    writeln!(deck, "dc vstep 0 {steps} {}", spice_number(1.0 / SWEEP_STEPS as f64)).unwrap();
+    writeln!(deck, "let last = length(v(step)) - 1").unwrap();
+    let mut printed = Vec::new();
+    for (index, (_, outputs)) in states.iter().enumerate() {
+        writeln!(deck, "let {} = i(vvdd_s{index})[last]", supply_name(index, true)).unwrap();
+        printed.push(supply_name(index, true));
+        for (pin, _) in outputs {
+            writeln!(deck, "let {} = v({}_s{index})[last]", level_name(pin, index, true), node(pin)).unwrap();
+            printed.push(level_name(pin, index, true));
+        }
+    }
+    writeln!(deck, "print {} > leakage.txt", printed.join(" ")).unwrap();
+    writeln!(deck, ".endc\n.end").unwrap();
+    Ok(deck)
+}
+
+/// The name under which a leakage deck prints the supply current of state `index`.
+pub fn supply_name(index: usize, sweep: bool) -> String {
+    if sweep { format!("supply_s{index}") } else { format!("i(vvdd_s{index})") }
+}
+
+/// The name under which a leakage deck prints the level of output `pin` in state `index`.
+pub fn level_name(pin: &str, index: usize, sweep: bool) -> String {
+    if sweep { format!("level_{}_s{index}", node(pin)) } else { format!("v({}_s{index})", node(pin)) }
 }
 
 /// Values of a file of "name = value" lines that ngspice's print writes after an op.
@@ -258,6 +320,129 @@ pub fn pin_charge_deck(setup: &Setup, state: &Sequence, pin: &str, slew: f64) ->
     writeln!(deck, "wrdata charge.txt v({}) i(vpin)", node(pin)).unwrap();
     writeln!(deck, ".endc\n.end").unwrap();
     Ok(deck)
+}
+
+// ------------------------------------------------------------------------------
+// Constraint decks
+// ------------------------------------------------------------------------------
+
+/// Time from the DC point to the first write of a check's start vectors. Each later
+/// vector, the write included, is held for VECTOR_TIME before the check's edges.
+pub const WRITE_LEAD: f64 = 0.2e-9;
+/// Simulated time after the later edge of a check ends, for the output to settle.
+pub const CHECK_SETTLE: f64 = 3e-9;
+
+/// One simulated check: the slews (20 to 80%) of the constrained and the related pin,
+/// and the setup or hold time tried, in s.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Trial {
+    pub pin_slew: f64,
+    pub related_slew: f64,
+    pub value: f64,
+}
+
+/// The edges of one trial: 50% times of the constrained and related pins and the end.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct TrialTimes {
+    pub pin: f64,
+    pub related: f64,
+    pub stop: f64,
+}
+
+/// A check starts from `ready`, the first time after the write at which either edge
+/// may begin. A setup puts the constrained pin's 50% point `value` before the related
+/// pin's, a hold `value` after it.
+pub fn trial_times(trial: &Trial, check: Check, ready: f64) -> TrialTimes {
+    let (pin_ramp, related_ramp) = (trial.pin_slew / SLEW_SHARE, trial.related_slew / SLEW_SHARE);
+    let lead = match check {
+        Check::Setup => trial.value,
+        Check::Hold => -trial.value,
+    };
+    let related = ready + (related_ramp / 2.0).max(pin_ramp / 2.0 + lead);
+    let pin = related - lead;
+    let stop = (pin + pin_ramp / 2.0).max(related + related_ramp / 2.0) + CHECK_SETTLE;
+    TrialTimes { pin, related, stop }
+}
+
+/// The earliest time at which a check's edges may begin, once the last start vector
+/// has been held for VECTOR_TIME.
+pub fn check_ready(start: &Sequence) -> f64 {
+    WRITE_LEAD + (start.vectors.len() - 1) as f64 * VECTOR_TIME
+}
+
+/// Trials of a setup or hold in one ngspice process, each written to cNN.txt by the
+/// number it comes with. The start vectors write the stored level, then the constrained
+/// pin moves in `pin_edge` and the related pin in `related_edge`, their 50% points set
+/// by the trial. `options` replace those of the header.
+pub fn check_deck(
+    setup: &Setup,
+    start: &Sequence,
+    check: Check,
+    edges: ((&str, Edge), (&str, Edge)),
+    output: &str,
+    trials: &[(usize, Trial)],
+    options: Option<&str>,
+) -> Result<String, String> {
+    let ((pin, pin_edge), (related, related_edge)) = edges;
+    if start.edge.is_some() || start.vectors.len() < 2 {
+        return Err(format!("{}: a check starts from two or more vectors and no edge", setup.cell));
+    }
+    let title = format!("{} {} of {} {} against {} {}, {}", setup.cell, check.word(), pin, pin_edge.word(), related, related_edge.word(), setup.corner.name);
+    let mut deck = setup.header(&title)?;
+    if let Some(options) = options {
+        writeln!(deck, ".option {options}").unwrap();
+    }
+    writeln!(deck, ".param tpin=1e-9 rpin=1e-10 trel=1e-9 rrel=1e-10").unwrap();
+    setup.instance(&mut deck, "");
+
+    for input in &setup.inputs {
+        let level = |vector: &Vector| -> Result<bool, String> {
+            vector.get(input).copied().ok_or_else(|| format!("{}: the start does not set {input}", setup.cell))
+        };
+        let mut value = level(&start.vectors[0])?;
+        let mut points = vec![format!("0 {}", volts(value))];
+        for (k, vector) in start.vectors.iter().enumerate().skip(1) {
+            let next = level(vector)?;
+            if next != value {
+                let t = WRITE_LEAD + (k - 1) as f64 * VECTOR_TIME;
+                points.push(format!("{} {}", spice_number(t), volts(value)));
+                points.push(format!("{} {}", spice_number(t + SETUP_EDGE), volts(next)));
+                value = next;
+            }
+        }
+        for (moving, edge, time, ramp) in [(pin, pin_edge, "tpin", "rpin"), (related, related_edge, "trel", "rrel")] {
+            if moving == input {
+                if value != (edge == Edge::Fall) {
+                    return Err(format!("{}: {input} cannot {} from {}", setup.cell, edge.word(), value as u8));
+                }
+                points.push(format!("{{{time}-{ramp}/2}} {}", volts(value)));
+                points.push(format!("{{{time}+{ramp}/2}} {}", volts(edge == Edge::Rise)));
+            }
+        }
+        writeln!(deck, "v{} {} 0 pwl({})", node(input), node(input), points.join(" ")).unwrap();
+    }
+    writeln!(deck, "cload {} 0 {}", node(output), spice_number(crate::liberty::LOADS_PF[0] * 1e-12)).unwrap();
+
+    let ready = check_ready(start);
+    writeln!(deck, ".control").unwrap();
+    writeln!(deck, "set wr_singlescale\nset wr_vecnames").unwrap();
+    for (index, trial) in trials {
+        let times = trial_times(trial, check, ready);
+        writeln!(deck, "destroy all").unwrap();
+        for (name, value) in [("tpin", times.pin), ("rpin", trial.pin_slew / SLEW_SHARE), ("trel", times.related), ("rrel", trial.related_slew / SLEW_SHARE)] {
+            writeln!(deck, "alterparam {name}={}", spice_number(value)).unwrap();
+        }
+        writeln!(deck, "reset").unwrap();
+        let (step, longest) = steps(&Point { slew: trial.pin_slew.min(trial.related_slew), load: 0.0 });
+        writeln!(deck, "tran {} {} 0 {}", spice_number(step), spice_number(times.stop), spice_number(longest)).unwrap();
+        writeln!(deck, "wrdata {} v({}) v({}) v({})", trial_file(*index), node(pin), node(related), node(output)).unwrap();
+    }
+    writeln!(deck, ".endc\n.end").unwrap();
+    Ok(deck)
+}
+
+pub fn trial_file(index: usize) -> String {
+    format!("c{index:02}.txt")
 }
 
 #[cfg(test)]
@@ -327,8 +512,70 @@ mod tests {
         let deck = leakage_deck(&setup(), &states).unwrap();
         assert!(deck.contains("xdut_s1 a_s1 b_s1 y_s1 vdd_s1 vss_s1 crt_ce2_x1"));
         assert!(deck.contains("vb_s1 b_s1 0 {vdd}"));
-        assert!(deck.contains(".nodeset v(y_s1)=1.2"));
-        assert!(deck.contains("print i(vvdd_s0) i(vvdd_s1) > leakage.txt"));
+        assert!(deck.contains(".nodeset v(y_s1)=1.2\n"), "{deck}");
+        assert!(deck.contains("print i(vvdd_s0) i(vvdd_s1) v(y_s1) > leakage.txt"), "{deck}");
+    }
+
+    #[test]
+    fn a_leakage_sweep_walks_each_sequence() {
+        let sequence = |text: &str| Sequence::parse(text, &["A", "B"]).unwrap();
+        let states = vec![
+            (sequence("A=1 B=1; A=0 B=1; A=0 B=0"), vec![("Y".to_string(), true)]),
+            (sequence("A=0 B=0"), vec![]),
+        ];
+        let deck = leakage_sweep_deck(&setup(), &states).unwrap();
+        assert!(deck.contains("ba_s0 a_s0 0 v=pwl(v(step), 0, {vdd}, 1, 0, 2, 0, 3, 0)"), "{deck}");
+        assert!(deck.contains("bb_s0 b_s0 0 v=pwl(v(step), 0, {vdd}, 1, {vdd}, 2, 0, 3, 0)"), "{deck}");
+        assert!(deck.contains("bb_s1 b_s1 0 v=pwl(v(step), 0, 0, 3, 0)"), "{deck}");
+        assert!(deck.contains("dc vstep 0 3 2.000000e-2"), "{deck}");
+        assert!(deck.contains("let level_y_s0 = v(y_s0)[last]"), "{deck}");
+        assert!(deck.contains("print supply_s0 level_y_s0 supply_s1 > leakage.txt"), "{deck}");
+        let edge = vec![(sequence("A=1 B=1; A-"), vec![])];
+        assert!(leakage_sweep_deck(&setup(), &edge).is_err());
+    }
+
+    fn check_start() -> Sequence {
+        Sequence::parse("A=1 B=1; A=0 B=1", &["A", "B"]).unwrap()
+    }
+
+    #[test]
+    fn trial_times_order_the_edges() {
+        let ready = check_ready(&check_start());
+        assert!((ready - 2.2e-9).abs() < 1e-18);
+        let trial = Trial { pin_slew: 60e-12, related_slew: 120e-12, value: 30e-12 };
+        let setup = trial_times(&trial, Check::Setup, ready);
+        assert!((setup.related - setup.pin - 30e-12).abs() < 1e-18);
+        let hold = trial_times(&trial, Check::Hold, ready);
+        assert!((hold.pin - hold.related - 30e-12).abs() < 1e-18);
+        // neither edge begins before ready, and one of them begins exactly there
+        for times in [setup, hold] {
+            let starts = [times.pin - 50e-12, times.related - 100e-12];
+            assert!(starts.iter().all(|t| *t >= ready - 1e-18));
+            assert!(starts.iter().any(|t| (*t - ready).abs() < 1e-18));
+            assert!((times.stop - times.pin.max(times.related) - 100e-12 - CHECK_SETTLE).abs() < 60e-12);
+        }
+        let early = trial_times(&Trial { value: -400e-12, ..trial }, Check::Setup, ready);
+        assert!(early.pin > early.related && early.related - 100e-12 >= ready - 1e-18);
+    }
+
+    #[test]
+    fn check_deck_writes_then_moves_both_pins() {
+        let trial = Trial { pin_slew: 60e-12, related_slew: 60e-12, value: 20e-12 };
+        let trials = [(3, trial), (7, Trial { value: -20e-12, ..trial })];
+        let deck = check_deck(&setup(), &check_start(), Check::Setup, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &trials, None).unwrap();
+        assert!(deck.contains("va a 0 pwl(0 {vdd} 2.000000e-10 {vdd} 2.200000e-10 0 {tpin-rpin/2} 0 {tpin+rpin/2} {vdd})"), "{deck}");
+        assert!(deck.contains("vb b 0 pwl(0 {vdd} {trel-rrel/2} {vdd} {trel+rrel/2} 0)"), "{deck}");
+        assert!(deck.contains("wrdata c07.txt v(a) v(b) v(y)"), "{deck}");
+        assert_eq!(deck.matches("\ntran ").count(), 2);
+        assert!(!deck.contains("method=trap"));
+        let trap = check_deck(&setup(), &check_start(), Check::Setup, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &trials, Some("method=trap")).unwrap();
+        assert!(trap.contains(".option method=trap\n.param tpin="), "{trap}");
+        // the pin must be able to make its edge from the start's last vector
+        assert!(check_deck(&setup(), &check_start(), Check::Setup, (("A", Edge::Fall), ("B", Edge::Fall)), "Y", &trials, None).is_err());
+        let one = Sequence::parse("A=0 B=1", &["A", "B"]).unwrap();
+        assert!(check_deck(&setup(), &one, Check::Hold, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &trials, None).is_err());
+        let edge = Sequence::parse("A=1 B=1; A=0 B=1; B-", &["A", "B"]).unwrap();
+        assert!(check_deck(&setup(), &edge, Check::Hold, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &trials, None).is_err());
     }
 
     #[test]

@@ -5,12 +5,14 @@
 use std::fmt::Write;
 
 use crate::corner::Corner;
-use crate::model::{ArcKind, CellModel, Sense};
+use crate::model::{ArcKind, CellModel, Check, Edge, Sense};
 
 /// Input transition axis (ns, 20 to 80%) and load axis (pF) of the kit's 7 by 7 tables.
 pub const SLEWS_NS: [f64; 7] = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074];
 pub const LOADS_PF: [f64; 7] = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3];
 pub const MAX_TRANSITION_NS: f64 = 2.5074;
+/// Both slew axes of the kit's 4 by 4 setup and hold tables, in ns.
+pub const CHECK_SLEWS_NS: [f64; 4] = [0.0186, 0.51636, 1.263, 2.5074];
 
 /// The load axis of a cell of the given drive, scaled as the kit scales its stronger cells.
 pub fn loads_pf(drive: f64) -> Vec<f64> {
@@ -33,6 +35,7 @@ pub struct ArcTables {
     pub output: String,
     pub kind: ArcKind,
     pub sense: Sense,
+    pub when: Option<String>,
     pub rise: EdgeTables,
     pub fall: EdgeTables,
 }
@@ -48,6 +51,19 @@ pub struct CellTables {
     /// Leakage by state, in pW.
     pub leakage_pw: Vec<(String, f64)>,
     pub arcs: Vec<ArcTables>,
+    pub constraints: Vec<CheckTables>,
+}
+
+/// Setup or hold of an input, index_1 its own slew and index_2 the related pin's, in ns.
+#[derive(Clone, Debug)]
+pub struct CheckTables {
+    pub pin: String,
+    pub related: String,
+    pub related_edge: Edge,
+    pub check: Check,
+    pub when: String,
+    pub rise_ns: Grid,
+    pub fall_ns: Grid,
 }
 
 pub fn library_name(corner: &Corner) -> String {
@@ -83,9 +99,13 @@ fn list(values: &[f64]) -> String {
 }
 
 fn table(out: &mut String, group: &str, template: &str, loads: &[f64], values: &Grid) {
+    axes_table(out, group, template, &SLEWS_NS, loads, values);
+}
+
+fn axes_table(out: &mut String, group: &str, template: &str, index_1: &[f64], index_2: &[f64], values: &Grid) {
     writeln!(out, "        {group} ({template}) {{").unwrap();
-    writeln!(out, "          index_1 (\"{}\");", list(&SLEWS_NS)).unwrap();
-    writeln!(out, "          index_2 (\"{}\");", list(loads)).unwrap();
+    writeln!(out, "          index_1 (\"{}\");", list(index_1)).unwrap();
+    writeln!(out, "          index_2 (\"{}\");", list(index_2)).unwrap();
     writeln!(out, "          values ( \\").unwrap();
     for (i, row) in values.iter().enumerate() {
         let end = if i + 1 == values.len() { " \\" } else { ", \\" };
@@ -142,6 +162,11 @@ pub fn write_library(corner: &Corner, generator: &str, cells: &[CellTables]) -> 
     writeln!(out, "  power_lut_template (POWER_7x7) {{").unwrap();
     writeln!(out, "    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;").unwrap();
     writeln!(out, "    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", list(&SLEWS_NS), list(&LOADS_PF)).unwrap();
+    if cells.iter().any(|c| !c.constraints.is_empty()) {
+        writeln!(out, "  lu_table_template (CONSTRAINT_4x4) {{").unwrap();
+        writeln!(out, "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;").unwrap();
+        writeln!(out, "    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", list(&CHECK_SLEWS_NS), list(&CHECK_SLEWS_NS)).unwrap();
+    }
     for cell in cells {
         write_cell(&mut out, cell);
     }
@@ -153,7 +178,8 @@ fn write_cell(out: &mut String, cell: &CellTables) {
     let model = &cell.model;
     let loads = loads_pf(model.drive);
     writeln!(out, "  cell ({}) {{", model.name).unwrap();
-    writeln!(out, "    area : {};", number(cell.area_um2)).unwrap();
+    // LEF sizes are on a 5 nm grid, so an area has at most four places
+    writeln!(out, "    area : {};", trim(&format!("{:.4}", cell.area_um2))).unwrap();
     writeln!(out, "    cell_footprint : \"{}\";", model.footprint).unwrap();
     let total: f64 = cell.leakage_pw.iter().map(|(_, p)| p).sum();
     writeln!(out, "    cell_leakage_power : {};", number(total / cell.leakage_pw.len().max(1) as f64)).unwrap();
@@ -182,6 +208,9 @@ fn write_cell(out: &mut String, cell: &CellTables) {
             writeln!(out, "      timing () {{").unwrap();
             writeln!(out, "        related_pin : \"{}\";", arc.related).unwrap();
             writeln!(out, "        timing_sense : {sense};\n        timing_type : {timing_type};").unwrap();
+            if let Some(when) = &arc.when {
+                writeln!(out, "        when : \"{when}\";\n        sdf_cond : \"{when}\";").unwrap();
+            }
             table(out, "cell_rise", "TIMING_DELAY_7x7", &loads, &arc.rise.delay_ns);
             table(out, "rise_transition", "TIMING_DELAY_7x7", &loads, &arc.rise.slew_ns);
             table(out, "cell_fall", "TIMING_DELAY_7x7", &loads, &arc.fall.delay_ns);
@@ -206,11 +235,29 @@ fn write_cell(out: &mut String, cell: &CellTables) {
 
     for (pin, rise, fall) in &cell.input_capacitance {
         writeln!(out, "    pin ({pin}) {{").unwrap();
+        if cell.arcs.iter().any(|a| a.kind == ArcKind::RisingEdge && &a.related == pin) {
+            writeln!(out, "      clock : true;").unwrap();
+        }
         writeln!(out, "      direction : \"input\";").unwrap();
         writeln!(out, "      max_transition : {};", number(MAX_TRANSITION_NS)).unwrap();
         writeln!(out, "      capacitance : {};", number(0.5 * (rise + fall))).unwrap();
         writeln!(out, "      rise_capacitance : {};", number(*rise)).unwrap();
         writeln!(out, "      fall_capacitance : {};", number(*fall)).unwrap();
+        for check in cell.constraints.iter().filter(|c| &c.pin == pin) {
+            writeln!(out, "      timing () {{").unwrap();
+            writeln!(out, "        related_pin : \"{}\";", check.related).unwrap();
+            writeln!(out, "        timing_type : {}_{};", check.check.word(), edge_word(check.related_edge)).unwrap();
+            writeln!(out, "        when : \"{}\";\n        sdf_cond : \"{}\";", check.when, check.when).unwrap();
+            axes_table(out, "rise_constraint", "CONSTRAINT_4x4", &CHECK_SLEWS_NS, &CHECK_SLEWS_NS, &check.rise_ns);
+            axes_table(out, "fall_constraint", "CONSTRAINT_4x4", &CHECK_SLEWS_NS, &CHECK_SLEWS_NS, &check.fall_ns);
+            writeln!(out, "      }}").unwrap();
+        }
+        writeln!(out, "    }}").unwrap();
+    }
+
+    if let Some(latch) = &model.latch {
+        writeln!(out, "    latch ({},{}) {{", latch.node, latch.node_inverted).unwrap();
+        writeln!(out, "      data_in : \"{}\";\n      enable : \"{}\";", latch.data_in, latch.enable).unwrap();
         writeln!(out, "    }}").unwrap();
     }
 
@@ -229,6 +276,7 @@ fn timing_type(kind: ArcKind) -> &'static str {
         ArcKind::Combinational => "combinational",
         ArcKind::Enable => "three_state_enable",
         ArcKind::Disable => "three_state_disable",
+        ArcKind::RisingEdge => "rising_edge",
     }
 }
 
@@ -236,6 +284,14 @@ fn sense_word(sense: Sense) -> &'static str {
     match sense {
         Sense::Positive => "positive_unate",
         Sense::Negative => "negative_unate",
+        Sense::NonUnate => "non_unate",
+    }
+}
+
+fn edge_word(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rising",
+        Edge::Fall => "falling",
     }
 }
 
@@ -254,6 +310,81 @@ mod tests {
         assert_eq!(number(0.000123456789), "0.000123457");
         assert_eq!(number(2875.64675), "2875.65");
         assert_eq!(number(1.5e-8), "1.5e-8");
+    }
+
+    fn flat(value: f64, side: usize) -> Grid {
+        vec![vec![value; side]; side]
+    }
+
+    fn latch_tables() -> CellTables {
+        let model = crate::model::model("crt_tnul_x1").unwrap();
+        let edge = || EdgeTables { delay_ns: flat(0.2, 7), slew_ns: flat(0.05, 7), energy_pj: flat(0.001, 7) };
+        let arcs = model
+            .arcs
+            .iter()
+            .map(|a| ArcTables {
+                related: a.related.into(),
+                output: a.output.into(),
+                kind: a.kind,
+                sense: a.sense,
+                when: a.when.map(str::to_string),
+                rise: edge(),
+                fall: edge(),
+            })
+            .collect();
+        let constraints = model
+            .constraints
+            .iter()
+            .map(|c| CheckTables {
+                pin: c.pin.into(),
+                related: c.related.into(),
+                related_edge: c.related_edge,
+                check: c.check,
+                when: c.when.into(),
+                rise_ns: flat(0.03, 4),
+                fall_ns: flat(-0.01, 4),
+            })
+            .collect();
+        let leakage_pw = model.leakage.iter().map(|s| (s.when.to_string(), 500.0)).collect();
+        let input_capacitance = model.inputs.iter().map(|p| (p.to_string(), 0.002, 0.003)).collect();
+        CellTables { model, area_um2: 152.4096, input_capacitance, off_capacitance: Vec::new(), leakage_pw, arcs, constraints }
+    }
+
+    #[test]
+    fn a_latch_is_written_with_its_checks() {
+        let corner = Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 };
+        let text = write_library(&corner, "test", &[latch_tables()]);
+        let library = crate::liberty_reader::parse(&text).unwrap();
+        let cell = library.group("cell", "crt_tnul_x1").unwrap();
+        let latch = cell.groups_of("latch").next().unwrap();
+        assert_eq!(latch.args, ["IQ", "IQN"]);
+        assert_eq!(latch.simple("enable"), Some("GATE1&GATE2"));
+        assert_eq!(latch.simple("data_in"), Some("D"));
+        let q = cell.group("pin", "Q").unwrap();
+        assert_eq!(q.simple("function"), Some("IQ"));
+        let opening = q.timing("GATE1", "rising_edge").unwrap();
+        assert_eq!(opening.simple("when"), Some("GATE2"));
+        assert_eq!(opening.simple("timing_sense"), Some("non_unate"));
+        assert_eq!(cell.group("pin", "GATE2").unwrap().simple("clock"), Some("true"));
+        assert_eq!(cell.group("pin", "D").unwrap().simple("clock"), None);
+        let d = cell.group("pin", "D").unwrap();
+        let hold = d.timing("GATE2", "hold_falling").unwrap();
+        assert_eq!(hold.simple("when"), Some("GATE1"));
+        let fall = crate::liberty_reader::Table::from_group(hold.group("fall_constraint", "CONSTRAINT_4x4").unwrap()).unwrap();
+        assert_eq!(fall.index_1, CHECK_SLEWS_NS);
+        assert_eq!(fall.values[3][3], -0.01);
+        assert!(d.timing("GATE1", "setup_falling").is_ok());
+        assert!(text.contains("lu_table_template (CONSTRAINT_4x4)"));
+        assert_eq!(cell.simple("area"), Some("152.4096"));
+        assert_eq!(cell.groups_of("leakage_power").count(), 6);
+    }
+
+    #[test]
+    fn a_library_without_checks_has_no_check_template() {
+        let corner = Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 };
+        let mut tables = latch_tables();
+        tables.constraints.clear();
+        assert!(!write_library(&corner, "test", &[tables]).contains("CONSTRAINT_4x4"));
     }
 
     #[test]

@@ -102,7 +102,7 @@ pub fn disable(wave: &Wave, probes: &Probes, hold: &str, vdd: f64, start: f64, i
 }
 
 /// Charge that the input's source gives from `start` to the end, positive for either edge.
-fn input_charge(wave: &Wave, probes: &Probes, start: f64, input_edge: Edge) -> Result<f64, String> {
+pub fn input_charge(wave: &Wave, probes: &Probes, start: f64, input_edge: Edge) -> Result<f64, String> {
     let charge = -wave.integral(probes.input_source, start, wave.end())?;
     Ok(if input_edge == Edge::Rise { charge } else { -charge })
 }
@@ -126,6 +126,34 @@ pub fn pin_capacitance(wave: &Wave, pin: &str, source: &str, vdd: f64, up: f64, 
         return Err(format!("{pin}: capacitance {rise:e} F rising and {fall:e} F falling is not positive"));
     }
     Ok((rise, fall))
+}
+
+/// Whether a setup or hold trial left the cell working. The output must be at the rail
+/// of `held` when the check's edges may first begin (`ready`), else the start vectors
+/// failed and the trial is refused. It works when, from the first moment after `ready`
+/// that it is within RAIL_SHARE of the rail of `expected`, it never leaves that band,
+/// and it ends inside it. A hold expects the held level, so any glitch past the band
+/// fails it, and a setup whose output comes back after it has arrived fails as well.
+pub fn check_works(wave: &Wave, output: &str, vdd: f64, ready: f64, held: bool, expected: bool) -> Result<bool, String> {
+    let rail = |high: bool| if high { vdd } else { 0.0 };
+    let before = wave.at(output, ready)?;
+    if (before - rail(held)).abs() > RAIL_SHARE * vdd {
+        return Err(format!("{output} is at {before:.3} V when the check begins, not at {} V", rail(held)));
+    }
+    let values = wave.column(output)?;
+    let inside = |v: f64| (v - rail(expected)).abs() <= RAIL_SHARE * vdd;
+    let mut arrived = false;
+    for (t, v) in wave.time.iter().zip(values) {
+        if *t < ready {
+            continue;
+        }
+        if inside(*v) {
+            arrived = true;
+        } else if arrived {
+            return Ok(false);
+        }
+    }
+    Ok(arrived)
 }
 
 #[cfg(test)]
@@ -245,6 +273,41 @@ mod tests {
         assert!(run(0.99e-6, 0.0).unwrap_err().contains("only"));
         assert!(run(-1e-4, -0.95e-5).is_ok());
         assert!(run(-1e-4, -1.05e-5).unwrap_err().contains("still flows"));
+    }
+
+    fn output(levels: &[(f64, f64)]) -> Wave {
+        let rows: String = levels.iter().map(|(t, v)| format!(" {t:e} {v}\n")).collect();
+        Wave::parse(&format!(" time v(q)\n{rows}")).unwrap()
+    }
+
+    #[test]
+    fn a_setup_works_when_the_output_arrives_and_stays() {
+        let arrives = output(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, 0.6), (3e-9, 1.0), (5e-9, 1.0)]);
+        assert!(check_works(&arrives, "v(q)", 1.0, 1e-9, false, true).unwrap());
+        // it arrives, then the loop pulls it back
+        let returns = output(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, 0.95), (3e-9, 0.5), (5e-9, 0.0)]);
+        assert!(!check_works(&returns, "v(q)", 1.0, 1e-9, false, true).unwrap());
+        let never = output(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, 0.4), (5e-9, 0.0)]);
+        assert!(!check_works(&never, "v(q)", 1.0, 1e-9, false, true).unwrap());
+    }
+
+    #[test]
+    fn a_hold_fails_on_a_glitch_just_past_the_band() {
+        let dip = |low: f64| output(&[(0.0, 1.0), (1e-9, 1.0), (2e-9, low), (3e-9, 1.0), (5e-9, 1.0)]);
+        assert!(check_works(&dip(0.905), "v(q)", 1.0, 1e-9, true, true).unwrap());
+        assert!(!check_works(&dip(0.895), "v(q)", 1.0, 1e-9, true, true).unwrap());
+        // the band is judged against the rail it expects, here 0
+        let rise = |high: f64| output(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, high), (5e-9, 0.0)]);
+        assert!(check_works(&rise(0.095), "v(q)", 1.0, 1e-9, false, false).unwrap());
+        assert!(!check_works(&rise(0.105), "v(q)", 1.0, 1e-9, false, false).unwrap());
+    }
+
+    #[test]
+    fn a_check_from_a_failed_start_is_refused() {
+        let wrong = output(&[(0.0, 0.5), (1e-9, 0.5), (5e-9, 1.0)]);
+        assert!(check_works(&wrong, "v(q)", 1.0, 1e-9, false, true).unwrap_err().contains("when the check begins"));
+        let fine = output(&[(0.0, 0.0), (1e-9, 0.0), (5e-9, 1.0)]);
+        assert!(check_works(&fine, "v(z)", 1.0, 1e-9, false, true).is_err());
     }
 
     #[test]

@@ -24,12 +24,30 @@ pub enum ArcKind {
     Combinational,
     Enable,
     Disable,
+    /// A latch opening on the related pin's rising edge.
+    RisingEdge,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Sense {
     Positive,
     Negative,
+    NonUnate,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Check {
+    Setup,
+    Hold,
+}
+
+impl Check {
+    pub fn word(self) -> &'static str {
+        match self {
+            Check::Setup => "setup",
+            Check::Hold => "hold",
+        }
+    }
 }
 
 /// Input levels, by pin.
@@ -121,8 +139,42 @@ pub struct Arc {
     pub output: &'static str,
     pub kind: ArcKind,
     pub sense: Sense,
+    pub when: Option<&'static str>,
     pub rise: &'static str,
     pub fall: &'static str,
+}
+
+/// Setup or hold of `pin` against an edge of `related`. Each start vector holds the
+/// stored value opposite to the one that `pin`'s edge brings, and the last one writes
+/// it, so that the check begins from a fresh write.
+#[derive(Clone, Debug)]
+pub struct Constraint {
+    pub pin: &'static str,
+    pub related: &'static str,
+    pub related_edge: Edge,
+    pub check: Check,
+    pub when: &'static str,
+    /// Before `pin` rises (rise_constraint) and before it falls (fall_constraint).
+    pub rise_start: &'static str,
+    pub fall_start: &'static str,
+}
+
+impl Constraint {
+    pub fn start(&self, edge: Edge) -> &'static str {
+        match edge {
+            Edge::Rise => self.rise_start,
+            Edge::Fall => self.fall_start,
+        }
+    }
+}
+
+/// A latch group: the node that holds the state, its enable and its data.
+#[derive(Clone, Debug)]
+pub struct Latch {
+    pub node: &'static str,
+    pub node_inverted: &'static str,
+    pub enable: &'static str,
+    pub data_in: &'static str,
 }
 
 #[derive(Clone, Debug)]
@@ -154,7 +206,14 @@ pub struct CellModel {
     pub inputs: &'static [&'static str],
     pub outputs: Vec<Output>,
     pub statetable: Option<StateTable>,
+    pub latch: Option<Latch>,
     pub arcs: Vec<Arc>,
+    pub constraints: Vec<Constraint>,
+    /// Input edges that no arc makes, run only for the pin's charge.
+    pub charges: Vec<&'static str>,
+    /// Leakage states are reached by a DC sweep along their sequences, for a cell whose
+    /// stored level a nodeset on its outputs cannot steer.
+    pub sweep_leakage: bool,
     pub leakage: Vec<LeakageState>,
     /// Vectors that turn a three-state output off, for its capacitance.
     pub off_state: Option<&'static str>,
@@ -214,6 +273,46 @@ impl CellModel {
         if let Some(text) = self.off_state {
             self.sequence(text)?;
         }
+        for constraint in &self.constraints {
+            self.check_constraint(constraint)?;
+        }
+        for text in &self.charges {
+            if self.sequence(text)?.edge.is_none() {
+                return Err(format!("{}: charge sequence '{text}' does not end on an edge", self.name));
+            }
+        }
+        Ok(())
+    }
+
+    fn check_constraint(&self, constraint: &Constraint) -> Result<(), String> {
+        let label = format!("{}: {} of {} against {}", self.name, constraint.check.word(), constraint.pin, constraint.related);
+        if constraint.pin == constraint.related || !self.inputs.contains(&constraint.pin) || !self.inputs.contains(&constraint.related) {
+            return Err(format!("{label}: both pins must be inputs, and differ"));
+        }
+        let when = literals(constraint.when).map_err(|e| format!("{label}: {e}"))?;
+        for edge in [Edge::Rise, Edge::Fall] {
+            let text = constraint.start(edge);
+            let sequence = self.sequence(text)?;
+            if sequence.edge.is_some() || sequence.vectors.len() < 2 {
+                return Err(format!("{label}: start '{text}' must be two or more vectors and no edge"));
+            }
+            let last = sequence.last();
+            if last[constraint.pin] != (edge == Edge::Fall) {
+                return Err(format!("{label}: start '{text}' leaves {} where it cannot {}", constraint.pin, edge.word()));
+            }
+            if last[constraint.related] != (constraint.related_edge == Edge::Fall) {
+                return Err(format!("{label}: start '{text}' leaves {} where it cannot {}", constraint.related, constraint.related_edge.word()));
+            }
+            let before = &sequence.vectors[sequence.vectors.len() - 2];
+            if before[constraint.pin] == last[constraint.pin] {
+                return Err(format!("{label}: start '{text}' does not write {} just before the check", constraint.pin));
+            }
+            for (pin, level) in &when {
+                if pin == constraint.pin || pin == constraint.related || last.get(pin) != Some(level) {
+                    return Err(format!("{label}: start '{text}' does not meet its condition {}", constraint.when));
+                }
+            }
+        }
         Ok(())
     }
 }
@@ -223,7 +322,7 @@ impl CellModel {
 // ------------------------------------------------------------------------------
 
 pub fn models() -> Vec<CellModel> {
-    vec![ce2(), rdz()]
+    vec![ce2(), rdz(), tnul()]
 }
 
 pub fn model(name: &str) -> Result<CellModel, String> {
@@ -242,10 +341,11 @@ fn ce2() -> CellModel {
             node: "IQ",
             rows: &["L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N"],
         }),
+        latch: None,
         arcs: vec![
-            Arc { related: "A", output: "Y", kind: ArcKind::Combinational, sense: Sense::Positive,
+            Arc { related: "A", output: "Y", kind: ArcKind::Combinational, sense: Sense::Positive, when: None,
                   rise: "A=0 B=0; A=0 B=1; A+", fall: "A=1 B=1; A=1 B=0; A-" },
-            Arc { related: "B", output: "Y", kind: ArcKind::Combinational, sense: Sense::Positive,
+            Arc { related: "B", output: "Y", kind: ArcKind::Combinational, sense: Sense::Positive, when: None,
                   rise: "A=0 B=0; A=1 B=0; B+", fall: "A=1 B=1; A=0 B=1; B-" },
         ],
         leakage: vec![
@@ -256,6 +356,9 @@ fn ce2() -> CellModel {
             LeakageState { when: "A&!B&Y", sequence: "A=1 B=1; A=1 B=0" },
             LeakageState { when: "A&B&Y", sequence: "A=1 B=1" },
         ],
+        constraints: Vec::new(),
+        charges: Vec::new(),
+        sweep_leakage: false,
         off_state: None,
         drive: 1.0,
     }
@@ -269,13 +372,14 @@ fn rdz() -> CellModel {
         inputs: &["A", "OE"],
         outputs: vec![Output { name: "Z", function: "A", three_state: Some("!OE") }],
         statetable: None,
+        latch: None,
         // an enabled output is held at the other rail until the edge begins
         arcs: vec![
-            Arc { related: "A", output: "Z", kind: ArcKind::Combinational, sense: Sense::Positive,
+            Arc { related: "A", output: "Z", kind: ArcKind::Combinational, sense: Sense::Positive, when: None,
                   rise: "A=0 OE=1; A+", fall: "A=1 OE=1; A-" },
-            Arc { related: "OE", output: "Z", kind: ArcKind::Enable, sense: Sense::Positive,
+            Arc { related: "OE", output: "Z", kind: ArcKind::Enable, sense: Sense::Positive, when: None,
                   rise: "A=1 OE=0; OE+", fall: "A=0 OE=0; OE+" },
-            Arc { related: "OE", output: "Z", kind: ArcKind::Disable, sense: Sense::Negative,
+            Arc { related: "OE", output: "Z", kind: ArcKind::Disable, sense: Sense::Negative, when: None,
                   rise: "A=0 OE=1; OE-", fall: "A=1 OE=1; OE-" },
         ],
         leakage: vec![
@@ -284,8 +388,64 @@ fn rdz() -> CellModel {
             LeakageState { when: "A&!OE", sequence: "A=1 OE=0" },
             LeakageState { when: "A&OE", sequence: "A=1 OE=1" },
         ],
+        constraints: Vec::new(),
+        charges: Vec::new(),
+        sweep_leakage: false,
         off_state: Some("A=0 OE=0"),
         drive: 2.0,
+    }
+}
+
+fn tnul() -> CellModel {
+    CellModel {
+        name: "crt_tnul_x1",
+        footprint: "crt_tnul",
+        kit_reference: "sg13g2_dlhq_1",
+        inputs: &["D", "GATE1", "GATE2"],
+        outputs: vec![Output { name: "Q", function: "IQ", three_state: None }],
+        statetable: None,
+        latch: Some(Latch { node: "IQ", node_inverted: "IQN", enable: "GATE1&GATE2", data_in: "D" }),
+        // each gate opens the latch only while the other is high
+        arcs: vec![
+            Arc { related: "D", output: "Q", kind: ArcKind::Combinational, sense: Sense::Positive, when: None,
+                  rise: "D=0 GATE1=1 GATE2=1; D+",
+                  fall: "D=1 GATE1=1 GATE2=1; D-" },
+            Arc { related: "GATE1", output: "Q", kind: ArcKind::RisingEdge, sense: Sense::NonUnate, when: Some("GATE2"),
+                  rise: "D=0 GATE1=1 GATE2=1; D=0 GATE1=0 GATE2=1; D=1 GATE1=0 GATE2=1; GATE1+",
+                  fall: "D=1 GATE1=1 GATE2=1; D=1 GATE1=0 GATE2=1; D=0 GATE1=0 GATE2=1; GATE1+" },
+            Arc { related: "GATE2", output: "Q", kind: ArcKind::RisingEdge, sense: Sense::NonUnate, when: Some("GATE1"),
+                  rise: "D=0 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=0; D=1 GATE1=1 GATE2=0; GATE2+",
+                  fall: "D=1 GATE1=1 GATE2=1; D=1 GATE1=1 GATE2=0; D=0 GATE1=1 GATE2=0; GATE2+" },
+        ],
+        constraints: [Check::Setup, Check::Hold]
+            .into_iter()
+            .flat_map(|check| {
+                [
+                    Constraint { pin: "D", related: "GATE1", related_edge: Edge::Fall, check, when: "GATE2",
+                                 rise_start: "D=1 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=1",
+                                 fall_start: "D=0 GATE1=1 GATE2=1; D=1 GATE1=1 GATE2=1" },
+                    Constraint { pin: "D", related: "GATE2", related_edge: Edge::Fall, check, when: "GATE1",
+                                 rise_start: "D=1 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=1",
+                                 fall_start: "D=0 GATE1=1 GATE2=1; D=1 GATE1=1 GATE2=1" },
+                ]
+            })
+            .collect(),
+        charges: vec!["D=0 GATE1=1 GATE2=1; GATE1-", "D=0 GATE1=1 GATE2=1; GATE2-"],
+        sweep_leakage: true,
+        // With one gate high, qs or n4 has no driver and its DC level comes from leakage
+        // alone, so those states are left to cell_leakage_power. The gates close
+        // together in each sequence, because the DC sweep would lose the stored level
+        // on the way through such a state.
+        leakage: vec![
+            LeakageState { when: "!D&!GATE1&!GATE2&!Q", sequence: "D=0 GATE1=1 GATE2=1; D=0 GATE1=0 GATE2=0" },
+            LeakageState { when: "!D&!GATE1&!GATE2&Q", sequence: "D=1 GATE1=1 GATE2=1; D=1 GATE1=0 GATE2=0; D=0 GATE1=0 GATE2=0" },
+            LeakageState { when: "!D&GATE1&GATE2&!Q", sequence: "D=0 GATE1=1 GATE2=1" },
+            LeakageState { when: "D&!GATE1&!GATE2&!Q", sequence: "D=0 GATE1=1 GATE2=1; D=0 GATE1=0 GATE2=0; D=1 GATE1=0 GATE2=0" },
+            LeakageState { when: "D&!GATE1&!GATE2&Q", sequence: "D=1 GATE1=1 GATE2=1; D=1 GATE1=0 GATE2=0" },
+            LeakageState { when: "D&GATE1&GATE2&Q", sequence: "D=1 GATE1=1 GATE2=1" },
+        ],
+        off_state: None,
+        drive: 1.0,
     }
 }
 
@@ -332,6 +492,41 @@ mod tests {
         assert!(model.check().unwrap_err().contains("no pin"));
         model.leakage[2].when = "!A&B|Y";
         assert!(model.check().is_err());
+    }
+
+    #[test]
+    fn latch_checks_start_from_a_fresh_write() {
+        let model = tnul();
+        assert_eq!(model.constraints.len(), 4);
+        for constraint in &model.constraints {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let start = model.sequence(constraint.start(edge)).unwrap();
+                assert_eq!(start.last()["D"], edge == Edge::Fall);
+                assert!(start.last()["GATE1"] && start.last()["GATE2"]);
+            }
+        }
+    }
+
+    #[test]
+    fn bad_latch_checks_fail() {
+        let mut model = tnul();
+        model.constraints[0].rise_start = "D=0 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=1";
+        assert!(model.check().unwrap_err().contains("does not write D"));
+        let mut model = tnul();
+        model.constraints[0].rise_start = "D=1 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=0";
+        assert!(model.check().unwrap_err().contains("does not meet its condition"));
+        let mut model = tnul();
+        model.constraints[0].fall_start = "D=1 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=1";
+        assert!(model.check().unwrap_err().contains("where it cannot fall"));
+        let mut model = tnul();
+        model.constraints[0].rise_start = "D=0 GATE1=1 GATE2=1";
+        assert!(model.check().unwrap_err().contains("two or more vectors"));
+        let mut model = tnul();
+        model.constraints[0].related = "D";
+        assert!(model.check().unwrap_err().contains("must be inputs"));
+        let mut model = tnul();
+        model.charges[0] = "D=0 GATE1=1 GATE2=1";
+        assert!(model.check().unwrap_err().contains("does not end on an edge"));
     }
 
     #[test]

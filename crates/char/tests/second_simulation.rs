@@ -1,9 +1,11 @@
 // ==============================================================================
-// second_simulation.rs  Liberty figures that sign-off never simulates
+// second_simulation.rs  Liberty figures against a second simulation
 // ==============================================================================
 
 // These need the built library and the extracted netlists, so `make char-check`
-// runs them with --ignored after `make models`.
+// runs them with --ignored after `make models`. CREST_CHAR_LIB and
+// CREST_CHAR_NETLISTS name other folders for them, such as a development
+// library made from a schematic.
 
 use std::path::{Path, PathBuf};
 
@@ -21,12 +23,16 @@ fn pdk() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is not set")).join("ihp-sg13g2")
 }
 
+fn folder(variable: &str, default: &str) -> PathBuf {
+    root().join(std::env::var(variable).unwrap_or_else(|_| default.to_string()))
+}
+
 fn library() -> Group {
-    liberty_reader::read(&root().join(format!("build/lib/crest_{CORNER}.lib"))).unwrap()
+    liberty_reader::read(&folder("CREST_CHAR_LIB", "build/lib").join(format!("crest_{CORNER}.lib"))).unwrap()
 }
 
 fn header(title: &str, cell: &str) -> String {
-    let netlist = root().join(format!("build/extracted/{cell}.spice"));
+    let netlist = folder("CREST_CHAR_NETLISTS", "build/extracted").join(format!("{cell}.spice"));
     assert!(netlist.is_file(), "{} is missing: run make models first", netlist.display());
     format!(
         "* {title}\n.lib {} mos_tt\n.option method=gear trtol=0.15 reltol=1e-4\n.temp 25\n.include \"{}\"\n",
@@ -114,4 +120,80 @@ fn off_capacitance_agrees_with_an_ac_run() {
     let figures = simulate("off_capacitance", deck);
     let farad = figures.first().expect("no capacitance printed").1;
     close("Z off capacitance (pF)", liberty_pf, farad * 1e12, 0.2, 0.0);
+}
+
+// ------------------------------------------------------------------------------
+// Opening and setup of crt_tnul_x1
+// ------------------------------------------------------------------------------
+
+// Sign-off judges these once the latch is drawn and extracted. Until then its
+// Liberty comes from the schematic, and only these runs hold it to ngspice.
+
+fn latch() -> Group {
+    let library = library();
+    let cell = library.group("cell", "crt_tnul_x1");
+    assert!(cell.is_ok(), "crt_tnul_x1 is not in the library: it is characterised once its netlist exists");
+    cell.unwrap().clone()
+}
+
+/// Q written low, GATE2 closes, D goes high, then GATE2 opens with GATE1 high.
+/// ngspice measures from GATE2's 50% point to Q's on a fixed 1 ps step.
+fn opening_deck(slew_ns: f64, load_pf: f64) -> String {
+    let ramp = slew_ns * 1e-9 / 0.6;
+    let mut deck = header("crt_tnul_x1 GATE2 opening, measured by ngspice", "crt_tnul_x1");
+    deck += "xdut d gate1 gate2 q vdd 0 crt_tnul_x1\nvvdd vdd 0 1.2\nvgate1 gate1 0 1.2\n";
+    deck += &format!("cq q 0 {load_pf}p\nvd d 0 pwl(0 0 3n 0 3.05n 1.2)\n");
+    deck += &format!("vgate2 gate2 0 pwl(0 1.2 1n 1.2 1.05n 0 5n 0 {:e} 1.2)\n", 5e-9 + ramp);
+    deck += ".control\ntran 1p 9n 0 1p\nmeas tran opened when v(gate2)=0.6 rise=1\n";
+    deck += "meas tran passed when v(q)=0.6 rise=1\nmeas tran before find v(q) at=4.9n\n";
+    deck += "let delay = passed - opened\nprint delay before > figures.txt\n.endc\n.end\n";
+    deck
+}
+
+#[test]
+#[ignore]
+fn latch_opening_agrees_with_ngspice_measures() {
+    let cell = latch();
+    let timing = cell.group("pin", "Q").unwrap().timing("GATE2", "rising_edge").unwrap();
+    assert_eq!(timing.simple("when"), Some("GATE1"));
+    let table = Table::from_group(timing.groups.iter().find(|g| g.kind == "cell_rise").unwrap()).unwrap();
+    let figures = simulate("latch_opening", opening_deck(table.index_1[1], table.index_2[1]));
+    assert!(figure(&figures, "before") < 0.1 * VDD, "Q was not held low before GATE2 opened");
+    close("GATE2 opening, Q rising (ns)", table.values[1][1], figure(&figures, "delay") * 1e9, 0.05, 0.002);
+}
+
+/// Q written low, then D rises `setup_ns` before GATE1 falls, both with the fastest
+/// slew of the table; Q is read 4 ns after GATE1 falls.
+fn setup_deck(setup_ns: f64, slew_ns: f64) -> String {
+    let ramp = slew_ns * 1e-9 / 0.6;
+    let close = 3e-9;
+    let d = close - setup_ns * 1e-9;
+    let mut deck = header("crt_tnul_x1 setup of D against GATE1, read by ngspice", "crt_tnul_x1");
+    deck += "xdut d gate1 gate2 q vdd 0 crt_tnul_x1\nvvdd vdd 0 1.2\nvgate2 gate2 0 1.2\ncq q 0 0.001p\n";
+    deck += &format!("vd d 0 pwl(0 1.2 0.2n 1.2 0.22n 0 {:e} 0 {:e} 1.2)\n", d - ramp / 2.0, d + ramp / 2.0);
+    deck += &format!("vgate1 gate1 0 pwl(0 1.2 {:e} 1.2 {:e} 0)\n", close - ramp / 2.0, close + ramp / 2.0);
+    deck += ".control\ntran 1p 7n 0 1p\nmeas tran stored find v(q) at=7n\nmeas tran written find v(q) at=2.2n\n";
+    deck += "print stored written > figures.txt\n.endc\n.end\n";
+    deck
+}
+
+/// The cell must store D at the table's setup and lose it 30% short of it, which
+/// catches a table off by a factor of 2 or taken from the other edge.
+#[test]
+#[ignore]
+fn latch_setup_holds_at_its_table_value_only() {
+    let cell = latch();
+    let timing = cell.group("pin", "D").unwrap().timing("GATE1", "setup_falling").unwrap();
+    assert_eq!(timing.simple("when"), Some("GATE2"));
+    let table = Table::from_group(timing.groups.iter().find(|g| g.kind == "rise_constraint").unwrap()).unwrap();
+    let (slew, setup) = (table.index_1[0], table.values[0][0]);
+    assert_eq!(table.index_2[0], slew);
+    assert!(setup > 0.005, "a setup of {setup} ns is too short to show a 30% change");
+
+    let at = simulate("latch_setup_at", setup_deck(setup, slew));
+    let short = simulate("latch_setup_short", setup_deck(0.7 * setup, slew));
+    println!("D rising {setup:.4} ns before GATE1 falls: Q {:.3} V; {:.4} ns before: Q {:.3} V", figure(&at, "stored"), 0.7 * setup, figure(&short, "stored"));
+    assert!(figure(&at, "written") < 0.1 * VDD && figure(&short, "written") < 0.1 * VDD, "Q was not written low first");
+    assert!(figure(&at, "stored") > 0.9 * VDD, "the cell does not store D at its setup of {setup} ns");
+    assert!(figure(&short, "stored") < 0.1 * VDD, "the cell still stores D 30% short of its setup of {setup} ns");
 }

@@ -21,7 +21,7 @@ const USAGE: &str = "usage:
   crest build [--spec FILE] [--out DIR]   draw every cell and write its views
   crest char [--limits FILE] [--extracted DIR] [--lef DIR] [--out DIR] [--runs DIR] [--jobs N] [--cells A,B]
                                           characterise every cell with ngspice into Liberty
-  crest verilog [--lib FILE] [--out DIR]  write each cell's Verilog model from a Liberty file
+  crest verilog [--lib FILE] [--out DIR]  write the Verilog model of every cell in a Liberty file
   crest datasheet [--lib DIR] [--out DIR] [--figures DIR] [CELL ...]
                                           write each cell's datasheet beside its kit cell
   crest paper [--spec FILE] [--template FILE] [--jobs N]
@@ -183,8 +183,8 @@ fn characterise(args: &[String]) -> Result<(), String> {
     let every = cells::CELLS.join(",");
     let chosen = option(args, &CHAR_OPTIONS, "--cells", &every)?;
     let chosen: Vec<String> = chosen.to_string_lossy().split(',').map(str::to_string).collect();
-    if let Some(unknown) = chosen.iter().find(|c| !cells::CELLS.contains(&c.as_str())) {
-        return Err(format!("--cells names {unknown}, which has no generator"));
+    if let Some(unknown) = chosen.iter().find(|c| !cells::CELLS.contains(&c.as_str()) && ::char::model::model(c).is_err()) {
+        return Err(format!("--cells names {unknown}, which has no generator and no characterisation model"));
     }
 
     let corners = ::char::corner::read_corners(&limits)?;
@@ -199,10 +199,14 @@ fn characterise(args: &[String]) -> Result<(), String> {
     };
     let outcome = ::char::characterise::characterise(&options)?;
 
-    let generator = "crest char from the netlists of signoff extract";
+    let generator = if options.extracted == Path::new("build/extracted") {
+        "crest char from the netlists of signoff extract".to_string()
+    } else {
+        format!("crest char from the netlists in {}", options.extracted.display())
+    };
     for (corner, cells) in &outcome.libraries {
         let path = out.join(format!("{}.lib", ::char::liberty::library_name(corner)));
-        write(&path, &::char::liberty::write_library(corner, generator, cells))?;
+        write(&path, &::char::liberty::write_library(corner, &generator, cells))?;
         println!("wrote {}", path.display());
     }
     println!("{:<14} {:<18} {:>5} {:>12} {:>9}", "cell", "corner", "runs", "simulations", "cpu (s)");
@@ -221,7 +225,9 @@ fn verilog(args: &[String]) -> Result<(), String> {
     let out = option(args, &VERILOG_OPTIONS, "--out", "build/verilog")?;
     let library = ::char::liberty_reader::read(&lib)?;
     let source = lib.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
-    for name in cells::CELLS {
+    let mut names: Vec<String> = cells::CELLS.iter().map(|c| c.to_string()).collect();
+    names.extend(library.groups_of("cell").map(|c| c.name().to_string()).filter(|c| !cells::CELLS.contains(&c.as_str())));
+    for name in &names {
         let schematic_path = PathBuf::from(format!("cells/{name}/{name}.spice"));
         let schematic = std::fs::read_to_string(&schematic_path).map_err(|e| format!("{}: {e}", schematic_path.display()))?;
         let ports = views::cdl::subckt_ports(&schematic, name)?;

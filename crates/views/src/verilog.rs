@@ -2,6 +2,7 @@
 // verilog.rs  Verilog models with specify blocks from Liberty
 // ==============================================================================
 
+use std::collections::BTreeMap;
 use std::fmt::Write;
 
 use ::char::liberty_reader::{Group, Table};
@@ -70,6 +71,150 @@ fn ns(value: f64) -> String {
     format!("{value:.3}")
 }
 
+/// The value of a Liberty function for the given levels, with the operators that
+/// `expression` takes.
+pub fn evaluate(function: &str, levels: &BTreeMap<String, bool>) -> Result<bool, String> {
+    let tokens: Vec<char> = function.chars().filter(|c| !c.is_whitespace()).collect();
+    let mut at = 0;
+    let value = either(&tokens, &mut at, levels, function)?;
+    if at != tokens.len() {
+        return Err(format!("function '{function}': '{}' is left over", tokens[at..].iter().collect::<String>()));
+    }
+    Ok(value)
+}
+
+fn either(tokens: &[char], at: &mut usize, levels: &BTreeMap<String, bool>, function: &str) -> Result<bool, String> {
+    let mut value = differ(tokens, at, levels, function)?;
+    while matches!(tokens.get(*at), Some('|') | Some('+')) {
+        *at += 1;
+        value |= differ(tokens, at, levels, function)?;
+    }
+    Ok(value)
+}
+
+fn differ(tokens: &[char], at: &mut usize, levels: &BTreeMap<String, bool>, function: &str) -> Result<bool, String> {
+    let mut value = both(tokens, at, levels, function)?;
+    while tokens.get(*at) == Some(&'^') {
+        *at += 1;
+        value ^= both(tokens, at, levels, function)?;
+    }
+    Ok(value)
+}
+
+fn both(tokens: &[char], at: &mut usize, levels: &BTreeMap<String, bool>, function: &str) -> Result<bool, String> {
+    let mut value = operand(tokens, at, levels, function)?;
+    while matches!(tokens.get(*at), Some('&') | Some('*')) {
+        *at += 1;
+        value &= operand(tokens, at, levels, function)?;
+    }
+    Ok(value)
+}
+
+fn operand(tokens: &[char], at: &mut usize, levels: &BTreeMap<String, bool>, function: &str) -> Result<bool, String> {
+    match tokens.get(*at) {
+        Some('!') => {
+            *at += 1;
+            Ok(!operand(tokens, at, levels, function)?)
+        }
+        Some('(') => {
+            *at += 1;
+            let value = either(tokens, at, levels, function)?;
+            if tokens.get(*at) != Some(&')') {
+                return Err(format!("function '{function}': a bracket is not closed"));
+            }
+            *at += 1;
+            Ok(value)
+        }
+        Some('0') | Some('1') => {
+            *at += 1;
+            Ok(tokens[*at - 1] == '1')
+        }
+        Some(c) if c.is_ascii_alphabetic() || *c == '_' => {
+            let start = *at;
+            while tokens.get(*at).is_some_and(|c| c.is_ascii_alphanumeric() || *c == '_') {
+                *at += 1;
+            }
+            let name: String = tokens[start..*at].iter().collect();
+            levels.get(&name).copied().ok_or_else(|| format!("function '{function}': {name} is not a pin"))
+        }
+        _ => Err(format!("function '{function}' ends or breaks off where an operand should be")),
+    }
+}
+
+/// Pin names of a function, in order of first use.
+fn names(function: &str) -> Vec<String> {
+    let mut found: Vec<String> = Vec::new();
+    let mut word = String::new();
+    for c in function.chars().chain([' ']) {
+        if c.is_ascii_alphanumeric() || c == '_' {
+            word.push(c);
+        } else {
+            if !word.is_empty() && !word.chars().all(|c| c.is_ascii_digit()) && !found.contains(&word) {
+                found.push(word.clone());
+            }
+            word.clear();
+        }
+    }
+    found
+}
+
+/// A level-sensitive UDP for a latch group: the node takes data_in while enable holds.
+fn latch_primitive(name: &str, latch: &Group, pins: &[String]) -> Result<(String, Vec<String>), String> {
+    let node = latch.args.first().ok_or("latch without a node")?.trim().to_string();
+    let data = latch.simple("data_in").ok_or("latch without data_in")?;
+    let enable = latch.simple("enable").ok_or("latch without enable")?;
+    if !pins.iter().any(|p| p == data) {
+        return Err(format!("latch of {node}: data_in '{data}' must be one input pin"));
+    }
+    let controls = names(enable);
+    if controls.is_empty() || controls.iter().any(|c| c == data || !pins.contains(c)) {
+        return Err(format!("latch of {node}: enable '{enable}' must name input pins other than {data}"));
+    }
+    let mut inputs = vec![data.to_string()];
+    inputs.extend(controls.iter().cloned());
+
+    let mut out = String::new();
+    writeln!(out, "primitive {name} ({node}, {});", inputs.join(", ")).unwrap();
+    writeln!(out, "    output {node};\n    reg    {node};\n    input  {};", inputs.join(", ")).unwrap();
+    writeln!(out, "\n    initial {node} = 1'b0;\n\n    table").unwrap();
+    writeln!(out, "    // {} : {node} : next", inputs.join("  ")).unwrap();
+    for combination in 0..1u32 << controls.len() {
+        let levels: BTreeMap<String, bool> = controls.iter().enumerate().map(|(i, c)| (c.clone(), combination >> (controls.len() - 1 - i) & 1 == 1)).collect();
+        let given: Vec<&str> = controls.iter().map(|c| if levels[c] { "1" } else { "0" }).collect();
+        if evaluate(enable, &levels)? {
+            for level in ["0", "1"] {
+                writeln!(out, "        {level}  {} : ? : {level};", given.join("  ")).unwrap();
+            }
+        } else {
+            writeln!(out, "        ?  {} : ? : -;", given.join("  ")).unwrap();
+        }
+    }
+    writeln!(out, "    endtable\nendprimitive").unwrap();
+    Ok((out, inputs))
+}
+
+/// A setup or hold table's value at the specify slew on both pins, rounded inwards so
+/// that it stays within the table's range.
+fn check_value(timing: &Group, table: &str) -> Result<String, String> {
+    let group = timing.groups.iter().find(|g| g.kind == table)
+        .ok_or_else(|| format!("timing from {}: no {table}", timing.simple("related_pin").unwrap_or("?")))?;
+    let table = Table::from_group(group)?;
+    let value = table.at(CHECK_SLEW_NS, CHECK_SLEW_NS)?;
+    let all = table.values.iter().flatten();
+    let (least, most) = all.fold((f64::INFINITY, f64::NEG_INFINITY), |(l, m), v| (l.min(*v), m.max(*v)));
+    let rounded: f64 = ns(value).parse().unwrap();
+    Ok(if rounded < least {
+        format!("{:.3}", (least * 1000.0).ceil() / 1000.0)
+    } else if rounded > most {
+        format!("{:.3}", (most * 1000.0).floor() / 1000.0)
+    } else {
+        ns(value)
+    })
+}
+
+/// Setup and hold are read from their tables at this slew of both pins, in ns.
+pub const CHECK_SLEW_NS: f64 = 0.0966;
+
 /// A sequential UDP for a statetable of one node, Liberty's L, H, N and - in Verilog's terms.
 fn primitive(name: &str, table: &Group) -> Result<String, String> {
     let inputs: Vec<&str> = table.args.first().ok_or("statetable without inputs")?.split_whitespace().collect();
@@ -118,13 +263,19 @@ pub fn model(library: &Group, cell: &str, ports: &[String], source: &str) -> Res
     writeln!(out, "// ==============================================================================").unwrap();
     writeln!(out, "// Generated by crest verilog from {source}; do not edit.").unwrap();
     writeln!(out, "// Specify delays are its tables at an input slew of 0.0966 ns and a load").unwrap();
-    writeln!(out, "// of 0.0234 pF per unit of drive.\n").unwrap();
+    writeln!(out, "// of 0.0234 pF per unit of drive.").unwrap();
+    if group.groups_of("pin").flat_map(|p| p.groups_of("timing")).any(|t| t.simple("timing_type").is_some_and(|k| k.starts_with("setup") || k.starts_with("hold"))) {
+        writeln!(out, "// Setup and hold are read from their tables at {CHECK_SLEW_NS} ns on both pins.").unwrap();
+    }
+    writeln!(out).unwrap();
     writeln!(out, "`timescale 1ns / 1ps\n").unwrap();
     writeln!(out, "module {cell} ({});", ports.join(", ")).unwrap();
 
     let mut body = String::new();
     let mut paths = String::new();
+    let mut checks = String::new();
     let mut primitives = String::new();
+    let latch = group.groups_of("latch").next();
     for port in &ports {
         let pin = group.group("pin", port)?;
         let direction = pin.simple("direction").ok_or_else(|| format!("{cell}: pin {port} has no direction"))?;
@@ -139,7 +290,16 @@ pub fn model(library: &Group, cell: &str, ports: &[String], source: &str) -> Res
 
         // function
         let inputs: Vec<String> = ports.iter().filter(|p| *p != port).cloned().collect();
-        if let Some(node) = pin.simple("state_function") {
+        let follows_latch = |function: &str| latch.and_then(|l| l.args.first()).is_some_and(|node| node.trim() == function);
+        if let Some(function) = pin.simple("function").filter(|f| follows_latch(f)) {
+            let udp = format!("{cell}_latch");
+            let (text, order) = latch_primitive(&udp, latch.unwrap(), &inputs)?;
+            writeln!(body, "    {udp} state ({port}, {});", order.join(", ")).unwrap();
+            if pin.simple("three_state").is_some() {
+                return Err(format!("{cell}: {port} follows {function} and is three-state, which the writer does not model"));
+            }
+            primitives.push_str(&text);
+        } else if let Some(node) = pin.simple("state_function") {
             let table = group.groups_of("statetable").next().ok_or_else(|| format!("{cell}: {port} has a state_function but no statetable"))?;
             let udp = format!("{cell}_state");
             if table.args.get(1).map(|n| n.trim()) != Some(node) {
@@ -174,10 +334,63 @@ pub fn model(library: &Group, cell: &str, ports: &[String], source: &str) -> Res
                     writeln!(paths, "        ({related} => {port}) = ({});", six.join(", ")).unwrap();
                 }
                 "three_state_disable" => {}
+                "rising_edge" => {
+                    let data = latch.and_then(|l| l.simple("data_in")).ok_or_else(|| format!("{cell}: a rising_edge arc from {related} needs a latch's data_in"))?;
+                    let condition = match timing.simple("when") {
+                        Some(when) => format!("if ({}) ", expression(when, &inputs)?),
+                        None => String::new(),
+                    };
+                    let (rise, fall) = (delay(timing, "cell_rise")?, delay(timing, "cell_fall")?);
+                    writeln!(paths, "        {condition}(posedge {related} => ({port} : {data})) = ({}, {});", ns(rise), ns(fall)).unwrap();
+                }
                 other => return Err(format!("{cell}: timing type {other} from {related} is not modelled")),
             }
         }
     }
+
+    // setup and hold
+    for port in &ports {
+        let pin = group.group("pin", port)?;
+        let mut setups: Vec<&Group> = Vec::new();
+        let mut holds: Vec<&Group> = Vec::new();
+        for timing in pin.groups_of("timing") {
+            match timing.simple("timing_type").unwrap_or("combinational") {
+                "setup_rising" | "setup_falling" => setups.push(timing),
+                "hold_rising" | "hold_falling" => holds.push(timing),
+                _ => {}
+            }
+        }
+        let others: Vec<String> = ports.iter().filter(|p| *p != port).cloned().collect();
+        for setup in &setups {
+            let related = setup.simple("related_pin").ok_or_else(|| format!("{cell}: a setup of {port} has no related_pin"))?;
+            let kind = setup.simple("timing_type").unwrap();
+            let edge_name = kind.trim_start_matches("setup_");
+            let edge = if edge_name == "rising" { "posedge" } else { "negedge" };
+            let when = setup.simple("when");
+            let hold = holds
+                .iter()
+                .position(|h| h.simple("related_pin") == Some(related) && h.simple("when") == when && h.simple("timing_type").unwrap().ends_with(edge_name))
+                .map(|i| holds.remove(i))
+                .ok_or_else(|| format!("{cell}: the setup of {port} against {related} has no hold to pair with"))?;
+            let condition = match when {
+                Some(when) => format!(" &&& {}", expression(when, &others)?),
+                None => String::new(),
+            };
+            for (data_edge, table) in [("posedge", "rise_constraint"), ("negedge", "fall_constraint")] {
+                writeln!(
+                    checks,
+                    "        $setuphold ({edge} {related}{condition}, {data_edge} {port}, {}, {});",
+                    check_value(setup, table)?,
+                    check_value(hold, table)?
+                )
+                .unwrap();
+            }
+        }
+        if let Some(hold) = holds.first() {
+            return Err(format!("{cell}: the hold of {port} against {} has no setup to pair with", hold.simple("related_pin").unwrap_or("?")));
+        }
+    }
+    paths.push_str(&checks);
     writeln!(out).unwrap();
     out.push_str(&body);
     if !paths.is_empty() {
@@ -265,6 +478,93 @@ mod tests {
         assert!(verilog.contains("(A => Y) = (0.050, 0.070);"), "{verilog}");
         let garbled = text.replace("H L : - : N", "H L : N");
         assert!(model(&parse(&garbled).unwrap(), "ce", &pins(&["A", "B", "Y"]), "test.lib").is_err());
+    }
+
+    #[test]
+    fn functions_evaluate() {
+        let levels = |a: bool, b: bool| BTreeMap::from([("A".to_string(), a), ("B".to_string(), b)]);
+        assert!(evaluate("A&B", &levels(true, true)).unwrap());
+        assert!(!evaluate("A&B", &levels(true, false)).unwrap());
+        assert!(!evaluate("A&B", &levels(false, true)).unwrap());
+        assert!(evaluate("!A|B", &levels(false, false)).unwrap());
+        assert!(evaluate("A ^ B", &levels(false, true)).unwrap());
+        assert!(!evaluate("(A+B)*!1", &levels(true, true)).unwrap());
+        assert!(evaluate("A&C", &levels(true, true)).is_err());
+        assert!(evaluate("(A&B", &levels(true, true)).is_err());
+        assert!(evaluate("A&", &levels(true, true)).is_err());
+        assert!(evaluate("A B", &levels(true, true)).is_err());
+    }
+
+    fn check(rows: [[f64; 2]; 2]) -> String {
+        format!(
+            "index_1 (\"0.0186, 0.51636\"); index_2 (\"0.0186, 0.51636\"); values (\"{}, {}\", \"{}, {}\");",
+            rows[0][0], rows[0][1], rows[1][0], rows[1][1]
+        )
+    }
+
+    fn latch(hold: &str) -> String {
+        format!(
+            "library (x) {{ cell (lat) {{ pin (Q) {{ direction : output; function : \"IQ\";
+               timing () {{ related_pin : \"D\"; cell_rise (t) {{ {} }} cell_fall (t) {{ {} }} }}
+               timing () {{ related_pin : \"G1\"; timing_type : rising_edge; when : \"G2\"; cell_rise (t) {{ {} }} cell_fall (t) {{ {} }} }} }}
+               pin (D) {{ direction : input;
+               timing () {{ related_pin : \"G1\"; timing_type : setup_falling; when : \"G2\"; rise_constraint (c) {{ {} }} fall_constraint (c) {{ {} }} }}
+               timing () {{ related_pin : \"G1\"; timing_type : {hold}; when : \"G2\"; rise_constraint (c) {{ {} }} fall_constraint (c) {{ {} }} }} }}
+               pin (G1) {{ direction : input; clock : true; }} pin (G2) {{ direction : input; clock : true; }}
+               latch (IQ,IQN) {{ data_in : \"D\"; enable : \"G1&G2\"; }} }} }}",
+            table([[0.0, 0.0], [0.0, 0.2]]),
+            table([[0.0, 0.0], [0.0, 0.21]]),
+            table([[0.0, 0.0], [0.0, 0.3]]),
+            table([[0.0, 0.0], [0.0, 0.31]]),
+            check([[0.03, 0.05], [0.07, 0.09]]),
+            check([[0.04, 0.04], [0.04, 0.04]]),
+            check([[-0.02, -0.02], [-0.02, -0.02]]),
+            check([[0.0104, 0.0104], [0.0104, 0.0104]]),
+        )
+    }
+
+    #[test]
+    fn a_latch_gets_a_primitive_and_its_checks() {
+        let text = model(&parse(&latch("hold_falling")).unwrap(), "lat", &pins(&["D", "G1", "G2", "Q"]), "test.lib").unwrap();
+        assert!(text.contains("lat_latch state (Q, D, G1, G2);"), "{text}");
+        for row in ["?  0  0 : ? : -;", "?  0  1 : ? : -;", "?  1  0 : ? : -;", "0  1  1 : ? : 0;", "1  1  1 : ? : 1;"] {
+            assert!(text.contains(row), "{row} in {text}");
+        }
+        assert!(text.contains("(D => Q) = (0.200, 0.210);"), "{text}");
+        assert!(text.contains("if (G2) (posedge G1 => (Q : D)) = (0.300, 0.310);"), "{text}");
+        // setup interpolated at 0.0966 ns on both pins, then a flat hold
+        let setup = 0.03 + (0.0966 - 0.0186) / (0.51636 - 0.0186) * 0.06;
+        assert!(text.contains(&format!("$setuphold (negedge G1 &&& G2, posedge D, {setup:.3}, -0.020);")), "{text}");
+        // 0.0104 rounds to 0.010, below the table, so it is rounded inwards
+        assert!(text.contains("$setuphold (negedge G1 &&& G2, negedge D, 0.040, 0.011);"), "{text}");
+        assert!(text.contains("// Setup and hold are read from their tables at 0.0966 ns on both pins."));
+    }
+
+    #[test]
+    fn check_values_are_rounded_into_their_table() {
+        let timing = |rows: [[f64; 2]; 2]| {
+            let text = format!("library (x) {{ cell (c) {{ pin (D) {{ timing () {{ related_pin : \"G\"; rise_constraint (c) {{ {} }} }} }} }} }}", check(rows));
+            parse(&text).unwrap().group("cell", "c").unwrap().group("pin", "D").unwrap().groups[0].clone()
+        };
+        // 0.0104 would round below the table and 0.0106 above it
+        assert_eq!(check_value(&timing([[0.0104; 2]; 2]), "rise_constraint").unwrap(), "0.011");
+        assert_eq!(check_value(&timing([[0.0106; 2]; 2]), "rise_constraint").unwrap(), "0.010");
+        // a table that rises along either axis gives the same value at equal slews
+        let down = check_value(&timing([[0.1, 0.3], [0.1, 0.3]]), "rise_constraint").unwrap();
+        let across = check_value(&timing([[0.1, 0.1], [0.3, 0.3]]), "rise_constraint").unwrap();
+        assert_eq!(down, across);
+        assert_eq!(down, format!("{:.3}", 0.1 + 0.2 * (0.0966 - 0.0186) / (0.51636 - 0.0186)));
+        assert!(check_value(&timing([[0.1; 2]; 2]), "fall_constraint").is_err());
+    }
+
+    #[test]
+    fn unpaired_checks_fail() {
+        let text = latch("hold_rising");
+        assert!(model(&parse(&text).unwrap(), "lat", &pins(&["D", "G1", "G2", "Q"]), "test.lib").unwrap_err().contains("no hold"));
+        let no_data = latch("hold_falling").replace("data_in : \"D\";", "");
+        assert!(model(&parse(&no_data).unwrap(), "lat", &pins(&["D", "G1", "G2", "Q"]), "test.lib").is_err());
+        let bad_enable = latch("hold_falling").replace("G1&G2\"", "G1&D\"");
+        assert!(model(&parse(&bad_enable).unwrap(), "lat", &pins(&["D", "G1", "G2", "Q"]), "test.lib").is_err());
     }
 
     #[test]
