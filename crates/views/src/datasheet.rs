@@ -39,6 +39,8 @@ pub struct Pairing {
     pub related: &'static str,
     pub output: &'static str,
     pub timing_type: &'static str,
+    /// The `when` of the crest arc, if it has one.
+    pub condition: &'static str,
     pub kit_related: &'static str,
     pub kit_output: &'static str,
     pub kit_timing_type: &'static str,
@@ -47,22 +49,54 @@ pub struct Pairing {
 }
 
 // A disable books no energy, so it has none to compare.
-pub const PAIRINGS: [Pairing; 4] = [
-    Pairing { cell: "crt_ce2_x1", name: "A_Y",          related: "A",  output: "Y", timing_type: "combinational",
+pub const PAIRINGS: [Pairing; 7] = [
+    Pairing { cell: "crt_ce2_x1",  name: "A_Y",          related: "A",     output: "Y", timing_type: "combinational",       condition: "",
               kit_related: "D",    kit_output: "Q", kit_timing_type: "combinational",       kit_condition: "latch transparent", energy: true },
-    Pairing { cell: "crt_rdz_x2", name: "A_Z",          related: "A",  output: "Z", timing_type: "combinational",
+    Pairing { cell: "crt_rdz_x2",  name: "A_Z",          related: "A",     output: "Z", timing_type: "combinational",       condition: "",
               kit_related: "A",    kit_output: "Z", kit_timing_type: "combinational",       kit_condition: "",                  energy: true },
-    Pairing { cell: "crt_rdz_x2", name: "OE_Z_enable",  related: "OE", output: "Z", timing_type: "three_state_enable",
+    Pairing { cell: "crt_rdz_x2",  name: "OE_Z_enable",  related: "OE",    output: "Z", timing_type: "three_state_enable",  condition: "",
               kit_related: "TE_B", kit_output: "Z", kit_timing_type: "three_state_enable",  kit_condition: "",                  energy: true },
-    Pairing { cell: "crt_rdz_x2", name: "OE_Z_disable", related: "OE", output: "Z", timing_type: "three_state_disable",
+    Pairing { cell: "crt_rdz_x2",  name: "OE_Z_disable", related: "OE",    output: "Z", timing_type: "three_state_disable", condition: "",
               kit_related: "TE_B", kit_output: "Z", kit_timing_type: "three_state_disable", kit_condition: "",                  energy: false },
+    Pairing { cell: "crt_tnul_x1", name: "D_Q",          related: "D",     output: "Q", timing_type: "combinational",       condition: "",
+              kit_related: "D",    kit_output: "Q", kit_timing_type: "combinational",       kit_condition: "",                  energy: true },
+    Pairing { cell: "crt_tnul_x1", name: "GATE1_Q",      related: "GATE1", output: "Q", timing_type: "rising_edge",         condition: "GATE2",
+              kit_related: "GATE", kit_output: "Q", kit_timing_type: "rising_edge",         kit_condition: "",                  energy: true },
+    Pairing { cell: "crt_tnul_x1", name: "GATE2_Q",      related: "GATE2", output: "Q", timing_type: "rising_edge",         condition: "GATE1",
+              kit_related: "GATE", kit_output: "Q", kit_timing_type: "rising_edge",         kit_condition: "",                  energy: true },
 ];
 
-const SUMMARIES: [(&str, &str); 2] = [
+/// One setup or hold check of a crest cell and the check of its kit cell that it is
+/// reported beside, of the same timing type.
+pub struct CheckPairing {
+    pub cell: &'static str,
+    pub name: &'static str,
+    pub pin: &'static str,
+    pub related: &'static str,
+    pub timing_type: &'static str,
+    pub condition: &'static str,
+    pub kit_pin: &'static str,
+    pub kit_related: &'static str,
+}
+
+pub const CHECK_PAIRINGS: [CheckPairing; 4] = [
+    CheckPairing { cell: "crt_tnul_x1", name: "D_GATE1_setup", pin: "D", related: "GATE1", timing_type: "setup_falling", condition: "GATE2", kit_pin: "D", kit_related: "GATE" },
+    CheckPairing { cell: "crt_tnul_x1", name: "D_GATE2_setup", pin: "D", related: "GATE2", timing_type: "setup_falling", condition: "GATE1", kit_pin: "D", kit_related: "GATE" },
+    CheckPairing { cell: "crt_tnul_x1", name: "D_GATE1_hold",  pin: "D", related: "GATE1", timing_type: "hold_falling",  condition: "GATE2", kit_pin: "D", kit_related: "GATE" },
+    CheckPairing { cell: "crt_tnul_x1", name: "D_GATE2_hold",  pin: "D", related: "GATE2", timing_type: "hold_falling",  condition: "GATE1", kit_pin: "D", kit_related: "GATE" },
+];
+
+/// The latch has four times the transistors of the kit latch, so its area is also
+/// given per transistor.
+const PER_TRANSISTOR: [&str; 1] = ["crt_tnul_x1"];
+
+const SUMMARIES: [(&str, &str); 3] = [
     ("crt_ce2_x1", "is a two-input C-element of drive strength 1. Its output Y rises once A and B are both high, \
                     falls once both are low, and keeps its level while they differ."),
     ("crt_rdz_x2", "is a non-inverting three-state driver of drive strength 2. Its output Z follows A while OE is high \
                     and is released while OE is low."),
+    ("crt_tnul_x1", "is a latch of drive strength 1 that recovers from an upset of up to three of its nodes. \
+                     Its output Q follows D while GATE1 and GATE2 are both high, and keeps its level once either gate falls."),
 ];
 
 #[derive(Clone, Copy, PartialEq)]
@@ -86,6 +120,17 @@ const QUANTITIES: [Quantity; 6] = [
     Quantity { name: "fall_transition", title: "Fall transition", group: "fall_transition", unit: "ns", source: Source::Timing },
     Quantity { name: "rise_energy",     title: "Rise energy",     group: "rise_power",      unit: "pj", source: Source::Power },
     Quantity { name: "fall_energy",     title: "Fall energy",     group: "fall_power",      unit: "pj", source: Source::Power },
+];
+
+struct Constraint {
+    name: &'static str,
+    title: &'static str,
+    group: &'static str,
+}
+
+const CONSTRAINTS: [Constraint; 2] = [
+    Constraint { name: "rise", title: "rising",  group: "rise_constraint" },
+    Constraint { name: "fall", title: "falling", group: "fall_constraint" },
 ];
 
 fn unit_title(unit: &str) -> &str {
@@ -173,12 +218,27 @@ fn own_capacitance(pin: &Group, table: &Table) -> f64 {
     }
 }
 
+/// The timing group of an arc, which must carry exactly the given `when` if one is given.
+fn timing<'a>(pin: &'a Group, related: &str, timing_type: &str, condition: &str) -> Result<&'a Group, String> {
+    if condition.is_empty() {
+        return pin.timing(related, timing_type);
+    }
+    pin.groups_of("timing")
+        .find(|t| {
+            t.simple("related_pin") == Some(related)
+                && t.simple("timing_type").unwrap_or("combinational") == timing_type
+                && t.simple("when") == Some(condition)
+        })
+        .ok_or_else(|| format!("pin {}: no {timing_type} timing from {related} when {condition}", pin.name()))
+}
+
 /// One table value of an arc at the reported point, and the load index it was read at.
-fn arc_value(library: &Library, cell_name: &str, output: &str, related: &str, timing_type: &str, quantity: &Quantity, load: f64) -> Result<(f64, f64), String> {
+#[allow(clippy::too_many_arguments)]
+fn arc_value(library: &Library, cell_name: &str, output: &str, related: &str, timing_type: &str, condition: &str, quantity: &Quantity, load: f64) -> Result<(f64, f64), String> {
     let context = |e: String| format!("{}: cell {cell_name}: {e}", library.path.display());
     let pin = cell(library, cell_name)?.group("pin", output).map_err(context)?;
     let holder = match quantity.source {
-        Source::Timing => pin.timing(related, timing_type),
+        Source::Timing => timing(pin, related, timing_type, condition),
         Source::Power => internal_power(pin, related),
     }
     .map_err(context)?;
@@ -189,6 +249,97 @@ fn arc_value(library: &Library, cell_name: &str, output: &str, related: &str, ti
     let value = table.at(SLEW_NS, index)
         .map_err(|e| context(format!("pin {output}: {} from {related} at {SLEW_NS} ns, {index} pF: {e}", quantity.group)))?;
     Ok((value, index))
+}
+
+/// Grid points on either side of a slew that is not itself a grid point.
+fn bracket(axis: &[f64], slew: f64) -> Option<(f64, f64)> {
+    if axis.iter().any(|a| (a - slew).abs() < 1e-9) {
+        return None;
+    }
+    axis.windows(2).find(|w| w[0] < slew && slew < w[1]).map(|w| (w[0], w[1]))
+}
+
+/// One constraint value of a check, at the reported slew on both the pin and the
+/// related pin, with the grid points around that slew where it falls between them.
+fn check_value(library: &Library, cell_name: &str, pin: &str, related: &str, timing_type: &str, condition: &str, name: &str) -> Result<(f64, Vec<(f64, f64)>), String> {
+    let context = |e: String| format!("{}: cell {cell_name}: {e}", library.path.display());
+    let pin_group = cell(library, cell_name)?.group("pin", pin).map_err(context)?;
+    let holder = timing(pin_group, related, timing_type, condition).map_err(context)?;
+    let group = holder.groups_of(name).next()
+        .ok_or_else(|| context(format!("pin {pin}: no {name} in its {timing_type} check from {related}")))?;
+    let table = Table::from_group(group).map_err(context)?;
+    let value = table.at(SLEW_NS, SLEW_NS)
+        .map_err(|e| context(format!("pin {pin}: {name} from {related} at {SLEW_NS} ns: {e}")))?;
+    let brackets = [bracket(&table.index_1, SLEW_NS), bracket(&table.index_2, SLEW_NS)].into_iter().flatten().collect();
+    Ok((value, brackets))
+}
+
+// ------------------------------------------------------------------------------
+// Transistors
+// ------------------------------------------------------------------------------
+
+/// Where the transistors of both cells are counted: the schematics under `cells` and
+/// the kit's SPICE netlist.
+pub struct Netlists {
+    pub cells: PathBuf,
+    pub kit: PathBuf,
+}
+
+impl Netlists {
+    /// cells/ of the working directory, and the kit's spice/ folder beside its lib/.
+    pub fn standard(libraries: &[CornerLibraries]) -> Netlists {
+        let kit = libraries.first().and_then(|l| l.kit.path.parent()).and_then(Path::parent).unwrap_or(Path::new(""));
+        Netlists { cells: PathBuf::from("cells"), kit: kit.join("spice/sg13g2_stdcell.spice") }
+    }
+
+    pub fn schematic(&self, cell_name: &str) -> PathBuf {
+        self.cells.join(cell_name).join(format!("{cell_name}.spice"))
+    }
+}
+
+/// MOS transistors of one .subckt, each counted m times. Any other subcircuit call
+/// fails, because its transistors would go uncounted.
+pub fn count_transistors(path: &Path, cell_name: &str) -> Result<usize, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let fail = |e: String| format!("{}: {e}", path.display());
+    let mut inside = false;
+    let mut found = false;
+    let mut count = 0;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(card) = words.first().map(|w| w.to_ascii_lowercase()) else { continue };
+        if card == ".subckt" {
+            inside = words.get(1) == Some(&cell_name);
+            found |= inside;
+            continue;
+        }
+        if !inside || card.starts_with('*') {
+            continue;
+        }
+        if card == ".ends" {
+            inside = false;
+        } else if card.starts_with('+') {
+            return Err(fail(format!("{cell_name}: continuation lines are not read: '{}'", line.trim())));
+        } else if card.starts_with('x') || card.starts_with('m') {
+            let model = words.get(5).copied().unwrap_or("");
+            if !(model.starts_with("sg13_") && model.ends_with("mos")) {
+                return Err(fail(format!("{cell_name}: {} is no transistor of the kit ('{}')", words[0], line.trim())));
+            }
+            let multiplier = match words[6..].iter().find_map(|w| w.to_ascii_lowercase().strip_prefix("m=").map(str::to_string)) {
+                Some(text) => text.parse::<usize>().ok().filter(|m| *m > 0)
+                    .ok_or_else(|| fail(format!("{cell_name}: {} has the multiplier m={text}", words[0])))?,
+                None => 1,
+            };
+            count += multiplier;
+        }
+    }
+    if !found {
+        return Err(fail(format!("no .subckt {cell_name}")));
+    }
+    if count == 0 {
+        return Err(fail(format!("{cell_name} has no transistors")));
+    }
+    Ok(count)
 }
 
 // ------------------------------------------------------------------------------
@@ -218,10 +369,32 @@ pub struct ArcFigures {
     pub kit_loads: Vec<(&'static str, f64)>,
 }
 
+/// A setup or hold time beside the kit's, compared by difference because either can
+/// be near zero or negative.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Difference {
+    pub ours: f64,
+    pub kit: f64,
+    pub difference: f64,
+}
+
+pub struct CheckFigures {
+    pub pairing: &'static CheckPairing,
+    pub values: Vec<(&'static str, Difference)>,
+}
+
 pub struct CornerFigures {
     pub corner: &'static Corner,
     pub arcs: Vec<ArcFigures>,
+    pub checks: Vec<CheckFigures>,
     pub leakage: Comparison,
+}
+
+pub struct Density {
+    pub transistors: Comparison,
+    pub area_per_transistor: Comparison,
+    pub schematic: PathBuf,
+    pub kit_netlist: PathBuf,
 }
 
 pub struct Pin {
@@ -237,16 +410,27 @@ pub struct Figures {
     pub kit_cell: String,
     pub load_pf: f64,
     pub area: Comparison,
+    pub density: Option<Density>,
     pub function: FunctionTable,
     pub pins: Vec<Pin>,
     pub corners: Vec<CornerFigures>,
+    /// Grid points around the reported slew in the check tables that lack it.
+    pub check_brackets: Vec<(f64, f64)>,
 }
 
 pub fn pairings(cell_name: &str) -> Vec<&'static Pairing> {
     PAIRINGS.iter().filter(|p| p.cell == cell_name).collect()
 }
 
+pub fn check_pairings(cell_name: &str) -> Vec<&'static CheckPairing> {
+    CHECK_PAIRINGS.iter().filter(|p| p.cell == cell_name).collect()
+}
+
 pub fn figures(cell_name: &str, libraries: &[CornerLibraries]) -> Result<Figures, String> {
+    figures_from(cell_name, libraries, &Netlists::standard(libraries))
+}
+
+pub fn figures_from(cell_name: &str, libraries: &[CornerLibraries], netlists: &Netlists) -> Result<Figures, String> {
     let model = ::char::model::model(cell_name)?;
     let kit_cell = model.kit_reference.to_string();
     let arcs = pairings(cell_name);
@@ -262,6 +446,21 @@ pub fn figures(cell_name: &str, libraries: &[CornerLibraries]) -> Result<Figures
         "area",
     )?;
     let function = function_table(cell(&first.ours, cell_name)?).map_err(|e| format!("{}: {e}", first.ours.path.display()))?;
+
+    // transistors
+    let density = if PER_TRANSISTOR.contains(&cell_name) {
+        let schematic = netlists.schematic(cell_name);
+        let ours = count_transistors(&schematic, cell_name)? as f64;
+        let kit = count_transistors(&netlists.kit, &kit_cell)? as f64;
+        Some(Density {
+            transistors: Comparison::new(ours, kit, "transistors")?,
+            area_per_transistor: Comparison::new(area.ours / ours, area.kit / kit, "area per transistor")?,
+            schematic,
+            kit_netlist: netlists.kit.clone(),
+        })
+    } else {
+        None
+    };
 
     // pins
     let mut pins: Vec<Pin> = Vec::new();
@@ -282,8 +481,9 @@ pub fn figures(cell_name: &str, libraries: &[CornerLibraries]) -> Result<Figures
     }
     pins.sort_by_key(|p| (p.direction != "input", p.name.clone()));
 
-    // arcs and leakage
+    // arcs, checks and leakage
     let mut corners = Vec::new();
+    let mut check_brackets = Vec::new();
     for corner in libraries {
         let key = corner.corner.key;
         let mut arc_figures = Vec::new();
@@ -291,8 +491,8 @@ pub fn figures(cell_name: &str, libraries: &[CornerLibraries]) -> Result<Figures
             let mut values = Vec::new();
             let mut kit_loads = Vec::new();
             for quantity in QUANTITIES.iter().filter(|q| q.source == Source::Timing || pairing.energy) {
-                let (ours, _) = arc_value(&corner.ours, cell_name, pairing.output, pairing.related, pairing.timing_type, quantity, load)?;
-                let (kit, index) = arc_value(&corner.kit, &kit_cell, pairing.kit_output, pairing.kit_related, pairing.kit_timing_type, quantity, load)?;
+                let (ours, _) = arc_value(&corner.ours, cell_name, pairing.output, pairing.related, pairing.timing_type, pairing.condition, quantity, load)?;
+                let (kit, index) = arc_value(&corner.kit, &kit_cell, pairing.kit_output, pairing.kit_related, pairing.kit_timing_type, "", quantity, load)?;
                 if (index - load).abs() > 1e-9 {
                     kit_loads.push((quantity.group, index));
                 }
@@ -301,14 +501,29 @@ pub fn figures(cell_name: &str, libraries: &[CornerLibraries]) -> Result<Figures
             }
             arc_figures.push(ArcFigures { pairing, values, kit_loads });
         }
+        let mut checks = Vec::new();
+        for pairing in check_pairings(cell_name) {
+            let mut values = Vec::new();
+            for constraint in &CONSTRAINTS {
+                let (ours, ours_brackets) = check_value(&corner.ours, cell_name, pairing.pin, pairing.related, pairing.timing_type, pairing.condition, constraint.group)?;
+                let (kit, kit_brackets) = check_value(&corner.kit, &kit_cell, pairing.kit_pin, pairing.kit_related, pairing.timing_type, "", constraint.group)?;
+                for found in ours_brackets.into_iter().chain(kit_brackets) {
+                    if !check_brackets.contains(&found) {
+                        check_brackets.push(found);
+                    }
+                }
+                values.push((constraint.name, Difference { ours, kit, difference: ours - kit }));
+            }
+            checks.push(CheckFigures { pairing, values });
+        }
         let leakage = |library: &Library, name: &str| -> Result<f64, String> {
             cell(library, name)?.number("cell_leakage_power").map_err(|e| format!("{}: {e}", library.path.display()))
         };
         let leakage = Comparison::new(leakage(&corner.ours, cell_name)?, leakage(&corner.kit, &kit_cell)?, "leakage")?;
-        corners.push(CornerFigures { corner: corner.corner, arcs: arc_figures, leakage });
+        corners.push(CornerFigures { corner: corner.corner, arcs: arc_figures, checks, leakage });
     }
 
-    Ok(Figures { cell: cell_name.to_string(), kit_cell, load_pf: load, area, function, pins, corners })
+    Ok(Figures { cell: cell_name.to_string(), kit_cell, load_pf: load, area, density, function, pins, corners, check_brackets })
 }
 
 // ------------------------------------------------------------------------------
@@ -494,6 +709,35 @@ pub fn function_table(cell: &Group) -> Result<FunctionTable, String> {
     }
 
     let inputs: Vec<String> = cell.groups_of("pin").filter(|p| p.simple("direction") == Some("input")).map(|p| p.name().to_string()).collect();
+
+    if let Some(latch) = cell.groups_of("latch").next() {
+        let fail = |e: String| format!("cell {}: latch: {e}", cell.name());
+        let parse = |name: &str| -> Result<Expression, String> {
+            ExpressionParser::parse(latch.simple(name).ok_or_else(|| fail(format!("no {name}")))?).map_err(fail)
+        };
+        let (enable, data) = (parse("enable")?, parse("data_in")?);
+        let mut inverted = Vec::new();
+        for pin in &outputs {
+            let function = pin.simple("function").unwrap_or("");
+            match latch.args.iter().position(|a| a == function) {
+                Some(position @ (0 | 1)) => inverted.push(position == 1),
+                _ => return Err(fail(format!("pin {} is '{function}', not a node of the latch ({})", pin.name(), latch.args.join(",")))),
+            }
+        }
+        let mut rows = Vec::new();
+        for vector in 0..(1usize << inputs.len()) {
+            let levels: Vec<(String, bool)> = inputs.iter().enumerate().map(|(i, n)| (n.clone(), vector >> (inputs.len() - 1 - i) & 1 == 1)).collect();
+            let mut line: Vec<String> = levels.iter().map(|(_, l)| level_word(*l)).collect();
+            let open = enable.value(&levels).map_err(fail)?;
+            let level = data.value(&levels).map_err(fail)?;
+            for inverted in &inverted {
+                line.push(if open { level_word(level != *inverted) } else { "no change".to_string() });
+            }
+            rows.push(line);
+        }
+        return Ok(FunctionTable { inputs, outputs: output_names, rows });
+    }
+
     let mut functions = Vec::new();
     for pin in &outputs {
         let parse = |name: &str| pin.simple(name).map(ExpressionParser::parse).transpose();
@@ -573,6 +817,10 @@ pub fn figures_text(figures: &Figures, provenance: &Provenance) -> String {
     writeln!(out, "{:<width$} = {}", "slew_ns", figure(SLEW_NS)).unwrap();
     writeln!(out, "{:<width$} = {}", "load_pf", figure(figures.load_pf)).unwrap();
     comparison_lines(&mut out, "area", "um2", &figures.area);
+    if let Some(density) = &figures.density {
+        comparison_lines(&mut out, "transistors", "count", &density.transistors);
+        comparison_lines(&mut out, "area_per_transistor", "um2", &density.area_per_transistor);
+    }
     for (index, corner) in figures.corners.iter().enumerate() {
         let key = corner.corner.key;
         writeln!(out, "{:<width$} = {}", format!("{key}.vdd_v"), figure(corner.corner.vdd)).unwrap();
@@ -585,6 +833,14 @@ pub fn figures_text(figures: &Figures, provenance: &Provenance) -> String {
         for arc in &corner.arcs {
             for (name, unit, comparison) in &arc.values {
                 comparison_lines(&mut out, &format!("{key}.{}.{name}", arc.pairing.name), unit, comparison);
+            }
+        }
+        for check in &corner.checks {
+            for (name, difference) in &check.values {
+                let stem = format!("{key}.{}.{name}", check.pairing.name);
+                writeln!(out, "{:<width$} = {}", format!("{stem}_ns"), figure(difference.ours)).unwrap();
+                writeln!(out, "{:<width$} = {}", format!("{stem}_kit_ns"), figure(difference.kit)).unwrap();
+                writeln!(out, "{:<width$} = {}", format!("{stem}_difference_ns"), figure(difference.difference)).unwrap();
             }
         }
         comparison_lines(&mut out, &format!("{key}.leakage"), "pw", &corner.leakage);
@@ -639,7 +895,24 @@ fn arc_title(related: &str, output: &str, timing_type: &str) -> String {
     match timing_type {
         "three_state_enable" => format!("{related} to {output}, enable"),
         "three_state_disable" => format!("{related} to {output}, disable"),
+        "rising_edge" => format!("{related} rising to {output}"),
         _ => format!("{related} to {output}"),
+    }
+}
+
+fn check_title(pin: &str, related: &str, timing_type: &str) -> String {
+    match timing_type.split_once('_') {
+        Some((check, edge)) => format!("{pin} {check} to {related} {edge}"),
+        None => format!("{pin} {timing_type} to {related}"),
+    }
+}
+
+/// "GATE2 high" for the condition "GATE2", or the condition as written.
+fn condition_title(condition: &str) -> String {
+    if condition.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        format!("{condition} high")
+    } else {
+        condition.to_string()
     }
 }
 
@@ -701,6 +974,31 @@ pub fn markdown(figures: &Figures, libraries: &[CornerLibraries], provenance: &P
     writeln!(out, "The area of the cell is compared with that of {kit} below.\n").unwrap();
     let rows = vec![vec![shown(figures.area.ours), shown(figures.area.kit), format!("{:.2}", figures.area.ratio)]];
     writeln!(out, "{}", table(&[&format!("{cell} (um²)"), &format!("{kit} (um²)"), "Ratio"], &rows, &[true, true, true])).unwrap();
+    if let Some(density) = &figures.density {
+        writeln!(
+            out,
+            "The transistors are counted in {} and {}, each multiplier m counted as that many devices, \
+             and the area per transistor is compared below.\n",
+            display(&density.schematic),
+            display(&density.kit_netlist)
+        )
+        .unwrap();
+        let rows = vec![
+            vec![
+                "Transistors".to_string(),
+                format!("{:.0}", density.transistors.ours),
+                format!("{:.0}", density.transistors.kit),
+                format!("{:.2}", density.transistors.ratio),
+            ],
+            vec![
+                "Area per transistor (um²)".to_string(),
+                shown(density.area_per_transistor.ours),
+                shown(density.area_per_transistor.kit),
+                format!("{:.2}", density.area_per_transistor.ratio),
+            ],
+        ];
+        writeln!(out, "{}", table(&["Figure", cell, kit, "Ratio"], &rows, &[false, true, true, true])).unwrap();
+    }
 
     // timing and power
     writeln!(out, "## 4. Timing and power\n").unwrap();
@@ -713,17 +1011,43 @@ pub fn markdown(figures: &Figures, libraries: &[CornerLibraries], provenance: &P
         figure(figures.load_pf)
     )
     .unwrap();
-    let rows: Vec<Vec<String>> = pairings(cell)
+    let mut rows: Vec<Vec<String>> = pairings(cell)
         .iter()
         .map(|p| {
+            let mut arc = arc_title(p.related, p.output, p.timing_type);
+            if !p.condition.is_empty() {
+                arc = format!("{arc} ({})", condition_title(p.condition));
+            }
             let mut kit_arc = arc_title(p.kit_related, p.kit_output, p.kit_timing_type);
             if !p.kit_condition.is_empty() {
                 kit_arc = format!("{kit_arc} ({})", p.kit_condition);
             }
-            vec![arc_title(p.related, p.output, p.timing_type), kit_arc]
+            vec![arc, kit_arc]
         })
         .collect();
+    for p in check_pairings(cell) {
+        let mut check = check_title(p.pin, p.related, p.timing_type);
+        if !p.condition.is_empty() {
+            check = format!("{check} ({})", condition_title(p.condition));
+        }
+        rows.push(vec![check, check_title(p.kit_pin, p.kit_related, p.timing_type)]);
+    }
     writeln!(out, "{}", table(&[cell, kit], &rows, &[false, false])).unwrap();
+    if !check_pairings(cell).is_empty() {
+        let mut text = format!(
+            "Setup and hold are compared by their difference, {cell} less {kit}, because either time can be near zero or negative. \
+             Each is read at a slew of {} ns on both pins.",
+            figure(SLEW_NS)
+        );
+        if !figures.check_brackets.is_empty() {
+            let points: Vec<String> = figures.check_brackets.iter().map(|(low, high)| format!("{} and {} ns", figure(*low), figure(*high))).collect();
+            text.push_str(&format!(
+                " Their tables have no point at that slew, so the value is interpolated linearly between the points at {}, as a timing tool reads it.",
+                points.join(", ")
+            ));
+        }
+        writeln!(out, "{text}\n").unwrap();
+    }
     if pairings(cell).iter().any(|p| p.timing_type == "three_state_disable") {
         writeln!(out, "For a disable, rise is the output leaving a low level and fall is the output leaving a high level, as Liberty has it.\n").unwrap();
     }
@@ -765,6 +1089,24 @@ pub fn markdown(figures: &Figures, libraries: &[CornerLibraries], provenance: &P
         }
         rows.push(vec!["".into(), "Leakage (pW)".into(), shown(corner.leakage.ours), shown(corner.leakage.kit), format!("{:.2}", corner.leakage.ratio)]);
         writeln!(out, "{}", table(&["Arc", "Figure", cell, kit, "Ratio"], &rows, &[false, false, true, true, true])).unwrap();
+        if !corner.checks.is_empty() {
+            writeln!(out, "The setup and hold times at the {} corner are listed below.\n", c.title.to_lowercase()).unwrap();
+            let mut rows = Vec::new();
+            for check in &corner.checks {
+                let p = check.pairing;
+                for (name, difference) in &check.values {
+                    let edge = CONSTRAINTS.iter().find(|q| q.name == *name).map(|q| q.title).unwrap_or(name);
+                    rows.push(vec![
+                        check_title(p.pin, p.related, p.timing_type),
+                        format!("{} {edge} (ns)", p.pin),
+                        shown(difference.ours),
+                        shown(difference.kit),
+                        format!("{:+.4}", difference.difference),
+                    ]);
+                }
+            }
+            writeln!(out, "{}", table(&["Check", "Figure", cell, kit, "Difference (ns)"], &rows, &[false, false, true, true, true])).unwrap();
+        }
     }
 
     // layout
@@ -1035,6 +1377,281 @@ mod tests {
         assert!(ExpressionParser::parse("A &").is_err());
         assert!(ExpressionParser::parse("(A").is_err());
         assert!(ExpressionParser::parse("Q").unwrap().value(&levels(true, true, true)).is_err());
+    }
+
+    // ------------------------------------------------------------------------------
+    // Latch beside the kit latch
+    // ------------------------------------------------------------------------------
+
+    const DELAY_INDEX: &str = r#"index_1 ("0.0186, 0.174"); index_2 ("0.001, 0.039");"#;
+    const CHECK_INDEX: &str = r#"index_1 ("0.0186, 0.51636"); index_2 ("0.0186, 0.51636");"#;
+
+    /// Four delay tables of one arc, each a base value plus a fixed pattern, so that
+    /// every arc and table reads back a value of its own.
+    fn delay_tables(base: f64) -> String {
+        ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+            .iter()
+            .enumerate()
+            .map(|(i, name)| {
+                let b = base + 0.01 * i as f64;
+                format!("        {name} (T) {{ {DELAY_INDEX} values (\"{}, {}\", \"{}, {}\"); }}\n", b + 0.1, b + 0.3, b + 0.2, b + 0.5)
+            })
+            .collect()
+    }
+
+    fn arc(related: &str, timing_type: &str, when: &str, base: f64) -> String {
+        let when = if when.is_empty() { String::new() } else { format!("        when : \"{when}\";\n") };
+        format!("      timing () {{\n        related_pin : \"{related}\";\n        timing_type : {timing_type};\n{when}{}      }}\n", delay_tables(base))
+    }
+
+    fn power(related: &str, rise: f64, fall: f64) -> String {
+        format!(
+            "      internal_power () {{\n        related_pin : \"{related}\";\n        \
+             rise_power (P) {{ {DELAY_INDEX} values (\"{rise}, {rise}\", \"{rise}, {rise}\"); }}\n        \
+             fall_power (P) {{ {DELAY_INDEX} values (\"{fall}, {fall}\", \"{fall}, {fall}\"); }}\n      }}\n"
+        )
+    }
+
+    fn check(related: &str, timing_type: &str, when: &str, rise: [f64; 4], fall: [f64; 4]) -> String {
+        let when = if when.is_empty() { String::new() } else { format!("        when : \"{when}\";\n") };
+        let values = |v: [f64; 4]| format!("values (\"{}, {}\", \"{}, {}\");", v[0], v[1], v[2], v[3]);
+        format!(
+            "      timing () {{\n        related_pin : \"{related}\";\n        timing_type : {timing_type};\n{when}        \
+             rise_constraint (C) {{ {CHECK_INDEX} {} }}\n        fall_constraint (C) {{ {CHECK_INDEX} {} }}\n      }}\n",
+            values(rise),
+            values(fall)
+        )
+    }
+
+    fn latch_texts() -> (String, String) {
+        let ours = format!(
+            "library (ours) {{\n  nom_voltage : VDD;\n  nom_temperature : TEMP;\n  cell (crt_tnul_x1) {{\n    area : 152.4096;\n    \
+             cell_leakage_power : 600;\n    pin (Q) {{\n      direction : \"output\";\n      function : \"IQ\";\n{}{}{}{}{}{}    }}\n    \
+             pin (D) {{\n      direction : \"input\";\n      capacitance : 0.028;\n{}{}{}{}    }}\n    \
+             pin (GATE1) {{ direction : \"input\"; clock : true; capacitance : 0.0021; }}\n    \
+             pin (GATE2) {{ direction : \"input\"; clock : true; capacitance : 0.0022; }}\n    \
+             latch (IQ,IQN) {{ data_in : \"D\"; enable : \"GATE1&GATE2\"; }}\n  }}\n}}\n",
+            arc("D", "combinational", "", 0.0),
+            arc("GATE1", "rising_edge", "GATE2", 1.0),
+            arc("GATE2", "rising_edge", "GATE1", 2.0),
+            power("D", 0.03, 0.07),
+            power("GATE1", 0.045, 0.072),
+            power("GATE2", 0.044, 0.067),
+            check("GATE1", "setup_falling", "GATE2", [0.03, -0.03, 0.2, 0.14], [-0.02, -0.14, 0.1, -0.02]),
+            check("GATE2", "setup_falling", "GATE1", [0.15, 0.05, 0.36, 0.25], [0.16, 0.03, 0.41, 0.29]),
+            check("GATE1", "hold_falling", "GATE2", [-0.02, 0.05, -0.16, -0.11], [0.03, 0.16, -0.08, 0.03]),
+            check("GATE2", "hold_falling", "GATE1", [-0.05, 0.0, -0.21, -0.14], [0.0, 0.14, -0.18, -0.05]),
+        );
+        let kit = format!(
+            "library (kit) {{\n  nom_voltage : VDD;\n  nom_temperature : TEMP;\n  cell (sg13g2_dlhq_1) {{\n    area : 30.8448;\n    \
+             cell_leakage_power : 368.5;\n    pin (Q) {{\n      direction : \"output\";\n      function : \"IQ\";\n{}{}{}{}    }}\n    \
+             pin (D) {{\n      direction : \"input\";\n{}{}    }}\n  }}\n}}\n",
+            arc("D", "combinational", "", 5.0),
+            arc("GATE", "rising_edge", "", 6.0),
+            power("D", 0.0148, 0.0157),
+            power("GATE", 0.0127, 0.0140),
+            check("GATE", "hold_falling", "", [-0.05, 0.06, -0.2, -0.1], [-0.04, 0.08, -0.15, -0.03]),
+            check("GATE", "setup_falling", "", [0.1, 0.09, 0.21, 0.19], [0.05, -0.07, 0.15, 0.03]),
+        );
+        (ours, kit)
+    }
+
+    fn latch_libraries() -> Vec<CornerLibraries> {
+        let (ours, kit) = latch_texts();
+        libraries(&ours, &kit)
+    }
+
+    fn latch_folder(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("crest-datasheet-{name}-{}", std::process::id()));
+        std::fs::create_dir_all(folder.join("cells/crt_tnul_x1")).unwrap();
+        folder
+    }
+
+    const SCHEMATIC: &str = "* test\n.subckt crt_tnul_x1 D GATE1 GATE2 Q VDD VSS\n\
+        XM1 a D VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1\n\
+        XM2 a D VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=2\n\
+        * a comment, not a device\n\
+        XM3 Q a VDD VDD sg13_lv_pmos w=0.64u l=0.13u M=3\n\
+        R1 a b 10\n\
+        .ends crt_tnul_x1\n\
+        .subckt other A Y VDD VSS\nXM9 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n";
+
+    const KIT_NETLIST: &str = ".subckt sg13g2_dlhq_1 Q D GATE VDD VSS\n\
+        XP8 Q qint_b VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1\n\
+        XN8 Q qint_b VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1\n.ends\n";
+
+    fn netlists(folder: &Path, schematic: &str, kit: &str) -> Netlists {
+        std::fs::write(folder.join("cells/crt_tnul_x1/crt_tnul_x1.spice"), schematic).unwrap();
+        std::fs::write(folder.join("kit.spice"), kit).unwrap();
+        Netlists { cells: folder.join("cells"), kit: folder.join("kit.spice") }
+    }
+
+    fn arc_figure(figures: &Figures, corner: usize, arc: &str, name: &str) -> Comparison {
+        let arc = figures.corners[corner].arcs.iter().find(|a| a.pairing.name == arc).unwrap();
+        arc.values.iter().find(|(n, _, _)| *n == name).unwrap().2
+    }
+
+    fn check_figure(figures: &Figures, corner: usize, check: &str, name: &str) -> Difference {
+        let check = figures.corners[corner].checks.iter().find(|c| c.pairing.name == check).unwrap();
+        check.values.iter().find(|(n, _)| *n == name).unwrap().1
+    }
+
+    #[test]
+    fn each_gate_reads_its_own_arc() {
+        let folder = latch_folder("arcs");
+        let figures = figures_from("crt_tnul_x1", &latch_libraries(), &netlists(&folder, SCHEMATIC, KIT_NETLIST)).unwrap();
+        let (u, v) = (0.501930502, 0.589473684);
+        let by_hand = |base: f64| (1.0 - u) * (1.0 - v) * (base + 0.1) + u * (1.0 - v) * (base + 0.2) + (1.0 - u) * v * (base + 0.3) + u * v * (base + 0.5);
+        // bases 0, 1 and 2 for D, GATE1 and GATE2, plus 0.01 per table, so a swap shows
+        assert!((arc_figure(&figures, 0, "D_Q", "rise_delay").ours - by_hand(0.0)).abs() < 1e-8);
+        assert!((arc_figure(&figures, 0, "GATE1_Q", "rise_delay").ours - by_hand(1.0)).abs() < 1e-8);
+        assert!((arc_figure(&figures, 0, "GATE1_Q", "fall_delay").ours - by_hand(1.01)).abs() < 1e-8);
+        assert!((arc_figure(&figures, 1, "GATE2_Q", "fall_transition").ours - by_hand(2.03)).abs() < 1e-8);
+        let gate = arc_figure(&figures, 0, "GATE2_Q", "rise_delay");
+        assert!((gate.kit - by_hand(6.0)).abs() < 1e-8 && (gate.ratio - by_hand(2.0) / by_hand(6.0)).abs() < 1e-8);
+        let energy = arc_figure(&figures, 0, "GATE1_Q", "fall_energy");
+        assert!((energy.ours - 0.072).abs() < 1e-12 && (energy.kit - 0.0140).abs() < 1e-12);
+        assert_eq!(figures.corners[0].arcs.len(), 3);
+        assert_eq!(figures.corners[0].arcs[0].values.len(), 6);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn checks_are_interpolated_and_differenced_both_ways() {
+        let folder = latch_folder("checks");
+        let figures = figures_from("crt_tnul_x1", &latch_libraries(), &netlists(&folder, SCHEMATIC, KIT_NETLIST)).unwrap();
+        // 0.0966 ns lies 0.156702 of the way from 0.0186 to 0.51636 ns, on both axes
+        let w = (0.0966 - 0.0186) / (0.51636 - 0.0186);
+        let at = |v: [f64; 4]| (1.0 - w) * (1.0 - w) * v[0] + w * (1.0 - w) * v[2] + (1.0 - w) * w * v[1] + w * w * v[3];
+        let setup = check_figure(&figures, 0, "D_GATE1_setup", "rise");
+        assert!((setup.ours - at([0.03, -0.03, 0.2, 0.14])).abs() < 1e-12, "{}", setup.ours);
+        assert!((setup.kit - at([0.1, 0.09, 0.21, 0.19])).abs() < 1e-12, "{}", setup.kit);
+        // the crest setup is the shorter, the crest hold the longer
+        assert!(setup.difference < 0.0 && (setup.difference - (setup.ours - setup.kit)).abs() < 1e-15);
+        let hold = check_figure(&figures, 0, "D_GATE1_hold", "fall");
+        assert!((hold.ours - at([0.03, 0.16, -0.08, 0.03])).abs() < 1e-12, "{}", hold.ours);
+        assert!((hold.kit - at([-0.04, 0.08, -0.15, -0.03])).abs() < 1e-12, "{}", hold.kit);
+        assert!(hold.difference > 0.0);
+        // GATE2 reads its own check, not that of GATE1
+        let other = check_figure(&figures, 0, "D_GATE2_setup", "rise");
+        assert!((other.ours - at([0.15, 0.05, 0.36, 0.25])).abs() < 1e-12);
+        assert_eq!(figures.corners[1].checks.len(), 4);
+        assert_eq!(figures.check_brackets, [(0.0186, 0.51636)]);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn an_arc_or_check_of_the_wrong_gate_fails() {
+        let folder = latch_folder("conditions");
+        let netlists = netlists(&folder, SCHEMATIC, KIT_NETLIST);
+        let (ours, kit) = latch_texts();
+        let gate1 = "related_pin : \"GATE1\";\n        timing_type : rising_edge;\n        when : \"GATE2\";";
+        let broken = ours.replace(gate1, &gate1.replace("\"GATE2\"", "\"GATE1\""));
+        assert_ne!(broken, ours);
+        let error = figures_from("crt_tnul_x1", &libraries(&broken, &kit), &netlists).err().unwrap();
+        assert!(error.contains("no rising_edge timing from GATE1 when GATE2"), "{error}");
+        let hold = "related_pin : \"GATE2\";\n        timing_type : hold_falling;";
+        let broken = ours.replace(hold, &hold.replace("falling", "rising"));
+        assert_ne!(broken, ours);
+        let error = figures_from("crt_tnul_x1", &libraries(&broken, &kit), &netlists).err().unwrap();
+        assert!(error.contains("no hold_falling timing from GATE2 when GATE1"), "{error}");
+        let error = figures_from("crt_tnul_x1", &libraries(&ours, &kit.replace("setup_falling", "setup_rising")), &netlists).err().unwrap();
+        assert!(error.contains("no setup_falling timing from GATE"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn transistors_are_counted_with_their_multipliers() {
+        let folder = latch_folder("count");
+        let netlists = netlists(&folder, SCHEMATIC, KIT_NETLIST);
+        // XM1, XM2 (two fingers, one device) and XM3 three times; the resistor and the other cell are left out
+        assert_eq!(count_transistors(&netlists.schematic("crt_tnul_x1"), "crt_tnul_x1").unwrap(), 5);
+        assert_eq!(count_transistors(&netlists.kit, "sg13g2_dlhq_1").unwrap(), 2);
+        let figures = figures_from("crt_tnul_x1", &latch_libraries(), &netlists).unwrap();
+        let density = figures.density.as_ref().unwrap();
+        assert_eq!((density.transistors.ours, density.transistors.kit), (5.0, 2.0));
+        assert!((density.area_per_transistor.ours - 152.4096 / 5.0).abs() < 1e-12);
+        assert!((density.area_per_transistor.ratio - (152.4096 / 5.0) / (30.8448 / 2.0)).abs() < 1e-12);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn an_unreadable_netlist_fails() {
+        let folder = latch_folder("netlists");
+        let path = folder.join("cells/crt_tnul_x1/crt_tnul_x1.spice");
+        let count = |text: &str| {
+            std::fs::write(&path, text).unwrap();
+            count_transistors(&path, "crt_tnul_x1")
+        };
+        let error = count(&SCHEMATIC.replace("R1 a b 10", "X5 a b inverter")).err().unwrap();
+        assert!(error.contains("X5 is no transistor"), "{error}");
+        let error = count(&SCHEMATIC.replace("ng=1\n", "ng=1\n+ m=2\n")).err().unwrap();
+        assert!(error.contains("continuation"), "{error}");
+        assert!(count(&SCHEMATIC.replace("M=3", "M=0")).err().unwrap().contains("m=0"));
+        assert!(count(&SCHEMATIC.replace("M=3", "m=three")).err().unwrap().contains("m=three"));
+        assert!(count(&SCHEMATIC.replace(".subckt crt_tnul_x1", ".subckt crt_other")).err().unwrap().contains("no .subckt crt_tnul_x1"));
+        assert!(count(".subckt crt_tnul_x1 A\nR1 A 0 1\n.ends\n").err().unwrap().contains("has no transistors"));
+        assert!(count_transistors(&folder.join("none.spice"), "crt_tnul_x1").err().unwrap().contains("none.spice"));
+        std::fs::write(&path, SCHEMATIC).unwrap();
+        let error = figures_from("crt_tnul_x1", &latch_libraries(), &Netlists { cells: folder.join("cells"), kit: folder.join("none.spice") }).err().unwrap();
+        assert!(error.contains("none.spice"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_latch_function_table() {
+        let libraries = latch_libraries();
+        let cell = libraries[0].ours.group.group("cell", "crt_tnul_x1").unwrap();
+        let table = function_table(cell).unwrap();
+        assert_eq!(table.inputs, ["D", "GATE1", "GATE2"]);
+        assert_eq!(table.rows.len(), 8);
+        assert_eq!(table.rows[3], ["0", "1", "1", "0"]);
+        assert_eq!(table.rows[7], ["1", "1", "1", "1"]);
+        assert!(table.rows.iter().filter(|r| r[3] == "no change").count() == 6);
+
+        let inverted = r#"library (x) { cell (l) {
+          pin (QN) { direction : "output"; function : "IQN"; }
+          pin (D) { direction : "input"; }
+          pin (G) { direction : "input"; }
+          latch (IQ,IQN) { data_in : "D"; enable : "!G"; } } }"#;
+        let group = liberty_reader::parse(inverted).unwrap();
+        let table = function_table(group.group("cell", "l").unwrap()).unwrap();
+        assert_eq!(table.rows, [["0", "0", "1"], ["0", "1", "no change"], ["1", "0", "0"], ["1", "1", "no change"]]);
+
+        let group = liberty_reader::parse(&inverted.replace("\"IQN\"", "\"D\"")).unwrap();
+        assert!(function_table(group.group("cell", "l").unwrap()).err().unwrap().contains("not a node of the latch"));
+        let group = liberty_reader::parse(&inverted.replace("enable : \"!G\";", "")).unwrap();
+        assert!(function_table(group.group("cell", "l").unwrap()).err().unwrap().contains("no enable"));
+        let group = liberty_reader::parse(&inverted.replace("\"!G\"", "\"G &\"")).unwrap();
+        assert!(function_table(group.group("cell", "l").unwrap()).is_err());
+    }
+
+    #[test]
+    fn the_latch_page_and_figures() {
+        let folder = latch_folder("page");
+        let latch = latch_libraries();
+        let sheet = figures_from("crt_tnul_x1", &latch, &netlists(&folder, SCHEMATIC, KIT_NETLIST)).unwrap();
+        let provenance = Provenance { command: "crest datasheet crt_tnul_x1".into(), commit: "abc1234".into() };
+        let text = figures_text(&sheet, &provenance);
+        for name in ["transistors_count", "area_per_transistor_ratio", "typ.GATE1_Q.rise_delay_ratio", "slow.D_GATE2_hold.fall_difference_ns", "typ.D_GATE1_setup.rise_kit_ns"] {
+            assert!(text.lines().any(|l| l.starts_with(&format!("{name} "))), "no {name} in\n{text}");
+        }
+        assert!(text.lines().filter(|l| !l.starts_with('#')).all(|l| l.find(" = ") == Some(44)), "{text}");
+        let page = markdown(&sheet, &latch, &provenance, "crt_tnul_x1.png");
+        assert!(page.contains("| GATE1 rising to Q (GATE2 high)        | GATE rising to Q        |"), "{page}");
+        assert!(page.contains("| D setup to GATE2 falling (GATE1 high) | D setup to GATE falling |"), "{page}");
+        assert!(page.contains("between the points at 0.0186 and 0.51636 ns"), "{page}");
+        assert!(page.contains("| Transistors               |           5 |             2 |  2.50 |"), "{page}");
+        assert!(page.contains("Difference (ns)"));
+        assert_eq!(page.matches("The setup and hold times at the").count(), 2);
+
+        // the other cells keep their pages
+        let element = libraries(OURS, KIT);
+        let sheet = figures("crt_ce2_x1", &element).unwrap();
+        assert!(sheet.density.is_none() && sheet.corners.iter().all(|c| c.checks.is_empty()));
+        let page = markdown(&sheet, &element, &provenance, "crt_ce2_x1.png");
+        assert!(!page.contains("setup") && !page.contains("Transistors") && !page.contains("rising to"), "{page}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
