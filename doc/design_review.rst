@@ -214,10 +214,10 @@ of the covering test or run is in this repository at commit 164d98e.
        complement and strikes 2 ns after the gates close. Recovery is
        judged against the levels just before the strike.
      - paper bench and inject bench, every case
-     - in progress in the two-rail latch work (the paper bench from the
-       written and the held start). The paper bench of the one-rail cell
-       already writes with a gate pulse and holds D at the complement
-       (benches/paper.sp). Not yet: the inject bench is not written.
+     - in part. The paper bench (crest paper, benches/paper.sp) writes with
+       a pulse of both gates and holds D at the complement, from the
+       written and the held start. Not yet: the inject bench is not
+       written.
    * - S3 The macro Liberty has no constraint arcs (sections 4.4 and 5)
      - A MODE edge 1 ns after the rising SCK edge passes static timing
        analysis at the macro's pins and corrupts the read-out, because the
@@ -263,11 +263,12 @@ are listed in the table below.
        pairs are struck together in the count bench as a score.
      - spacing report of the rail separations, rail-pair strikes of the
        count bench (score)
-     - in progress in the two-rail latch work (the device-grid layout of
-       crt_tnul_x1 with its rails at least 3 um apart, measured by the
-       generator's own test until the spacing script exists). Not yet: the
-       spacing script and the count bench are not written, and crt_buf_x4,
-       crt_shut_x1 and crt_ldmx_x1 are not started.
+     - in part. crt_tnul_x1 is drawn with its rail-1 phases at the left end
+       and its rail-2 phases at the right end, and the unit test
+       tnul_is_drawn_as_specified (crates/cells/src/lib.rs) requires the
+       Activ of nck1 and clk1 to lie at least 3 um from that of nck2 and
+       clk2. Not yet: the spacing script and the count bench are not
+       written, and crt_buf_x4, crt_shut_x1 and crt_ldmx_x1 are not started.
    * - T2 The carry ripple outlasts the 1 ns exclusion (sections 4.1 and
        4.5)
      - Seven CO gates take about 1.0 to 1.15 ns at the slow corner. At the
@@ -323,8 +324,11 @@ are listed in the table below.
        and D at the complement, and the 20 ns release case, are checked by
        the rails bench at both corners.
      - rails bench (one_rail)
-     - in progress in the two-rail latch work (the rails bench). The
-       one_rail row is locked and stands in signoff/pending.
+     - yes. The rails bench (crest rails, benches/rails.sp) runs the DC
+       point after a 0.1 s hold and the 20 ns release case for either gate
+       and both stored values, and signoff runs it as the bench rails. Its
+       row one_rail is not met on the extracted cell and stands in
+       signoff/pending with its figures.
 
 
 5  First simulations of the latch
@@ -376,9 +380,10 @@ fixes. They are listed in the table below.
        strike.
      - paper bench and inject bench from the held start, recovery judge
        test
-     - in progress in the two-rail latch work (the paper bench from the
-       written and the held start). Not yet: the inject bench is not
-       written.
+     - in part. The paper bench runs every case from the written and the
+       held start, and the judge tests of crates/char/src/upset.rs cover
+       the held level above and below the written one. Not yet: the inject
+       bench is not written.
    * - F3 A sampled strike source can lose charge to the solver's steps
        (section 6.1)
      - A current source sampled at fixed points delivered 6.9 fC into a
@@ -438,12 +443,11 @@ below.
        which a storage node did not cross VDD/2 during the write fails.
      - written runs of the paper and inject benches, recovery judge test of
        a write that did not toggle
-     - in progress in the two-rail latch work. The one-rail paper bench
-       already starts transparent at the complement (benches/paper.sp),
-       and the judge test a_failed_write_is_never_recovered
-       (crates/char/src/upset.rs) fails a storage node that is off its
-       stored side before the strike. The check that every storage node
-       crossed VDD/2 during the write is what is missing.
+     - in part. The paper bench starts transparent at the complement and
+       measures every storage node before the write opens, and a run whose
+       write did not toggle is never recovered (judge tests of
+       crates/char/src/upset.rs). Not yet: the inject bench is not
+       written.
    * - U3 A held point in the wrong state makes every held case pass
        (section 6.3)
      - With the held point converged to the other stored value, the range
@@ -456,9 +460,11 @@ below.
        of the band, with the held level above and below the written one,
        and with a held point in the wrong state.
      - recovery judge tests, held runs of the paper and inject benches
-     - in progress in the two-rail latch work. The judge tests of
-       crates/char/src/upset.rs cover the 10% limit and a node on the wrong
-       side of VDD/2 for the written start only.
+     - in part. Every held run of the paper bench checks the held point,
+       and the judge tests of crates/char/src/upset.rs cover a level just
+       past each side of the band, the held level above and below the
+       written one, and a held point in the wrong state. Not yet: the
+       inject bench is not written.
    * - U4 The count bench's mid-phase strikes fall inside the window, and
        its stage is over budget (sections 6.6 and 9)
      - A 6 ns case fits one cycle only with a clock of about 4.8 ns, which
@@ -483,7 +489,7 @@ below.
        that meets them.
      - search log, inject bench rows, rails bench
      - not yet. The sizing search and the inject bench are not written.
-       The rails bench is in progress in the two-rail latch work.
+       The rails bench exists.
 
 
 7  Later changes

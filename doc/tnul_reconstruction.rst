@@ -574,3 +574,54 @@ its value for microseconds would be judged against a level 0.2 V higher that
 a struck node does not regain within the check. The schematic has no wiring
 capacitance, and the extracted cell will move every figure of sections 6
 to 10.
+
+
+12  The drawn cell
+==================
+
+The cell is drawn on the device grid (``crates/cells/src/tnul.rs``) and
+passes the kit's DRC and LVS, extraction, the LEF check, abutment and the
+originality check in sign-off. The write pairs (MW1 to MW12) are 0.6 um wide
+in the drawn cell, twice their width in section 3, because at the slow
+corner the extracted cell's stacked nodes were still short of VDD/2 two
+nanoseconds after a write with 0.3 um. The written start of the paper
+bench now keeps both gates closed for 1.2 ns between the preset at the
+complement and the write, so that the stacked nodes of the preset settle
+above VDD/2 before the write is judged to toggle them. The short-pulse
+charge of the spec file is 9.9 fC, restated from the short-pulse flip
+charge of qs on this schematic (6.55 fC at the typical corner, from
+``crest strike flip`` on the schematic with MP21, MN21, MP22 and MN22).
+
+The benches on the extracted cell gave the verdicts below, from
+``signoff sim signoff/crest.toml paper`` and ``rails`` at commit 29327c4.
+
+=======  ==========  ======  ==========  ==================================
+corner   triple      shape   start       verdict
+=======  ==========  ======  ==========  ==================================
+typical  n2 n3 n4    long    written     not recovered, module two flipped
+typical  n2 n3 n4    short   written     recovered
+typical  n2 n3 n4    long    held        recovered
+typical  n2 n3 n4    short   held        recovered
+typical  n6 n8 qs    long    written     not recovered, Q wrong
+typical  n6 n8 qs    short   written     not recovered, qs not flipped
+typical  n6 n8 qs    long    held        not recovered, Q wrong
+typical  n6 n8 qs    short   held        not recovered, qs not flipped
+slow     both        both    both        not recovered, n6 and n10 not
+                                         written past VDD/2
+=======  ==========  ======  ==========  ==================================
+
+The rails bench reads one_rail = 1 at the typical corner and 0 at the slow
+corner, where the write leaves n6 and n10 (D = 0) and n1, n5 and n9
+(D = 1) short of VDD/2, so that no case starts from a written latch. The
+write of a stacked node through two NMOS in series reaches about VDD less
+a threshold, close to VDD/2 at 1.08 V and 125 C, and the wiring of the
+drawn cell adds to the capacitance it charges. The sizing search of
+architecture section 3.2 is where these misses are to be resolved.
+
+The planted fault ``tests/faults/n3_pulldown_min.patch`` shrinks MN1 to
+0.15 um and drops its second finger. With it applied at commit 29327c4,
+the paper bench reads n2n3n4 = 0 at both corners as the healthy cell does,
+but at the typical corner none of the four n2, n3, n4 cases recovers
+(three of four do in the healthy cell). The row itself was already 0, so
+the plant cannot turn it from passing to failing, and sign-off's fault
+check lists it as not caught until the row is met.

@@ -72,18 +72,37 @@ module crest_vote_bus (
         end
     end
 
-    // Hold of source 0's word, open in the first half of the cycle after its turn
-    wire open = clk & turn[1];
+    // Hold of source 0's agreed word, open while both rails are high in its
+    // turn. Each rail has a register of its own, rail 1 on the falling clock
+    // edge and rail 2 with its own reset, so that synthesis keeps them apart,
+    // the clock tree never reaches the latches and no net to their kept pins
+    // needs a buffer.
+    reg rail_1;
+    reg rail_2;
 
-    genvar bit;
+    always @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rail_1 <= 1'b0;
+        else
+            rail_1 <= turn[0];
+    end
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rail_2 <= 1'b0;
+        else
+            rail_2 <= turn[3];
+    end
+
+    genvar place;
     generate
-        for (bit = 0; bit < 4; bit = bit + 1) begin : hold
+        for (place = 0; place < 4; place = place + 1) begin : hold
             (* keep *)
             crt_tnul_x1 latch (
-                .D(q[bit]),
-                .GATE1(open),
-                .GATE2(open),
-                .Q(held[bit])
+                .D(agreed[place]),
+                .GATE1(rail_1),
+                .GATE2(rail_2),
+                .Q(held[place])
             );
         end
     endgenerate

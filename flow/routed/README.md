@@ -14,8 +14,11 @@ Four sources take turns on a shared 4-bit three-state bus. Each source keeps its
 | d_a[3:0], d_b[3:0] | input | the two lanes of a source word |
 | q[3:0] | output | the bus value of the last cycle |
 | source[1:0] | output | the source that drove q |
+| held[3:0] | output | the agreed word of source 0 at its last turn |
 
-The block holds 16 crt_ce2_x1 and 16 crt_rdz_x2. The copies, the turn and the output registers, the input multiplexers and the clock buffers are kit cells from synthesis. `tests/routed/crest_vote_bus_tb.v` runs the design with the cells' Verilog models (`make block-sim`): agreeing copies pass, a disagreeing bit keeps its last agreed value, and every source reaches q in turn. The same testbench runs on the routed netlist (`6_final.v`) with the kit's Verilog models.
+Four crt_tnul_x1 hold the agreed word of source 0. Their rails come from two registers of their own, rail 1 on the falling clock edge and rail 2 on the rising one, both following turn[0], so that the latches are transparent in the second half of source 0's turn. The enables are register outputs rather than a gated clock, because clock tree synthesis cannot rewire the gate pins of a dont_touch instance, and each rail has its own register so that no net to the kept pins is large enough for the resizer to buffer.
+
+The block holds 16 crt_ce2_x1, 16 crt_rdz_x2 and 4 crt_tnul_x1. The copies, the turn and the output registers, the input multiplexers and the clock buffers are kit cells from synthesis. `tests/routed/crest_vote_bus_tb.v` runs the design with the cells' Verilog models (`make block-sim`): agreeing copies pass, a disagreeing bit keeps its last agreed value, every source reaches q in turn, and held keeps the word of source 0. The same testbench runs on the routed netlist (`6_final.v`) with the kit's Verilog models.
 
 ## 2. Flow
 
