@@ -169,7 +169,7 @@ A C-element holds its state without a clock, so crt_ce2_x1 is modelled with a st
 
 `make routed` places and routes crest_vote_bus, a small design of `flow/routed` in which four sources, each kept in two copies and voted bit by bit by crt_ce2_x1, take turns on a three-state bus through crt_rdz_x2, and four crt_tnul_x1 hold the word of source 0. The flow is OpenROAD-flow-scripts on the ihp-sg13g2 platform, run in `build/block`. `flow/routed/README.md` describes the design, the flow settings and how a new row cell joins the block. Sign-off's routed check reads the final database and GDS that `[routed]` in `signoff/crest.toml` names.
 
-The block's figures are listed below. They come from `make routed` on the design of commit 1f3e0c2 with 6 cores, and the flow's time is that of its stage line.
+The block's figures are listed below. They come from `make routed` on the design of commit 2e5ea58 with 6 cores, and the flow's time is that of its stage line.
 
 | figure | value |
 |---|---|
