@@ -212,18 +212,18 @@ MT3     n     m4     clk1   dn      0.42   0.13   III, the transmission gate to 
 MT4     p     m4     nck1   dn      0.42   0.13   III, the same transmission gate, rail-1 half. size: as MT1
 MT7     n     n4     clk2   m4      0.42   0.13   Project's change, architecture 3.2 and review S1: the rail-2 half of the gate to n4, in series with MT3 and MT4 through m4, as MT5. size: as MT1, so that both halves of the pair are alike
 MT8     p     n4     nck2   m4      0.42   0.13   Project's change, architecture 3.2 and review S1: the PMOS of the rail-2 half of the gate to n4, as MT5. size: as MT1, so that both halves of the pair are alike
-MW1     n     w1     clk1   D       0.30   0.13   III: "D supplies values directly to the nodes N1, N5, and N9". Inferred as one NMOS, so that n1 keeps the NMOS-only diffusion that the D = 0 lists imply. The rail-1 half, which reaches n1 through MW7. size: contacted width
-MW7     n     n1     clk2   w1      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW1 through w1, so that D reaches n1 only while both rails are high. Architecture 3.2 names only the transmission gates, and the write devices are split the same way because a write device on one rail would let that rail alone write the latch. An NMOS, so that n1 keeps its NMOS-only diffusion. size: contacted width
-MW2     n     w2     clk1   D       0.30   0.13   III, as MW1, for n5, rail-1 half. size: contacted width
-MW8     n     n5     clk2   w2      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW2 through w2, as MW7. size: contacted width
-MW3     n     w3     clk1   D       0.30   0.13   III, as MW1, for n9, rail-1 half. size: contacted width
-MW9     n     n9     clk2   w3      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW3 through w3, as MW7. size: contacted width
-MW4     n     w4     clk1   dn      0.30   0.13   III: "and to nodes N2, N6, and N10 through the inverter". Inferred as one NMOS, as MW1. The rail-1 half, which reaches n2 through MW10. size: contacted width
-MW10    n     n2     clk2   w4      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW4 through w4, as MW7. size: contacted width
-MW5     n     w5     clk1   dn      0.30   0.13   III, as MW4, for n6, rail-1 half. size: contacted width
-MW11    n     n6     clk2   w5      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW5 through w5, as MW7. size: contacted width
-MW6     n     w6     clk1   dn      0.30   0.13   III, as MW4, for n10, rail-1 half. size: contacted width
-MW12    n     n10    clk2   w6      0.30   0.13   Project's change, review S1: the rail-2 NMOS in series with MW6 through w6, as MW7. size: contacted width
+MW1     n     w1     clk1   D       0.60   0.13   III: "D supplies values directly to the nodes N1, N5, and N9". Inferred as one NMOS, so that n1 keeps the NMOS-only diffusion that the D = 0 lists imply. The rail-1 half, which reaches n1 through MW7. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
+MW7     n     n1     clk2   w1      0.60   0.13   Project's change, review S1: the rail-2 NMOS in series with MW1 through w1, so that D reaches n1 only while both rails are high. Architecture 3.2 names only the transmission gates, and the write devices are split the same way because a write device on one rail would let that rail alone write the latch. An NMOS, so that n1 keeps its NMOS-only diffusion. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
+MW2     n     w2     clk1   D       0.60   0.13   III, as MW1, for n5, rail-1 half. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
+MW8     n     n5     clk2   w2      0.60   0.13   Project's change, review S1: the rail-2 NMOS in series with MW2 through w2, as MW7. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
+MW3     n     w3     clk1   D       0.60   0.13   III, as MW1, for n9, rail-1 half. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
+MW9     n     n9     clk2   w3      0.60   0.13   Project's change, review S1: the rail-2 NMOS in series with MW3 through w3, as MW7. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
+MW4     n     w4     clk1   dn      0.60   0.13   III: "and to nodes N2, N6, and N10 through the inverter". Inferred as one NMOS, as MW1. The rail-1 half, which reaches n2 through MW10. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
+MW10    n     n2     clk2   w4      0.60   0.13   Project's change, review S1: the rail-2 NMOS in series with MW4 through w4, as MW7. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
+MW5     n     w5     clk1   dn      0.60   0.13   III, as MW4, for n6, rail-1 half. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
+MW11    n     n6     clk2   w5      0.60   0.13   Project's change, review S1: the rail-2 NMOS in series with MW5 through w5, as MW7. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
+MW6     n     w6     clk1   dn      0.60   0.13   III, as MW4, for n10, rail-1 half. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
+MW12    n     n10    clk2   w6      0.60   0.13   Project's change, review S1: the rail-2 NMOS in series with MW6 through w6, as MW7. size: twice the contacted width, to speed the write of the stacked nodes, which on the extracted cell at the slow corner still fall short of VDD/2 within the 2 ns pulse (section 12)
 ======  ====  =====  =====  ======  =====  =====  ============================================
 
 
