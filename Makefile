@@ -106,6 +106,7 @@ cli: $(CREST)
 	$(STAGE) cli tests/cli/spec_errors.sh
 	$(STAGE) planted-spec tests/cli/planted_spec_key.sh
 	$(STAGE) cli-python tests/cli/readback_python.sh
+	$(STAGE) tnul-columns tests/cli/tnul_columns.sh
 
 readback: library
 	$(STAGE) readback scripts/readback.sh $(BUILD)/gds

@@ -21,6 +21,8 @@ pub const PINS: [(&str, Direction); 4] = [
 // Columns left to right as (NMOS row, PMOS row). The rail-1 phases sit at the
 // left end beside module one and the rail-2 phases at the right end beside
 // module three, so that the two rails' diffusions are a whole module apart.
+// The table is generated from cells/crt_tnul_x1/crt_tnul_x1.rows by
+// scripts/tnul_columns.py, which pairs the two rows and adds the empty columns.
 const COLUMNS: &[(&str, &str)] = &[
     // rail 1 and data inverter
     (    "dn",     "dn"),

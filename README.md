@@ -120,7 +120,7 @@ crt_tnul_x1 is the triple-node-upset self-recovering latch of the stacked-transi
 
 Each transmission gate and write device of the paper is a rail-1 device in series with a rail-2 device. The clocked element of module one is on rail 1 and that of module three on rail 2, each with a device of the other rail in parallel, so that both stay driven while one gate is high alone. The Liberty file models the cell as a latch with the enable `GATE1&GATE2`, with arcs from D and from each gate and the setup and hold of D against the falling edge of each gate.
 
-The layout is drawn on the device grid of `crates/cells/src/grid.rs`. The cell's generator (`crates/cells/src/tnul.rs`) holds only its column order, each column a gate or a diffusion on the NMOS and PMOS rows named as in the schematic. The grid draws the diffusions, gates, contacts and gate pads from the kit's rule values, and the track router (`crates/cells/src/router.rs`) wires every net with vertical Metal1 straps in the columns and horizontal runs on nine tracks of Metal2, and of Metal3 for the longest nets, by negotiation until no two nets meet. Metal2 and Metal3 are obstructions in the LEF, and the upper Metal1 track of every pin is kept free of both. The modules lie side by side in the order one, two, three, with the rail-1 phases at the left end and the rail-2 phases at the right end, 61.5 um apart.
+The layout is drawn on the device grid of `crates/cells/src/grid.rs`. The cell's generator (`crates/cells/src/tnul.rs`) holds only its column order, each column a gate or a diffusion on the NMOS and PMOS rows named as in the schematic. The table is generated from the device rows of `cells/crt_tnul_x1/crt_tnul_x1.rows` by `scripts/tnul_columns.py`, and `make cli` checks that the two agree. The grid draws the diffusions, gates, contacts and gate pads from the kit's rule values, and the track router (`crates/cells/src/router.rs`) wires every net with vertical Metal1 straps in the columns and horizontal runs on nine tracks of Metal2, and of Metal3 for the longest nets, by negotiation until no two nets meet. Metal2 and Metal3 are obstructions in the LEF, and the upper Metal1 track of every pin is kept free of both. The modules lie side by side in the order one, two, three, with the rail-1 phases at the left end and the rail-2 phases at the right end, 61.5 um apart.
 
 The cell is 2.05 times the kit latch's area per transistor (3.51 um² for each of its 78 transistors, against 1.71 um² for the 18 of sg13g2_dlhq_1). The router needs a via's distance (0.365 um) between neighbouring columns, empty columns for its jogs and a column for every gate that has no partner of the same net on the other row, and these widen the cell.
 
@@ -199,7 +199,7 @@ The folders are listed below.
 | `benches/` | the strike and rails decks of crt_tnul_x1 |
 | `flow/routed/` | the routed block: its design, synthesis script, flow configuration and report script |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views |
-| `scripts/` | KLayout read-back dump and layout picture, read-back comparison, stage timer |
+| `scripts/` | KLayout read-back dump and layout picture, read-back comparison, stage timer, column table of crt_tnul_x1 |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | command-line, read-back, datasheet and routed-block tests, with their input cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review table, datasheets, reconstruction of crt_tnul_x1 |
