@@ -4,9 +4,8 @@
 
 use std::collections::BTreeMap;
 use std::fmt::Write;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
-use crate::corner::Corner;
 use crate::deck::spice_number;
 use crate::polarity;
 use crate::runner::{self, Job};
@@ -332,26 +331,6 @@ pub fn inner_nets(netlist: &str) -> Result<Vec<String>, String> {
         }
     }
     Ok(inner)
-}
-
-/// Models, temperature and vdd of a corner, for runs outside signoff.
-pub fn write_header(corner: &Corner, pdk: &Path, path: &Path) -> Result<(), String> {
-    let models = pdk.join("libs.tech/ngspice/models/cornerMOSlv.lib");
-    if !models.is_file() {
-        return Err(format!("{} is missing", models.display()));
-    }
-    let text = format!(
-        "* {}\n.lib {} {}\n.temp {}\n.param vdd={}\n",
-        corner.name,
-        models.display(),
-        corner.model_section()?,
-        corner.temp,
-        corner.vdd
-    );
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent).map_err(|e| format!("{}: {e}", parent.display()))?;
-    }
-    std::fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
 }
 
 // ------------------------------------------------------------------------------

@@ -71,7 +71,7 @@ fn place(found: &std::collections::BTreeMap<String, String>, pdk: &Path) -> Resu
     std::fs::create_dir_all(&runs).map_err(|e| format!("{}: {e}", runs.display()))?;
     let runs = absolute(&runs)?;
     let header = runs.join("header.spice");
-    rails::write_header(corner, pdk, &header)?;
+    ::char::upset::Bench::write_header(corner, pdk, &header)?;
     let netlist = given_netlist.unwrap_or_else(|| PathBuf::from(format!("cells/{CELL}/{CELL}.spice")));
     Ok(Place { corner: corner.name.clone(), header, netlist: absolute(&netlist)?, vdd: corner.vdd, runs })
 }
