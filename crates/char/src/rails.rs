@@ -9,12 +9,13 @@ use std::path::PathBuf;
 use crate::deck::spice_number;
 use crate::polarity;
 use crate::runner::{self, Job};
+use crate::upset::{fill, probe, read_measures, usable_node};
+pub use crate::upset::{stored_high, CELL, PIN, STORAGE};
 
 // ------------------------------------------------------------------------------
 // Protocol
 // ------------------------------------------------------------------------------
 
-pub const CELL: &str = "crt_tnul_x1";
 pub const PORTS: [&str; 6] = ["D", "GATE1", "GATE2", "Q", "VDD", "VSS"];
 
 // write, then one gate alone
@@ -40,8 +41,6 @@ pub const HOLD_STEP: f64 = 10e-6;
 pub const SETTLE_TOLERANCE: f64 = 0.01;
 pub const RAIL_SHARE:       f64 = 0.1;
 
-pub const STORAGE: [&str; 12] = ["n1", "n2", "n3", "n4", "n5", "n6", "n7", "n8", "n9", "n10", "n11", "qs"];
-pub const PIN: &str = "q";
 pub const OUTPUTS: [&str; 2] = ["qs", PIN];
 
 pub fn gate_fall() -> f64 {
@@ -128,28 +127,9 @@ pub fn cases() -> Vec<Case> {
     cases
 }
 
-pub fn stored_high(node: &str, stored_one: bool) -> Result<bool, String> {
-    if node == PIN {
-        return Ok(stored_one);
-    }
-    polarity::stored_level(node, stored_one).ok_or_else(|| format!("{node} has no stored level"))
-}
-
 // ------------------------------------------------------------------------------
 // Decks
 // ------------------------------------------------------------------------------
-
-fn probe(node: &str) -> String {
-    if node == PIN {
-        "v(q)".to_string()
-    } else {
-        format!("v(xdut.{node})")
-    }
-}
-
-fn usable_node(node: &str) -> bool {
-    !node.is_empty() && node.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
-}
 
 fn pwl(points: &[(f64, f64)]) -> String {
     let pairs: Vec<String> = points.iter().map(|(t, v)| format!("{} {}", spice_number(*t), spice_number(*v))).collect();
@@ -160,23 +140,6 @@ fn judged() -> Vec<&'static str> {
     let mut nodes = STORAGE.to_vec();
     nodes.push(PIN);
     nodes
-}
-
-fn fill(template: &str, title: &str, fields: &[(&str, String)]) -> Result<String, String> {
-    let mut text = format!("* {title}\n{template}");
-    for (name, value) in fields {
-        let field = format!("@{name}@");
-        if !text.contains(&field) {
-            return Err(format!("the rails template has no {field}"));
-        }
-        text = text.replace(&field, value);
-    }
-    if let Some(start) = text.find('@') {
-        let rest = &text[start..];
-        let end = rest[1..].find('@').map(|e| e + 2).unwrap_or(rest.len().min(20));
-        return Err(format!("the rails template has an unknown field {}", &rest[..end]));
-    }
-    Ok(text)
 }
 
 #[derive(Clone, Debug)]
@@ -267,7 +230,7 @@ impl Setup {
             ("ANALYSIS", analysis),
             ("MEASURES", measures.trim_end().to_string()),
         ]);
-        fill(&self.template, &case.name(), &fields)
+        fill(&self.template, "rails", &case.name(), &fields)
     }
 
     pub fn dc_deck(&self, case: &Case, nodesets: &BTreeMap<String, f64>) -> Result<String, String> {
@@ -308,7 +271,7 @@ impl Setup {
             ("ANALYSIS", "op".to_string()),
             ("MEASURES", measures.trim_end().to_string()),
         ]);
-        fill(&self.template, &case.name(), &fields)
+        fill(&self.template, "rails", &case.name(), &fields)
     }
 }
 
@@ -340,23 +303,7 @@ pub fn inner_nets(netlist: &str) -> Result<Vec<String>, String> {
 const PREFIXES: [&str; 5] = ["p_", "w_", "e_", "h_", "o_"];
 
 pub fn read_values(log: &str) -> Result<BTreeMap<String, f64>, String> {
-    let mut values = BTreeMap::new();
-    for line in log.lines() {
-        let Some((name, rest)) = line.split_once('=') else { continue };
-        let name = name.trim().to_ascii_lowercase();
-        if !PREFIXES.iter().any(|prefix| name.starts_with(prefix)) || name.contains(char::is_whitespace) {
-            continue;
-        }
-        let word = rest.split_whitespace().next().unwrap_or("");
-        let value: f64 = word.parse().map_err(|_| format!("measure {name} has no number: '{}'", line.trim()))?;
-        if !value.is_finite() {
-            return Err(format!("measure {name} is not finite: '{}'", line.trim()));
-        }
-        if values.insert(name.clone(), value).is_some() {
-            return Err(format!("measure {name} was printed twice"));
-        }
-    }
-    Ok(values)
+    read_measures(log, &PREFIXES)
 }
 
 fn value(values: &BTreeMap<String, f64>, prefix: &str, node: &str) -> Result<f64, String> {

@@ -118,7 +118,7 @@ fn measure_name(prefix: &str, node: &str) -> String {
     format!("{prefix}_{node}")
 }
 
-fn probe(node: &str) -> String {
+pub(crate) fn probe(node: &str) -> String {
     if node.eq_ignore_ascii_case(PIN) {
         "v(q)".to_string()
     } else {
@@ -126,7 +126,7 @@ fn probe(node: &str) -> String {
     }
 }
 
-fn usable_node(node: &str) -> bool {
+pub(crate) fn usable_node(node: &str) -> bool {
     !node.is_empty() && node.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
@@ -255,18 +255,23 @@ pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64
         ("STRIKES",          strikes.trim_end().to_string()),
         ("MEASURES",         measures.trim_end().to_string()),
     ];
-    let mut text = format!("* {}\n{template}", case.name);
+    fill(template, "strike", &case.name, &fields)
+}
+
+/// A deck from a `kind` template: every field filled, and no field left unknown.
+pub(crate) fn fill(template: &str, kind: &str, title: &str, fields: &[(&str, String)]) -> Result<String, String> {
+    let mut text = format!("* {title}\n{template}");
     for (name, value) in fields {
         let field = format!("@{name}@");
         if !text.contains(&field) {
-            return Err(format!("the strike template has no {field}"));
+            return Err(format!("the {kind} template has no {field}"));
         }
-        text = text.replace(&field, &value);
+        text = text.replace(&field, value);
     }
     if let Some(start) = text.find('@') {
         let rest = &text[start..];
         let end = rest[1..].find('@').map(|e| e + 2).unwrap_or(rest.len().min(20));
-        return Err(format!("the strike template has an unknown field {}", &rest[..end]));
+        return Err(format!("the {kind} template has an unknown field {}", &rest[..end]));
     }
     Ok(text)
 }
@@ -279,11 +284,16 @@ const PREFIXES: [&str; 5] = ["o_", "p_", "b_", "a_", "x_"];
 
 /// The measures of a case that ngspice printed, as "name = value ...".
 pub fn read_values(log: &str) -> Result<BTreeMap<String, f64>, String> {
+    read_measures(log, &PREFIXES)
+}
+
+/// The lines "name = value ..." of a log whose name starts with one of `prefixes`.
+pub(crate) fn read_measures(log: &str, prefixes: &[&str]) -> Result<BTreeMap<String, f64>, String> {
     let mut values = BTreeMap::new();
     for line in log.lines() {
         let Some((name, rest)) = line.split_once('=') else { continue };
         let name = name.trim().to_ascii_lowercase();
-        let ours = PREFIXES.iter().any(|prefix| name.starts_with(prefix));
+        let ours = prefixes.iter().any(|prefix| name.starts_with(prefix));
         if !ours || name.contains(char::is_whitespace) {
             continue;
         }
@@ -325,7 +335,8 @@ fn value(values: &BTreeMap<String, f64>, prefix: &str, node: &str) -> Result<f64
     values.get(&name).copied().ok_or_else(|| format!("measure {name} is missing"))
 }
 
-fn stored_high(node: &str, stored_one: bool) -> Result<bool, String> {
+/// Whether a node or the pin is high when the latch stores `stored_one`.
+pub fn stored_high(node: &str, stored_one: bool) -> Result<bool, String> {
     if node == PIN {
         return Ok(stored_one);
     }
