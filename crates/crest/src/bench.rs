@@ -149,27 +149,36 @@ struct Setup {
     workers: usize,
 }
 
+/// A corner of the limits file, the first when none is named, with its runs
+/// folder made under `runs` and its header written there for runs outside signoff.
+pub fn at_corner(limits: &Path, name: Option<&str>, runs: &Path, pdk: &Path) -> Result<(Corner, PathBuf, PathBuf), String> {
+    let corners = read_corners(limits)?;
+    let corner = match name {
+        None => corners.first(),
+        Some(name) => corners.iter().find(|c| c.name == name),
+    }
+    .cloned()
+    .ok_or_else(|| format!("--corner {} is not a corner of {}", name.unwrap_or("(first)"), limits.display()))?;
+    let runs = runs.join(&corner.name);
+    std::fs::create_dir_all(&runs).map_err(|e| format!("{}: {e}", runs.display()))?;
+    let runs = runs.canonicalize().map_err(|e| format!("{}: {e}", runs.display()))?;
+    let header = runs.join("header.spice");
+    Bench::write_header(&corner, pdk, &header)?;
+    Ok((corner, runs, header))
+}
+
 fn setup(args: &[String], set: &str) -> Result<Setup, String> {
     let found = options(args, &STRIKE_OPTIONS)?;
     let get = |name: &str, default: &str| found.get(name).cloned().unwrap_or_else(|| default.to_string());
-    let corners = read_corners(Path::new(&get("--limits", "signoff/crest.limits.toml")))?;
-    let name = get("--corner", &corners[0].name);
-    let corner = corners
-        .iter()
-        .find(|c| c.name == name)
-        .cloned()
-        .ok_or_else(|| format!("--corner {name} is not a corner of the limits file"))?;
+    let limits = PathBuf::from(get("--limits", "signoff/crest.limits.toml"));
     let netlist = PathBuf::from(get("--netlist", &format!("cells/{CELL}/{CELL}.spice")));
     let netlist = netlist.canonicalize().map_err(|e| format!("{}: {e}", netlist.display()))?;
-    let runs = PathBuf::from(get("--runs", "build/runs/strike")).join(set).join(&corner.name);
     let pdk = match found.get("--pdk") {
         Some(path) => PathBuf::from(path),
         None => sg13g2::Tech::pdk_dir()?,
     };
-    std::fs::create_dir_all(&runs).map_err(|e| format!("{}: {e}", runs.display()))?;
-    let runs = runs.canonicalize().map_err(|e| format!("{}: {e}", runs.display()))?;
-    let header = runs.join("header.spice");
-    Bench::write_header(&corner, &pdk, &header)?;
+    let runs = PathBuf::from(get("--runs", "build/runs/strike")).join(set);
+    let (corner, runs, header) = at_corner(&limits, found.get("--corner").map(String::as_str), &runs, &pdk)?;
 
     Ok(Setup {
         bench: Bench {
@@ -456,6 +465,30 @@ fn degraded(setup: &Setup) -> Result<(), String> {
 mod tests {
     use super::*;
     use ::char::upset::Judgement;
+
+    #[test]
+    fn a_corner_is_the_named_one_or_the_first_and_an_unknown_one_fails() {
+        let limits = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../signoff/crest.limits.toml");
+        let place = std::env::temp_dir().join(format!("crest-at-corner-{}", std::process::id()));
+        let pdk = place.join("pdk");
+        let models = pdk.join("libs.tech/ngspice/models");
+        std::fs::create_dir_all(&models).unwrap();
+        std::fs::write(models.join("cornerMOSlv.lib"), "* stand-in\n").unwrap();
+        let corners = read_corners(&limits).unwrap();
+        assert!(corners.len() >= 2);
+
+        let (first, runs, header) = at_corner(&limits, None, &place.join("runs"), &pdk).unwrap();
+        assert_eq!(first.name, corners[0].name);
+        assert!(runs.ends_with(&corners[0].name) && header.is_file(), "{}", header.display());
+        let (second, _, header) = at_corner(&limits, Some(&corners[1].name), &place.join("runs"), &pdk).unwrap();
+        assert_eq!(second.name, corners[1].name);
+        assert!(std::fs::read_to_string(&header).unwrap().contains(&format!(".param vdd={}", corners[1].vdd)));
+
+        let error = at_corner(&limits, Some("nokit"), &place.join("runs"), &pdk).unwrap_err();
+        assert!(error.contains("nokit"), "{error}");
+        assert!(at_corner(&limits, None, &place.join("runs"), &place.join("nopdk")).is_err());
+        std::fs::remove_dir_all(&place).unwrap();
+    }
 
     fn search(outcome: strike::Outcome) -> Search {
         Search { outcome, runs: 7 }

@@ -4,11 +4,11 @@
 
 use std::path::{Path, PathBuf};
 
-use ::char::corner::read_corners;
 use ::char::rails::{self, Bench, Outcome, Setup, Test, CELL};
 use ::char::runner;
 
 use crate::args::{options, workers};
+use crate::bench::at_corner;
 
 pub const TEMPLATE: &str = "benches/rails.sp";
 
@@ -62,16 +62,8 @@ fn place(found: &std::collections::BTreeMap<String, String>, pdk: &Path) -> Resu
     };
 
     let limits = PathBuf::from(found.get("--limits").map_or("signoff/crest.limits.toml", String::as_str));
-    let corners = read_corners(&limits)?;
-    let corner = corners
-        .iter()
-        .find(|c| &c.name == name)
-        .ok_or_else(|| format!("--corner {name} is not a corner of {}", limits.display()))?;
-    let runs = PathBuf::from(found.get("--runs").map_or("build/runs/rails", String::as_str)).join(&corner.name);
-    std::fs::create_dir_all(&runs).map_err(|e| format!("{}: {e}", runs.display()))?;
-    let runs = absolute(&runs)?;
-    let header = runs.join("header.spice");
-    ::char::upset::Bench::write_header(corner, pdk, &header)?;
+    let runs = PathBuf::from(found.get("--runs").map_or("build/runs/rails", String::as_str));
+    let (corner, runs, header) = at_corner(&limits, Some(name), &runs, pdk)?;
     let netlist = given_netlist.unwrap_or_else(|| PathBuf::from(format!("cells/{CELL}/{CELL}.spice")));
     Ok(Place { corner: corner.name.clone(), header, netlist: absolute(&netlist)?, vdd: corner.vdd, runs })
 }
