@@ -611,8 +611,11 @@ slow     both        both    both        not recovered, n6 and n10 not
 =======  ==========  ======  ==========  ==================================
 
 The rails bench reads one_rail = 1 at the typical corner and 0 at the slow
-corner, where the write leaves n6 and n10 (D = 0) and n1, n5 and n9
-(D = 1) short of VDD/2, so that no case starts from a written latch. The
+corner, where the write leaves n6 and n10 (D = 0) and n1, n5, n7, n8 and n9
+(D = 1) on the old side of VDD/2 (``crest rails --corner slow_1p08V_125C``
+on the extracted cell of a867236), so that no case starts from a written
+latch. n1 and n9 end within 0.1 V of VDD/2, n5 and n7 stay within 0.12 V of
+ground, and n8 stays at 0.83 V. The
 write of a stacked node through two NMOS in series reaches about VDD less
 a threshold, close to VDD/2 at 1.08 V and 125 C, and the wiring of the
 drawn cell adds to the capacitance it charges. The sizing search of

@@ -143,7 +143,7 @@ On the extracted cell the benches give the figures below, from `signoff sim sign
 |---|---|---|
 | paper_n2n3n4 | 0 (3 of 4 cases recovered) | 0 (the write leaves n6 and n10 short of VDD/2) |
 | paper_n6n8q | 0 (no case recovered) | 0 (the write leaves n6 and n10 short of VDD/2) |
-| one_rail | 1 | 0 (the write leaves the stacked nodes short of VDD/2) |
+| one_rail | 1 | 0 (the write leaves n6 and n10, or n1, n5, n7, n8 and n9, on the old side of VDD/2) |
 
 ## 9. Characterisation
 
