@@ -119,7 +119,7 @@ char-check: models
 # The latch against its reconstruction document and the paper's lists of
 # struck nodes, the injection shape, and an inverter's flip charge by hand
 strike-check: $(CREST)
-	$(STAGE) strike-check $(CARGO) test --release --locked -p char --test reconstruction --test strike_shape --test paper_polarity -- --include-ignored --nocapture
+	$(STAGE) strike-check $(CARGO) test --release --locked -p upset --test reconstruction --test strike_shape --test paper_polarity -- --include-ignored --nocapture
 
 # The datasheets' figures against a second simulation and the kit's Liberty text
 datasheet-check: models

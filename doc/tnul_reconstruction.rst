@@ -408,7 +408,7 @@ NMOS diffusion only and are not strikeable, as the paper's lists imply.
 
 The differences are listed below, as the polarity test printed them at
 commit 2e46b89, the last commit with one rail
-(``cargo test --release --locked -p char --test paper_polarity -- --ignored``).
+(``cargo test --release --locked -p upset --test paper_polarity -- --ignored``).
 They are the same at both corners, and ``make strike-check`` fails when
 they change. The row of clk and nck names the one-rail phases.
 

@@ -5,13 +5,14 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::corner::Corner;
+use spice::corner::Corner;
+use spice::netlist::subckt_ports;
 use crate::deck::{self, Point, Setup, Trial};
 use crate::liberty::{self, ArcTables, CellTables, CheckTables, EdgeTables, Grid};
 use crate::measure::{self, Probes, Transition};
 use crate::model::{ArcKind, CellModel, Check, Edge, Sequence};
-use crate::runner::{self, Done, Job};
-use crate::wave::Wave;
+use spice::runner::{self, Done, Job};
+use spice::wave::Wave;
 
 pub struct Options {
     pub cells: Vec<String>,
@@ -34,15 +35,6 @@ pub struct Effort {
 pub struct Outcome {
     pub libraries: Vec<(Corner, Vec<CellTables>)>,
     pub effort: BTreeMap<(String, String), Effort>,
-}
-
-/// Ports of a netlist's .subckt line for `cell`.
-pub fn subckt_ports(text: &str, cell: &str) -> Result<Vec<String>, String> {
-    text.lines()
-        .map(|l| l.split_whitespace().collect::<Vec<_>>())
-        .find(|w| w.len() > 2 && w[0].eq_ignore_ascii_case(".subckt") && w[1] == cell)
-        .map(|w| w[2..].iter().map(|s| s.to_string()).collect())
-        .ok_or_else(|| format!("no .subckt {cell}"))
 }
 
 /// SIZE of a LEF macro, as an area in um².
@@ -636,10 +628,7 @@ mod tests {
     use std::path::Path;
 
     #[test]
-    fn ports_and_area_are_read() {
-        let netlist = "* x\n.subckt crt_ce2_x1 A B Y VDD VSS\nX0 Y x VDD VDD sg13_lv_pmos\n.ends\n";
-        assert_eq!(subckt_ports(netlist, "crt_ce2_x1").unwrap(), ["A", "B", "Y", "VDD", "VSS"]);
-        assert!(subckt_ports(netlist, "crt_rdz_x2").is_err());
+    fn area_is_read() {
         assert!((lef_area("MACRO x\n  SIZE 3.36 BY 3.78 ;\n").unwrap() - 12.7008).abs() < 1e-9);
         assert!(lef_area("MACRO x\n  SIZE 3.36 3.78 ;\n").is_err());
         assert!(lef_area("MACRO x\n  SIZE a BY 3.78 ;\n").is_err());

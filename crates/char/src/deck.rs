@@ -5,7 +5,8 @@
 use std::fmt::Write;
 use std::path::PathBuf;
 
-use crate::corner::Corner;
+use spice::corner::Corner;
+use spice::spice_number;
 use crate::model::{Check, Edge, Sequence, Vector};
 
 /// Time each set-up vector is held before the next one.
@@ -38,10 +39,6 @@ impl Point {
     pub fn ramp(&self) -> f64 {
         self.slew / SLEW_SHARE
     }
-}
-
-pub fn spice_number(value: f64) -> String {
-    format!("{value:.6e}")
 }
 
 fn node(name: &str) -> String {

@@ -4,7 +4,7 @@
 
 use std::fmt::Write;
 
-use crate::corner::Corner;
+use spice::corner::Corner;
 use crate::model::{ArcKind, CellModel, Check, Edge, Sense};
 
 /// Input transition axis (ns, 20 to 80%) and load axis (pF) of the kit's 7 by 7 tables.

@@ -4,7 +4,7 @@
 
 use crate::deck::Point;
 use crate::model::Edge;
-use crate::wave::Wave;
+use spice::wave::Wave;
 
 /// Thresholds as shares of the supply, as the kit's Liberty states them.
 pub const DELAY_SHARE: f64 = 0.5;

@@ -187,7 +187,7 @@ fn characterise(args: &[String]) -> Result<(), String> {
         return Err(format!("--cells names {unknown}, which has no generator and no characterisation model"));
     }
 
-    let corners = ::char::corner::read_corners(&limits)?;
+    let corners = spice::corner::read_corners(&limits)?;
     let options = ::char::characterise::Options {
         cells: chosen,
         corners,

@@ -4,11 +4,11 @@
 
 use std::path::{Path, PathBuf};
 
-use ::char::rails::{self, Bench, Outcome, Setup, Test, CELL};
-use ::char::runner;
+use upset::rails::{self, Bench, Setup, Test, CELL};
+use spice::runner;
 
 use crate::args::{options, workers};
-use crate::bench::at_corner;
+use spice::corner::at_corner;
 
 pub const TEMPLATE: &str = "benches/rails.sp";
 
@@ -69,38 +69,6 @@ fn place(found: &std::collections::BTreeMap<String, String>, pdk: &Path) -> Resu
 }
 
 // ------------------------------------------------------------------------------
-// Case lines
-// ------------------------------------------------------------------------------
-
-fn listed(levels: &[rails::Level]) -> String {
-    levels.iter().map(|l| format!("{} {:.3} V", l.node, l.volts)).collect::<Vec<_>>().join(", ")
-}
-
-fn describe(outcome: &Outcome, vdd: f64) -> String {
-    let verdict = &outcome.verdict;
-    let worst = &verdict.worst;
-    let mut text = format!("{:<16} {:<6} worst {} {:.3} V", outcome.case.name(), if verdict.holds { "holds" } else { "FAILS" }, worst.node, worst.volts);
-    match outcome.case.test {
-        Test::Pulse => {
-            let rail = if rails::stored_high(&worst.node, outcome.case.stored_one).unwrap_or(false) { vdd } else { 0.0 };
-            text.push_str(&format!(" ({:.3} V from its rail)", (worst.volts - rail).abs()));
-        }
-        Test::Dc => {
-            if let Ok((node, gap)) = rails::settle_gap(&outcome.values) {
-                text.push_str(&format!(", op within {:.1} mV of the hold ({node})", gap * 1e3));
-            }
-        }
-    }
-    if !verdict.wrong_side.is_empty() {
-        text.push_str(&format!(", wrong side [{}]", listed(&verdict.wrong_side)));
-    }
-    if !verdict.unwritten.is_empty() {
-        text.push_str(&format!(", NOT WRITTEN [{}]", listed(&verdict.unwritten)));
-    }
-    text
-}
-
-// ------------------------------------------------------------------------------
 // crest rails
 // ------------------------------------------------------------------------------
 
@@ -127,7 +95,7 @@ pub fn run(args: &[String]) -> Result<(), String> {
     println!("rails bench of {CELL} at {}, vdd {} V, {} cases, {runs} runs, {cpu:.1} s of CPU", place.corner, place.vdd, outcomes.len());
     println!("  netlist {}", place.netlist.display());
     for outcome in &outcomes {
-        println!("  {}", describe(outcome, place.vdd));
+        println!("  {}", rails::describe(outcome, place.vdd));
     }
     let verdicts: Vec<_> = outcomes.iter().map(|o| (o.case, o.verdict.clone())).collect();
     println!("one_rail = {}", rails::one_rail(&verdicts)?);
@@ -137,27 +105,6 @@ pub fn run(args: &[String]) -> Result<(), String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use ::char::rails::{Case, Level, Rail, Verdict};
-
-    fn outcome(test: Test, holds: bool) -> Outcome {
-        let verdict = Verdict {
-            holds,
-            worst: Level { node: "qs".into(), volts: 0.2 },
-            wrong_side: vec![Level { node: "n4".into(), volts: 0.31 }],
-            unwritten: Vec::new(),
-        };
-        Outcome { case: Case { stored_one: false, rail: Rail::One, test }, values: Default::default(), verdict, cpu_seconds: 0.0 }
-    }
-
-    #[test]
-    fn case_lines_give_the_verdict_and_the_levels() {
-        let line = describe(&outcome(Test::Pulse, false), 1.2);
-        assert!(line.starts_with("d0_gate1_pulse   FAILS  worst qs 0.200 V (0.200 V from its rail)"), "{line}");
-        assert!(line.ends_with("wrong side [n4 0.310 V]"), "{line}");
-        let line = describe(&outcome(Test::Dc, true), 1.2);
-        assert!(line.contains("holds") && !line.contains("from its rail"), "{line}");
-        assert!(!line.contains('='), "a case line must not read as a figure: {line}");
-    }
 
     #[test]
     fn an_unknown_corner_fails() {

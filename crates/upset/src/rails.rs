@@ -6,11 +6,13 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::PathBuf;
 
-use crate::deck::spice_number;
+use spice::netlist::subckt_ports;
+use spice::runner::{self, Job};
+use spice::spice_number;
+
+use crate::cases::{fill, probe, read_measures, usable_node};
 use crate::polarity;
-use crate::runner::{self, Job};
-use crate::upset::{fill, probe, read_measures, usable_node};
-pub use crate::upset::{stored_high, CELL, PIN, STORAGE};
+pub use crate::cases::{stored_high, CELL, PIN, STORAGE};
 
 // ------------------------------------------------------------------------------
 // Protocol
@@ -277,7 +279,7 @@ impl Setup {
 
 /// Inner nets in lower case, once the pins are the two-rail ones.
 pub fn inner_nets(netlist: &str) -> Result<Vec<String>, String> {
-    let ports = crate::characterise::subckt_ports(netlist, CELL)?;
+    let ports = subckt_ports(netlist, CELL)?;
     let same = ports.len() == PORTS.len() && ports.iter().zip(PORTS).all(|(port, pin)| port.eq_ignore_ascii_case(pin));
     if !same {
         return Err(format!("{CELL} has pins {}, not {}", ports.join(" "), PORTS.join(" ")));
@@ -529,6 +531,38 @@ impl Bench {
 // ------------------------------------------------------------------------------
 // Tests
 // ------------------------------------------------------------------------------
+
+// ------------------------------------------------------------------------------
+// Case lines
+// ------------------------------------------------------------------------------
+
+fn listed(levels: &[Level]) -> String {
+    levels.iter().map(|l| format!("{} {:.3} V", l.node, l.volts)).collect::<Vec<_>>().join(", ")
+}
+
+pub fn describe(outcome: &Outcome, vdd: f64) -> String {
+    let verdict = &outcome.verdict;
+    let worst = &verdict.worst;
+    let mut text = format!("{:<16} {:<6} worst {} {:.3} V", outcome.case.name(), if verdict.holds { "holds" } else { "FAILS" }, worst.node, worst.volts);
+    match outcome.case.test {
+        Test::Pulse => {
+            let rail = if stored_high(&worst.node, outcome.case.stored_one).unwrap_or(false) { vdd } else { 0.0 };
+            text.push_str(&format!(" ({:.3} V from its rail)", (worst.volts - rail).abs()));
+        }
+        Test::Dc => {
+            if let Ok((node, gap)) = settle_gap(&outcome.values) {
+                text.push_str(&format!(", op within {:.1} mV of the hold ({node})", gap * 1e3));
+            }
+        }
+    }
+    if !verdict.wrong_side.is_empty() {
+        text.push_str(&format!(", wrong side [{}]", listed(&verdict.wrong_side)));
+    }
+    if !verdict.unwritten.is_empty() {
+        text.push_str(&format!(", NOT WRITTEN [{}]", listed(&verdict.unwritten)));
+    }
+    text
+}
 
 #[cfg(test)]
 mod tests {
@@ -827,5 +861,25 @@ mod tests {
         let mut doubled: Vec<(Case, Verdict)> = cases().into_iter().map(|c| (c, good.clone())).collect();
         doubled.push(doubled[0].clone());
         assert!(one_rail(&doubled).is_err());
+    }
+
+    fn outcome(test: Test, holds: bool) -> Outcome {
+        let verdict = Verdict {
+            holds,
+            worst: Level { node: "qs".into(), volts: 0.2 },
+            wrong_side: vec![Level { node: "n4".into(), volts: 0.31 }],
+            unwritten: Vec::new(),
+        };
+        Outcome { case: Case { stored_one: false, rail: Rail::One, test }, values: Default::default(), verdict, cpu_seconds: 0.0 }
+    }
+
+    #[test]
+    fn case_lines_give_the_verdict_and_the_levels() {
+        let line = describe(&outcome(Test::Pulse, false), 1.2);
+        assert!(line.starts_with("d0_gate1_pulse   FAILS  worst qs 0.200 V (0.200 V from its rail)"), "{line}");
+        assert!(line.ends_with("wrong side [n4 0.310 V]"), "{line}");
+        let line = describe(&outcome(Test::Dc, true), 1.2);
+        assert!(line.contains("holds") && !line.contains("from its rail"), "{line}");
+        assert!(!line.contains('='), "a case line must not read as a figure: {line}");
     }
 }

@@ -4,9 +4,9 @@
 
 use std::path::{Path, PathBuf};
 
-use ::char::deck::OPTIONS;
-use ::char::runner::{self, Job};
-use ::char::strike::{self, Outcome, Polarity, Shape};
+use spice::runner::{self, Job};
+use upset::cases;
+use upset::strike::{self, Outcome, Polarity, Shape};
 
 const VDD: f64 = 1.2;
 
@@ -42,6 +42,12 @@ fn figure(figures: &[(String, f64)], name: &str) -> Result<f64, String> {
     figures.iter().find(|(n, _)| n == name).map(|f| f.1).ok_or_else(|| format!("{name} was not printed"))
 }
 
+/// The `.option` lines and transient step of the strike benches' template.
+fn bench_options() -> (Vec<String>, String) {
+    let template = std::fs::read_to_string(root().join("benches/paper.sp")).unwrap();
+    cases::template_options(&template).unwrap()
+}
+
 fn simulate(job: Job) -> Result<Vec<(String, f64)>, String> {
     let done = runner::run_all(&[job], 1, &runner::spiceinit(&pdk())).pop().unwrap()?;
     figures(&done)
@@ -57,10 +63,12 @@ const START:     f64 = 100e-12;
 fn resistor_deck(polarity: Polarity, shape: Shape, charge: f64) -> String {
     let stop = START + 20.0 * shape.fall();
     let mut deck = format!("* {} strike of {charge:e} C into 1 kOhm\n", shape.name());
-    deck += &strike::source("strike", "n", polarity, shape, charge, START);
+    deck += &strike::source("strike", "n", polarity, shape, charge, START).unwrap();
     deck += &format!("\nrload n 0 {LOAD_OHMS}\n.control\ntran {:e} {stop:e}\n", shape.fall() / 10.0);
     deck += &format!("meas tran area integ v(n) from=0 to={stop:e}\nlet charge = area / {LOAD_OHMS}\n");
-    deck += "print charge > figures.txt\n.endc\n.end\n";
+    deck += &format!("meas tran top max v(n) from=0 to={stop:e}\nmeas tran bottom min v(n) from=0 to={stop:e}\n");
+    deck += &format!("let peak = (top - bottom) / {LOAD_OHMS}\n");
+    deck += "print charge peak > figures.txt\n.endc\n.end\n";
     deck
 }
 
@@ -89,11 +97,95 @@ fn sources_deliver_their_charge_into_a_resistor() {
 
     for ((shape, polarity, charge), result) in cases.into_iter().zip(results) {
         let done = result.unwrap();
+        let printed = figures(&done).unwrap();
+        let measured = figure(&printed, "charge").unwrap();
+        let delivered = if polarity == Polarity::Down { -measured } else { measured };
+        let peak = figure(&printed, "peak").unwrap();
+        let expected_peak = strike::peak(shape, charge);
+        println!(
+            "{} {polarity:?} {:.0} fC: {:.4} fC, peak {:.4} uA against {:.4} uA",
+            shape.name(),
+            charge * 1e15,
+            delivered * 1e15,
+            peak * 1e6,
+            expected_peak * 1e6
+        );
+        strike::charge_within(delivered, charge, 0.01).map_err(|e| format!("{}: {e}", done.name)).unwrap();
+        assert!((peak / expected_peak - 1.0).abs() < 0.03, "{}: peak {peak:e} A against {expected_peak:e} A", done.name);
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Charge into a capacitor
+// ------------------------------------------------------------------------------
+
+const CAPACITOR_FARADS: f64 = 1e-12;
+
+/// Largest step of each setting: none beyond the benches' own, 10 ps and 1 ps.
+const STEP_SETTINGS: [(&str, Option<&str>); 3] = [("bench", None), ("10ps", Some("10p")), ("1ps", Some("1p"))];
+
+/// A strike at the benches' strike time into a capacitor, read at their check
+/// time, with the benches' options and transient step.
+fn capacitor_deck(polarity: Polarity, shape: Shape, charge: f64, largest_step: Option<&str>) -> String {
+    let (options, step) = bench_options();
+    let start = cases::strike_time();
+    let check = start + cases::check_delay(shape);
+    let stop = check + cases::BEFORE;
+    let mut deck = format!("* {} strike of {charge:e} C into 1 pF\n{}\n", shape.name(), options.join("\n"));
+    deck += &strike::source("strike", "n", polarity, shape, charge, start).unwrap();
+    deck += &format!("\ncload n 0 {CAPACITOR_FARADS:e}\nrleak n 0 1e15\n.control\n");
+    match largest_step {
+        None => deck += &format!("tran {step} {stop:e}\n"),
+        Some(largest) => deck += &format!("tran {step} {stop:e} 0 {largest}\n"),
+    }
+    deck += &format!("meas tran level find v(n) at={check:e}\nlet charge = level * {CAPACITOR_FARADS:e}\n");
+    deck += "print charge > figures.txt\n.endc\n.end\n";
+    deck
+}
+
+/// The capacitor's voltage holds the integral of the current whatever steps ngspice
+/// took, so a source that loses its corners to the steps shows here.
+#[test]
+#[ignore]
+fn sources_deliver_their_charge_into_a_capacitor() {
+    let mut cases = Vec::new();
+    for shape in Shape::all() {
+        for polarity in [Polarity::Down, Polarity::Up] {
+            for charge in [6.9e-15, 84e-15] {
+                for (setting, largest) in STEP_SETTINGS {
+                    cases.push((shape, polarity, charge, setting, largest));
+                }
+            }
+        }
+    }
+    let jobs: Vec<Job> = cases
+        .iter()
+        .map(|&(shape, polarity, charge, setting, largest)| {
+            let name = format!("capacitor_{}_{polarity:?}_{:.1}f_{setting}", shape.name(), charge * 1e15).to_lowercase();
+            job(&name, capacitor_deck(polarity, shape, charge, largest))
+        })
+        .collect();
+    let workers = std::thread::available_parallelism().map_or(1, |n| n.get()).min(jobs.len());
+    let results = runner::run_all(&jobs, workers, &runner::spiceinit(&pdk()));
+
+    let mut failures = Vec::new();
+    for ((shape, polarity, charge, setting, _), result) in cases.into_iter().zip(results) {
+        let done = result.unwrap();
         let measured = figure(&figures(&done).unwrap(), "charge").unwrap();
         let delivered = if polarity == Polarity::Down { -measured } else { measured };
-        println!("{} {polarity:?} {:.0} fC: {:.4} fC", shape.name(), charge * 1e15, delivered * 1e15);
-        assert!((delivered / charge - 1.0).abs() < 0.01, "{}: {measured:e} C for {charge:e} C", done.name);
+        println!(
+            "{:<5} {:<4} {:>5.1} fC, step {setting:<5}: {:.5} fC ({:+.3}%)",
+            shape.name(),
+            format!("{polarity:?}").to_lowercase(),
+            charge * 1e15,
+            delivered * 1e15,
+            100.0 * (delivered / charge - 1.0)
+        );
+        if let Err(e) = strike::charge_within(delivered, charge, 0.01) {
+            failures.push(format!("{}: {e}", done.name));
+        }
     }
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
 }
 
 // ------------------------------------------------------------------------------
@@ -105,7 +197,8 @@ const STRIKE_TIME: f64 = 20e-12;
 
 fn inverter_header(title: &str) -> String {
     let models = pdk().join("libs.tech/ngspice/models/cornerMOSlv.lib");
-    let mut deck = format!("* {title}\n.lib {} mos_tt\n{OPTIONS}\n.temp 25\n", models.display());
+    let (options, _) = bench_options();
+    let mut deck = format!("* {title}\n.lib {} mos_tt\n{}\n.temp 25\n", models.display(), options.join("\n"));
     deck += "xn out in 0 0 sg13_lv_nmos w=0.74u l=0.13u\nxp out in vdd vdd sg13_lv_pmos w=1.12u l=0.13u\n";
     deck += &format!("vvdd vdd 0 {VDD}\nvin in 0 0\n");
     deck
@@ -123,7 +216,7 @@ fn inverter_flips(run: &mut usize, charge: f64) -> Result<bool, String> {
     let stop = STRIKE_TIME + 100e-12;
     let mut deck = inverter_header(&format!("inverter output struck with {charge:e} C"));
     deck += &format!("cload out 0 {LOAD_FARADS:e}\n");
-    deck += &strike::source("strike", "out", Polarity::Down, Shape::Short, charge, STRIKE_TIME);
+    deck += &strike::source("strike", "out", Polarity::Down, Shape::Short, charge, STRIKE_TIME)?;
     deck += &format!("\n.control\ntran 0.5p {stop:e}\nmeas tran lowest min v(out) from={STRIKE_TIME:e} to={stop:e}\n");
     deck += "print lowest > figures.txt\n.endc\n.end\n";
     let lowest = figure(&simulate(job(&format!("inverter_{run:02}"), deck))?, "lowest")?;

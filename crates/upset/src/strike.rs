@@ -58,6 +58,22 @@ impl Shape {
     }
 }
 
+/// Charge of each shape's strikes, in C.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Charges {
+    pub long: f64,
+    pub short: f64,
+}
+
+impl Charges {
+    pub fn of(&self, shape: Shape) -> f64 {
+        match shape {
+            Shape::Long  => self.long,
+            Shape::Short => self.short,
+        }
+    }
+}
+
 /// Collected current in A at `t_since_strike` s after the strike, zero before it.
 pub fn current(shape: Shape, charge: f64, t_since_strike: f64) -> f64 {
     if t_since_strike <= 0.0 {
@@ -74,56 +90,75 @@ pub fn peak(shape: Shape, charge: f64) -> f64 {
 }
 
 // ------------------------------------------------------------------------------
-// Piecewise-linear form
+// Source
 // ------------------------------------------------------------------------------
 
-const LOG_POINTS:  usize = 60;   // log-spaced corners after the start
-const FIRST_POINT: f64   = 0.05; // first corner, in rise constants
-const LAST_POINT:  f64   = 12.0; // last nonzero corner, in fall constants
+/// Capacitance of both lags, so that the second one takes 1 pC from the 1 V step.
+pub const LAG_FARADS: f64 = 1e-12;
+pub const STEP_VOLTS: f64 = 1.0;
 
-/// Corners (time in s, current in A) of the pulse from `start`. The spacing is
-/// logarithmic, so every ngspice breakpoint they make is close where the current
-/// changes fast, and the currents are scaled so that the trapezoid integral is
-/// exactly `charge`.
-pub fn pwl(shape: Shape, charge: f64, start: f64) -> Vec<(f64, f64)> {
-    let first = FIRST_POINT * shape.rise();
-    let last = LAST_POINT * shape.fall();
-    let ratio = (last / first).powf(1.0 / (LOG_POINTS - 1) as f64);
+/// Share of the rise constant over which the step climbs.
+const STEP_RAMP: f64 = 0.05;
 
-    let mut offsets = vec![0.0];
-    offsets.extend((0..LOG_POINTS).map(|k| first * ratio.powi(k as i32)));
-    offsets.push(last * ratio);
-    let times: Vec<f64> = offsets.iter().map(|offset| start + offset).collect();
-
-    // ngspice holds the last value of a PWL for the rest of the run, so the final
-    // corner is set to zero to stop the tail adding charge
-    let mut unit: Vec<f64> = offsets.iter().map(|&offset| current(shape, 1.0, offset)).collect();
-    *unit.last_mut().unwrap() = 0.0;
-
-    let points: Vec<(f64, f64)> = times.into_iter().zip(unit).collect();
-    let scale = charge / trapezoid(&points);
-    points.into_iter().map(|(time, amps)| (time, amps * scale)).collect()
+/// Charge that the second lag's capacitor takes from the step, in C.
+pub fn lag_charge() -> f64 {
+    LAG_FARADS * STEP_VOLTS
 }
 
-/// Integral of a piecewise-linear waveform over its corners.
-pub fn trapezoid(points: &[(f64, f64)]) -> f64 {
-    points.windows(2).map(|pair| 0.5 * (pair[1].0 - pair[0].0) * (pair[0].1 + pair[1].1)).sum()
+/// Current gain that makes the copied lag current deliver `charge`.
+pub fn gain(charge: f64) -> f64 {
+    charge / lag_charge()
 }
 
-/// One ngspice line for a strike on `node`, named `I` followed by `name`. A positive
-/// ngspice current flows from the first node through the source to the second, so a
-/// Down strike is written from the node to ground and an Up strike the other way.
-pub fn source(name: &str, node: &str, polarity: Polarity, shape: Shape, charge: f64, start: f64) -> String {
+/// ngspice lines of a strike on `node` that starts at `start`.
+///
+/// A 1 V step passes through a lag of tr and a buffered lag of tf. The second
+/// lag's capacitor current is exactly Q I(t) / (1 pC) of the double exponential,
+/// and an F source copies it into the node at that gain. Its integral is the
+/// capacitor's final charge times the gain, which is the charge whatever steps
+/// the solver takes, where a sampled waveform loses or gains charge when ngspice
+/// steps over its corners. A positive ngspice current flows from the first node
+/// through the source to the second, so a Down strike is written from the node to
+/// ground and an Up strike the other way.
+pub fn source(name: &str, node: &str, polarity: Polarity, shape: Shape, charge: f64, start: f64) -> Result<String, String> {
+    if !(charge.is_finite() && charge >= 0.0) {
+        return Err(format!("strike {name}: charge {charge:e} C is not usable"));
+    }
+    if !(start.is_finite() && start > 0.0) {
+        return Err(format!("strike {name}: start {start:e} s must be after time zero"));
+    }
     let (from, to) = match polarity {
         Polarity::Down => (node, "0"),
         Polarity::Up   => ("0", node),
     };
+    let ramp_end = start + STEP_RAMP * shape.rise();
 
-    // Times carry twelve decimals because the first corners of the short shape are
-    // femtoseconds apart and may follow a start many nanoseconds into the run.
-    let corners: Vec<String> =
-        pwl(shape, charge, start).iter().map(|(time, amps)| format!("{time:.12e} {amps:.6e}")).collect();
-    format!("I{name} {from} {to} PWL({})", corners.join(" "))
+    // Times carry twelve decimals because the step of the short shape lasts 5 fs
+    // and may come many nanoseconds into the run.
+    let lines = [
+        format!("* {name}: {} strike of {charge:.6e} C on {node}", shape.name()),
+        format!("V{name}_step {name}_step 0 PWL(0 0 {start:.12e} 0 {ramp_end:.12e} {STEP_VOLTS})"),
+        format!("R{name}_rise {name}_step {name}_rise {:.6e}", shape.rise() / LAG_FARADS),
+        format!("C{name}_rise {name}_rise 0 {LAG_FARADS:e}"),
+        format!("E{name}_copy {name}_copy 0 {name}_rise 0 1"),
+        format!("R{name}_fall {name}_copy {name}_fall {:.6e}", shape.fall() / LAG_FARADS),
+        format!("C{name}_fall {name}_fall {name}_sense {LAG_FARADS:e}"),
+        format!("V{name}_sense {name}_sense 0 0"),
+        format!("F{name} {from} {to} V{name}_sense {:.9e}", gain(charge)),
+    ];
+    Ok(lines.join("\n"))
+}
+
+/// Whether `measured` is within `share` of `expected`, for a charge check.
+pub fn charge_within(measured: f64, expected: f64, share: f64) -> Result<(), String> {
+    if !(measured.is_finite() && expected.is_finite() && expected > 0.0 && share.is_finite() && share > 0.0) {
+        return Err(format!("charge {measured:e} C against {expected:e} C within {share} cannot be compared"));
+    }
+    let error = measured / expected - 1.0;
+    if error.abs() > share {
+        return Err(format!("charge {measured:.4e} C is {:+.2}% off {expected:.4e} C, past {:.1}%", 100.0 * error, 100.0 * share));
+    }
+    Ok(())
 }
 
 // ------------------------------------------------------------------------------
@@ -269,14 +304,6 @@ mod tests {
 
     const THRESHOLD: f64 = 3.7e-15;
 
-    /// Numbers of a source line after PWL( as (time, current) pairs.
-    fn corners(line: &str) -> Vec<(f64, f64)> {
-        let inner = line.split_once("PWL(").unwrap().1.strip_suffix(')').unwrap();
-        let numbers: Vec<f64> = inner.split_whitespace().map(|n| n.parse().unwrap()).collect();
-        assert_eq!(numbers.len() % 2, 0);
-        numbers.chunks(2).map(|pair| (pair[0], pair[1])).collect()
-    }
-
     /// A node that flips from THRESHOLD upwards, with the charges it was tried at.
     fn threshold_search(threshold: f64, hint: Option<f64>) -> (Search, Vec<f64>) {
         let mut tried = Vec::new();
@@ -317,71 +344,85 @@ mod tests {
         }
     }
 
+    /// Value of the element line that starts with `element`, as a number.
+    fn element_value(text: &str, element: &str) -> f64 {
+        let line = text.lines().find(|l| l.starts_with(&format!("{element} "))).unwrap_or_else(|| panic!("no {element} in {text}"));
+        line.split_whitespace().last().unwrap().parse().unwrap()
+    }
+
     #[test]
-    fn pwl_integral_is_the_charge() {
+    fn lags_hold_the_shape_constants() {
         for shape in Shape::all() {
-            for charge in [0.1e-15, 10e-15, 2e-12] {
-                let points = pwl(shape, charge, 1e-9);
-                let error = (trapezoid(&points) / charge - 1.0).abs();
-                assert!(error < 1e-12, "{} at {charge:e}: {error:e}", shape.name());
-            }
+            let text = source("strike0", "xdut.n2", Polarity::Down, shape, 10e-15, 5.5e-9).unwrap();
+            let rise = element_value(&text, "Rstrike0_rise") * LAG_FARADS;
+            let fall = element_value(&text, "Rstrike0_fall") * LAG_FARADS;
+            assert!((rise / shape.rise() - 1.0).abs() < 1e-6, "{}: {rise:e}", shape.name());
+            assert!((fall / shape.fall() - 1.0).abs() < 1e-6, "{}: {fall:e}", shape.name());
+            assert_eq!(element_value(&text, "Cstrike0_rise"), LAG_FARADS);
+            assert_eq!(element_value(&text, "Cstrike0_fall"), LAG_FARADS);
         }
     }
 
     #[test]
-    fn pwl_peak_is_near_the_analytic_peak() {
-        for shape in Shape::all() {
-            let points = pwl(shape, 10e-15, 0.0);
-            let highest = points.iter().map(|p| p.1).fold(0.0, f64::max);
-            let error = highest / peak(shape, 10e-15) - 1.0;
-            assert!(error.abs() < 0.03, "{}: {error:+.4}", shape.name());
-            assert!((40..=80).contains(&points.len()), "{} corners", points.len());
+    fn gain_times_the_lag_charge_is_the_charge() {
+        for charge in [0.0, 0.1e-15, 6.9e-15, 84e-15, 2e-12] {
+            let text = source("s", "n", Polarity::Up, Shape::Short, charge, 1e-9).unwrap();
+            let delivered = element_value(&text, "Fs") * lag_charge();
+            assert!((delivered - charge).abs() <= 1e-9 * charge, "{charge:e}: {delivered:e}");
         }
     }
 
     #[test]
-    fn pwl_starts_at_zero_and_ends_at_zero_after_twelve_fall_constants() {
+    fn step_starts_at_the_strike_and_is_short_beside_the_rise() {
         for shape in Shape::all() {
-            let points = pwl(shape, 10e-15, 5e-9);
-            assert_eq!(points[0], (5e-9, 0.0));
-            let (end, amps) = *points.last().unwrap();
-            assert_eq!(amps, 0.0);
-            assert!(end - 5e-9 > 12.0 * shape.fall());
-            assert!(points[points.len() - 2].0 - 5e-9 >= 12.0 * shape.fall() * (1.0 - 1e-9));
-        }
-    }
-
-    #[test]
-    fn pwl_times_increase_strictly() {
-        for shape in Shape::all() {
-            for start in [0.0, 20e-12, 1e-9, 1e-6] {
-                let points = pwl(shape, 10e-15, start);
-                assert!(points.windows(2).all(|pair| pair[1].0 > pair[0].0), "{} from {start:e}", shape.name());
-            }
-        }
-    }
-
-    #[test]
-    fn printed_corners_keep_their_order_and_charge() {
-        for shape in Shape::all() {
-            for start in [20e-12, 1e-6] {
-                let printed = corners(&source("strike", "q", Polarity::Down, shape, 10e-15, start));
-                assert!(printed.windows(2).all(|pair| pair[1].0 > pair[0].0), "{} from {start:e}", shape.name());
-                let error = (trapezoid(&printed) / 10e-15 - 1.0).abs();
-                assert!(error < 1e-4, "{} from {start:e}: {error:e}", shape.name());
+            for start in [20e-12, 5.5e-9, 1e-6] {
+                let text = source("s", "n", Polarity::Down, shape, 10e-15, start).unwrap();
+                let line = text.lines().find(|l| l.starts_with("Vs_step ")).unwrap();
+                let inner = line.split_once("PWL(").unwrap().1.strip_suffix(')').unwrap();
+                let numbers: Vec<f64> = inner.split_whitespace().map(|n| n.parse().unwrap()).collect();
+                assert_eq!(numbers.len(), 6, "{line}");
+                assert_eq!((numbers[0], numbers[1], numbers[3], numbers[5]), (0.0, 0.0, 0.0, STEP_VOLTS));
+                assert!((numbers[2] / start - 1.0).abs() < 1e-12, "{line}");
+                let ramp = numbers[4] - numbers[2];
+                assert!(ramp > 0.0 && ramp <= 0.05 * shape.rise() * 1.001, "{} from {start:e}: {ramp:e}", shape.name());
             }
         }
     }
 
     #[test]
     fn source_node_order_follows_polarity() {
-        let down = source("strike", "net7", Polarity::Down, Shape::Short, 10e-15, 1e-9);
-        let up = source("strike", "net7", Polarity::Up, Shape::Short, 10e-15, 1e-9);
-        assert!(down.starts_with("Istrike net7 0 PWL("), "{down}");
-        assert!(up.starts_with("Istrike 0 net7 PWL("), "{up}");
-        assert!(!down.contains('\n'));
-        assert!(corners(&down).iter().all(|c| c.1 >= 0.0));
-        assert_eq!(corners(&down), corners(&up));
+        let down = source("strike", "net7", Polarity::Down, Shape::Short, 10e-15, 1e-9).unwrap();
+        let up = source("strike", "net7", Polarity::Up, Shape::Short, 10e-15, 1e-9).unwrap();
+        assert!(down.contains("\nFstrike net7 0 Vstrike_sense "), "{down}");
+        assert!(up.contains("\nFstrike 0 net7 Vstrike_sense "), "{up}");
+        assert_eq!(down.replace("net7 0 V", "0 net7 V"), up);
+        assert!(down.starts_with("* strike: short strike of 1.000000e-14 C on net7"));
+    }
+
+    #[test]
+    fn unusable_charges_and_starts_fail() {
+        for charge in [-1e-15, f64::NAN, f64::INFINITY] {
+            assert!(source("s", "n", Polarity::Down, Shape::Long, charge, 1e-9).is_err(), "{charge}");
+        }
+        for start in [0.0, -1e-9, f64::NAN] {
+            assert!(source("s", "n", Polarity::Down, Shape::Long, 1e-15, start).is_err(), "{start}");
+        }
+    }
+
+    #[test]
+    fn charge_check_holds_at_one_percent_and_fails_just_past_it() {
+        let expected = 6.9e-15;
+        for error in [0.0, 0.0099, -0.0099] {
+            assert!(charge_within(expected * (1.0 + error), expected, 0.01).is_ok(), "{error}");
+        }
+        for error in [0.0101, -0.0101, 0.05, -1.0] {
+            assert!(charge_within(expected * (1.0 + error), expected, 0.01).is_err(), "{error}");
+        }
+        assert!(charge_within(-expected, expected, 0.01).is_err());
+        for (measured, wanted) in [(f64::NAN, expected), (expected, 0.0), (expected, f64::INFINITY)] {
+            assert!(charge_within(measured, wanted, 0.01).is_err(), "{measured} {wanted}");
+        }
+        assert!(charge_within(expected, expected, 0.0).is_err());
     }
 
     // --------------------------------------------------------------------------

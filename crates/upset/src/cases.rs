@@ -6,9 +6,10 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use crate::corner::Corner;
-use crate::deck::spice_number;
-use crate::runner::{self, Job};
+use spice::netlist::subckt_ports;
+use spice::runner::{self, Job};
+use spice::spice_number;
+
 use crate::strike::{self, Polarity, Search, Shape};
 
 // ------------------------------------------------------------------------------
@@ -188,7 +189,8 @@ pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64
             return Err(format!("{}: '{}' cannot be struck", case.name, hit.node));
         }
         let node = format!("xdut.{}", hit.node);
-        writeln!(strikes, "{}", strike::source(&format!("strike{index}"), &node, hit.polarity, case.shape, case.charge, strike)).unwrap();
+        let lines = strike::source(&format!("strike{index}"), &node, hit.polarity, case.shape, case.charge, strike).map_err(|e| format!("{}: {e}", case.name))?;
+        writeln!(strikes, "{lines}").unwrap();
     }
     if strikes.is_empty() {
         strikes.push_str("* none\n");
@@ -256,6 +258,31 @@ pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64
         ("MEASURES",         measures.trim_end().to_string()),
     ];
     fill(template, "strike", &case.name, &fields)
+}
+
+/// The `.option` lines and the step word of the one `tran` line of a template,
+/// with which the source tests run.
+pub fn template_options(template: &str) -> Result<(Vec<String>, String), String> {
+    let mut options = Vec::new();
+    let mut steps = Vec::new();
+    for line in template.lines().map(str::trim) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first().map(|w| w.to_ascii_lowercase()) {
+            Some(word) if word == ".option" || word == ".options" => options.push(line.to_string()),
+            Some(word) if word == "tran" => match words.len() {
+                3 => steps.push(words[1].to_string()),
+                _ => return Err(format!("tran line '{line}' is not 'tran STEP STOP'")),
+            },
+            _ => {}
+        }
+    }
+    if steps.len() != 1 {
+        return Err(format!("the template has {} tran lines, not one", steps.len()));
+    }
+    if options.is_empty() {
+        return Err("the template has no .option line".into());
+    }
+    Ok((options, steps.remove(0)))
 }
 
 /// A deck from a `kind` template: every field filled, and no field left unknown.
@@ -458,7 +485,7 @@ pub fn held_case(written: &Case, nets: &[String], values: &BTreeMap<String, f64>
 /// Nets inside the cell, the ports left out, as the netlist spells them.
 pub fn inner_nets(netlist: &str) -> Result<Vec<String>, String> {
     let nets = crate::polarity::diffusions(netlist, CELL)?;
-    let ports = crate::characterise::subckt_ports(netlist, CELL)?;
+    let ports = subckt_ports(netlist, CELL)?;
     Ok(nets.keys().filter(|net| !ports.iter().any(|port| port.eq_ignore_ascii_case(net))).cloned().collect())
 }
 
@@ -490,26 +517,6 @@ fn folder_name(name: &str) -> String {
 }
 
 impl Bench {
-    /// The header file of a corner for runs outside signoff: models, temperature, vdd.
-    pub fn write_header(corner: &Corner, pdk: &Path, path: &Path) -> Result<(), String> {
-        let models = pdk.join("libs.tech/ngspice/models/cornerMOSlv.lib");
-        if !models.is_file() {
-            return Err(format!("{} is missing", models.display()));
-        }
-        let text = format!(
-            "* {}\n.lib {} {}\n.temp {}\n.param vdd={}\n",
-            corner.name,
-            models.display(),
-            corner.model_section()?,
-            corner.temp,
-            corner.vdd
-        );
-        if let Some(parent) = path.parent() {
-            std::fs::create_dir_all(parent).map_err(|e| format!("{}: {e}", parent.display()))?;
-        }
-        std::fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
-    }
-
     fn job(&self, case: &Case) -> Result<Job, String> {
         Ok(Job {
             name: case.name.clone(),
@@ -703,8 +710,8 @@ mod tests {
     fn deck_fills_every_field() {
         let text = deck(TEMPLATE, Path::new("h.sp"), Path::new("c.sp"), &case(), VDD).unwrap();
         assert!(!text.contains('@'), "{text}");
-        assert!(text.contains("Istrike0 xdut.n2 0 PWL("));
-        assert!(text.contains("Istrike1 0 xdut.n3 PWL("));
+        assert!(text.contains("\nFstrike0 xdut.n2 0 Vstrike0_sense "));
+        assert!(text.contains("\nFstrike1 0 xdut.n3 Vstrike1_sense "));
         assert!(text.contains("meas tran o_n1 find v(xdut.n1) at=1.490000e-9"));
         assert!(text.contains("meas tran b_n1 find v(xdut.n1) at=5.490000e-9"));
         assert!(text.contains("meas tran a_q find v(q) at=8.500000e-9"));
@@ -723,7 +730,7 @@ mod tests {
         assert!(text.contains(".nodeset v(xdut.n2)=7.500000e-1 v(q)=0.000000e0"));
         assert!(text.contains("meas tran p_q find v(q) at=0"));
         assert!(text.contains("meas tran p_n11 find v(xdut.n11) at=0"));
-        assert!(text.contains("Istrike0 xdut.n2 0 PWL(5.500000000000e-9"));
+        assert!(text.contains("Vstrike0_step strike0_step 0 PWL(0 0 5.500000000000e-9 0 "));
     }
 
     #[test]
@@ -796,6 +803,20 @@ mod tests {
             assert_eq!(pulse("vg1"), pulse("vg2"));
             assert_eq!(pulse("vg1").len(), 14);
         }
+    }
+
+    #[test]
+    fn template_options_are_read_and_odd_templates_fail() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../benches/paper.sp");
+        let (options, step) = template_options(&std::fs::read_to_string(&path).unwrap()).unwrap();
+        assert_eq!(options, [".option method=gear"]);
+        assert_eq!(step, "20p");
+        assert_eq!(template_options(TEMPLATE).unwrap_err(), "the template has no .option line");
+        let with_option = format!(".option method=trap\n{TEMPLATE}");
+        assert_eq!(template_options(&with_option).unwrap(), (vec![".option method=trap".to_string()], "20p".to_string()));
+        assert!(template_options(&with_option.replace("tran 20p @STOP@", "")).unwrap_err().contains("0 tran"));
+        assert!(template_options(&format!("{with_option}tran 1p 2n\n")).unwrap_err().contains("2 tran"));
+        assert!(template_options(&with_option.replace("tran 20p @STOP@", "tran 20p @STOP@ 0 1p")).is_err());
     }
 
     // measures

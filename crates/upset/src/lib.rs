@@ -1,0 +1,9 @@
+// ==============================================================================
+// lib.rs  strike cases, their judge and the latch benches
+// ==============================================================================
+
+pub mod cases;
+pub mod paper;
+pub mod polarity;
+pub mod rails;
+pub mod strike;

@@ -124,7 +124,9 @@ The layout is drawn on the device grid of `crates/cells/src/grid.rs`. The cell's
 
 The cell is 2.05 times the kit latch's area per transistor (3.51 um² for each of its 78 transistors, against 1.71 um² for the 18 of sg13g2_dlhq_1). The router needs a via's distance (0.365 um) between neighbouring columns, empty columns for its jogs and a column for every gate that has no partner of the same net on the other row, and these widen the cell.
 
-A strike case writes the latch as a counter stage does, from one of two starts. The written start is transparent at the complement, both gates are pulsed high for 2 ns with D at the value, D returns to the complement after they fall, and the strike lands 2 ns after they fall. The held start is the DC operating point of the latch holding the same value, with both gates low and D at the complement. A case is recovered when n1 to n11, qs and Q end on their stored side and within 10% of VDD of the range between their written level and their level before the strike, 3 ns (long pulse) or 1 ns (short pulse) after it. The commands are listed below.
+A strike case writes the latch as a counter stage does, from one of two starts. The written start is transparent at the complement, both gates are pulsed high for 2 ns with D at the value, D returns to the complement after they fall, and the strike lands 2 ns after they fall. The held start is the DC operating point of the latch holding the same value, with both gates low and D at the complement. A case is recovered when n1 to n11, qs and Q end on their stored side and within 10% of VDD of the range between their written level and their level before the strike, 3 ns (long pulse) or 1 ns (short pulse) after it.
+
+Each strike is a double-exponential current whose charge is exact by construction. A 1 V step passes through a lag of the rise constant and a buffered lag of the fall constant, and an F source copies the second lag's capacitor current into the struck node at the gain Q / 1 pC. The integral of that current is the capacitor's final charge times the gain, whatever time steps ngspice takes. The commands are listed below.
 
 | command | what it does |
 |---|---|
@@ -135,7 +137,7 @@ A strike case writes the latch as a counter stage does, from one of two starts. 
 | `crest strike section4` | the single, double and triple strikes of the paper's section IV |
 | `crest strike flip` | the least charge that flips each strikeable storage node, for each shape |
 | `make tnul-study` | the strike sets above at both corners into `build/study/` |
-| `make strike-check` | the reconstruction table against the schematic, the polarity test against the paper, the injected charge of each shape, and an inverter's flip charge against a hand calculation |
+| `make strike-check` | the reconstruction table against the schematic, the polarity test against the paper, the injected charge of each shape into a resistor and into a capacitor, and an inverter's flip charge against a hand calculation |
 
 On the extracted cell the benches give the figures below, from `signoff sim signoff/crest.toml paper` and `rails` at commit 29327c4 at each corner. None of these rows is met yet, and each stands in `signoff/pending` with its reason.
 
@@ -192,7 +194,9 @@ The folders are listed below.
 | `crates/geom` | shapes, cells, instances and arrays, transforms, GDS writer, rule-aware builders, gds21 read-back dump |
 | `crates/sg13g2` | PDK reader, row frame, contact and pad builders |
 | `crates/cells` | one generator per cell, the device grid and the track router |
-| `crates/char` | cell models for characterisation, ngspice decks and runner, measures, Liberty writer and reader, strike sources, polarity rule, strike cases and their judge |
+| `crates/spice` | ngspice runner and worker pool, corners and their headers, deck numbers, waveform reader |
+| `crates/char` | cell models for characterisation, decks, measures, Liberty writer and reader |
+| `crates/upset` | strike source and charge search, polarity rule, write-then-strike cases and their judge, the paper and rails benches and the strike sets |
 | `crates/views` | LEF, CDL, Verilog and datasheet writers |
 | `crates/crest` | the `crest` command, the spec reader and the routed block's report |
 | `cells/` | schematics |
