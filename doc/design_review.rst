@@ -199,7 +199,7 @@ of the covering test or run is in this repository at commit 164d98e.
      - count bench (count_upsets_long, count_upsets_short), reconstruction
        test of the two-rail crt_tnul_x1
      - in part. The schematic of crt_tnul_x1 has GATE1 and GATE2, and the
-       reconstruction test (crates/char/tests/reconstruction.rs) holds the
+       reconstruction test (crates/upset/tests/reconstruction.rs) holds the
        device tables of doc/tnul_reconstruction.rst to it. Not yet: the count bench is
        not written and crt_tcnt_x1 is not drawn.
    * - S2 The injection cases do not hold the latch as the counter does
@@ -297,7 +297,7 @@ are listed in the table below.
      - CPU time printed by every CI stage, CI wall time
      - in part. scripts/stage.sh prints the CPU and wall time of the make
        stages it wraps, and ``crest paper`` is a command bench on the
-       worker pool of crates/char. Not yet: the inject and count command
+       worker pool of crates/spice. Not yet: the inject and count command
        benches and the restart from saved node voltages are not written.
    * - T4 The counter stage's Liberty captures on the wrong rail edge
        (sections 3 and 3.4)
@@ -362,11 +362,13 @@ fixes. They are listed in the table below.
        from both starts.
      - paper bench (paper_n2n3n4, paper_n6n8q) at both corners and from
        both starts, the search log cited by the reconstruction document
-     - in part. The paper bench exists and gives 1 at the typical and 0 at
-       the slow corner on the one-rail schematic, which signoff/pending
-       holds with reasons. Not yet: the sizing search and its log are not
-       in the repository, and the sizes of doc/tnul_reconstruction.rst,
-       section 5, still miss both triples at the slow corner.
+     - in part. The paper bench runs both triples with both shapes from
+       both starts at both corners. On the extracted cell both rows read 0
+       at both corners (``crest strike paper`` at commit a35bda9, listed in
+       doc/tnul_reconstruction.rst, section 12), and signoff/pending holds
+       them with reasons. Not yet: the sizing search and its log are to be
+       built in the issue "crt_tnul_x1 sized for both corners by a logged
+       search".
    * - F2 A latch that has held its value fails every case on the level
        rule (section 6.3)
      - From the DC point of the holding latch a stacked node stands at
@@ -381,9 +383,12 @@ fixes. They are listed in the table below.
      - paper bench and inject bench from the held start, recovery judge
        test
      - in part. The paper bench runs every case from the written and the
-       held start, and the judge tests of crates/char/src/upset.rs cover
-       the held level above and below the written one. Not yet: the inject
-       bench is not written.
+       held start, and the judge tests held_above_written_spans_the_band
+       and held_below_written_spans_the_band (crates/upset/src/cases.rs)
+       cover the held level above and below the written one. On the
+       extracted cell the stacked nodes of D = 0 stand at 0.962 V
+       (typical) and 0.844 V (slow) at the held point. Not yet: the inject
+       bench is to be built in the issue "Hardening study of crt_tnul_x1".
    * - F3 A sampled strike source can lose charge to the solver's steps
        (section 6.1)
      - A current source sampled at fixed points delivered 6.9 fC into a
@@ -393,10 +398,15 @@ fixes. They are listed in the table below.
      - A source whose charge is exact by construction, tested in a
        capacitor with the benches' options and with a 1 ps maximum step.
      - injection shape test
-     - not yet. The source is still the sampled PWL of
-       crates/char/src/strike.rs, and crates/char/tests/strike_shape.rs
-       delivers it into a resistor only. The capacitor test is not
-       written.
+     - yes. The source of crates/upset/src/strike.rs is a 1 V step through
+       two lags whose second capacitor current is copied into the node at
+       the gain Q / 1 pC. The test sources_deliver_their_charge_into_a_capacitor
+       (crates/upset/tests/strike_shape.rs, ``make strike-check``) delivers
+       6.9 fC and 84 fC of both shapes and both polarities into 1 pF with
+       the benches' options and with 10 ps and 1 ps maximum steps, and
+       requires each within 1%. The unit test
+       charge_check_holds_at_one_percent_and_fails_just_past_it covers the
+       comparison.
 
 
 6  Review of revision 5
@@ -432,7 +442,9 @@ below.
        count_window_fall_short are locked at 2 ns.
      - count bench falling-edge window runs
      - not yet. The two rows are locked and stand in signoff/pending. The
-       count bench is not written and crt_tcnt_x1 is not drawn.
+       count bench is to be built in the issue "Count bench: single strikes
+       on extracted counter stages, and the windows before the rising and
+       the falling edge", after crt_tcnt_x1.
    * - U2 The written level can come from a write that did not toggle
        (section 6.3)
      - A run that opened at an operating point already holding the value
@@ -444,10 +456,12 @@ below.
      - written runs of the paper and inject benches, recovery judge test of
        a write that did not toggle
      - in part. The paper bench starts transparent at the complement and
-       measures every storage node before the write opens, and a run whose
-       write did not toggle is never recovered (judge tests of
-       crates/char/src/upset.rs). Not yet: the inject bench is not
-       written.
+       measures every storage node before the write opens. A case whose
+       write did not toggle is never recovered, and a flip trial after such
+       a write is an error (tests a_write_that_did_not_toggle_is_never_recovered
+       and a_flip_trial_after_a_write_that_did_not_toggle_fails,
+       crates/upset/src/cases.rs). Not yet: the inject bench is to be built
+       in the issue "Hardening study of crt_tnul_x1".
    * - U3 A held point in the wrong state makes every held case pass
        (section 6.3)
      - With the held point converged to the other stored value, the range
@@ -461,10 +475,11 @@ below.
        and with a held point in the wrong state.
      - recovery judge tests, held runs of the paper and inject benches
      - in part. Every held run of the paper bench checks the held point,
-       and the judge tests of crates/char/src/upset.rs cover a level just
+       and the judge tests of crates/upset/src/cases.rs cover a level just
        past each side of the band, the held level above and below the
-       written one, and a held point in the wrong state. Not yet: the
-       inject bench is not written.
+       written one, a node on the wrong side inside the band and a held
+       point in the wrong state. Not yet: the inject bench is to be built
+       in the issue "Hardening study of crt_tnul_x1".
    * - U4 The count bench's mid-phase strikes fall inside the window, and
        its stage is over budget (sections 6.6 and 9)
      - A 6 ns case fits one cycle only with a clock of about 4.8 ns, which
@@ -476,8 +491,10 @@ below.
        3.5 ns, and the stage is restated at 120 CPU minutes (379 in all,
        about 53 minutes on 8 cores).
      - count bench, count judge test, CPU time printed by every CI stage
-     - not yet. The count bench and its judge are not written.
-       scripts/stage.sh prints the CPU time of the make stages it wraps.
+     - not yet. The count bench and its judge are to be built in the issue
+       "Count bench: single strikes on extracted counter stages, and the
+       windows before the rising and the falling edge". scripts/stage.sh
+       prints the CPU time of the make stages it wraps.
    * - U5 The sizing search never checks the rows that CI gates (section
        3.2)
      - A point chosen on the paper triples and section IV alone, sized to
@@ -488,8 +505,9 @@ below.
        and the chosen point is the one with the fewest enumerated misses
        that meets them.
      - search log, inject bench rows, rails bench
-     - not yet. The sizing search and the inject bench are not written.
-       The rails bench exists.
+     - not yet. The sizing search is to be built in the issue "crt_tnul_x1
+       sized for both corners by a logged search", and the inject bench in
+       the issue "Hardening study of crt_tnul_x1". The rails bench exists.
 
 
 7  Later changes

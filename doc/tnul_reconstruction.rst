@@ -507,7 +507,7 @@ typical  n6 n8 qs    short  recovered        n6, 0.084 V
 slow     n2 n3 n4    long   not recovered    n8, 1.167 V (module two flipped)
 slow     n2 n3 n4    short  recovered        n2, 0.060 V
 slow     n6 n8 qs    long   recovered        n6, 0.080 V
-slow     n6 n8 qs    short  not recovered    Q, 1.083 V (qs still high)
+slow     n6 n8 qs    short  not recovered    Q, 1.083 V (Q lags qs)
 =======  ==========  =====  ===============  ==================================
 
 The figures are n2n3n4 = 1 and n6n8q = 1 at the typical corner, and 0 and 0
@@ -552,8 +552,13 @@ read from the node waveforms of its run, is given below.
   level of n2 (about 0.55 V) against MP10, and module two is still wrong at
   the check.
 - (N6, N8, Q) short, slow. qs is pulled up to 1.0 V, and its pull-down MN15
-  waits for n6, which comes back through its stack only after n8 does. qs is
-  still above VDD/2 at the 1 ns check, so Q has flipped.
+  waits for n6, which comes back through its stack only after n8 does. qs
+  falls through VDD/2 0.96 ns after the strike and stands at 0.49 V at the
+  1 ns check, below VDD/2 (0.54 V). The miss is Q, which lags qs through
+  the output pair and is still at 1.08 V at the check. Q falls through
+  VDD/2 1.27 ns after the strike. These times are from the same case run at
+  commit e946efe for 3.5 ns past the strike with measures of the two
+  crossings added.
 - (N7, N8, N11) long, slow. Module two and n11 of module three are held wrong
   for the length of the long pulse, and module three follows before module
   one can restore module two.
@@ -609,6 +614,29 @@ typical  n6 n8 qs    short   held        not recovered, qs not flipped
 slow     both        both    both        not recovered, n6 and n10 not
                                          written past VDD/2
 =======  ==========  ======  ==========  ==================================
+
+The same eight cases at each corner were run again with the strike source
+that is exact by construction (``crest strike paper --netlist
+build/extracted/crt_tnul_x1.spice`` at commit a35bda9), and every verdict
+above was unchanged. The stacked nodes of D = 0 stand at the levels below
+in those runs, written 10 ps before the strike of a written run and at the
+held point of a held run. The D = 1 levels are from ``crest strike
+degraded`` at the typical corner. At the slow corner that command stops,
+because its unstruck write leaves n6 and n10 short of VDD/2.
+
+=======  ====  ======  =========  =======
+corner   D     node    written V  held V
+=======  ====  ======  =========  =======
+typical  0     n2      0.713      0.962
+typical  0     n6      0.641      0.962
+typical  0     n10     0.687      0.962
+typical  1     n1      0.682      0.962
+typical  1     n5      0.665      0.962
+typical  1     n9      0.674      0.962
+slow     0     n2      0.562      0.844
+slow     0     n6      0.426      0.844
+slow     0     n10     0.509      0.844
+=======  ====  ======  =========  =======
 
 The rails bench reads one_rail = 1 at the typical corner and 0 at the slow
 corner, where the write leaves n6 and n10 (D = 0) and n1, n5, n7, n8 and n9

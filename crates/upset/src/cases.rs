@@ -444,6 +444,15 @@ pub fn judge(values: &BTreeMap<String, f64>, written: &BTreeMap<String, f64>, ca
     Ok(Judgement { recovered, untoggled, misheld, worst, sides_kept, flipped, unflipped, leftover })
 }
 
+/// Whether the struck node of a flip trial passed VDD/2. A trial whose write did
+/// not toggle the latch gives no flip charge and is an error.
+pub fn struck_node_flipped(judgement: &Judgement) -> Result<bool, String> {
+    if !judgement.untoggled.is_empty() {
+        return Err(format!("the write did not toggle {}", judgement.untoggled.join(" ")));
+    }
+    Ok(!judgement.flipped.is_empty())
+}
+
 /// Levels before the strike of every node that a case printed, by node name.
 pub fn levels_before(values: &BTreeMap<String, f64>) -> BTreeMap<String, f64> {
     values
@@ -604,7 +613,7 @@ impl Bench {
                 let done = runner::run_all(std::slice::from_ref(&job), 1, &self.spiceinit).remove(0);
                 let outcome = self.outcome(&trial, done, None)?;
                 cpu += outcome.cpu_seconds;
-                Ok(!outcome.judgement.flipped.is_empty())
+                struck_node_flipped(&outcome.judgement)
             },
         )
         .map_err(|e| format!("{}: {e}", case.name))?;
@@ -983,6 +992,18 @@ mod tests {
         let judgement = judge(&settled_held(), &written, &held(&case()), VDD).unwrap();
         assert!(!judgement.recovered);
         assert_eq!(judgement.untoggled, vec!["qs".to_string()]);
+    }
+
+    #[test]
+    fn a_flip_trial_after_a_write_that_did_not_toggle_fails() {
+        let judgement = written_judge(&settled());
+        assert_eq!(struck_node_flipped(&judgement), Ok(true));
+        let mut values = settled();
+        values.insert("x_n2".into(), 0.9);
+        values.insert("x_n3".into(), 0.2);
+        assert_eq!(struck_node_flipped(&written_judge(&values)), Ok(false));
+        values.insert("o_n6".into(), 1.2);
+        assert!(struck_node_flipped(&written_judge(&values)).unwrap_err().contains("n6"));
     }
 
     #[test]

@@ -139,7 +139,7 @@ Each strike is a double-exponential current whose charge is exact by constructio
 | `make tnul-study` | the strike sets above at both corners into `build/study/` |
 | `make strike-check` | the reconstruction table against the schematic, the polarity test against the paper, the injected charge of each shape into a resistor and into a capacitor, and an inverter's flip charge against a hand calculation |
 
-On the extracted cell the benches give the figures below, from `signoff sim signoff/crest.toml paper` and `rails` at commit 29327c4 at each corner. None of these rows is met yet, and each stands in `signoff/pending` with its reason.
+On the extracted cell the benches give the figures below, from `signoff sim signoff/crest.toml paper` and `rails` at commit 29327c4 at each corner. The paper bench gave the same verdicts with the exact strike source at commit a35bda9 (`crest strike paper --netlist build/extracted/crt_tnul_x1.spice` at each corner). None of these rows is met yet, and each stands in `signoff/pending` with its reason.
 
 | row | typical | slow |
 |---|---|---|
