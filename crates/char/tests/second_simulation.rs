@@ -10,7 +10,7 @@
 use std::path::{Path, PathBuf};
 
 use ::char::liberty_reader::{self, Group, Table};
-use ::char::runner::{self, Job};
+use spice::runner::{self, Job};
 
 const CORNER: &str = "typ_1p20V_25C";
 const VDD: f64 = 1.2;
