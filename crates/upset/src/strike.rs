@@ -113,11 +113,11 @@ pub fn gain(charge: f64) -> f64 {
 /// ngspice lines of a strike on `node` that starts at `start`.
 ///
 /// A 1 V step passes through a lag of tr and a buffered lag of tf. The second
-/// lag's capacitor current is exactly Q I(t) / (1 pC) of the double exponential,
-/// and an F source copies it into the node at that gain. Its integral is the
-/// capacitor's final charge times the gain, which is the charge whatever steps
-/// the solver takes, where a sampled waveform loses or gains charge when ngspice
-/// steps over its corners. A positive ngspice current flows from the first node
+/// lag's capacitor current is the double exponential of 1 pC, delayed by half
+/// the step's 5% ramp of tr, and an F source copies it into the node at the gain
+/// Q / 1 pC. Its integral is the capacitor's final charge times the gain, which
+/// is the charge whatever steps the solver takes, where a sampled waveform loses
+/// or gains charge when ngspice steps over its corners. A positive ngspice current flows from the first node
 /// through the source to the second, so a Down strike is written from the node to
 /// ground and an Up strike the other way.
 pub fn source(name: &str, node: &str, polarity: Polarity, shape: Shape, charge: f64, start: f64) -> Result<String, String> {
