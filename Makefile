@@ -10,7 +10,7 @@ CREST   := target/release/crest
 STAGE   := scripts/stage.sh
 CARGO   ?= cargo
 
-.PHONY: all library extract liberty models views datasheets tnul-study routed test unit cli readback char-check strike-check datasheet-check block-sim signoff pending clean
+.PHONY: all library extract liberty models views datasheets tnul-study study-inject study-full spacing routed test unit cli readback char-check strike-check inject-check datasheet-check transparent-check spacing-check block-sim signoff pending clean
 
 all: models
 
@@ -63,6 +63,40 @@ tnul-study: $(CREST)
 	    done; \
 	done
 
+# The inject rows and flip charges of the extracted crt_tnul_x1 and of the
+# kit latch sg13g2_dlhq_1 at both corners, and the storage pairs' spacing
+# beside their outcomes, for the hardening datasheet
+study-inject: extract
+	signoff extract signoff/crest.toml sg13g2_dlhq_1 --out $(BUILD)/signoff/kit-extract
+	mkdir -p $(STUDY)
+	for corner in $(CORNERS); do \
+	    for latch in tnul kit; do \
+	        $(STAGE) inject-$$latch-$$corner $(CREST) inject --latch $$latch --corner $$corner \
+	            --runs $(BUILD)/runs/study-inject --outcomes $(STUDY)/inject-$$latch-$$corner.csv \
+	            > $(STUDY)/inject-$$latch-$$corner.txt || exit 1; \
+	    done; \
+	done
+	python=$$(scripts/readback.sh --python) && \
+	$(STAGE) spacing-inject env PDK_ROOT=$(PDK_ROOT) $$python scripts/node_spacing.py \
+	    --gds $(BUILD)/gds/crt_tnul_x1.gds --cell crt_tnul_x1 --out $(STUDY)/spacing-tnul.csv \
+	    --outcomes $(foreach corner,$(CORNERS),$(STUDY)/inject-tnul-$(corner).csv) > $(STUDY)/spacing-tnul.txt
+
+# Every triple of strikeable nodes of the extracted latch, h nodes included,
+# as a score outside CI. It takes about four CPU hours.
+study-full: extract
+	mkdir -p $(STUDY)
+	for corner in $(CORNERS); do \
+	    $(STAGE) full-$$corner $(CREST) inject --sets full --corner $$corner \
+	        --runs $(BUILD)/runs/study-full > $(STUDY)/full-$$corner.txt || exit 1; \
+	done
+
+# Least diffusion distances between the storage nodes of crt_tnul_x1 and
+# between its two clock rails. The 3 um rail rule is reported, not gated.
+spacing: library
+	python=$$(scripts/readback.sh --python) && \
+	$(STAGE) spacing env PDK_ROOT=$(PDK_ROOT) $$python scripts/node_spacing.py \
+	    --gds $(BUILD)/gds/crt_tnul_x1.gds --cell crt_tnul_x1 --out $(BUILD)/spacing/crt_tnul_x1.csv
+
 # ------------------------------------------------------------------------------
 # Routed block
 # ------------------------------------------------------------------------------
@@ -97,7 +131,7 @@ routed: liberty $(CREST)
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit cli readback char-check strike-check datasheet-check block-sim signoff
+test: unit cli readback char-check strike-check inject-check datasheet-check transparent-check spacing-check block-sim signoff
 
 unit: $(CREST)
 	$(STAGE) unit $(CARGO) test --release --locked --lib --bins
@@ -121,6 +155,11 @@ char-check: models
 strike-check: $(CREST)
 	$(STAGE) strike-check $(CARGO) test --release --locked -p upset --test reconstruction --test strike_shape --test paper_polarity -- --include-ignored --nocapture
 
+# Restarted strike cases against their full runs, and a flip charge of the
+# extracted latch against a forced ramp
+inject-check: extract
+	$(STAGE) inject-check $(CARGO) test --release --locked -p upset --test restart --test flip_second_method -- --include-ignored --nocapture
+
 # The datasheets' figures against a second simulation and the kit's Liberty text
 datasheet-check: models
 	$(STAGE) datasheet $(CREST) datasheet --lib $(BUILD)/lib --out $(BUILD)/datasheets --figures $(BUILD)/datasheets
@@ -128,6 +167,20 @@ datasheet-check: models
 	    $(STAGE) hand-check python3 tests/datasheet/hand_check.py $$cell || exit 1; \
 	done
 	$(STAGE) planted-datasheet tests/datasheet/planted_swap.sh
+
+# The transparent supply current of the extracted crt_tnul_x1 against C V f
+# of its switched nets, at the typical corner
+TRANSPARENT := $(BUILD)/transparent
+
+transparent-check: extract
+	$(STAGE) transparent signoff sim signoff/crest.toml transparent --corner typ_1p20V_25C --out $(TRANSPARENT)
+	$(STAGE) transparent-hand python3 tests/transparent/hand_check.py --log $(TRANSPARENT)/spec/transparent/typ_1p20V_25C/run.log
+	$(STAGE) transparent-limits python3 -m unittest discover -s tests/transparent -p hand_check.py
+
+# The spacing measure on drawn islands of known distance
+spacing-check:
+	python=$$(scripts/readback.sh --python) && \
+	$(STAGE) spacing-check env PDK_ROOT=$(PDK_ROOT) $$python tests/spacing/test_node_spacing.py
 
 # The routed block's design and its routed netlist, with the cells' Verilog
 # models. Icarus prints a 'sorry' for every ifnone of the kit's models, so
@@ -148,6 +201,7 @@ block-sim: models routed
 # Exits non-zero on SIGNOFF FAIL or ERROR; OPEN means every failure is pending.
 signoff: models routed pending
 	$(STAGE) signoff signoff run signoff/crest.toml
+	$(CREST) budget --logs $(BUILD)/signoff/crest/spec
 
 pending:
 	@echo "signoff/pending: items not met or not built yet"

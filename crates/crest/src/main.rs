@@ -12,6 +12,9 @@ use views::lef::MetalLayer;
 mod args;
 mod bench;
 mod block;
+mod budget;
+mod inject;
+mod place;
 mod rails;
 mod spec;
 
@@ -31,6 +34,10 @@ const USAGE: &str = "usage:
                                           strike cases of crt_tnul_x1 outside signoff
   crest rails [--corner NAME] [--netlist FILE] [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]
                                           one-rail bench of crt_tnul_x1, run by signoff or at --corner
+  crest inject [--latch tnul|kit] [--sets rows|full] [--outcomes FILE] [--corner NAME] [--netlist FILE] [--limits FILE] [--spec FILE]
+               [--template FILE] [--restart FILE] [--runs DIR] [--jobs N] [--pdk DIR]
+                                          singles, pairs, triples and flip charges of a latch, run by signoff or at --corner
+  crest budget --logs DIR                 CPU time of the strike benches in signoff's command logs
   crest block --placement FILE --design-area-log FILE --min-utilisation X
                                           cell counts, flips and utilisation of the routed block
   crest dump FILE.gds                     canonical dump of a GDS, read with gds21";
@@ -50,6 +57,8 @@ fn main() -> ExitCode {
         Some("paper") => bench::paper(&args[1..]),
         Some("strike") => bench::strike(&args[1..]),
         Some("rails") => rails::run(&args[1..]),
+        Some("inject") => inject::run(&args[1..]),
+        Some("budget") => budget::run(&args[1..]),
         Some("block") => block(&args[1..]),
         Some("dump") => dump(&args[1..]),
         _ => Err(USAGE.to_string()),

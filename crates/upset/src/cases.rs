@@ -16,7 +16,7 @@ use crate::strike::{self, Polarity, Search, Shape};
 // Protocol
 // ------------------------------------------------------------------------------
 
-pub const CELL: &str = "crt_tnul_x1";
+pub const CELL: &str = TNUL.cell;
 
 pub const PRESET_CLOSE: f64 = 0.3e-9;
 pub const D_WRITE:      f64 = 1.4e-9;
@@ -31,9 +31,40 @@ pub const BEFORE:       f64 = 10e-12;
 /// written level and its level before the strike, as a share of VDD.
 pub const RECOVERY_SHARE: f64 = 0.1;
 
-/// Storage nodes that every case judges, with the pin Q.
-pub const STORAGE: [&str; 12] = ["n1", "n2", "n3", "n4", "n5", "n6", "n7", "n8", "n9", "n10", "n11", "qs"];
 pub const PIN: &str = "q";
+
+// ------------------------------------------------------------------------------
+// Latches
+// ------------------------------------------------------------------------------
+
+/// A latch under strike: its cell and its storage nodes, each with its level
+/// while the latch stores 0. Every case judges these nodes and the pin Q.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Latch {
+    pub cell: &'static str,
+    pub storage: &'static [(&'static str, bool)],
+}
+
+pub const TNUL: Latch = Latch { cell: "crt_tnul_x1", storage: &crate::polarity::STORED_AT_ZERO };
+
+/// The kit's latch, struck for comparison. Its qint follows D through the
+/// transmission gate and qint_b is the keeper's complement.
+pub const KIT_LATCH: Latch = Latch { cell: "sg13g2_dlhq_1", storage: &[("qint", false), ("qint_b", true)] };
+
+impl Latch {
+    pub fn storage_nodes(&self) -> Vec<&'static str> {
+        self.storage.iter().map(|(node, _)| *node).collect()
+    }
+
+    /// Whether a storage node or the pin is high while the latch stores `stored_one`.
+    pub fn stored_high(&self, node: &str, stored_one: bool) -> Result<bool, String> {
+        if node == PIN {
+            return Ok(stored_one);
+        }
+        let &(_, high_at_zero) = self.storage.iter().find(|(name, _)| *name == node).ok_or_else(|| format!("{node} is no storage node of {}", self.cell))?;
+        Ok(high_at_zero != stored_one)
+    }
+}
 
 pub fn gate_fall() -> f64 {
     GATE_RISE + GATE_HIGH
@@ -84,6 +115,7 @@ pub struct Hit {
 #[derive(Clone, Debug, PartialEq)]
 pub struct Case {
     pub name: String,
+    pub latch: Latch,
     pub stored_one: bool,
     pub hits: Vec<Hit>,
     pub shape: Shape,
@@ -100,6 +132,7 @@ impl Case {
     pub fn new(name: &str, stored_one: bool, hits: &[(&str, Polarity)], shape: Shape, charge: f64) -> Case {
         Case {
             name: name.to_string(),
+            latch: TNUL,
             stored_one,
             hits: hits.iter().map(|&(node, polarity)| Hit { node: node.to_string(), polarity }).collect(),
             shape,
@@ -133,7 +166,7 @@ pub(crate) fn usable_node(node: &str) -> bool {
 
 /// Judged nodes first, then every struck node outside them.
 fn judged_and_struck(case: &Case) -> Vec<&str> {
-    let mut nodes: Vec<&str> = STORAGE.to_vec();
+    let mut nodes: Vec<&str> = case.latch.storage_nodes();
     nodes.push(PIN);
     for hit in &case.hits {
         if !nodes.contains(&hit.node.as_str()) {
@@ -164,25 +197,18 @@ fn nodeset_lines(case: &Case) -> Result<String, String> {
     Ok(format!(".nodeset {}", lines.join("\n+ ")))
 }
 
-/// The deck of one case from the template's @NAME@ fields.
-pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64) -> Result<String, String> {
+fn check_usable(case: &Case, vdd: f64) -> Result<(), String> {
     if !(vdd > 0.0 && vdd.is_finite()) {
         return Err(format!("{}: vdd = {vdd} is not a supply", case.name));
     }
     if !(case.charge >= 0.0 && case.charge.is_finite()) {
         return Err(format!("{}: charge {} is not usable", case.name, case.charge));
     }
-    let strike = strike_time();
-    let check = strike + check_delay(case.shape);
-    let (stored, complement) = if case.stored_one { (vdd, 0.0) } else { (0.0, vdd) };
+    Ok(())
+}
 
-    // The held start keeps both gates low and D at the complement from time 0,
-    // so the same template gives it a run with no write at all.
-    let (data, gate_high) = match case.start {
-        Start::Written => (stored, vdd),
-        Start::Held    => (complement, 0.0),
-    };
-
+/// Sources of every hit of a case, striking at `strike`.
+fn strike_lines(case: &Case, strike: f64) -> Result<String, String> {
     let mut strikes = String::new();
     for (index, hit) in case.hits.iter().enumerate() {
         if !usable_node(&hit.node) || hit.node.eq_ignore_ascii_case(PIN) {
@@ -195,29 +221,15 @@ pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64
     if strikes.is_empty() {
         strikes.push_str("* none\n");
     }
+    Ok(strikes.trim_end().to_string())
+}
 
-    // measures
+/// Levels at the check of every judged and struck node, and the extreme that
+/// each struck node reached between the strike and the check.
+fn check_measures(case: &Case, strike: f64, check: f64) -> String {
     let mut measures = String::new();
-    let judged = judged_and_struck(case);
-    for node in STORAGE {
-        writeln!(measures, "meas tran {} find {} at={}", measure_name("o", node), probe(node), spice_number(GATE_RISE - BEFORE)).unwrap();
-    }
-    if case.start == Start::Held {
-        for node in STORAGE.iter().chain([&PIN]) {
-            writeln!(measures, "meas tran {} find {} at=0", measure_name("p", node), probe(node)).unwrap();
-        }
-    }
-    for node in &judged {
-        writeln!(measures, "meas tran {} find {} at={}", measure_name("b", node), probe(node), spice_number(strike - BEFORE)).unwrap();
+    for node in judged_and_struck(case) {
         writeln!(measures, "meas tran {} find {} at={}", measure_name("a", node), probe(node), spice_number(check)).unwrap();
-    }
-    for node in &case.probes {
-        if !usable_node(node) {
-            return Err(format!("{}: '{node}' cannot be probed", case.name));
-        }
-        if !judged.iter().any(|judged| judged.eq_ignore_ascii_case(node)) {
-            writeln!(measures, "meas tran {} find {} at={}", measure_name("b", node), probe(node), spice_number(strike - BEFORE)).unwrap();
-        }
     }
     for hit in &case.hits {
         let extreme = match hit.polarity {
@@ -234,6 +246,47 @@ pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64
         )
         .unwrap();
     }
+    measures
+}
+
+/// The deck of one case from the template's @NAME@ fields.
+pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64) -> Result<String, String> {
+    check_usable(case, vdd)?;
+    let strike = strike_time();
+    let check = strike + check_delay(case.shape);
+    let (stored, complement) = if case.stored_one { (vdd, 0.0) } else { (0.0, vdd) };
+
+    // The held start keeps both gates low and D at the complement from time 0,
+    // so the same template gives it a run with no write at all.
+    let (data, gate_high) = match case.start {
+        Start::Written => (stored, vdd),
+        Start::Held    => (complement, 0.0),
+    };
+    let strikes = strike_lines(case, strike)?;
+
+    // measures
+    let mut measures = String::new();
+    let judged = judged_and_struck(case);
+    for node in case.latch.storage_nodes() {
+        writeln!(measures, "meas tran {} find {} at={}", measure_name("o", node), probe(node), spice_number(GATE_RISE - BEFORE)).unwrap();
+    }
+    if case.start == Start::Held {
+        for node in case.latch.storage_nodes().into_iter().chain([PIN]) {
+            writeln!(measures, "meas tran {} find {} at=0", measure_name("p", node), probe(node)).unwrap();
+        }
+    }
+    for node in &judged {
+        writeln!(measures, "meas tran {} find {} at={}", measure_name("b", node), probe(node), spice_number(strike - BEFORE)).unwrap();
+    }
+    for node in &case.probes {
+        if !usable_node(node) {
+            return Err(format!("{}: '{node}' cannot be probed", case.name));
+        }
+        if !judged.iter().any(|judged| judged.eq_ignore_ascii_case(node)) {
+            writeln!(measures, "meas tran {} find {} at={}", measure_name("b", node), probe(node), spice_number(strike - BEFORE)).unwrap();
+        }
+    }
+    measures.push_str(&check_measures(case, strike, check));
 
     let fields = [
         ("HEADER",           header.display().to_string()),
@@ -254,7 +307,7 @@ pub fn deck(template: &str, header: &Path, netlist: &Path, case: &Case, vdd: f64
         ("GATE_FALL_END",    spice_number(gate_fall() + EDGE)),
         ("STOP",             spice_number(check + BEFORE)),
         ("NODESETS",         nodeset_lines(case)?),
-        ("STRIKES",          strikes.trim_end().to_string()),
+        ("STRIKES",          strikes),
         ("MEASURES",         measures.trim_end().to_string()),
     ];
     fill(template, "strike", &case.name, &fields)
@@ -362,12 +415,9 @@ fn value(values: &BTreeMap<String, f64>, prefix: &str, node: &str) -> Result<f64
     values.get(&name).copied().ok_or_else(|| format!("measure {name} is missing"))
 }
 
-/// Whether a node or the pin is high when the latch stores `stored_one`.
+/// Whether a node of crt_tnul_x1 or the pin is high while it stores `stored_one`.
 pub fn stored_high(node: &str, stored_one: bool) -> Result<bool, String> {
-    if node == PIN {
-        return Ok(stored_one);
-    }
-    crate::polarity::stored_level(node, stored_one).ok_or_else(|| format!("{node} has no stored level"))
+    TNUL.stored_high(node, stored_one)
 }
 
 /// Distance of `level` outside the range between `first` and `second`, zero inside.
@@ -379,13 +429,15 @@ pub fn outside(level: f64, first: f64, second: f64) -> f64 {
 /// stored value at the same corner, which is the run itself for a written start.
 pub fn judge(values: &BTreeMap<String, f64>, written: &BTreeMap<String, f64>, case: &Case, vdd: f64) -> Result<Judgement, String> {
     let half = vdd / 2.0;
-    let mut judged: Vec<&str> = STORAGE.to_vec();
+    let latch = case.latch;
+    let storage = latch.storage_nodes();
+    let mut judged = storage.clone();
     judged.push(PIN);
 
     // write of the written run
     let mut untoggled = Vec::new();
-    for node in STORAGE {
-        let high = stored_high(node, case.stored_one)?;
+    for node in storage {
+        let high = latch.stored_high(node, case.stored_one)?;
         let opened = value(written, "o", node)?;
         let closed = value(written, "b", node)?;
         if (opened > half) == high || (closed > half) != high {
@@ -397,7 +449,7 @@ pub fn judge(values: &BTreeMap<String, f64>, written: &BTreeMap<String, f64>, ca
     let mut misheld = Vec::new();
     if case.start == Start::Held {
         for node in &judged {
-            let high = stored_high(node, case.stored_one)?;
+            let high = latch.stored_high(node, case.stored_one)?;
             let point = value(values, "p", node)?;
             let before = value(values, "b", node)?;
             if (point > half) != high || (before > half) != high {
@@ -410,7 +462,7 @@ pub fn judge(values: &BTreeMap<String, f64>, written: &BTreeMap<String, f64>, ca
     let mut worst: Option<(String, f64)> = None;
     let mut sides_kept = true;
     for node in &judged {
-        let high = stored_high(node, case.stored_one)?;
+        let high = latch.stored_high(node, case.stored_one)?;
         let level = value(written, "b", node)?;
         let before = value(values, "b", node)?;
         let after = value(values, "a", node)?;
@@ -488,13 +540,13 @@ pub fn held_case(written: &Case, nets: &[String], values: &BTreeMap<String, f64>
         Some(base) => format!("{base}{}", Start::Held.name()),
         None => format!("{}_{}", written.name, Start::Held.name()),
     };
-    Ok(Case { name, start: Start::Held, nodesets, probes: Vec::new(), ..written.clone() })
+    Ok(Case { name, start: Start::Held, nodesets, ..written.clone() })
 }
 
 /// Nets inside the cell, the ports left out, as the netlist spells them.
-pub fn inner_nets(netlist: &str) -> Result<Vec<String>, String> {
-    let nets = crate::polarity::diffusions(netlist, CELL)?;
-    let ports = subckt_ports(netlist, CELL)?;
+pub fn inner_nets(netlist: &str, cell: &str) -> Result<Vec<String>, String> {
+    let nets = crate::polarity::diffusions(netlist, cell)?;
+    let ports = subckt_ports(netlist, cell)?;
     Ok(nets.keys().filter(|net| !ports.iter().any(|port| port.eq_ignore_ascii_case(net))).cloned().collect())
 }
 
@@ -559,7 +611,15 @@ impl Bench {
     /// Runs every case from the written start, then from the held start with the
     /// written run's levels as nodesets. The outcomes come in that order.
     pub fn run_both(&self, cases: &[Case], workers: usize) -> Result<Vec<Outcome>, String> {
-        let nets = inner_nets(&read_text(&self.netlist)?)?;
+        let text = read_text(&self.netlist)?;
+        let cells: Vec<&str> = cases.iter().map(|case| case.latch.cell).collect();
+        if cells.windows(2).any(|pair| pair[0] != pair[1]) {
+            return Err(format!("one run holds one latch, not {}", cells.join(" and ")));
+        }
+        let nets = match cells.first() {
+            Some(cell) => inner_nets(&text, cell)?,
+            None => Vec::new(),
+        };
         let written_cases: Vec<Case> = cases
             .iter()
             .map(|case| {
@@ -582,43 +642,192 @@ impl Bench {
         Ok(outcomes)
     }
 
+
     /// Least charge that flips each case's single struck node past VDD/2, one
     /// search per case on `workers` threads. A hint is the same node's charge at
     /// the other shape.
     pub fn flip_charges(&self, cases: &[(Case, Option<f64>)], workers: usize) -> Result<Vec<(Search, f64)>, String> {
-        for (case, _) in cases {
-            if case.hits.len() != 1 {
-                return Err(format!("{}: a flip search strikes exactly one node", case.name));
-            }
-            if case.start != Start::Written {
-                return Err(format!("{}: a flip search runs from the written start", case.name));
-            }
-        }
-        runner::map_indexed(cases.len(), workers, |index| self.flip_search(&cases[index].0, cases[index].1)).into_iter().collect()
+        check_flip_cases(cases)?;
+        runner::map_indexed(cases.len(), workers, |index| {
+            flip_search(&cases[index].0, cases[index].1, |trial| {
+                let done = runner::run_all(std::slice::from_ref(&self.job(trial)?), 1, &self.spiceinit).remove(0);
+                self.outcome(trial, done, None)
+            })
+        })
+        .into_iter()
+        .collect()
     }
 
-    fn flip_search(&self, case: &Case, hint: Option<f64>) -> Result<(Search, f64), String> {
-        let mut cpu = 0.0;
-        let mut runs = 0;
-        let search = strike::search(
-            strike::LOWEST_CHARGE,
-            strike::HIGHEST_CHARGE,
-            hint,
-            strike::CHARGE_TOLERANCE,
-            FLIP_RUNS,
-            |charge| {
-                runs += 1;
-                let trial = Case { name: format!("{}_{runs}", case.name), charge, ..case.clone() };
-                let job = self.job(&trial)?;
-                let done = runner::run_all(std::slice::from_ref(&job), 1, &self.spiceinit).remove(0);
-                let outcome = self.outcome(&trial, done, None)?;
-                cpu += outcome.cpu_seconds;
-                struck_node_flipped(&outcome.judgement)
-            },
-        )
-        .map_err(|e| format!("{}: {e}", case.name))?;
-        Ok((search, cpu))
+    // --------------------------------------------------------------------------
+    // Restarts
+    // --------------------------------------------------------------------------
+
+    /// The quiet written and held runs of both stored values, from which the
+    /// cases of `latch` restart. Each probes every inner net.
+    pub fn chunks(&self, latch: Latch, workers: usize) -> Result<Vec<Chunk>, String> {
+        let nets = inner_nets(&read_text(&self.netlist)?, latch.cell)?;
+        let quiet: Vec<Case> = [false, true]
+            .into_iter()
+            .map(|stored_one| Case { latch, ..Case::new(&format!("chunk_d{}", u8::from(stored_one)), stored_one, &[], Shape::Long, 0.0) })
+            .collect();
+        let outcomes = self.run_both(&quiet, workers)?;
+        let written_of = |stored_one: bool| outcomes.iter().find(|o| o.case.start == Start::Written && o.case.stored_one == stored_one).map(|o| o.values.clone());
+        outcomes
+            .iter()
+            .map(|outcome| {
+                Ok(Chunk {
+                    latch,
+                    stored_one: outcome.case.stored_one,
+                    start: outcome.case.start,
+                    values: outcome.values.clone(),
+                    written: written_of(outcome.case.stored_one).ok_or("no written chunk")?,
+                    nets: nets.clone(),
+                    judgement: outcome.judgement.clone(),
+                    cpu_seconds: outcome.cpu_seconds,
+                })
+            })
+            .collect()
     }
+
+    fn restart_job(&self, template: &str, case: &Case, chunk: &Chunk) -> Result<Job, String> {
+        Ok(Job {
+            name: case.name.clone(),
+            dir: self.runs.join(folder_name(&case.name)),
+            deck: restart_deck(template, &self.header, &self.netlist, case, chunk, self.vdd)?,
+        })
+    }
+
+    /// A restarted run's measures on top of its chunk's levels, judged as a full run is.
+    fn restart_outcome(&self, case: &Case, chunk: &Chunk, done: Result<runner::Done, String>) -> Result<Outcome, String> {
+        let done = done?;
+        let log_path = done.dir.join("ngspice.log");
+        let log = std::fs::read_to_string(&log_path).map_err(|e| format!("{}: {e}", log_path.display()))?;
+        let measured = read_values(&log).map_err(|e| format!("{}: {e}", case.name))?;
+        let mut values: BTreeMap<String, f64> =
+            chunk.values.iter().filter(|(name, _)| ["o_", "p_", "b_"].iter().any(|prefix| name.starts_with(prefix))).map(|(name, value)| (name.clone(), *value)).collect();
+        values.extend(measured);
+        let written = match case.start {
+            Start::Written => &values,
+            Start::Held => &chunk.written,
+        };
+        let judgement = judge(&values, written, case, self.vdd).map_err(|e| format!("{}: {e}", case.name))?;
+        Ok(Outcome { case: case.clone(), values, judgement, cpu_seconds: done.cpu_seconds })
+    }
+
+    /// Runs every case from its chunk's levels with the restart template.
+    pub fn run_restarted(&self, template: &str, cases: &[Case], chunks: &[Chunk], workers: usize) -> Result<Vec<Outcome>, String> {
+        let chosen = cases.iter().map(|case| chunk_of(case, chunks)).collect::<Result<Vec<_>, _>>()?;
+        let jobs = cases.iter().zip(&chosen).map(|(case, chunk)| self.restart_job(template, case, chunk)).collect::<Result<Vec<_>, _>>()?;
+        let done = runner::run_all(&jobs, workers, &self.spiceinit);
+        cases.iter().zip(&chosen).zip(done).map(|((case, chunk), done)| self.restart_outcome(case, chunk, done)).collect()
+    }
+
+    /// Flip searches as `flip_charges` makes them, each trial restarted from its chunk.
+    pub fn flip_charges_restarted(&self, template: &str, cases: &[(Case, Option<f64>)], chunks: &[Chunk], workers: usize) -> Result<Vec<(Search, f64)>, String> {
+        check_flip_cases(cases)?;
+        runner::map_indexed(cases.len(), workers, |index| {
+            let chunk = chunk_of(&cases[index].0, chunks)?;
+            flip_search(&cases[index].0, cases[index].1, |trial| {
+                let done = runner::run_all(std::slice::from_ref(&self.restart_job(template, trial, chunk)?), 1, &self.spiceinit).remove(0);
+                self.restart_outcome(trial, chunk, done)
+            })
+        })
+        .into_iter()
+        .collect()
+    }
+}
+
+fn check_flip_cases(cases: &[(Case, Option<f64>)]) -> Result<(), String> {
+    for (case, _) in cases {
+        if case.hits.len() != 1 {
+            return Err(format!("{}: a flip search strikes exactly one node", case.name));
+        }
+        if case.start != Start::Written {
+            return Err(format!("{}: a flip search runs from the written start", case.name));
+        }
+    }
+    Ok(())
+}
+
+/// Bisects one case's charge, each trial run by `trial`.
+fn flip_search(case: &Case, hint: Option<f64>, trial: impl Fn(&Case) -> Result<Outcome, String>) -> Result<(Search, f64), String> {
+    let mut cpu = 0.0;
+    let mut runs = 0;
+    let search = strike::search(strike::LOWEST_CHARGE, strike::HIGHEST_CHARGE, hint, strike::CHARGE_TOLERANCE, FLIP_RUNS, |charge| {
+        runs += 1;
+        let outcome = trial(&Case { name: format!("{}_{runs}", case.name), charge, ..case.clone() })?;
+        cpu += outcome.cpu_seconds;
+        struck_node_flipped(&outcome.judgement)
+    })
+    .map_err(|e| format!("{}: {e}", case.name))?;
+    Ok((search, cpu))
+}
+
+// ------------------------------------------------------------------------------
+// Restarted cases
+// ------------------------------------------------------------------------------
+
+/// Time from the restart to the strike. A case restarts from its chunk's
+/// levels before the strike, so the lead is the time at which they were read.
+pub const RESTART_LEAD: f64 = BEFORE;
+
+/// A quiet run of one latch, stored value and start, whose levels before the
+/// strike time start every case of the same three.
+#[derive(Clone, Debug)]
+pub struct Chunk {
+    pub latch: Latch,
+    pub stored_one: bool,
+    pub start: Start,
+    /// measures of the quiet run, with every inner net's level before the strike
+    pub values: BTreeMap<String, f64>,
+    /// measures of the written run of the same value, which judges a held case
+    pub written: BTreeMap<String, f64>,
+    pub nets: Vec<String>,
+    pub judgement: Judgement,
+    pub cpu_seconds: f64,
+}
+
+pub fn chunk_of<'a>(case: &Case, chunks: &'a [Chunk]) -> Result<&'a Chunk, String> {
+    let mut found = chunks.iter().filter(|c| c.latch == case.latch && c.stored_one == case.stored_one && c.start == case.start);
+    match (found.next(), found.next()) {
+        (Some(chunk), None) => Ok(chunk),
+        (None, _) => Err(format!("{}: no chunk holds {} at D = {} from the {} start", case.name, case.latch.cell, u8::from(case.stored_one), case.start.name())),
+        (Some(_), Some(_)) => Err(format!("{}: two chunks hold the same value and start", case.name)),
+    }
+}
+
+/// The deck of a case that starts from its chunk's level of every net, with
+/// the sources at their values after the write and the strike RESTART_LEAD in.
+pub fn restart_deck(template: &str, header: &Path, netlist: &Path, case: &Case, chunk: &Chunk, vdd: f64) -> Result<String, String> {
+    check_usable(case, vdd)?;
+    if case.latch != chunk.latch || case.stored_one != chunk.stored_one || case.start != chunk.start {
+        return Err(format!("{}: its chunk holds another latch, value or start", case.name));
+    }
+    let strike = RESTART_LEAD;
+    let check = strike + check_delay(case.shape);
+    let complement = if case.stored_one { 0.0 } else { vdd };
+
+    let mut entries = Vec::new();
+    for net in chunk.nets.iter().map(String::as_str).chain([PIN]) {
+        if !usable_node(net) {
+            return Err(format!("{}: '{net}' cannot take an initial level", case.name));
+        }
+        let level = value(&chunk.values, "b", &net.to_ascii_lowercase()).map_err(|e| format!("{}: chunk: {e}", case.name))?;
+        entries.push(format!("{}={}", probe(net), spice_number(level)));
+    }
+    let lines: Vec<String> = entries.chunks(6).map(|chunk| chunk.join(" ")).collect();
+
+    let fields = [
+        ("HEADER",  header.display().to_string()),
+        ("NETLIST", netlist.display().to_string()),
+        ("VDD",     spice_number(vdd)),
+        ("D_HOLD",  spice_number(complement)),
+        ("INITIAL", format!(".ic {}", lines.join("\n+ "))),
+        ("STRIKES", strike_lines(case, strike)?),
+        ("STOP",    spice_number(check + BEFORE)),
+        ("MEASURES", check_measures(case, strike, check).trim_end().to_string()),
+    ];
+    fill(template, "restart", &case.name, &fields)
 }
 
 fn read_text(path: &Path) -> Result<String, String> {
@@ -627,12 +836,13 @@ fn read_text(path: &Path) -> Result<String, String> {
 
 /// Levels of every inner net in both stored states, 10 ps before the strike
 /// time of a written run with no strike.
-pub fn written_levels(bench: &Bench, netlist: &str, workers: usize) -> Result<[BTreeMap<String, f64>; 2], String> {
-    let inner = inner_nets(netlist)?;
+pub fn written_levels(bench: &Bench, latch: Latch, netlist: &str, workers: usize) -> Result<[BTreeMap<String, f64>; 2], String> {
+    let inner = inner_nets(netlist, latch.cell)?;
     let cases: Vec<Case> = [false, true]
         .iter()
         .map(|&stored_one| Case {
             probes: inner.clone(),
+            latch,
             ..Case::new(&format!("written_d{}", u8::from(stored_one)), stored_one, &[], Shape::Long, 0.0)
         })
         .collect();
@@ -646,9 +856,9 @@ pub fn written_levels(bench: &Bench, netlist: &str, workers: usize) -> Result<[B
 }
 
 /// Strikeable nodes of both states, from the levels of a written run with no strike.
-pub fn derived_strikes(bench: &Bench, netlist: &str, workers: usize) -> Result<[(BTreeMap<String, f64>, Vec<crate::polarity::Strike>); 2], String> {
-    let nets = crate::polarity::diffusions(netlist, CELL)?;
-    let [zero, one] = written_levels(bench, netlist, workers)?;
+pub fn derived_strikes(bench: &Bench, latch: Latch, netlist: &str, workers: usize) -> Result<[(BTreeMap<String, f64>, Vec<crate::polarity::Strike>); 2], String> {
+    let nets = crate::polarity::diffusions(netlist, latch.cell)?;
+    let [zero, one] = written_levels(bench, latch, netlist, workers)?;
     let zero_strikes = crate::polarity::strikeable(&nets, &zero, bench.vdd)?;
     let one_strikes = crate::polarity::strikeable(&nets, &one, bench.vdd)?;
     Ok([(zero, zero_strikes), (one, one_strikes)])
@@ -687,8 +897,8 @@ mod tests {
     /// Measures of a written run at D = 0 that toggled and recovered exactly.
     fn settled() -> BTreeMap<String, f64> {
         let mut values = BTreeMap::new();
-        for node in STORAGE.iter().chain([&PIN]) {
-            let level = if HIGH_AT_ZERO.contains(node) { VDD } else { 0.0 };
+        for node in TNUL.storage_nodes().into_iter().chain([PIN]) {
+            let level = if HIGH_AT_ZERO.contains(&node) { VDD } else { 0.0 };
             values.insert(format!("o_{node}"), VDD - level);
             values.insert(format!("b_{node}"), level);
             values.insert(format!("a_{node}"), level);
@@ -702,7 +912,7 @@ mod tests {
     /// Measures of a held run whose point stands where the written run ended.
     fn settled_held() -> BTreeMap<String, f64> {
         let mut values = settled();
-        for node in STORAGE.iter().chain([&PIN]) {
+        for node in TNUL.storage_nodes().into_iter().chain([PIN]) {
             let level = values[&format!("b_{node}")];
             values.insert(format!("p_{node}"), level);
         }
@@ -1010,7 +1220,7 @@ mod tests {
     fn a_held_point_in_the_wrong_state_fails() {
         let written = settled();
         let mut values = settled_held();
-        for node in STORAGE.iter().chain([&PIN]) {
+        for node in TNUL.storage_nodes().into_iter().chain([PIN]) {
             let level = VDD - values[&format!("p_{node}")];
             for prefix in ["p", "b", "a"] {
                 values.insert(format!("{prefix}_{node}"), level);
@@ -1018,7 +1228,7 @@ mod tests {
         }
         let judgement = judge(&values, &written, &held(&case()), VDD).unwrap();
         assert!(!judgement.recovered);
-        assert_eq!(judgement.misheld.len(), STORAGE.len() + 1);
+        assert_eq!(judgement.misheld.len(), TNUL.storage.len() + 1);
 
         let mut values = settled_held();
         values.insert("p_q".into(), 0.61);
@@ -1079,7 +1289,7 @@ mod tests {
         let twin = held_case(&written, &nets, &values).unwrap();
         assert_eq!(twin.name, "n2n3n4_long_held");
         assert_eq!(twin.start, Start::Held);
-        assert!(twin.probes.is_empty());
+        assert_eq!(twin.probes, nets, "the held run reads the same nets, so that its cases can restart from it");
         assert_eq!(twin.hits, written.hits);
         assert_eq!(twin.nodesets.len(), 4);
         assert_eq!(twin.nodesets["CK1"], 0.0);
@@ -1105,20 +1315,20 @@ mod tests {
     fn levels_leave_out_the_pin() {
         let values = settled();
         let levels = levels_before(&values);
-        assert_eq!(levels.len(), STORAGE.len());
+        assert_eq!(levels.len(), TNUL.storage.len());
         assert!(!levels.contains_key("q"));
     }
 
     #[test]
     fn inner_nets_leave_out_the_ports() {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells/crt_tnul_x1/crt_tnul_x1.spice");
-        let nets = inner_nets(&std::fs::read_to_string(path).unwrap()).unwrap();
+        let nets = inner_nets(&std::fs::read_to_string(path).unwrap(), CELL).unwrap();
         for port in ["D", "GATE1", "GATE2", "Q", "VDD", "VSS"] {
             assert!(!nets.iter().any(|net| net.eq_ignore_ascii_case(port)), "{port}");
         }
         for net in ["n1", "qs", "h12", "clk1", "nck2", "m4", "mq", "w6"] {
             assert!(nets.iter().any(|n| n == net), "{net}");
         }
-        assert!(inner_nets(".subckt other a\n.ends\n").is_err());
+        assert!(inner_nets(".subckt other a\n.ends\n", CELL).is_err());
     }
 }

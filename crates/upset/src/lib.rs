@@ -3,6 +3,7 @@
 // ==============================================================================
 
 pub mod cases;
+pub mod inject;
 pub mod paper;
 pub mod polarity;
 pub mod rails;

@@ -119,7 +119,7 @@ pub fn run_set(set: &str, study: &Study) -> Result<(), String> {
 // ------------------------------------------------------------------------------
 
 fn levels(study: &Study) -> Result<(), String> {
-    let derived = cases::derived_strikes(&study.bench, &study.netlist_text, study.workers)?;
+    let derived = cases::derived_strikes(&study.bench, cases::TNUL, &study.netlist_text, study.workers)?;
     for (stored_one, (levels, strikes)) in [false, true].into_iter().zip(&derived) {
         println!("D = {}", u8::from(stored_one));
         for strike in strikes {
@@ -142,7 +142,7 @@ fn levels(study: &Study) -> Result<(), String> {
 // ------------------------------------------------------------------------------
 
 fn section4(study: &Study) -> Result<(), String> {
-    let derived = cases::derived_strikes(&study.bench, &study.netlist_text, study.workers)?;
+    let derived = cases::derived_strikes(&study.bench, cases::TNUL, &study.netlist_text, study.workers)?;
     let mut cases = Vec::new();
     let mut dropped = Vec::new();
     for (index, paper_case) in polarity::paper_cases().iter().enumerate() {
@@ -187,10 +187,10 @@ fn section4(study: &Study) -> Result<(), String> {
 // ------------------------------------------------------------------------------
 
 fn flip(study: &Study) -> Result<(), String> {
-    let derived = cases::derived_strikes(&study.bench, &study.netlist_text, study.workers)?;
+    let derived = cases::derived_strikes(&study.bench, cases::TNUL, &study.netlist_text, study.workers)?;
     let mut targets = Vec::new();
     for (stored_one, (_, strikes)) in [false, true].into_iter().zip(&derived) {
-        let chosen = |node: &str| study.nodes.as_ref().map_or(cases::STORAGE.contains(&node), |list| list.iter().any(|n| n == node));
+        let chosen = |node: &str| study.nodes.as_ref().map_or(cases::TNUL.storage_nodes().contains(&node), |list| list.iter().any(|n| n == node));
         for strike in strikes.iter().filter(|s| chosen(&s.node)) {
             if let Some(polarity) = strike.polarity {
                 targets.push((stored_one, strike.node.clone(), polarity));
@@ -235,7 +235,7 @@ fn flip(study: &Study) -> Result<(), String> {
         println!("{:<4} {:<5} {:<5} {:>10} {:>10}", u8::from(*stored_one), node, sense, shown(Shape::Long), shown(Shape::Short));
     }
     for shape in Shape::all() {
-        let (charge, at) = largest_flip(&searches, shape)?;
+        let (charge, at) = crate::inject::largest_flip(&searches, shape, |_, _| true)?;
         let spec_charge = study.charges.of(shape);
         println!(
             "largest {} flip charge {:.2} fC ({at}); spec charge {:.1} fC is {:.2} times it",
@@ -247,26 +247,6 @@ fn flip(study: &Study) -> Result<(), String> {
     }
     println!("{runs} runs, {cpu:.1} s of CPU");
     Ok(())
-}
-
-/// Largest flip charge of a shape and where it was found. A node that never
-/// flipped within the search leaves the largest unknown, which is an error.
-fn largest_flip(searches: &BTreeMap<(bool, String, Shape), Search>, shape: Shape) -> Result<(f64, String), String> {
-    let mut largest: Option<(f64, String)> = None;
-    for ((stored_one, node, _), search) in searches.iter().filter(|((_, _, s), _)| *s == shape) {
-        let at = format!("{node} at D = {}", u8::from(*stored_one));
-        let charge = match search.outcome {
-            strike::Outcome::Flips(charge) => charge,
-            strike::Outcome::FlipsAtLow => strike::LOWEST_CHARGE,
-            strike::Outcome::NeverFlips => {
-                return Err(format!("{at} never flipped with the {} shape up to {:.0} fC", shape.name(), strike::HIGHEST_CHARGE * 1e15))
-            }
-        };
-        if largest.as_ref().map_or(true, |(best, _)| charge > *best) {
-            largest = Some((charge, at));
-        }
-    }
-    largest.ok_or_else(|| format!("no node was searched with the {} shape", shape.name()))
 }
 
 // ------------------------------------------------------------------------------
@@ -295,7 +275,7 @@ fn degraded(study: &Study) -> Result<(), String> {
     // nodes at 1 with NMOS diffusion alone
     let mut stacked = Vec::new();
     for stored_one in [false, true] {
-        for node in cases::STORAGE {
+        for node in cases::TNUL.storage_nodes() {
             let diffusion = nets.get(node).copied().unwrap_or_default();
             if level(stored_one, Start::Written, node)? > vdd / 2.0 && diffusion.nmos && !diffusion.pmos {
                 stacked.push((stored_one, node));
@@ -368,31 +348,6 @@ fn degraded(study: &Study) -> Result<(), String> {
 mod tests {
     use super::*;
     use crate::cases::Judgement;
-
-    fn search(outcome: strike::Outcome) -> Search {
-        Search { outcome, runs: 7 }
-    }
-
-    fn searches(entries: &[(&str, Shape, strike::Outcome)]) -> BTreeMap<(bool, String, Shape), Search> {
-        entries.iter().map(|(node, shape, outcome)| ((false, node.to_string(), *shape), search(*outcome))).collect()
-    }
-
-    #[test]
-    fn largest_flip_is_found_in_either_order() {
-        let first = searches(&[("n3", Shape::Long, strike::Outcome::Flips(5e-14)), ("n4", Shape::Long, strike::Outcome::Flips(2e-14))]);
-        assert_eq!(largest_flip(&first, Shape::Long).unwrap().1, "n3 at D = 0");
-        let second = searches(&[("n3", Shape::Long, strike::Outcome::Flips(2e-14)), ("n4", Shape::Long, strike::Outcome::Flips(5e-14))]);
-        assert_eq!(largest_flip(&second, Shape::Long).unwrap().1, "n4 at D = 0");
-    }
-
-    #[test]
-    fn a_node_that_never_flips_or_no_node_at_all_fails() {
-        let never = searches(&[("n3", Shape::Long, strike::Outcome::Flips(5e-14)), ("n4", Shape::Long, strike::Outcome::NeverFlips)]);
-        assert!(largest_flip(&never, Shape::Long).unwrap_err().contains("n4"));
-        assert!(largest_flip(&never, Shape::Short).is_err());
-        let low = searches(&[("n2", Shape::Short, strike::Outcome::FlipsAtLow)]);
-        assert_eq!(largest_flip(&low, Shape::Short).unwrap().0, strike::LOWEST_CHARGE);
-    }
 
     fn outcome(triple: &str, shape: Shape, start: Start, recovered: bool) -> Outcome {
         let judgement = Judgement {

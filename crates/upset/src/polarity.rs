@@ -355,7 +355,7 @@ fn split_run(text: &str) -> Option<(&str, &str)> {
 // crt_tnul_x1 (the paper's Q is qs).
 
 /// Storage node values at D = 0 (section III), all inverted at D = 1.
-const STORED_AT_ZERO: [(&str, bool); 12] = [
+pub const STORED_AT_ZERO: [(&str, bool); 12] = [
     ("n1",  false),
     ("n2",  true),
     ("n3",  false),
@@ -369,6 +369,17 @@ const STORED_AT_ZERO: [(&str, bool); 12] = [
     ("n11", true),
     ("qs",  false),
 ];
+
+/// Module of each storage and stack node, from the role table of the
+/// reconstruction (doc/tnul_reconstruction.rst, section 2).
+pub fn module(node: &str) -> Option<u8> {
+    const MODULES: [(&str, u8); 24] = [
+        ("n1", 1), ("n2", 1), ("n3", 1), ("n4", 1), ("h1", 1), ("h2", 1), ("h3", 1), ("h4", 1),
+        ("n5", 2), ("n6", 2), ("n7", 2), ("n8", 2), ("h5", 2), ("h6", 2), ("h7", 2), ("h8", 2),
+        ("n9", 3), ("n10", 3), ("n11", 3), ("qs", 3), ("h9", 3), ("h10", 3), ("h11", 3), ("h12", 3),
+    ];
+    MODULES.iter().find(|(name, _)| *name == node).map(|(_, module)| *module)
+}
 
 /// Nodes that section III considers for D = 0.
 const CONSIDERED_AT_ZERO: [&str; 15] = [

@@ -12,7 +12,7 @@ use spice::spice_number;
 
 use crate::cases::{fill, probe, read_measures, usable_node};
 use crate::polarity;
-pub use crate::cases::{stored_high, CELL, PIN, STORAGE};
+pub use crate::cases::{stored_high, CELL, PIN, TNUL};
 
 // ------------------------------------------------------------------------------
 // Protocol
@@ -139,7 +139,7 @@ fn pwl(points: &[(f64, f64)]) -> String {
 }
 
 fn judged() -> Vec<&'static str> {
-    let mut nodes = STORAGE.to_vec();
+    let mut nodes = TNUL.storage_nodes();
     nodes.push(PIN);
     nodes
 }
@@ -290,7 +290,7 @@ pub fn inner_nets(netlist: &str) -> Result<Vec<String>, String> {
         .filter(|net| !PORTS.iter().any(|pin| pin.eq_ignore_ascii_case(net)))
         .map(|net| net.to_ascii_lowercase())
         .collect();
-    for node in STORAGE {
+    for node in TNUL.storage_nodes() {
         if !inner.iter().any(|net| net == node) {
             return Err(format!("{CELL} has no net {node}"));
         }
@@ -669,10 +669,10 @@ mod tests {
     #[test]
     fn inner_nets_need_the_two_rail_pins() {
         let cell = ".subckt crt_tnul_x1 D GATE1 GATE2 Q VDD VSS\n".to_string()
-            + &STORAGE.iter().map(|n| format!("XM{n} {n} D VSS VSS sg13_lv_nmos w=1u l=0.13u\n")).collect::<String>()
+            + &TNUL.storage_nodes().iter().map(|n| format!("XM{n} {n} D VSS VSS sg13_lv_nmos w=1u l=0.13u\n")).collect::<String>()
             + "XMC clk1 GATE1 VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n";
         let inner = inner_nets(&cell).unwrap();
-        assert_eq!(inner.len(), STORAGE.len() + 1);
+        assert_eq!(inner.len(), TNUL.storage.len() + 1);
         assert!(inner.contains(&"clk1".to_string()) && !inner.contains(&"d".to_string()));
 
         let one_gate = cell.replace("D GATE1 GATE2 Q", "D GATE Q").replace("GATE1 VSS", "GATE VSS");

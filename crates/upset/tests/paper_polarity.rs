@@ -26,7 +26,7 @@ fn pdk() -> PathBuf {
 // Nets of the cell
 // ------------------------------------------------------------------------------
 
-/// Stack nodes of the paper, beside its storage nodes (cases::STORAGE).
+/// Stack nodes of the paper, beside its storage nodes (cases::TNUL).
 const PAPER_STACK: [&str; 12] = ["h1", "h2", "h3", "h4", "h5", "h6", "h7", "h8", "h9", "h10", "h11", "h12"];
 
 /// Nets that the project adds to the paper's latch.
@@ -52,7 +52,7 @@ const PROJECT_NODES: [(&str, &str); 18] = [
 ];
 
 fn paper_node(node: &str) -> bool {
-    cases::STORAGE.contains(&node) || PAPER_STACK.contains(&node)
+    cases::TNUL.storage_nodes().contains(&node) || PAPER_STACK.contains(&node)
 }
 
 fn project_node(node: &str) -> bool {
@@ -154,7 +154,7 @@ fn differences_are_sorted_by_the_kind_of_net() {
 #[test]
 fn every_net_of_the_schematic_is_the_paper_s_or_the_project_s() {
     let text = std::fs::read_to_string(root().join(format!("cells/{CELL}/{CELL}.spice"))).unwrap();
-    let nets = cases::inner_nets(&text).unwrap();
+    let nets = cases::inner_nets(&text, cases::CELL).unwrap();
     let unknown: Vec<&String> = nets.iter().filter(|net| !paper_node(net) && !project_node(net)).collect();
     assert!(unknown.is_empty(), "nets of neither the paper nor the project: {unknown:?}");
     let absent: Vec<&str> = PROJECT_NODES.iter().map(|(name, _)| *name).filter(|name| !nets.iter().any(|net| net == name)).collect();
@@ -188,7 +188,7 @@ fn schematic_strikes_match_the_paper_lists() {
             runs,
             spiceinit: runner::spiceinit(&pdk()),
         };
-        let derived = cases::derived_strikes(&bench, &text, 2).unwrap();
+        let derived = cases::derived_strikes(&bench, cases::TNUL, &text, 2).unwrap();
 
         for (stored_one, (levels, strikes)) in [false, true].into_iter().zip(&derived) {
             let differences = polarity::compare(strikes, stored_one);
@@ -211,7 +211,7 @@ fn schematic_strikes_match_the_paper_lists() {
 
             // the paper's storage nodes must come out exactly as the paper strikes them
             for difference in &differences {
-                let storage = cases::STORAGE.contains(&difference.node.as_str());
+                let storage = cases::TNUL.storage_nodes().contains(&difference.node.as_str());
                 let against_paper = !matches!(difference.kind, DifferenceKind::Unlisted(_));
                 if storage && against_paper {
                     failures.push(format!("{}: {difference}", corner.name));
