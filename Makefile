@@ -69,9 +69,11 @@ tnul-study: $(CREST)
 study-inject: extract
 	signoff extract signoff/crest.toml sg13g2_dlhq_1 --out $(BUILD)/signoff/kit-extract
 	mkdir -p $(STUDY)
+	cp $(BUILD)/extracted/crt_tnul_x1.spice $(STUDY)/inject-tnul.spice
+	cp $(BUILD)/extracted/sg13g2_dlhq_1.spice $(STUDY)/inject-kit.spice
 	for corner in $(CORNERS); do \
 	    for latch in tnul kit; do \
-	        $(STAGE) inject-$$latch-$$corner $(CREST) inject --latch $$latch --corner $$corner \
+	        $(STAGE) inject-$$latch-$$corner $(CREST) inject --latch $$latch --corner $$corner --netlist $(STUDY)/inject-$$latch.spice \
 	            --runs $(BUILD)/runs/study-inject --outcomes $(STUDY)/inject-$$latch-$$corner.csv \
 	            > $(STUDY)/inject-$$latch-$$corner.txt || exit 1; \
 	    done; \
@@ -82,11 +84,13 @@ study-inject: extract
 	    --outcomes $(foreach corner,$(CORNERS),$(STUDY)/inject-tnul-$(corner).csv) > $(STUDY)/spacing-tnul.txt
 
 # Every triple of strikeable nodes of the extracted latch, h nodes included,
-# as a score outside CI. It takes about four CPU hours.
+# as a score outside CI. The studies run on their own copy of the netlist, so
+# that an extraction made meanwhile cannot pull it away from a run.
 study-full: extract
 	mkdir -p $(STUDY)
+	cp $(BUILD)/extracted/crt_tnul_x1.spice $(STUDY)/full-crt_tnul_x1.spice
 	for corner in $(CORNERS); do \
-	    $(STAGE) full-$$corner $(CREST) inject --sets full --corner $$corner \
+	    $(STAGE) full-$$corner $(CREST) inject --sets full --corner $$corner --netlist $(STUDY)/full-crt_tnul_x1.spice \
 	        --runs $(BUILD)/runs/study-full > $(STUDY)/full-$$corner.txt || exit 1; \
 	done
 

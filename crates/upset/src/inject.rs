@@ -395,7 +395,7 @@ pub fn print_report(report: &Report, charges: &Charges, corner: &str) -> Result<
             println!("  {:<4} {:<5} {:<5} {:>10} {:>10}", u8::from(stored_one), node, sense, shown_charge(long), short);
         }
         for (stored_one, untoggled) in &report.unsearched {
-            println!("  D = {}: no flip search, the write did not toggle {}", u8::from(*stored_one), untoggled.join(" "));
+            println!("  no flip search at D = {}: the write did not toggle {}", u8::from(*stored_one), untoggled.join(" "));
         }
         for outcome in report.two_pc.iter().filter(|o| !o.judgement.recovered) {
             println!("  2 pC leaves the latch off its state: [{}] {}, {}", outcome.case.nodes(), state_of(outcome), outcome.case.shape.name());
