@@ -28,8 +28,9 @@ Eleven findings remained after merging those reported more than once, and
 all of them were accepted. The table below lists them, most severe first,
 with the test or run that covers each as asked for in the design review of
 revision 1, section 2. The net-name test of R11 exists as a unit test of
-the generator, and the stage timing of R5 is printed for the stages built
-so far. Every other test waits for the part named in the last column.
+the generator, the stage timing of R5 is printed for every stage, and the
+inject bench covers R2. The last column says what each other test still
+waits for.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +60,9 @@ so far. Every other test waits for the part named in the last column.
      - Recovery is judged on n1 to n11, qs and the pin Q within 10% of VDD.
        The leftover level of a struck h node is printed.
      - inject bench singles on h nodes, printed leftover levels
-     - in part: the paper bench judges n1 to n11, qs and Q and prints the
-       leftover level of a struck h node; the inject bench is not written
+     - yes. The paper and inject benches judge n1 to n11, qs and Q and
+       print the leftover level of a struck h node (``crest inject``,
+       doc/hardening.rst, section 2)
    * - R3 Second plant lowers the transparent current
      - The clocked element of module one is already off while the latch is
        transparent, so deleting it forms no loop and only removes junction
@@ -71,7 +73,10 @@ so far. Every other test waits for the part named in the last column.
        one closes its loop while transparent. The bound is set between the
        healthy and planted figures at both corners before it is locked.
      - fault module1_clocked_element_removed, transparent bench
-     - no, needs crt_tnul_x1 and the transparent bench
+     - in part. The patch and the transparent bench exist, and the plant
+       raises the current 2.2 times (typical) and 2.8 times (slow)
+       (doc/hardening.rst, section 7). Not yet: the row and its bound are
+       not in the specification, so the fault is not run
    * - R4 n3 cannot be struck
      - With every storage node NMOS-only, n3 at 0 (D = 0) has no PMOS
        diffusion and the polarity rule skips it, although the paper flips
@@ -84,10 +89,11 @@ so far. Every other test waits for the part named in the last column.
        the paper's lists of struck nodes, and the plant is run once before
        its row gates.
      - polarity test, fault n3_pulldown_min, paper bench
-     - in part: the polarity test (make strike-check) and the paper bench
-       ran on the one-rail schematic, and their deck does not take the
-       two-rail cell of commit 164d98e yet. The extracted cell and the MN1
-       plant wait for the layout.
+     - in part. The polarity test (make strike-check) runs on the
+       two-rail schematic, the paper bench on the extracted cell, and the
+       inject bench strikes n3 wherever the rule allows. The MN1 plant is
+       built, but its fault check waits while paper_n2n3n4 is 0 on the
+       healthy cell too.
    * - R5 Injection study does not fit the CI budget
      - The full study came to 6,300 to 8,000 runs of about 2.4 s, which is
        32 to 40 minutes on 8 cores. Characterisation (about 2 CPU hours),
@@ -99,8 +105,10 @@ so far. Every other test waits for the part named in the last column.
        minutes for a 2-core machine, with the full set run outside CI as a
        score.
      - CPU time printed by every CI stage, CI wall time
-     - yes for the stages built so far (scripts/stage.sh in every make
-       step of the tests); the injection stages do not exist yet
+     - yes. scripts/stage.sh times every make step of the tests, and
+       ``crest budget`` prints the strike benches' CPU time after sign-off.
+       Runs restart from quiet runs, and ``make study-full`` runs the full
+       set outside CI
    * - R6 Density deck and drop-in DRC cannot both pass
      - With the density check enabled, TM1.c and TM2.c require 25% global
        density, and the macro has nothing above Metal5. Fill there would
@@ -214,10 +222,9 @@ of the covering test or run is in this repository at commit 164d98e.
        complement and strikes 2 ns after the gates close. Recovery is
        judged against the levels just before the strike.
      - paper bench and inject bench, every case
-     - in part. The paper bench (crest paper, benches/paper.sp) writes with
-       a pulse of both gates and holds D at the complement, from the
-       written and the held start. Not yet: the inject bench is not
-       written.
+     - yes. The paper bench and the inject bench (``crest paper``,
+       ``crest inject``) write with a pulse of both gates and hold D at the
+       complement, from the written and the held start
    * - S3 The macro Liberty has no constraint arcs (sections 4.4 and 5)
      - A MODE edge 1 ns after the rising SCK edge passes static timing
        analysis at the macro's pins and corrupts the read-out, because the
@@ -267,8 +274,10 @@ are listed in the table below.
        and its rail-2 phases at the right end, and the unit test
        tnul_is_drawn_as_specified (crates/cells/src/lib.rs) requires the
        Activ of nck1 and clk1 to lie at least 3 um from that of nck2 and
-       clk2. Not yet: the spacing script and the count bench are not
-       written, and crt_buf_x4, crt_shut_x1 and crt_ldmx_x1 are not started.
+       clk2, and scripts/node_spacing.py measures 61.485 um between them
+       from the GDS (doc/hardening.rst, section 6). Not yet: the count bench
+       is not written, and crt_buf_x4, crt_shut_x1 and crt_ldmx_x1 are not
+       started.
    * - T2 The carry ripple outlasts the 1 ns exclusion (sections 4.1 and
        4.5)
      - Seven CO gates take about 1.0 to 1.15 ns at the slow corner. At the
@@ -296,9 +305,11 @@ are listed in the table below.
        and the 2-core claim is dropped. U4 restates it.
      - CPU time printed by every CI stage, CI wall time
      - in part. scripts/stage.sh prints the CPU and wall time of the make
-       stages it wraps, and ``crest paper`` is a command bench on the
-       worker pool of crates/spice. Not yet: the inject and count command
-       benches and the restart from saved node voltages are not written.
+       stages it wraps. ``crest paper`` and ``crest inject`` are command
+       benches on the worker pool of crates/spice, and the inject bench's
+       cases restart from the node voltages of a quiet run, held to their
+       full runs by crates/upset/tests/restart.rs. Not yet: the count bench
+       is not written.
    * - T4 The counter stage's Liberty captures on the wrong rail edge
        (sections 3 and 3.4)
      - The master closes when the first rail rises, but clocked_on
@@ -387,8 +398,8 @@ fixes. They are listed in the table below.
        and held_below_written_spans_the_band (crates/upset/src/cases.rs)
        cover the held level above and below the written one. On the
        extracted cell the stacked nodes of D = 0 stand at 0.962 V
-       (typical) and 0.844 V (slow) at the held point. Not yet: the inject
-       bench is to be built in the issue "Hardening study of crt_tnul_x1".
+       (typical) and 0.844 V (slow) at the held point. The inject bench runs
+       every case from both starts as well.
    * - F3 A sampled strike source can lose charge to the solver's steps
        (section 6.1)
      - A current source sampled at fixed points delivered 6.9 fC into a

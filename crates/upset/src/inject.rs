@@ -376,7 +376,7 @@ pub fn print_report(report: &Report, charges: &Charges, corner: &str) -> Result<
     if report.chunks.first().is_some_and(|c| c.latch == cases::TNUL) {
         for &set in sets.iter().filter(|set| **set != Set::Singles) {
             for ((shape, class), (recovered, total)) in by_class(&report.outcomes, set) {
-                println!("  {} {} across {class}: {recovered} of {total} recovered", set.name(), shape.name());
+                println!("  {} {}, {class}: {recovered} of {total} recovered", set.name(), shape.name());
             }
         }
     }

@@ -14,7 +14,7 @@ The central cells crt_ce2_x1 and crt_rdz_x2 are drawn, characterised at the typi
 
 The cells are placed and routed by OpenROAD beside the kit's cells in the block crest_vote_bus of `flow/routed` (section 10), whose GDS passes the kit's DRC and LVS in sign-off's routed check.
 
-crt_tnul_x1 passes every drawn and models check. Its hardening rows (the paper triples and the one-rail rule) are not met on the extracted cell yet and stand in `signoff/pending` with their figures (section 8).
+crt_tnul_x1 passes every drawn and models check. Its hardening rows (the inject bench's singles, pairs, triples and charge margins, the paper triples and the one-rail rule) are not all met on the extracted cell yet and stand in `signoff/pending` with their figures (section 8). The hardening study, with the node-flip charges beside those of the kit latch, is `doc/hardening.rst`.
 
 Everything that is not met or not built yet is listed, one row each with its reason, in `signoff/pending`, which CI prints on every run.
 
@@ -25,7 +25,7 @@ A fresh machine of the project's kind has the tools of section 3. Two commands a
 | command | what it does |
 |---|---|
 | `make` | builds the generator, draws every cell from the default spec (`spec/hitcnt.toml`) and writes its views into `build/`: GDS, LEF and CDL, the netlist of `signoff extract`, Liberty at both corners from `crest char`, and the Verilog models |
-| `make test` | runs the unit tests, the spec-file and read-back tests, the second-simulation checks of the Liberty and the datasheets, the strike checks of crt_tnul_x1, the routed block (`make routed`) and its testbench on the design and on the routed netlist, and `signoff run signoff/crest.toml` |
+| `make test` | runs the unit tests, the spec-file and read-back tests, the second-simulation checks of the Liberty and the datasheets, the strike checks of crt_tnul_x1 (restarted cases against full runs, a flip charge against a forced ramp, the transparent current against C V f, the spacing script on drawn islands), the routed block (`make routed`) and its testbench on the design and on the routed netlist, and `signoff run signoff/crest.toml` |
 
 `make views` copies the built LEF, CDL, Liberty and Verilog into the committed `lef/`, `cdl/`, `lib/` and `verilog/` folders. Sign-off holds the committed copies to the rebuilt ones, so they must be refreshed after a change to a layout, a schematic or the characteriser. `make datasheets` regenerates the pages and layout pictures in `doc/datasheets/`.
 
@@ -131,21 +131,28 @@ Each strike is a double-exponential current whose charge is exact by constructio
 | command | what it does |
 |---|---|
 | `crest paper` | the signoff bench `paper`: the triples n2, n3, n4 and n6, n8, qs with D = 0 in the paper's directions, both shapes, both starts, printing `n2n3n4` and `n6n8q` |
+| `crest inject` | the signoff bench `inject`: singles, pairs and triples of strikeable nodes from both starts, each restarted from a quiet run of its value and start, the flip charge of every strikeable node and a single strike of 2 pC on each, printing the rows in % and `qinj_margin_long` and `qinj_margin_short`; `--latch kit` runs the same on sg13g2_dlhq_1 |
 | `crest rails` | the signoff bench `rails`: the one-rail rule, with either gate high alone and D at the complement, at the DC point after a 0.1 s hold and for a 20 ns pulse, printing `one_rail` |
 | `crest strike levels` | node levels with no strike, the strikeable nodes by the polarity rule and their differences from the paper's lists |
 | `crest strike degraded` | levels of the nodes pulled up through a stacked NMOS, after a write, at DC and after a strike, and the gates they drive |
 | `crest strike section4` | the single, double and triple strikes of the paper's section IV |
 | `crest strike flip` | the least charge that flips each strikeable storage node, for each shape |
 | `make tnul-study` | the strike sets above at both corners into `build/study/` |
+| `make study-inject` | `crest inject` on crt_tnul_x1 and sg13g2_dlhq_1 at both corners, and the spacing of the storage pairs beside their outcomes, into `build/study/` |
+| `make study-full` | every triple of strikeable nodes, h nodes included, at both corners, as a score outside CI |
+| `make spacing` | the least diffusion distance of every pair of storage nodes and h nodes, and the rail separation, from the GDS |
 | `make strike-check` | the reconstruction table against the schematic, the polarity test against the paper, the injected charge of each shape into a resistor and into a capacitor, and an inverter's flip charge against a hand calculation |
+| `make inject-check` | restarted cases against their full runs, and the flip charge of n3 on the extracted cell against a forced ramp |
 
-On the extracted cell the benches give the figures below, from `signoff sim signoff/crest.toml paper` and `rails` at commit 29327c4 at each corner. The paper bench gave the same verdicts with the exact strike source at commit a35bda9 (`crest strike paper --netlist build/extracted/crt_tnul_x1.spice` at each corner). None of these rows is met yet, and each stands in `signoff/pending` with its reason.
+On the extracted cell the inject bench gives the figures of `doc/hardening.rst`, section 2: at the typical corner 93.0% and 100% of the singles, 73.3% and 96.6% of the pairs and 47.3% and 82.0% of the triples recover (long and short pulse), and at the slow corner the 2 ns write does not toggle the latch, so every row is 0. The paper and rails benches give the figures below, from `signoff sim signoff/crest.toml paper` and `rails` at commit 29327c4 at each corner. The paper bench gave the same verdicts with the exact strike source at commit a35bda9 (`crest strike paper --netlist build/extracted/crt_tnul_x1.spice` at each corner). None of these rows is met yet, and each stands in `signoff/pending` with its reason.
 
 | row | typical | slow |
 |---|---|---|
 | paper_n2n3n4 | 0 (3 of 4 cases recovered) | 0 (the write leaves n6 and n10 short of VDD/2) |
 | paper_n6n8q | 0 (no case recovered) | 0 (the write leaves n6 and n10 short of VDD/2) |
 | one_rail | 1 | 0 (the write leaves n6 and n10, or n1, n5, n7, n8 and n9, on the old side of VDD/2) |
+
+The signoff bench `transparent` (`benches/transparent.sp`) holds both gates high, toggles D with a 20 ns period and prints the average supply current over ten periods, 13.28 uA at the typical corner and 12.98 uA at the slow one. The planted fault `tests/faults/module1_clocked_element_removed.patch`, which closes module one's loop while the latch is transparent, raises it 2.2 and 2.8 times. The specification has no row for the figure yet, so the fault waits in `signoff/pending`.
 
 ## 9. Characterisation
 
@@ -196,14 +203,14 @@ The folders are listed below.
 | `crates/cells` | one generator per cell, the device grid and the track router |
 | `crates/spice` | ngspice runner and worker pool, corners and their headers, deck numbers, waveform reader |
 | `crates/char` | cell models for characterisation, decks, measures, Liberty writer and reader |
-| `crates/upset` | strike source and charge search, polarity rule, write-then-strike cases and their judge, the paper and rails benches and the strike sets |
+| `crates/upset` | strike source and charge search, polarity rule, write-then-strike cases, their restarts and their judge, the paper, rails and inject benches and the strike sets |
 | `crates/views` | LEF, CDL, Verilog and datasheet writers |
 | `crates/crest` | the `crest` command, the spec reader and the routed block's report |
 | `cells/` | schematics |
-| `benches/` | the strike and rails decks of crt_tnul_x1 |
+| `benches/` | the strike, restart, rails and transparent decks of crt_tnul_x1, and the strike decks of the kit latch |
 | `flow/routed/` | the routed block: its design, synthesis script, flow configuration and report script |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views |
-| `scripts/` | KLayout read-back dump and layout picture, read-back comparison, stage timer, column table of crt_tnul_x1 |
+| `scripts/` | KLayout read-back dump and layout picture, read-back comparison, stage timer, column table of crt_tnul_x1, node spacing |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | command-line, read-back, datasheet and routed-block tests, with their input cases in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, datasheets, reconstruction of crt_tnul_x1 |
+| `tests/` | command-line, read-back, datasheet, spacing, transparent-current and routed-block tests, with their input cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review table, datasheets, reconstruction and hardening study of crt_tnul_x1 |
