@@ -41,7 +41,8 @@ of the quiet written run of each value. The sets are listed below.
 set      members, each with both shapes from both starts          cases
 =======  ======================================================  ==========
 singles  every strikeable node in each state: storage, h nodes,  200
-         write path (mq, m4, dn) and clock phases
+         write path (mq, m4, dn), the nodes of the clocked
+         elements (k1n, k1p, k3n, k3p), qn and clock phases
 pairs    every pair of strikeable storage nodes in each state,   292
          and the paper's pair n3, h4
 triples  every triple of strikeable storage nodes in each        676
@@ -57,12 +58,13 @@ Each case restarts from the node voltages of a quiet run of its value and
 start, read 10 ps before the strike time and held for the operating point
 of the restarted run (``benches/inject.sp``). The restart uses no ``uic``,
 because the kit's device models have inner nodes that would start at 0 V.
-``crates/upset/tests/restart.rs`` runs eight cases in full and restarted (a
-single, a pair and the triple n2, n3, n4 at both values, both shapes and
-both starts) and requires every level at the check and every struck node's
-extreme to agree within 10 mV. In ``make inject-check`` at commit 4391774
-the largest difference was 0.02 mV, every verdict agreed, and the restarted
-runs took 3.6 s of CPU against 7.1 s in full.
+``crates/upset/tests/restart.rs`` runs eight cases in full and restarted
+(n3 at D = 0 and qs at D = 1 with the short shape, the pair n1, n4 at D = 1
+and the triple n2, n3, n4 at D = 0 with the long one, each from both starts)
+and requires every level at the check and every struck node's extreme to
+agree within 10 mV. In ``make inject-check`` at commit 4391774 the largest
+difference was 0.02 mV, every verdict agreed, and the restarted runs took
+4.0 s of CPU against 7.8 s in full.
 
 
 2  Results by set
@@ -111,7 +113,7 @@ Every single strike with the short shape recovers.
 qinj_margin is the spec charge over the largest flip charge among the nodes
 that the pairs and triples strike, because those are the nodes whose flip
 the spec charge must make sure of. The clock phases and the data inverter
-need more charge (85.5 fC long and 18.2 fC short at clk1 and clk2) but are
+need more charge (85.5 fC long at clk2, 18.2 fC short at clk1) but are
 struck only alone. At the typical corner the short charge of 9.9 fC does not
 flip qs at D = 0 (12.4 fC), so the short spec charge would have to be
 18.6 fC.
@@ -207,9 +209,9 @@ net9     1    0.92      0.13       0.42      0.11
 =======  ===  ========  =========  ========  =========
 
 The kit latch's storage nodes need more charge than the stacked nodes of
-crt_tnul_x1 (n1, n2, n5, n6, n9, n10 flip at 0.6 to 2.8 fC), and about as
-much as its C and E nodes, but a flipped storage node of the kit latch is a
-lost value. Its singles recover in 41.7% (long) and 83.3% (short) of the
+crt_tnul_x1 (n1, n2, n5, n6, n9, n10 flip at 0.6 to 2.8 fC), and as much
+as its C and E nodes or more, but a flipped storage node of the kit latch is
+a lost value. Its singles recover in 41.7% (long) and 83.3% (short) of the
 cases at the typical corner and 25.0% and 83.3% at the slow corner, and
 its one pair (qint, qint_b) never recovers. Against that, crt_tnul_x1
 recovers 93% and 100% of its singles at the typical corner.
@@ -352,8 +354,18 @@ and 5.53 at the slow corner (646 runs, the flip searches left out) in
 minutes for the paper, rails, inject and transparent benches at both
 corners. CI prints the figure of its own run after sign-off (``crest
 budget``), without the transparent bench, whose single run sign-off makes.
+In CI at commit 3e0a0ad it printed 25.53 CPU minutes for the inject bench
+at the typical corner and 7.79 at the slow one, and 36.25 for the paper,
+rails and inject benches together, within the 45. The inject figures are
+higher there than in the study because sign-off runs other checks beside
+the bench.
 Once the slow corner writes and its flip searches run, the inject bench
-will take about 38 CPU minutes at both corners.
+will take about 38 CPU minutes at both corners by the study's figures and
+about 51 by those of CI, which would pass the 45. The remedy then is a
+faster method, for example several restarted cases in one ngspice process,
+because a run of the extracted cell spends most of its time starting up
+(a 50 ps transient of one case took 0.28 s of CPU, a whole restarted case
+about 0.45 s).
 
 
 9  Misses
