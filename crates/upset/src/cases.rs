@@ -193,8 +193,13 @@ fn nodeset_lines(case: &Case) -> Result<String, String> {
         }
         entries.push(format!("{}={}", probe(node), spice_number(*level)));
     }
+    Ok(card(".nodeset", &entries))
+}
+
+/// A card of `node=level` entries, six to a line.
+fn card(keyword: &str, entries: &[String]) -> String {
     let lines: Vec<String> = entries.chunks(6).map(|chunk| chunk.join(" ")).collect();
-    Ok(format!(".nodeset {}", lines.join("\n+ ")))
+    format!("{keyword} {}", lines.join("\n+ "))
 }
 
 fn check_usable(case: &Case, vdd: f64) -> Result<(), String> {
@@ -577,20 +582,26 @@ fn folder_name(name: &str) -> String {
     name.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' || c == '-' { c } else { '_' }).collect()
 }
 
+/// The measures and the CPU time of a finished run.
+fn measures(case: &Case, done: Result<runner::Done, String>) -> Result<(BTreeMap<String, f64>, f64), String> {
+    let done = done?;
+    let log_path = done.dir.join("ngspice.log");
+    let log = std::fs::read_to_string(&log_path).map_err(|e| format!("{}: {e}", log_path.display()))?;
+    let values = read_values(&log).map_err(|e| format!("{}: {e}", case.name))?;
+    Ok((values, done.cpu_seconds))
+}
+
 impl Bench {
-    fn job(&self, case: &Case) -> Result<Job, String> {
-        Ok(Job {
-            name: case.name.clone(),
-            dir: self.runs.join(folder_name(&case.name)),
-            deck: deck(&self.template, &self.header, &self.netlist, case, self.vdd)?,
-        })
+    fn job(&self, case: &Case, deck: String) -> Job {
+        Job { name: case.name.clone(), dir: self.runs.join(folder_name(&case.name)), deck }
+    }
+
+    fn full_job(&self, case: &Case) -> Result<Job, String> {
+        Ok(self.job(case, deck(&self.template, &self.header, &self.netlist, case, self.vdd)?))
     }
 
     fn outcome(&self, case: &Case, done: Result<runner::Done, String>, written: Option<&BTreeMap<String, f64>>) -> Result<Outcome, String> {
-        let done = done?;
-        let log_path = done.dir.join("ngspice.log");
-        let log = std::fs::read_to_string(&log_path).map_err(|e| format!("{}: {e}", log_path.display()))?;
-        let values = read_values(&log).map_err(|e| format!("{}: {e}", case.name))?;
+        let (values, cpu_seconds) = measures(case, done)?;
         let written = match (case.start, written) {
             (Start::Written, None) => &values,
             (Start::Held, Some(written)) => written,
@@ -598,12 +609,12 @@ impl Bench {
             (Start::Held, None) => return Err(format!("{}: a held run needs its written run", case.name)),
         };
         let judgement = judge(&values, written, case, self.vdd).map_err(|e| format!("{}: {e}", case.name))?;
-        Ok(Outcome { case: case.clone(), values, judgement, cpu_seconds: done.cpu_seconds })
+        Ok(Outcome { case: case.clone(), values, judgement, cpu_seconds })
     }
 
     /// Runs written cases on `workers` threads. Any failed run fails the whole set.
     pub fn run(&self, cases: &[Case], workers: usize) -> Result<Vec<Outcome>, String> {
-        let jobs = cases.iter().map(|case| self.job(case)).collect::<Result<Vec<_>, _>>()?;
+        let jobs = cases.iter().map(|case| self.full_job(case)).collect::<Result<Vec<_>, _>>()?;
         let done = runner::run_all(&jobs, workers, &self.spiceinit);
         cases.iter().zip(done).map(|(case, done)| self.outcome(case, done, None)).collect()
     }
@@ -632,7 +643,7 @@ impl Bench {
         let mut outcomes = self.run(&written_cases, workers)?;
 
         let held_cases = outcomes.iter().map(|o| held_case(&o.case, &nets, &o.values)).collect::<Result<Vec<_>, _>>()?;
-        let jobs = held_cases.iter().map(|case| self.job(case)).collect::<Result<Vec<_>, _>>()?;
+        let jobs = held_cases.iter().map(|case| self.full_job(case)).collect::<Result<Vec<_>, _>>()?;
         let done = runner::run_all(&jobs, workers, &self.spiceinit);
         let mut held = Vec::new();
         for ((case, done), written) in held_cases.iter().zip(done).zip(&outcomes) {
@@ -650,7 +661,7 @@ impl Bench {
         check_flip_cases(cases)?;
         runner::map_indexed(cases.len(), workers, |index| {
             flip_search(&cases[index].0, cases[index].1, |trial| {
-                let done = runner::run_all(std::slice::from_ref(&self.job(trial)?), 1, &self.spiceinit).remove(0);
+                let done = runner::run_all(std::slice::from_ref(&self.full_job(trial)?), 1, &self.spiceinit).remove(0);
                 self.outcome(trial, done, None)
             })
         })
@@ -690,19 +701,12 @@ impl Bench {
     }
 
     fn restart_job(&self, template: &str, case: &Case, chunk: &Chunk) -> Result<Job, String> {
-        Ok(Job {
-            name: case.name.clone(),
-            dir: self.runs.join(folder_name(&case.name)),
-            deck: restart_deck(template, &self.header, &self.netlist, case, chunk, self.vdd)?,
-        })
+        Ok(self.job(case, restart_deck(template, &self.header, &self.netlist, case, chunk, self.vdd)?))
     }
 
     /// A restarted run's measures on top of its chunk's levels, judged as a full run is.
     fn restart_outcome(&self, case: &Case, chunk: &Chunk, done: Result<runner::Done, String>) -> Result<Outcome, String> {
-        let done = done?;
-        let log_path = done.dir.join("ngspice.log");
-        let log = std::fs::read_to_string(&log_path).map_err(|e| format!("{}: {e}", log_path.display()))?;
-        let measured = read_values(&log).map_err(|e| format!("{}: {e}", case.name))?;
+        let (measured, cpu_seconds) = measures(case, done)?;
         let mut values: BTreeMap<String, f64> =
             chunk.values.iter().filter(|(name, _)| ["o_", "p_", "b_"].iter().any(|prefix| name.starts_with(prefix))).map(|(name, value)| (name.clone(), *value)).collect();
         values.extend(measured);
@@ -711,7 +715,7 @@ impl Bench {
             Start::Held => &chunk.written,
         };
         let judgement = judge(&values, written, case, self.vdd).map_err(|e| format!("{}: {e}", case.name))?;
-        Ok(Outcome { case: case.clone(), values, judgement, cpu_seconds: done.cpu_seconds })
+        Ok(Outcome { case: case.clone(), values, judgement, cpu_seconds })
     }
 
     /// Runs every case from its chunk's levels with the restart template.
@@ -815,14 +819,13 @@ pub fn restart_deck(template: &str, header: &Path, netlist: &Path, case: &Case, 
         let level = value(&chunk.values, "b", &net.to_ascii_lowercase()).map_err(|e| format!("{}: chunk: {e}", case.name))?;
         entries.push(format!("{}={}", probe(net), spice_number(level)));
     }
-    let lines: Vec<String> = entries.chunks(6).map(|chunk| chunk.join(" ")).collect();
 
     let fields = [
         ("HEADER",  header.display().to_string()),
         ("NETLIST", netlist.display().to_string()),
         ("VDD",     spice_number(vdd)),
         ("D_HOLD",  spice_number(complement)),
-        ("INITIAL", format!(".ic {}", lines.join("\n+ "))),
+        ("INITIAL", card(".ic", &entries)),
         ("STRIKES", strike_lines(case, strike)?),
         ("STOP",    spice_number(check + BEFORE)),
         ("MEASURES", check_measures(case, strike, check).trim_end().to_string()),

@@ -253,6 +253,8 @@ pub struct Report {
     pub outcomes: Vec<Outcome>,
     pub left_out: Vec<String>,
     pub searches: Searches,
+    /// sense of each searched node, by stored value and node
+    pub polarities: BTreeMap<(bool, String), Polarity>,
     /// stored values whose write did not toggle, which no flip search starts from
     pub unsearched: Vec<(bool, Vec<String>)>,
     pub two_pc: Vec<Outcome>,
@@ -303,6 +305,7 @@ impl Inject {
             }
             for (node, polarity) in with_polarity(strikes) {
                 targets.push((stored_one, node.to_string(), polarity));
+                report.polarities.insert((stored_one, node.to_string()), polarity);
             }
         }
         for shape in Shape::all() {
@@ -388,10 +391,11 @@ pub fn print_report(report: &Report, charges: &Charges, corner: &str) -> Result<
         for (stored_one, node) in keys {
             let long = &report.searches[&(stored_one, node.clone(), Shape::Long)];
             let short = report.searches.get(&(stored_one, node.clone(), Shape::Short)).map_or("-".to_string(), shown_charge);
-            let sense = report.two_pc.iter().find(|o| o.case.stored_one == stored_one && o.case.hits[0].node == *node).map_or("", |o| match o.case.hits[0].polarity {
-                Polarity::Down => "down",
-                Polarity::Up   => "up",
-            });
+            let sense = match report.polarities.get(&(stored_one, node.clone())) {
+                Some(Polarity::Down) => "down",
+                Some(Polarity::Up) => "up",
+                None => "",
+            };
             println!("  {:<4} {:<5} {:<5} {:>10} {:>10}", u8::from(stored_one), node, sense, shown_charge(long), short);
         }
         for (stored_one, untoggled) in &report.unsearched {
