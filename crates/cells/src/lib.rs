@@ -7,6 +7,7 @@ use std::collections::BTreeMap;
 use geom::{Cell, Coord, Layer, Rect};
 use sg13g2::Tech;
 
+pub mod bands;
 pub mod ce2;
 pub mod grid;
 pub mod rdz;
