@@ -187,5 +187,5 @@ pub fn build(tech: &Tech, sites: u32) -> Result<RowCell, String> {
     ];
     let pins = crate::pins(&mut cell, tech, width, &signals);
 
-    Ok(RowCell { cell, width, height: row.height, pins })
+    Ok(RowCell { cell, width, height: row.height, pins, widths: Vec::new(), routing: None })
 }

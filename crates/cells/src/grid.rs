@@ -191,6 +191,28 @@ pub struct Description<'a> {
     pub sites: u32,
 }
 
+/// Causes that widen a grid cell beyond its device rules.
+#[derive(Clone, Copy, Debug)]
+struct Widening {
+    pads: bool,
+    via_pitch: bool,
+    empty: bool,
+    pins: bool,
+}
+
+impl Widening {
+    const ALL: Widening = Widening { pads: true, via_pitch: true, empty: true, pins: true };
+
+    /// The causes in the order in which the width table adds them.
+    const STEPS: [(&'static str, Widening); 5] = [
+        ("device rules", Widening { pads: false, via_pitch: false, empty: false, pins: false }),
+        ("gate pads", Widening { pads: true, via_pitch: false, empty: false, pins: false }),
+        ("via pitch", Widening { pads: true, via_pitch: true, empty: false, pins: false }),
+        ("empty columns", Widening { pads: true, via_pitch: true, empty: true, pins: false }),
+        ("pin tracks", Widening::ALL),
+    ];
+}
+
 /// Contacted diffusion of one row, with its strap.
 #[derive(Clone, Debug)]
 struct Strap {
@@ -335,14 +357,15 @@ pub fn build(tech: &Tech, description: &Description) -> Result<RowCell, String> 
             }
         }
     }
-    let distance = |r: usize, ca: usize, cb: usize| -> Coord {
+    let distance = |r: usize, ca: usize, cb: usize, via_pitch: bool| -> Coord {
         let (a, b) = (&rows[r].entries[ca], &rows[r].entries[cb]);
         let dogbone = |contact: usize, gate: &Entry| slot_height[&(r, contact)] > width_of(gate);
         match (a, b) {
             (Entry::Contact(_), Entry::Gate(_)) | (Entry::Gate(_), Entry::Contact(_)) => {
                 let (contact, gate) = if matches!(a, Entry::Contact(_)) { (ca, b) } else { (cb, a) };
                 let clearance = if dogbone(contact, gate) { rules.gate_to_activ + enclosure } else { to_gate };
-                (half(cont) + clearance + half(length_of(a) + length_of(b))).max(plan.column_pitch)
+                let rule = half(cont) + clearance + half(length_of(a) + length_of(b));
+                if via_pitch { rule.max(plan.column_pitch) } else { rule }
             }
             (Entry::Shared(_), Entry::Gate(_)) | (Entry::Gate(_), Entry::Shared(_)) => half(rules.gate_space) + half(length_of(a) + length_of(b)),
             (Entry::Contact(x), Entry::Contact(y)) if x == y => cont + rules.cont_space,
@@ -382,47 +405,76 @@ pub fn build(tech: &Tech, description: &Description) -> Result<RowCell, String> 
         pin_columns.insert(column, (pin, x));
     }
 
-    let mut xs: Vec<Coord> = vec![0; columns];
-    let mut last_gate: Option<usize> = None;
-    for c in 0..columns {
-        // every column keeps a via's distance from the one before, so that the
-        // router sees its columns evenly spaced
-        let mut x = if c == 0 { edge } else { xs[c - 1] + plan.column_pitch };
-        for (r, row_elements) in elements.iter().enumerate() {
-            let Some(k) = row_elements.iter().position(|&e| e == c) else { continue };
-            if k == 0 {
-                x = x.max(edge);
+    // Column positions with some of the causes that widen a cell beyond its
+    // device rules, so that the width can be told by cause.
+    let is_empty = |c: usize| rows[0].entries[c] == Entry::Empty && rows[1].entries[c] == Entry::Empty;
+    let place = |widening: Widening| -> Result<Vec<Coord>, String> {
+        let mut xs: Vec<Coord> = vec![0; columns];
+        let mut last_gate: Option<usize> = None;
+        let mut previous: Option<usize> = None;
+        for c in 0..columns {
+            if is_empty(c) && !widening.empty {
+                xs[c] = previous.map_or(edge, |p| xs[p]);
                 continue;
             }
-            let previous = row_elements[k - 1];
-            let step = distance(r, previous, c);
-            if step == Coord::MAX {
-                return Err(fail(format!("column {c} cannot follow column {previous} on one row")));
+            // every column keeps a via's distance from the one before, so that
+            // the router sees its columns evenly spaced
+            let mut x = match previous {
+                None => edge,
+                Some(p) if widening.via_pitch => xs[p] + plan.column_pitch,
+                Some(p) => xs[p],
+            };
+            for (r, row_elements) in elements.iter().enumerate() {
+                let Some(k) = row_elements.iter().position(|&e| e == c) else { continue };
+                if k == 0 {
+                    x = x.max(edge);
+                    continue;
+                }
+                let before = row_elements[k - 1];
+                let step = distance(r, before, c, widening.via_pitch);
+                if step == Coord::MAX {
+                    return Err(fail(format!("column {c} cannot follow column {before} on one row")));
+                }
+                x = x.max(xs[before] + step);
             }
-            x = x.max(xs[previous] + step);
-        }
-        let length = length_of(&rows[0].entries[c]).max(length_of(&rows[1].entries[c]));
-        if length > 0 {
-            if let Some(g) = last_gate {
-                let before = length_of(&rows[0].entries[g]).max(length_of(&rows[1].entries[g]));
-                x = x.max(xs[g] + half(before) + rules.gate_space + half(length));
-                // gates of two rows side by side keep room for both pads at one height
-                if g + 1 == c {
-                    x = x.max(xs[g] + plan.pad + rules.gate_space);
+            let length = length_of(&rows[0].entries[c]).max(length_of(&rows[1].entries[c]));
+            if length > 0 {
+                if let Some(g) = last_gate {
+                    let before = length_of(&rows[0].entries[g]).max(length_of(&rows[1].entries[g]));
+                    x = x.max(xs[g] + half(before) + rules.gate_space + half(length));
+                    // gates of two rows side by side keep room for both pads at one height
+                    let side_by_side = if widening.empty { g + 1 == c } else { previous == Some(g) };
+                    if widening.pads && side_by_side {
+                        x = x.max(xs[g] + plan.pad + rules.gate_space);
+                    }
+                }
+                last_gate = Some(c);
+            }
+            if widening.pins {
+                if let Some((pin, track)) = pin_columns.get(&c) {
+                    if x > *track {
+                        return Err(fail(format!("pin {pin} cannot reach its track at x = {track} nm, its column needs x >= {x} nm")));
+                    }
+                    x = *track;
                 }
             }
-            last_gate = Some(c);
+            xs[c] = x;
+            previous = Some(c);
         }
-        if let Some((pin, track)) = pin_columns.get(&c) {
-            if x > *track {
-                return Err(fail(format!("pin {pin} cannot reach its track at x = {track} nm, its column needs x >= {x} nm")));
-            }
-            x = *track;
-        }
-        xs[c] = x;
+        Ok(xs)
+    };
+    let xs = place(Widening::ALL)?;
+
+    // width by cause, each cause added to those before it
+    let mut widths: Vec<(&'static str, Coord)> = Vec::new();
+    for (cause, widening) in Widening::STEPS {
+        let partial = place(widening)?;
+        widths.push((cause, partial[columns - 1] + edge));
     }
     let needed = snap_up(xs[columns - 1] + edge, row.site_width);
     let width = description.sites as Coord * row.site_width;
+    widths.push(("rounding to sites", needed));
+    widths.push(("spec margin", width));
     if needed > width {
         return Err(fail(format!("{needed} nm of columns do not fit {} sites", description.sites)));
     }
@@ -654,6 +706,17 @@ pub fn build(tech: &Tech, description: &Description) -> Result<RowCell, String> 
         .filter(|(_, t)| t.len() > 1)
         .map(|(name, terminals)| Net { name, terminals })
         .collect();
+
+    // nets that cross the busiest cut between two columns, against the tracks
+    let spans: Vec<(usize, usize)> = nets
+        .iter()
+        .map(|net| {
+            let columns = net.terminals.iter().map(|t| t.column);
+            (columns.clone().min().unwrap_or(0), columns.max().unwrap_or(0))
+        })
+        .collect();
+    let routing = Some((busiest_cut(&spans, columns), plan.tracks.len()));
+
     let board = router.route(&board, &nets).map_err(&fail)?;
 
     // ------------------------------------------------------------------------
@@ -704,7 +767,13 @@ pub fn build(tech: &Tech, description: &Description) -> Result<RowCell, String> 
         cell.label(layers.metal1_text, piece.rect.centre(), net);
     }
 
-    Ok(RowCell { cell, width, height: row.height, pins })
+    Ok(RowCell { cell, width, height: row.height, pins, widths, routing })
+}
+
+/// Most nets crossing one cut between neighbouring columns, for nets that
+/// span the given first and last columns.
+fn busiest_cut(spans: &[(usize, usize)], columns: usize) -> usize {
+    (0..columns.saturating_sub(1)).map(|c| spans.iter().filter(|&&(first, last)| first <= c && c < last).count()).max().unwrap_or(0)
 }
 
 /// A stem from a gate to its pad overlaps the gate's own poly and runs on
@@ -795,6 +864,37 @@ mod tests {
     fn a_shared_diffusion_must_lie_between_gates() {
         let error = inverter(&[("VSS", "VDD"), ("MN1", "MP1"), ("~Y", "Y")], &[("A", 960), ("Y", 1440)]).unwrap_err();
         assert!(error.contains("begin and end") || error.contains("not between two gates"), "{error}");
+    }
+
+    // hand figures: the edge is 0.26 um (half the Activ space, or the pSD
+    // enclosure less its overhang, plus the contact's enclosure and half the
+    // contact), a contact and a 0.13 um gate are 0.255 um apart by the rules
+    // and 0.365 um at the via pitch, and A and Y are pulled to 0.96 and 1.44
+    #[test]
+    fn an_inverter_is_as_wide_as_its_causes_add_up() {
+        let cell = inverter(&[("VSS", "VDD"), ("MN1", "MP1"), ("Y", "Y")], &[("A", 960), ("Y", 1440)]).unwrap();
+        let widths: Vec<Coord> = cell.widths.iter().map(|(_, w)| *w).collect();
+        assert_eq!(widths, [1030, 1030, 1250, 1250, 1700, 1920, 3840]);
+        let causes: Vec<&str> = cell.widths.iter().map(|(c, _)| *c).collect();
+        assert_eq!(causes, ["device rules", "gate pads", "via pitch", "empty columns", "pin tracks", "rounding to sites", "spec margin"]);
+    }
+
+    #[test]
+    fn an_empty_column_widens_by_the_via_pitch() {
+        let cell = inverter(&[("VSS", "VDD"), ("MN1", "MP1"), (".", "."), ("Y", "Y")], &[("A", 960), ("Y", 1920)]).unwrap();
+        let width = |cause: &str| cell.widths.iter().find(|(c, _)| *c == cause).unwrap().1;
+        assert_eq!(width("empty columns") - width("via pitch"), 365);
+    }
+
+    #[test]
+    fn the_busiest_cut_is_found_in_either_order() {
+        // two nets over columns 0 to 4 and one over 2 to 3: three cross the cut after column 2
+        let spans = [(0, 4), (0, 4), (2, 3)];
+        assert_eq!(busiest_cut(&spans, 5), 3);
+        let reversed: Vec<(usize, usize)> = spans.iter().rev().copied().collect();
+        assert_eq!(busiest_cut(&reversed, 5), 3);
+        assert_eq!(busiest_cut(&[(1, 1)], 5), 0);
+        assert_eq!(busiest_cut(&[], 0), 0);
     }
 
     #[test]

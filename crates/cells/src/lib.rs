@@ -38,6 +38,12 @@ pub struct RowCell {
     pub width: Coord,
     pub height: Coord,
     pub pins: Vec<Pin>,
+    /// width of a grid cell's columns as each widening cause is added, in nm;
+    /// empty for a cell placed by hand
+    pub widths: Vec<(&'static str, Coord)>,
+    /// nets that cross the busiest cut between two columns of a grid cell,
+    /// and the horizontal tracks of each routing layer
+    pub routing: Option<(usize, usize)>,
 }
 
 pub type PinTracks = BTreeMap<String, Coord>;

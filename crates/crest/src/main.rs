@@ -154,7 +154,9 @@ fn build(args: &[String]) -> Result<(), String> {
     let mut macros = Vec::new();
     for name in cells::CELLS {
         let cell_spec = spec.cells.get(name).ok_or_else(|| format!("{}: no [cell.{name}]", spec_path.display()))?;
+        let started = std::time::Instant::now();
         let drawn = cells::build(name, &tech, cell_spec.sites, &cell_spec.pins)?;
+        let seconds = started.elapsed().as_secs_f64();
 
         let schematic_path = PathBuf::from(format!("cells/{name}/{name}.spice"));
         let schematic = std::fs::read_to_string(&schematic_path)
@@ -171,7 +173,15 @@ fn build(args: &[String]) -> Result<(), String> {
         write(&out.join("cdl").join(format!("{name}.cdl")), &views::cdl::to_cdl(&schematic, &drawn)?)?;
 
         let area = drawn.width as f64 * drawn.height as f64 / 1e6;
-        println!("{name:<14} {:>2} sites  {:>7.3} um2  {} shapes", cell_spec.sites, area, drawn.cell.shapes.len());
+        println!("{name:<14} {:>2} sites  {:>7.3} um2  {} shapes  drawn in {seconds:.2} s", cell_spec.sites, area, drawn.cell.shapes.len());
+        let mut before = 0;
+        for (cause, width) in &drawn.widths {
+            println!("  {cause:<18} {:>7.3} um  (+{:.3})", *width as f64 / 1000.0, (width - before) as f64 / 1000.0);
+            before = *width;
+        }
+        if let Some((busiest, tracks)) = drawn.routing {
+            println!("  {busiest} nets cross the busiest cut, on {tracks} tracks of Metal2 and of Metal3");
+        }
     }
     write(&out.join("lef").join("crest.lef"), &views::lef::write_library(&macros))?;
     Ok(())
