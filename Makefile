@@ -58,7 +58,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 tnul-study: $(CREST)
 	mkdir -p $(STUDY)
 	for corner in $(CORNERS); do \
-	    for set in levels degraded paper section4 flip; do \
+	    for set in levels write degraded paper section4 flip; do \
 	        $(STAGE) $$set-$$corner $(CREST) strike $$set --corner $$corner > $(STUDY)/$$set-$$corner.txt || exit 1; \
 	    done; \
 	done

@@ -29,7 +29,7 @@ const USAGE: &str = "usage:
                                           write each cell's datasheet beside its kit cell
   crest paper [--spec FILE] [--template FILE] [--jobs N]
                                           the paper bench of crt_tnul_x1, run by signoff
-  crest strike levels|paper|section4|flip [--corner NAME] [--netlist FILE] [--spec FILE]
+  crest strike levels|write|paper|section4|flip|degraded [--corner NAME] [--netlist FILE] [--spec FILE]
                [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]
                                           strike cases of crt_tnul_x1 outside signoff
   crest rails [--corner NAME] [--netlist FILE] [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]

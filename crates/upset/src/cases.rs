@@ -837,6 +837,12 @@ fn read_text(path: &Path) -> Result<String, String> {
     std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))
 }
 
+/// Level of every storage node of `outcome`'s written run at the check of its
+/// write, 10 ps before the strike time, whether or not the write toggled.
+pub fn checked_levels(outcome: &Outcome) -> Result<Vec<(String, f64)>, String> {
+    outcome.case.latch.storage_nodes().iter().map(|node| Ok((node.to_string(), value(&outcome.values, "b", node)?))).collect()
+}
+
 /// Levels of every inner net in both stored states, 10 ps before the strike
 /// time of a written run with no strike.
 pub fn written_levels(bench: &Bench, latch: Latch, netlist: &str, workers: usize) -> Result<[BTreeMap<String, f64>; 2], String> {

@@ -91,7 +91,7 @@ pub fn print_paper(outcomes: &[Outcome]) -> Result<(), String> {
 // ------------------------------------------------------------------------------
 
 /// Sets that `crest strike` runs.
-pub const SETS: [&str; 5] = ["levels", "paper", "section4", "flip", "degraded"];
+pub const SETS: [&str; 6] = ["levels", "write", "paper", "section4", "flip", "degraded"];
 
 /// One corner's bench with what the sets need beside it.
 pub struct Study {
@@ -106,6 +106,7 @@ pub struct Study {
 pub fn run_set(set: &str, study: &Study) -> Result<(), String> {
     match set {
         "levels" => levels(study),
+        "write" => write(study),
         "paper" => print_paper(&study.bench.run_both(&paper_cases(&study.charges), study.workers)?),
         "section4" => section4(study),
         "flip" => flip(study),
@@ -132,6 +133,26 @@ fn levels(study: &Study) -> Result<(), String> {
         }
         for difference in polarity::compare(strikes, stored_one) {
             println!("  difference: {difference}");
+        }
+    }
+    Ok(())
+}
+
+/// Every storage node at the check of a write of each value, with its margin
+/// past VDD/2 toward the stored side, printed also when the write failed.
+fn write(study: &Study) -> Result<(), String> {
+    let cases: Vec<Case> = [false, true]
+        .into_iter()
+        .map(|stored_one| Case::new(&format!("written_d{}", u8::from(stored_one)), stored_one, &[], Shape::Long, 0.0))
+        .collect();
+    let half = study.bench.vdd / 2.0;
+    for outcome in study.bench.run(&cases, study.workers)? {
+        println!("D = {}", u8::from(outcome.case.stored_one));
+        for (node, level) in cases::checked_levels(&outcome)? {
+            let high = cases::stored_high(&node, outcome.case.stored_one)?;
+            let margin = if high { level - half } else { half - level };
+            let verdict = if outcome.judgement.untoggled.contains(&node) { "not written" } else { "written" };
+            println!("  {node:<5} {level:>7.3} V  {:>+7.0} mV past VDD/2  {verdict}", margin * 1000.0);
         }
     }
     Ok(())
