@@ -10,7 +10,7 @@ CREST   := target/release/crest
 STAGE   := scripts/stage.sh
 CARGO   ?= cargo
 
-.PHONY: all library extract liberty models views datasheets tnul-study study-inject study-full spacing routed test unit cli readback char-check strike-check inject-check datasheet-check transparent-check spacing-check block-sim signoff pending clean
+.PHONY: all library extract liberty models views datasheets tnul-study study-inject study-full spacing routed test unit cli readback char-check strike-check inject-check datasheet-check transparent-check spacing-check coupling coupling-check picture-check block-sim signoff pending clean
 
 all: models
 
@@ -135,7 +135,7 @@ routed: liberty $(CREST)
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit cli readback char-check strike-check inject-check datasheet-check transparent-check spacing-check block-sim signoff
+test: unit cli readback char-check strike-check inject-check datasheet-check transparent-check spacing-check coupling-check picture-check block-sim signoff
 
 unit: $(CREST)
 	$(STAGE) unit $(CARGO) test --release --locked --lib --bins
@@ -185,6 +185,18 @@ transparent-check: extract
 spacing-check:
 	python=$$(scripts/readback.sh --python) && \
 	$(STAGE) spacing-check env PDK_ROOT=$(PDK_ROOT) $$python tests/spacing/test_node_spacing.py
+
+# Share of every storage node's wiring capacitance coupled to the clock phases
+coupling: extract
+	$(STAGE) coupling python3 scripts/coupling.py --netlist $(BUILD)/extracted/crt_tnul_x1.spice --pending signoff/pending
+
+coupling-check: coupling
+	$(STAGE) coupling-check python3 -m unittest discover -s tests/coupling -p 'test_*.py'
+
+# Layout pictures of a short and a long drawn cell, the long one in segments
+picture-check:
+	python=$$(scripts/readback.sh --python) && \
+	$(STAGE) picture-check env PDK_ROOT=$(PDK_ROOT) $$python tests/picture/test_cell_picture.py
 
 # The routed block's design and its routed netlist, with the cells' Verilog
 # models. Icarus prints a 'sorry' for every ifnone of the kit's models, so
