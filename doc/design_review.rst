@@ -521,7 +521,94 @@ below.
        the issue "Hardening study of crt_tnul_x1". The rails bench exists.
 
 
-7  Later changes
+7  First drawing of the latch
+============================
+
+The two-rail crt_tnul_x1 was drawn on the device grid and extracted, and
+six findings followed from its figures (architecture, revision 6). The
+three that concern its drawing are listed below, with the tests and runs
+that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 25 16 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists yet
+   * - L1 The power grid shorts the latch's outer tracks (section 3.1)
+     - The via stacks that the platform drops on the rails under every
+       TopMetal1 stripe reach 0.145 um from the rail line on Metal2 and
+       0.10 um on Metal3. The latch ran inner nets on Metal2 inside that
+       reach, and VDD met gates and diffusions of the routed block's four
+       latches.
+     - high
+     - Metal2 stays between y = 0.355 and 3.425 um and Metal3 between 0.31
+       and 3.47 um in every cell.
+     - rail-band test of crates/cells/src/bands.rs, routed block's LVS
+     - in part. The test exists and passes on crt_ce2_x1 and crt_rdz_x2.
+       crt_tnul_x1 fails it with 279 Metal2 and 16 Metal3 shapes outside
+       the bands, a miss that the test reads from signoff/pending. The
+       bands hold 8 tracks of each layer at its least pitch, while 14
+       nets cross the busiest cut of the latch, and no drawing of it has
+       yet routed on them (section 8).
+   * - L2 The cell is twice as wide as its devices need (section 3.2)
+     - 72.48 um, of which 42.88 um are device rules, 2.27 um gate pads,
+       11.46 um via pitch, 14.10 um empty columns, 1.45 um pin tracks and
+       0.34 um rounding.
+     - high
+     - Columns ordered for shared diffusion and short nets, no empty
+       column, the via pitch only between columns that both carry a via,
+       and a limit of 104 sites.
+     - width table of ``crest build``, the 104-site limit
+     - in part. ``crest build`` prints the width of a grid cell by cause.
+       The limit is not met, because an ordering of 47.5 um of columns
+       found no routing on the tracks that L1 leaves (section 8).
+   * - L3 Long wires slow the clock phases and couple them into storage
+       nodes (section 3.2)
+     - n9 has 8.85 of its 20.5 fF coupled to nck1 and n6 3.19 of its
+       11.4 fF to clk1, and the falling gates lift n9 to 0.42 V.
+     - high
+     - Storage nets never beside phase nets, a coupling report with a 15%
+       bound, phase drivers sized for the extracted load, and a hold time
+       below 0.2 ns.
+     - coupling report (``make coupling``) and its tests, hold in the
+       Liberty
+     - in part. The report and its tests exist. On the drawing of 151
+       sites twelve storage nodes lie above 15% (n9 at 48.3%), each a
+       pending row. The routing rule waits for a drawing that keeps the
+       bands. The drivers and the hold time belong to the issue
+       "crt_tnul_x1 buffered, and written at both corners on the extracted
+       cell".
+
+
+8  Routing room of the latch
+============================
+
+The bands of L1 leave 8 tracks of Metal2 and 8 of Metal3 at their least
+pitch (0.41 um), against 9 of each on the drawing of 151 sites, whose
+outer tracks lie over the rails. The latch has six nets that run through
+all three modules (clk1, nck1, clk2, nck2, D and dn) and two that run from
+module three back to module one (n9 and n10). With the nets of the module
+under it, the busiest cut of the cell is crossed by 14 nets, a count that
+``crest build`` prints and that does not fall as the cell narrows. The
+vias of the contacts and the gate pads take a further share of the tracks
+near every terminal.
+
+No ordering of the columns has yet been routed on the 8 tracks, neither
+one packed to 47.5 um nor one widened to 65 um, and the columns of the
+drawing of 151 sites do not route on them either. A single-row latch
+within the bands therefore needs more routing room than Metal2 and Metal3
+give: a further routing layer inside crt_tnul_x1 and crt_tcnt_x1, phase
+and data drivers inside each module so that fewer nets run through all
+three, or a latch two rows high. Each is a change of the architecture and
+is reviewed before it is drawn.
+
+
+9  Later changes
 ================
 
 A later change of the architecture is reviewed in the same way before

@@ -14,7 +14,7 @@ The central cells crt_ce2_x1 and crt_rdz_x2 are drawn, characterised at the typi
 
 The cells are placed and routed by OpenROAD beside the kit's cells in the block crest_vote_bus of `flow/routed` (section 10), whose GDS passes the kit's DRC and LVS in sign-off's routed check.
 
-crt_tnul_x1 passes every drawn and models check. Its hardening rows (the inject bench's singles, pairs, triples and charge margins, the paper triples and the one-rail rule) are not all met on the extracted cell yet and stand in `signoff/pending` with their figures (section 8). The hardening study, with the node-flip charges beside those of the kit latch, is `doc/hardening.rst`.
+crt_tnul_x1 passes every drawn and models check, but its drawing does not yet keep Metal2 and Metal3 out of the bands along the rails where a power grid drops its via stacks, and it is 151 sites wide against the 104 of the design review. Within those bands a single-row latch has 8 tracks of each routing layer, while 14 of its nets cross the busiest cut, and no drawing of it has yet routed on them (`doc/design_review.rst`, section 8). Its hardening rows (the inject bench's singles, pairs, triples and charge margins, the paper triples and the one-rail rule) are not all met on the extracted cell yet and stand in `signoff/pending` with their figures (section 8). The hardening study, with the node-flip charges beside those of the kit latch, is `doc/hardening.rst`.
 
 Everything that is not met or not built yet is listed, one row each with its reason, in `signoff/pending`, which CI prints on every run.
 
@@ -25,9 +25,9 @@ A fresh machine of the project's kind has the tools of section 3. Two commands a
 | command | what it does |
 |---|---|
 | `make` | builds the generator, draws every cell from the default spec (`spec/hitcnt.toml`) and writes its views into `build/`: GDS, LEF and CDL, the netlist of `signoff extract`, Liberty at both corners from `crest char`, and the Verilog models |
-| `make test` | runs the unit tests, the spec-file and read-back tests, the second-simulation checks of the Liberty and the datasheets, the strike checks of crt_tnul_x1 (restarted cases against full runs, a flip charge against a forced ramp, the transparent current against C V f, the spacing script on drawn islands), the routed block (`make routed`) and its testbench on the design and on the routed netlist, and `signoff run signoff/crest.toml` |
+| `make test` | runs the unit tests, the spec-file and read-back tests, the second-simulation checks of the Liberty and the datasheets, the strike checks of crt_tnul_x1 (restarted cases against full runs, a flip charge against a forced ramp, the transparent current against C V f, the spacing script on drawn islands), the coupling report of the latch's storage nodes and its tests, the layout pictures, the routed block (`make routed`) and its testbench on the design and on the routed netlist, and `signoff run signoff/crest.toml` |
 
-`make views` copies the built LEF, CDL, Liberty and Verilog into the committed `lef/`, `cdl/`, `lib/` and `verilog/` folders. Sign-off holds the committed copies to the rebuilt ones, so they must be refreshed after a change to a layout, a schematic or the characteriser. `make datasheets` regenerates the pages and layout pictures in `doc/datasheets/`.
+`make views` copies the built LEF, CDL, Liberty and Verilog into the committed `lef/`, `cdl/`, `lib/` and `verilog/` folders. Sign-off holds the committed copies to the rebuilt ones, so they must be refreshed after a change to a layout, a schematic or the characteriser. `make datasheets` regenerates the pages and layout pictures in `doc/datasheets/`. A cell wider than about three times its height is pictured in segments of no more than about 12 um, stacked at the page's width and each titled with its span.
 
 ## 3. Tools
 
@@ -122,7 +122,20 @@ Each transmission gate and write device of the paper is a rail-1 device in serie
 
 The layout is drawn on the device grid of `crates/cells/src/grid.rs`. The cell's generator (`crates/cells/src/tnul.rs`) holds only its column order, each column a gate or a diffusion on the NMOS and PMOS rows named as in the schematic. The table is generated from the device rows of `cells/crt_tnul_x1/crt_tnul_x1.rows` by `scripts/tnul_columns.py`, and `make cli` checks that the two agree. The grid draws the diffusions, gates, contacts and gate pads from the kit's rule values, and the track router (`crates/cells/src/router.rs`) wires every net with vertical Metal1 straps in the columns and horizontal runs on nine tracks of Metal2, and of Metal3 for the longest nets, by negotiation until no two nets meet. Metal2 and Metal3 are obstructions in the LEF, and the upper Metal1 track of every pin is kept free of both. The modules lie side by side in the order one, two, three, with the rail-1 phases at the left end and the rail-2 phases at the right end, 61.5 um apart.
 
-The cell is 2.05 times the kit latch's area per transistor (3.51 um² for each of its 78 transistors, against 1.71 um² for the 18 of sg13g2_dlhq_1). The router needs a via's distance (0.365 um) between neighbouring columns, empty columns for its jogs and a column for every gate that has no partner of the same net on the other row, and these widen the cell.
+The cell is 2.05 times the kit latch's area per transistor (3.51 um² for each of its 78 transistors, against 1.71 um² for the 18 of sg13g2_dlhq_1). `crest build` prints the width of its columns as each cause is added to the device rules, and the nets that cross its busiest cut. The figures of the present drawing are given below.
+
+| cause | width (um) | added (um) |
+|---|---|---|
+| device rules | 42.880 | 42.880 |
+| gate pads (gates of two rows side by side) | 45.145 | 2.265 |
+| via pitch between neighbouring columns | 56.600 | 11.455 |
+| empty columns for the router | 70.700 | 14.100 |
+| pin tracks | 72.145 | 1.445 |
+| rounding to whole sites | 72.480 | 0.335 |
+
+Fourteen nets cross the busiest cut, on 9 tracks of Metal2 and of Metal3. The bands of section 3.1 of the architecture leave 8 tracks of each layer, and `cargo test -p cells` holds every cell to those bands. crt_tnul_x1 fails that test with 279 Metal2 and 16 Metal3 shapes outside them, a miss that the test reads from `signoff/pending`.
+
+`make coupling` reads the extracted netlist and prints, for every storage node, its wiring capacitance and the share of it coupled to the four clock phases, against a bound of 15%. A node above the bound fails unless `signoff/pending` holds a row `coupling:crt_tnul_x1:NODE`, and a row for a node within the bound fails too. On the present drawing twelve nodes lie above it, n9 the most at 48.3% (9.89 of 20.49 fF), and the phases carry 19.7 to 31.7 fF of wiring each. The report counts the capacitors of the netlist only, since the devices' capacitances are in their models.
 
 A strike case writes the latch as a counter stage does, from one of two starts. The written start is transparent at the complement, both gates are pulsed high for 2 ns with D at the value, D returns to the complement after they fall, and the strike lands 2 ns after they fall. The held start is the DC operating point of the latch holding the same value, with both gates low and D at the complement. A case is recovered when n1 to n11, qs and Q end on their stored side and within 10% of VDD of the range between their written level and their level before the strike, 3 ns (long pulse) or 1 ns (short pulse) after it.
 
@@ -134,6 +147,7 @@ Each strike is a double-exponential current whose charge is exact by constructio
 | `crest inject` | the signoff bench `inject`: singles, pairs and triples of strikeable nodes from both starts, each restarted from a quiet run of its value and start, the flip charge of every strikeable node and a single strike of 2 pC on each, printing the rows in % and `qinj_margin_long` and `qinj_margin_short`; `--latch kit` runs the same on sg13g2_dlhq_1 |
 | `crest rails` | the signoff bench `rails`: the one-rail rule, with either gate high alone and D at the complement, at the DC point after a 0.1 s hold and for a 20 ns pulse, printing `one_rail` |
 | `crest strike levels` | node levels with no strike, the strikeable nodes by the polarity rule and their differences from the paper's lists |
+| `crest strike write` | every storage node at the check of a write of each value, with its margin past VDD/2, also where the write failed |
 | `crest strike degraded` | levels of the nodes pulled up through a stacked NMOS, after a write, at DC and after a strike, and the gates they drive |
 | `crest strike section4` | the single, double and triple strikes of the paper's section IV |
 | `crest strike flip` | the least charge that flips each strikeable storage node, for each shape |
@@ -190,7 +204,7 @@ The block's figures are listed below. They come from `make routed` on the design
 | crest cells upright and flipped | crt_ce2_x1 9 and 7, crt_rdz_x2 6 and 10, crt_tnul_x1 2 and 2 |
 | flow CPU and wall time on 6 cores | 271.0 s CPU, 115.1 s wall |
 
-The detailed router reached every pin of the three cells (no pin without an access point) and finished with no violation, and the GDS passes the kit's DRC in sign-off. Its LVS does not pass: the platform's power grid drops via stacks through Metal2 and Metal3 on the rails wherever a TopMetal1 stripe crosses a row, and crt_tnul_x1 routes some inner nets on its outermost Metal2 and Metal3 tracks, within reach of those stacks. `signoff/pending` holds the row.
+The detailed router reached every pin of the three cells (no pin without an access point) and finished with no violation, and the GDS passes the kit's DRC in sign-off. Its LVS does not pass: the platform's power grid drops via stacks through Metal2 and Metal3 on the rails wherever a TopMetal1 stripe crosses a row, and crt_tnul_x1 routes some inner nets on its outermost Metal2 and Metal3 tracks, within reach of those stacks (section 8). `signoff/pending` holds the row.
 
 ## 11. Layout of the repository
 
@@ -200,7 +214,7 @@ The folders are listed below.
 |---|---|
 | `crates/geom` | shapes, cells, instances and arrays, transforms, GDS writer, rule-aware builders, gds21 read-back dump |
 | `crates/sg13g2` | PDK reader, row frame, contact and pad builders |
-| `crates/cells` | one generator per cell, the device grid and the track router |
+| `crates/cells` | one generator per cell, the device grid and the track router, and the bands along the rails that Metal2 and Metal3 keep out of |
 | `crates/spice` | ngspice runner and worker pool, corners and their headers, deck numbers, waveform reader |
 | `crates/char` | cell models for characterisation, decks, measures, Liberty writer and reader |
 | `crates/upset` | strike source and charge search, polarity rule, write-then-strike cases, their restarts and their judge, the paper, rails and inject benches and the strike sets |
@@ -210,7 +224,7 @@ The folders are listed below.
 | `benches/` | the strike, restart, rails and transparent decks of crt_tnul_x1, and the strike decks of the kit latch |
 | `flow/routed/` | the routed block: its design, synthesis script, flow configuration and report script |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views |
-| `scripts/` | KLayout read-back dump and layout picture, read-back comparison, stage timer, column table of crt_tnul_x1, node spacing |
+| `scripts/` | KLayout read-back dump and layout picture, read-back comparison, stage timer, column table of crt_tnul_x1, node spacing, coupling of the latch's storage nodes to its clock phases |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | command-line, read-back, datasheet, spacing, transparent-current and routed-block tests, with their input cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | command-line, read-back, datasheet, spacing, coupling, layout-picture, transparent-current and routed-block tests, with their input cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review table, datasheets, reconstruction and hardening study of crt_tnul_x1 |
