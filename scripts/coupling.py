@@ -53,16 +53,20 @@ def parse_value(text):
     return Fraction(mantissa) * Fraction(10) ** SCALES.get((scale or "").lower(), 0)
 
 
-def logical_lines(path):
+def read_lines(path):
     try:
         with open(path, encoding="utf-8") as stream:
-            physical = stream.read().splitlines()
+            return stream.read().splitlines()
     except FileNotFoundError:
         raise CouplingError(f"{path}: no such file") from None
     except OSError as error:
         raise CouplingError(f"{path}: {error.strerror}") from None
     except UnicodeDecodeError:
         raise CouplingError(f"{path}: not a text file") from None
+
+
+def logical_lines(path):
+    physical = read_lines(path)
 
     # continuation lines join the line they continue, under its number
     lines = []
@@ -198,15 +202,7 @@ def largest_share(rows):
 
 def read_pending(path):
     """Rows of the pending file that name a storage node of this cell, or claim to."""
-    try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
-    except FileNotFoundError:
-        raise CouplingError(f"{path}: no such file") from None
-    except OSError as error:
-        raise CouplingError(f"{path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise CouplingError(f"{path}: not a text file") from None
+    lines = read_lines(path)
 
     rows = []
     seen = {}

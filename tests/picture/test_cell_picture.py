@@ -18,8 +18,14 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "scripts" / "cell_picture.py"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
 LYP = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def setUpModule():
+    # the pictures take their colours from the kit, so a missing kit fails every test
+    if not PDK_ROOT or not LYP.is_file():
+        raise RuntimeError(f"no ihp-sg13g2 layer properties under PDK_ROOT={PDK_ROOT!r}")
 
 # the script's own numbers
 WIDTH_PIXELS = 800
@@ -84,7 +90,6 @@ def read_png(path):
 # Cases
 # ----------------------------------------------------------------------------
 
-@unittest.skipUnless(LYP.is_file(), f"no ihp-sg13g2 layer properties under {PDK_ROOT}")
 class CellPicture(unittest.TestCase):
 
     @classmethod

@@ -39,7 +39,7 @@ pub struct RowCell {
     pub height: Coord,
     pub pins: Vec<Pin>,
     /// width of a grid cell's columns as each widening cause is added, in nm;
-    /// empty for a cell placed by hand
+    /// empty for a cell whose generator places its devices by coordinates
     pub widths: Vec<(&'static str, Coord)>,
     /// nets that cross the busiest cut between two columns of a grid cell,
     /// and the horizontal tracks of each routing layer

@@ -1,5 +1,5 @@
 // ==============================================================================
-// upset.rs  strike cases of crt_tnul_x1 and their judge
+// cases.rs  strike cases of crt_tnul_x1 and their judge
 // ==============================================================================
 
 use std::collections::BTreeMap;
