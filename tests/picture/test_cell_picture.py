@@ -162,8 +162,7 @@ class CellPicture(unittest.TestCase):
         self.assertEqual(len({repr(strip) for strip in strips}), count)
 
     def test_both_ways_of_running_agree(self):
-        if not shutil.which("klayout"):
-            self.skipTest("no klayout on PATH")
+        self.assertIsNotNone(shutil.which("klayout"), "no klayout on PATH")
         for cell in ("short", "long"):
             with self.subTest(cell=cell):
                 python, _ = self.picture(cell)
