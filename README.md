@@ -12,7 +12,7 @@ The central cells crt_ce2_x1 and crt_rdz_x2 are drawn, characterised at the typi
 | crt_rdz_x2 | three-state column read-out driver, drive 2 | 9 | 16.33 | sg13g2_ebufn_2 | 18.14 |
 | crt_tnul_x1 | TNU self-recovering latch on two clock rails | 151 | 273.97 | sg13g2_dlhq_1 | 30.84 |
 
-The cells are placed and routed by OpenROAD beside the kit's cells in the block crest_vote_bus of `flow/routed` (section 10), whose GDS passes the kit's DRC and LVS in sign-off's routed check.
+The cells are placed and routed by OpenROAD beside the kit's cells in the block crest_vote_bus of `flow/routed` (section 10), whose GDS passes the kit's DRC in sign-off's routed check. Its LVS does not pass yet, for the reason given below.
 
 crt_tnul_x1 passes every drawn and models check, but its drawing does not yet keep Metal2 and Metal3 out of the bands along the rails where a power grid drops its via stacks, and it is 151 sites wide against the 104 of the design review. Within those bands a single-row latch has 8 tracks of each routing layer, while 14 of its nets cross the busiest cut, and no drawing of it has yet routed on them (`doc/design_review.rst`, section 8). Its hardening rows (the inject bench's singles, pairs, triples and charge margins, the paper triples and the one-rail rule) are not all met on the extracted cell yet and stand in `signoff/pending` with their figures (section 8). The hardening study, with the node-flip charges beside those of the kit latch, is `doc/hardening.rst`.
 
