@@ -54,36 +54,17 @@ pub fn check(cell: &Cell, tech: &Tech) -> Result<(), String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::PinTracks;
     use geom::Rect;
-
-    const SPEC: &str = include_str!("../../../spec/hitcnt.toml");
-    const PENDING: &str = include_str!("../../../signoff/pending");
 
     fn tech() -> Tech {
         Tech::load(&Tech::pdk_dir().unwrap()).unwrap()
     }
 
-    /// Sites and pin tracks of one cell in the default spec.
-    fn spec_of(cell: &str) -> (u32, PinTracks) {
-        let section = SPEC.split(&format!("[cell.{cell}]")).nth(1).unwrap_or_else(|| panic!("no [cell.{cell}] in the spec"));
-        let value = |key: &str| section.lines().find(|l| l.trim_start().starts_with(key)).unwrap_or_else(|| panic!("no {key} for {cell}")).split_once('=').unwrap().1.trim().to_string();
-        let sites: u32 = value("sites").parse().unwrap();
-        let pins = value("pins");
-        let tracks = pins
-            .trim_matches(|c| c == '{' || c == '}')
-            .split(',')
-            .map(|pair| {
-                let (pin, x) = pair.split_once('=').unwrap();
-                (pin.trim().to_string(), (x.trim().parse::<f64>().unwrap() * 1000.0).round() as Coord)
-            })
-            .collect();
-        (sites, tracks)
-    }
-
-    fn built(tech: &Tech, cell: &str) -> Cell {
-        let (sites, tracks) = spec_of(cell);
-        crate::build(cell, tech, sites, &tracks).unwrap().cell
+    /// An empty row cell four sites wide, with its rails and boundary.
+    fn frame(tech: &Tech) -> Cell {
+        let mut cell = Cell::new("crt_test_x1");
+        sg13g2::devices::row_frame(&mut cell, tech, 4 * tech.row.site_width).unwrap();
+        cell
     }
 
     #[test]
@@ -94,20 +75,8 @@ mod tests {
         assert!(band(&tech, "Metal4").is_err());
     }
 
-    // A cell that does not keep its bands yet stands in the pending list as
-    // cell:CELL:rails, and must fail until the row is removed.
-    #[test]
-    fn every_built_cell_keeps_its_metal_in_the_bands_or_is_listed() {
-        let tech = tech();
-        for cell in crate::CELLS {
-            let listed = PENDING.lines().any(|line| line.split_whitespace().next() == Some(&format!("cell:{cell}:rails")));
-            let result = check(&built(&tech, cell), &tech);
-            assert_eq!(result.is_err(), listed, "{cell}: {result:?}");
-        }
-    }
-
     // A row cell with one shape of each layer at the edge of its band passes,
-    // and fails with the shape 5 nm into the band at either rail.
+    // and fails with the shape 5 nm past that edge, toward either rail.
     #[test]
     fn a_shape_moved_into_a_band_fails() {
         let tech = tech();
@@ -115,8 +84,7 @@ mod tests {
             let layer = tech.layer(&format!("{layer_name}.drawing"));
             let (low, high) = band(&tech, layer_name).unwrap();
             for (y0, y1, passes) in [(low, low + 200, true), (low - 5, low + 195, false), (high - 200, high, true), (high - 195, high + 5, false)] {
-                let mut cell = Cell::new("crt_test_x1");
-                sg13g2::devices::row_frame(&mut cell, &tech, 4 * tech.row.site_width).unwrap();
+                let mut cell = frame(&tech);
                 cell.net_rect(layer, Rect::new(200, y0, 1200, y1), "a");
                 assert_eq!(check(&cell, &tech).is_ok(), passes, "{layer_name} from {y0} to {y1}");
             }
@@ -126,7 +94,7 @@ mod tests {
     #[test]
     fn a_cell_off_the_row_fails() {
         let tech = tech();
-        let mut drawn = built(&tech, "crt_ce2_x1");
+        let mut drawn = frame(&tech);
         let boundary = tech.layer("prBoundary.boundary");
         drawn.shapes.retain(|s| s.layer != boundary);
         assert!(check(&drawn, &tech).unwrap_err().contains("no prBoundary"));

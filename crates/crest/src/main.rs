@@ -350,3 +350,31 @@ fn dump(args: &[String]) -> Result<(), String> {
     print!("{}", geom::dump::dump_gds(Path::new(file))?);
     Ok(())
 }
+
+// ------------------------------------------------------------------------------
+// Tests
+// ------------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const PENDING: &str = include_str!("../../../signoff/pending");
+
+    // Every cell of the default spec, drawn at its sites and pin tracks, keeps
+    // its Metal2 and Metal3 inside the rail bands. A cell that does not yet
+    // stands in the pending list as cell:CELL:rails, and must fail until the
+    // row is removed.
+    #[test]
+    fn every_built_cell_keeps_its_metal_in_the_bands_or_is_listed() {
+        let tech = load_tech().unwrap();
+        let spec = spec::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../../spec/hitcnt.toml")).unwrap();
+        for name in cells::CELLS {
+            let cell_spec = &spec.cells[name];
+            let drawn = cells::build(name, &tech, cell_spec.sites, &cell_spec.pins).unwrap();
+            let listed = PENDING.lines().any(|line| line.split_whitespace().next() == Some(&format!("cell:{name}:rails")));
+            let result = cells::bands::check(&drawn.cell, &tech);
+            assert_eq!(result.is_err(), listed, "{name}: {result:?}");
+        }
+    }
+}

@@ -133,7 +133,7 @@ The cell is 2.05 times the kit latch's area per transistor (3.51 um² for each o
 | pin tracks | 72.145 | 1.445 |
 | rounding to whole sites | 72.480 | 0.335 |
 
-Fourteen nets cross the busiest cut, on 9 tracks of Metal2 and of Metal3. The bands of section 3.1 of the architecture leave 8 tracks of each layer, and `cargo test -p cells` holds every cell to those bands. crt_tnul_x1 fails that test with 279 Metal2 and 16 Metal3 shapes outside them, a miss that the test reads from `signoff/pending`.
+Fourteen nets cross the busiest cut, on 9 tracks of Metal2 and of Metal3. The bands of section 3.1 of the architecture leave 8 tracks of each layer, and `cargo test -p crest` holds every cell of the default spec to those bands. crt_tnul_x1 fails that test with 279 Metal2 and 16 Metal3 shapes outside them, a miss that the test reads from `signoff/pending`.
 
 `make coupling` reads the extracted netlist and prints, for every storage node, its wiring capacitance and the share of it coupled to the four clock phases, against a bound of 15%. A node above the bound fails unless `signoff/pending` holds a row `coupling:crt_tnul_x1:NODE`, and a row for a node within the bound fails too. On the present drawing twelve nodes lie above it, n9 the most at 48.3% (9.89 of 20.49 fF), and the phases carry 19.7 to 31.7 fF of wiring each. The report counts the capacitors of the netlist only, since the devices' capacitances are in their models.
 
