@@ -2,6 +2,7 @@
 // lib.rs  characterisation of the crest cells with ngspice
 // ==============================================================================
 
+pub mod capture;
 pub mod characterise;
 pub mod deck;
 pub mod liberty;

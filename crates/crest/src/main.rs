@@ -13,6 +13,7 @@ mod args;
 mod bench;
 mod block;
 mod budget;
+mod capture;
 mod inject;
 mod place;
 mod rails;
@@ -34,6 +35,8 @@ const USAGE: &str = "usage:
                                           strike cases of crt_tnul_x1 outside signoff
   crest rails [--corner NAME] [--netlist FILE] [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]
                                           one-rail bench of crt_tnul_x1, run by signoff or at --corner
+  crest capture [--corner NAME] [--netlist FILE] [--lib DIR] [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]
+                                          crt_tnul_x1 at its own setup from a settled start, run by signoff or at --corner
   crest inject [--latch tnul|kit] [--sets rows|full] [--outcomes FILE] [--corner NAME] [--netlist FILE] [--limits FILE] [--spec FILE]
                [--template FILE] [--restart FILE] [--runs DIR] [--jobs N] [--pdk DIR]
                                           singles, pairs, triples and flip charges of a latch, run by signoff or at --corner
@@ -57,6 +60,7 @@ fn main() -> ExitCode {
         Some("paper") => bench::paper(&args[1..]),
         Some("strike") => bench::strike(&args[1..]),
         Some("rails") => rails::run(&args[1..]),
+        Some("capture") => capture::run(&args[1..]),
         Some("inject") => inject::run(&args[1..]),
         Some("budget") => budget::run(&args[1..]),
         Some("block") => block(&args[1..]),

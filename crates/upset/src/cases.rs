@@ -344,7 +344,7 @@ pub fn template_options(template: &str) -> Result<(Vec<String>, String), String>
 }
 
 /// A deck from a `kind` template: every field filled, and no field left unknown.
-pub(crate) fn fill(template: &str, kind: &str, title: &str, fields: &[(&str, String)]) -> Result<String, String> {
+pub fn fill(template: &str, kind: &str, title: &str, fields: &[(&str, String)]) -> Result<String, String> {
     let mut text = format!("* {title}\n{template}");
     for (name, value) in fields {
         let field = format!("@{name}@");
@@ -373,7 +373,7 @@ pub fn read_values(log: &str) -> Result<BTreeMap<String, f64>, String> {
 }
 
 /// The lines "name = value ..." of a log whose name starts with one of `prefixes`.
-pub(crate) fn read_measures(log: &str, prefixes: &[&str]) -> Result<BTreeMap<String, f64>, String> {
+pub fn read_measures(log: &str, prefixes: &[&str]) -> Result<BTreeMap<String, f64>, String> {
     let mut values = BTreeMap::new();
     for line in log.lines() {
         let Some((name, rest)) = line.split_once('=') else { continue };

@@ -148,6 +148,7 @@ Each strike is a double-exponential current whose charge is exact by constructio
 | `crest rails` | the signoff bench `rails`: the one-rail rule, with either gate high alone and D at the complement, at the DC point after a 0.1 s hold and for a 20 ns pulse, printing `one_rail` |
 | `crest strike levels` | node levels with no strike, the strikeable nodes by the polarity rule and their differences from the paper's lists |
 | `crest strike write` | every storage node at the check of a write of each value, with its margin past VDD/2, also where the write failed |
+| `crest capture` | the signoff bench `capture`: the latch at each of its four setup entries at the fastest slew (D rising and falling against each gate), from the operating point with both gates high and D at the old level, judged on Q and every storage node 50 ns after the edge, printing `setup_at_table` |
 | `crest strike degraded` | levels of the nodes pulled up through a stacked NMOS, after a write, at DC and after a strike, and the gates they drive |
 | `crest strike section4` | the single, double and triple strikes of the paper's section IV |
 | `crest strike flip` | the least charge that flips each strikeable storage node, for each shape |
@@ -185,6 +186,8 @@ The figures are defined as follows.
 | leakage | VDD power at a DC operating point of each state. A stored level is steered by a nodeset on the output. |
 
 crt_tnul_x1 is modelled as a latch group with the enable `GATE1&GATE2`. Each gate's arc to Q is measured with the other gate high, and the setup and hold of D against the falling edge of each gate are found by bisection from a write made 2 ns earlier, on 4 by 4 tables of the kit's constraint axes. A point works when Q reaches its level within 10% of the rail and stays there, and the table holds the boundary plus 2 ps, 5% of the boundary and 5% of the slower ramp, and every table value is run once more before it is written. Its leakage states are reached by a DC sweep along their input sequence, because a nodeset does not hold the latch's state when ngspice falls back to gmin stepping. The latch takes about 1,400 CPU seconds per corner, most of it in the setup and hold search.
+
+The signoff bench `capture` (`crest capture` with `benches/capture.sp`) holds the Liberty to what the settled latch does. For each gate and each edge of D it reads the setup at the fastest slew of both pins, starts from the operating point with both gates high and D at the old level, moves D by that setup before the gate falls, and requires Q within 10% of the new rail and every storage node on the new side 50 ns later. It prints `setup_at_table`, 1 when all four capture, and the row `setup_at_table` of `signoff/crest.toml`, which the project adds beside the specification's rows, requires 1 at both corners. On the Liberty of commit 552dae9 the latch keeps the old value in all four cases at both corners (`crest capture --corner` at each corner), so the row stands in `signoff/pending`.
 
 A C-element holds its state without a clock, so crt_ce2_x1 is modelled with a statetable. `crest verilog` writes each Verilog model from the typical Liberty file, a sequential primitive for a statetable and an assignment for a function, with specify delays at an input slew of 0.0966 ns and a load of 0.0234 pF per unit of drive. sign-off does not simulate disable arcs or compare the three-state output's capacitance, so `make char-check` compares both with ngspice's own measures at one point (the disable delays within 5% or 2 ps, the capacitance with an AC run within 20%). `make datasheet-check` compares each datasheet's delays, slews and energies with a second ngspice run and recomputes its ratios from the kit's Liberty text.
 
