@@ -526,8 +526,8 @@ below.
 
 The two-rail crt_tnul_x1 was drawn on the device grid and extracted, and
 six findings followed from its figures (architecture, revision 6). The
-three that concern its drawing are listed below, with the tests and runs
-that cover them.
+three that concern its drawing, and a later fault of its Liberty, are
+listed below with the tests and runs that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -583,6 +583,13 @@ that cover them.
        bands. The drivers and the hold time belong to the issue
        "crt_tnul_x1 buffered, and written at both corners on the extracted
        cell".
+   * - C1 Setups shorter than the settled latch needs (section 3.4)
+     - Typical, D falling against GATE1: table -43 ps, clean capture
+       near 115 ps.
+     - high
+     - Settled start for setup and hold, least pulse widths written.
+     - capture bench, row setup_at_table
+     - yes
 
 
 8  Routing room of the latch

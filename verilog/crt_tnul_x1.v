@@ -5,6 +5,7 @@
 // Specify delays are its tables at an input slew of 0.0966 ns and a load
 // of 0.0234 pF per unit of drive.
 // Setup and hold are read from their tables at 0.0966 ns on both pins.
+// Pulse widths are read from their tables at 0.0966 ns.
 
 `timescale 1ns / 1ps
 
@@ -20,10 +21,12 @@ module crt_tnul_x1 (D, GATE1, GATE2, Q);
         (D => Q) = (0.448, 0.387);
         if (GATE2) (posedge GATE1 => (Q : D)) = (0.729, 0.816);
         if (GATE1) (posedge GATE2 => (Q : D)) = (0.766, 0.910);
-        $setuphold (negedge GATE1 &&& GATE2, posedge D, 0.295, -0.088);
-        $setuphold (negedge GATE1 &&& GATE2, negedge D, -0.014, 0.132);
-        $setuphold (negedge GATE2 &&& GATE1, posedge D, 0.332, -0.148);
-        $setuphold (negedge GATE2 &&& GATE1, negedge D, -0.042, 0.206);
+        $setuphold (negedge GATE1 &&& GATE2, posedge D, 0.445, -0.090);
+        $setuphold (negedge GATE1 &&& GATE2, negedge D, 0.118, 0.135);
+        $setuphold (negedge GATE2 &&& GATE1, posedge D, 0.461, -0.156);
+        $setuphold (negedge GATE2 &&& GATE1, negedge D, 0.082, 0.206);
+        $width (posedge GATE1 &&& GATE2, 0.812);
+        $width (posedge GATE2 &&& GATE1, 0.853);
     endspecify
 endmodule
 

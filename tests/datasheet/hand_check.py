@@ -83,6 +83,10 @@ CELLS = {
             {"check": "D_GATE1_hold",  "timing_type": "hold_falling",  "kit_pin": "D", "kit_related": "GATE"},
             {"check": "D_GATE2_hold",  "timing_type": "hold_falling",  "kit_pin": "D", "kit_related": "GATE"},
         ],
+        "pulses": [
+            {"pin": "GATE1", "kit_pin": "GATE"},
+            {"pin": "GATE2", "kit_pin": "GATE"},
+        ],
         "per_transistor": True,
     },
 }
@@ -238,6 +242,29 @@ def kit_table(cell_text, pin, related, kind, table, path, timing_type="combinati
         return index_1, index_2, rows
     what = f"{timing_type} timing" if kind == "timing" else kind
     raise InputError(f"{path}: pin {pin} has no {what} from {related}")
+
+
+def kit_width(cell_text, pin, path):
+    """The index and values of a pin's min_pulse_width, a table of index_1 alone."""
+    pin_start = cell_text.find(f"pin ({pin})")
+    if pin_start < 0:
+        raise InputError(f"{path}: no pin ({pin})")
+    pin_end = cell_text.find("\n    pin (", pin_start + 1)
+    pin_text = cell_text[pin_start:pin_end if pin_end > 0 else len(cell_text)]
+    for block in kit_blocks(pin_text, "timing"):
+        if "timing_type : min_pulse_width;" not in block:
+            continue
+        match = re.search(r'rise_constraint \([^)]*\) \{\s*index_1 \("([^"]*)"\);\s*values \(\s*\\?\s*"([^"]*)"', block, re.S)
+        if not match:
+            raise InputError(f"{path}: pin {pin} has no rise_constraint in its min_pulse_width")
+        try:
+            index, values = [float(w) for w in match.group(1).split(",")], [float(w) for w in match.group(2).split(",")]
+        except ValueError:
+            raise InputError(f"{path}: pin {pin} min_pulse_width holds a word that is not a number") from None
+        if len(index) != len(values) or len(index) < 2:
+            raise InputError(f"{path}: pin {pin} min_pulse_width: the values do not fill its index")
+        return index, values
+    raise InputError(f"{path}: pin {pin} has no min_pulse_width")
 
 
 def grid_value(index_1, index_2, rows, slew, load):
@@ -442,6 +469,8 @@ def required_figures(spec, arcs, key):
     for check in spec.get("checks", []):
         for name, _ in CONSTRAINTS:
             names += [f"{key}.{check['check']}.{name}_{suffix}" for suffix in ("ns", "kit_ns", "difference_ns")]
+    for pulse in spec.get("pulses", []):
+        names += [f"{key}.{pulse['pin']}_pulse.width_{suffix}" for suffix in ("ns", "kit_ns", "ratio")]
     return names
 
 
@@ -503,6 +532,20 @@ def check_constraints(tally, spec, key, figures, figures_path, kit_text, kit_lib
             tally.check(abs(stated_kit - kit) <= CHECK_TOLERANCE_NS and abs(stated - (ours - kit)) <= CHECK_TOLERANCE_NS,
                         f"{check['check'] + ' ' + name:<18} kit {kit:.6g} ns (datasheet {stated_kit:.6g})  "
                         f"difference {ours - kit:+.6f} ns (datasheet {stated:+.6f})")
+
+
+def check_pulses(tally, spec, key, figures, figures_path, kit_text, kit_lib):
+    print(f"  pulse widths over those of {spec['kit_cell']}, interpolated at {SLEW_NS} ns from {kit_lib.name}")
+    for pulse in spec["pulses"]:
+        stem = f"{key}.{pulse['pin']}_pulse.width"
+        ours = figure(figures, figures_path, f"{stem}_ns")
+        stated_kit = figure(figures, figures_path, f"{stem}_kit_ns")
+        stated = figure(figures, figures_path, f"{stem}_ratio")
+        index, values = kit_width(kit_text, pulse["kit_pin"], kit_lib)
+        kit = interpolate(index, [0.0, 1.0], [[v, v] for v in values], SLEW_NS, 0.0)
+        tally.check(abs(stated_kit - kit) <= CHECK_TOLERANCE_NS and relative(stated, ours / kit) <= RATIO_TOLERANCE,
+                    f"{pulse['pin'] + ' pulse':<18} kit {kit:.6g} ns (datasheet {stated_kit:.6g})  "
+                    f"ratio {ours / kit:.4f} (datasheet {stated:.4f})")
 
 
 def check_area(tally, spec, figures, figures_path, kit_text, kit_lib, counts):
@@ -590,6 +633,8 @@ def main():
     print(f"{cell} beside {spec['kit_cell']}, {corner['title']} corner")
     if spec.get("checks"):
         check_constraints(tally, spec, key, figures, figures_path, kit_text, kit_lib)
+    if spec.get("pulses"):
+        check_pulses(tally, spec, key, figures, figures_path, kit_text, kit_lib)
     check_area(tally, spec, figures, figures_path, kit_text, kit_lib, counts)
     leakage_kit = re.search(r"cell_leakage_power : ([-+0-9.eE]+);", kit_text)
     if not leakage_kit:
@@ -648,6 +693,18 @@ KIT_SAMPLE = """  cell (kit_latch) {
           index_1 ("0.0186, 0.51636");
           index_2 ("0.0186, 0.51636");
           values ("0.1, 0.08", "0.2, 0.19");
+        }
+      }
+    }
+    pin (GATE) {
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ( \\
+            "0.12, 0.85, 2.08" \\
+          );
         }
       }
     }
@@ -736,6 +793,19 @@ class Limits(unittest.TestCase):
         with self.assertRaisesRegex(InputError, "no hold_falling timing"):
             kit_table(cell, "D", "GATE", "timing", "rise_constraint", "kit.lib", "hold_falling")
 
+    def test_pulse_widths_are_read_along_their_one_index(self):
+        cell = kit_cell_text(KIT_SAMPLE, "kit_latch", "kit.lib")
+        index, values = kit_width(cell, "GATE", "kit.lib")
+        self.assertEqual((index, values), ([0.0186, 0.51636, 1.263], [0.12, 0.85, 2.08]))
+        w = (SLEW_NS - 0.0186) / (0.51636 - 0.0186)
+        self.assertAlmostEqual(interpolate(index, [0.0, 1.0], [[v, v] for v in values], SLEW_NS, 0.0), 0.12 + 0.73 * w, places=12)
+        with self.assertRaisesRegex(InputError, "no min_pulse_width"):
+            kit_width(cell, "D", "kit.lib")
+        with self.assertRaisesRegex(InputError, "do not fill"):
+            kit_width(cell.replace("0.85, 2.08", "0.85"), "GATE", "kit.lib")
+        with self.assertRaisesRegex(InputError, "not a number"):
+            kit_width(cell.replace("0.85, 2.08", "0.85, x"), "GATE", "kit.lib")
+
     def test_transistor_counts(self):
         netlist = (".subckt cell A Y VDD VSS\n* comment\nXM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2\n"
                    "XM2 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u m=3\nR1 A Y 1k\n.ends\n.subckt other A\nXM3 A A A A sg13_lv_nmos\n.ends\n")
@@ -761,7 +831,8 @@ class Limits(unittest.TestCase):
     def test_every_compared_figure_is_required(self):
         spec = CELLS["crt_tnul_x1"]
         names = required_figures(spec, spec["arcs"], "typ")
-        self.assertEqual(len(names), 4 + 3 + 3 * 6 * 3 + 4 * 2 * 3)
+        self.assertEqual(len(names), 4 + 3 + 3 * 6 * 3 + 4 * 2 * 3 + 2 * 3)
+        self.assertIn("slow.GATE2_pulse.width_ratio", required_figures(spec, [], "slow"))
         self.assertIn("typ.GATE2_Q.fall_energy_pj", names)
         self.assertIn("typ.D_GATE1_hold.fall_difference_ns", names)
         self.assertNotIn("transistors_count", required_figures(CELLS["crt_ce2_x1"], CELLS["crt_ce2_x1"]["arcs"], "typ"))

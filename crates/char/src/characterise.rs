@@ -7,8 +7,8 @@ use std::path::PathBuf;
 
 use spice::corner::Corner;
 use spice::netlist::subckt_ports;
-use crate::deck::{self, Point, Setup, Trial};
-use crate::liberty::{self, ArcTables, CellTables, CheckTables, EdgeTables, Grid};
+use crate::deck::{self, Point, PulseTrial, Setup, Trial};
+use crate::liberty::{self, ArcTables, CellTables, CheckTables, EdgeTables, Grid, PulseTables};
 use crate::measure::{self, Probes, Transition};
 use crate::model::{ArcKind, CellModel, Check, Edge, Sequence};
 use spice::runner::{self, Done, Job};
@@ -22,19 +22,36 @@ pub struct Options {
     pub lef: PathBuf,
     pub runs: PathBuf,
     pub workers: usize,
+    /// Corners at which only the pulse widths are found, for the datasheet, judged on
+    /// the output alone.
+    pub pulse_corners: Vec<Corner>,
 }
 
-/// Runs and CPU time of one cell at one corner.
+/// Runs and CPU time of one cell at one corner, and how often a table value was
+/// raised after its confirming run failed.
 #[derive(Clone, Debug, Default)]
 pub struct Effort {
     pub runs: usize,
     pub simulations: usize,
     pub cpu_seconds: f64,
+    pub raised: usize,
 }
 
 pub struct Outcome {
     pub libraries: Vec<(Corner, Vec<CellTables>)>,
+    /// Pulse widths at the pulse-only corners.
+    pub widths: Vec<PulseWidths>,
     pub effort: BTreeMap<(String, String), Effort>,
+}
+
+/// Least high time of one pin at each slew of the constraint axis, in ns.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PulseWidths {
+    pub corner: Corner,
+    pub cell: String,
+    pub pin: String,
+    pub when: String,
+    pub high_ns: Vec<f64>,
 }
 
 /// SIZE of a LEF macro, as an area in um².
@@ -84,6 +101,7 @@ struct CellInput {
     model: CellModel,
     setup_of: Box<dyn Fn(&Corner) -> Setup>,
     area: f64,
+    storage: Option<measure::Storage>,
 }
 
 /// Slew of the ramp that measures a three-state output's capacitance.
@@ -110,6 +128,10 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
         let lef_text = std::fs::read_to_string(&lef_path)
             .map_err(|e| format!("{}: {e}; the area of {name} is read from its LEF, so the cell must be drawn first", lef_path.display()))?;
         let area = lef_area(&lef_text).map_err(|e| format!("{}: {e}", lef_path.display()))?;
+        let storage = match model.storage {
+            Some(latch) => Some(measure::Storage::from_netlist(latch, &text).map_err(|e| format!("{}: {e}", netlist.display()))?),
+            None => None,
+        };
         let cell = name.clone();
         let cell_inputs: Vec<String> = model.inputs.iter().map(|s| s.to_string()).collect();
         let models_lib = models_lib.clone();
@@ -121,7 +143,7 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
             ports: ports.clone(),
             inputs: cell_inputs.clone(),
         });
-        inputs.push(CellInput { model, setup_of, area });
+        inputs.push(CellInput { model, setup_of, area, storage });
     }
 
     if !models_lib.is_file() {
@@ -256,42 +278,109 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
         entry.cpu_seconds += finished.cpu_seconds;
     }
 
-    // setup and hold
+    // setup, hold and pulse width
     let mut searches = Vec::new();
     for corner in &options.corners {
         for (c, input) in inputs.iter().enumerate() {
             for k in 0..input.model.constraints.len() {
                 for edge in [Edge::Rise, Edge::Fall] {
-                    searches.push(CheckSearch::new(corner, c, k, edge, (input.setup_of)(corner), &input.model)?);
+                    searches.push(Search::check(corner, c, k, edge, (input.setup_of)(corner), &input.model)?);
                 }
             }
         }
     }
-    for round in 0..=CHECK_ROUNDS {
-        let last = round == CHECK_ROUNDS;
-        let active: Vec<usize> = (0..searches.len()).filter(|&k| last || !searches[k].settled()).collect();
-        if active.is_empty() {
-            continue;
+    let pulse_corners = options.corners.iter().map(|c| (c, false)).chain(options.pulse_corners.iter().map(|c| (c, true)));
+    for (corner, q_alone) in pulse_corners {
+        for (c, input) in inputs.iter().enumerate() {
+            for k in 0..input.model.pulses.len() {
+                for start in 0..2 {
+                    let mut search = Search::pulse(corner, c, k, start, (input.setup_of)(corner), &input.model)?;
+                    search.q_alone = q_alone;
+                    searches.push(search);
+                }
+            }
         }
-        let jobs: Vec<Job> = active
-            .iter()
-            .map(|&k| searches[k].job(&options.runs, &inputs[searches[k].cell].model, last))
-            .collect::<Result<_, _>>()?;
-        let results = runner::run_all(&jobs, options.workers, &spiceinit);
-        for (&k, result) in active.iter().zip(results) {
+    }
+    let count_run = |runs: Vec<Result<Done, String>>, active: &[usize], searches: &mut [Search], effort: &mut BTreeMap<(String, String), Effort>, last: bool| -> Result<(), String> {
+        for (&k, result) in active.iter().zip(runs) {
             let finished = result?;
             let search = &mut searches[k];
             let model = &inputs[search.cell].model;
-            let simulations = search.judge(&finished, model, last).map_err(|e| format!("{}: {e}", finished.name))?;
+            let simulations = search.judge(&finished, model, inputs[search.cell].storage.as_ref(), last).map_err(|e| format!("{}: {e}", finished.name))?;
             let entry = effort.entry((model.name.to_string(), search.corner.name.clone())).or_default();
             entry.runs += 1;
             entry.simulations += simulations;
             entry.cpu_seconds += finished.cpu_seconds;
         }
+        Ok(())
+    };
+    for _ in 0..CHECK_ROUNDS {
+        let active: Vec<usize> = (0..searches.len()).filter(|&k| !searches[k].settled()).collect();
+        if active.is_empty() {
+            break;
+        }
+        let jobs: Vec<Job> = active.iter().map(|&k| searches[k].job(&options.runs, &inputs[searches[k].cell].model, false)).collect::<Result<_, _>>()?;
+        count_run(runner::run_all(&jobs, options.workers, &spiceinit), &active, &mut searches, &mut effort, false)?;
     }
+    // Every table value is confirmed by a longer run that judges the storage nodes
+    // too. One that fails there is raised by the guard and run again.
+    let models: Vec<&CellModel> = inputs.iter().map(|i| &i.model).collect();
+    confirm_values(&mut searches, &models)?;
+    for round in 0..=CONFIRM_RAISES {
+        let active: Vec<usize> = (0..searches.len()).filter(|&k| !searches[k].pending.is_empty()).collect();
+        if active.is_empty() {
+            break;
+        }
+        if round == CONFIRM_RAISES {
+            let search = &searches[active[0]];
+            let model = models[search.cell];
+            let index = search.pending[0];
+            let (pin, related) = search.trials[index];
+            return Err(format!(
+                "{}/{}/{}: the cell still fails at {:.1} ps (slews {:.4} and {:.4} ns) after {CONFIRM_RAISES} raises of its table value",
+                search.corner.name,
+                model.name,
+                search.name(model),
+                search.confirm[index] * 1e12,
+                pin * 1e9,
+                related * 1e9
+            ));
+        }
+        let jobs: Vec<Job> = active.iter().map(|&k| searches[k].job(&options.runs, models[searches[k].cell], true)).collect::<Result<_, _>>()?;
+        count_run(runner::run_all(&jobs, options.workers, &spiceinit), &active, &mut searches, &mut effort, true)?;
+        raise_failed(&mut searches);
+        for search in searches.iter().filter(|s| !s.pending.is_empty()) {
+            let entry = effort.entry((models[search.cell].name.to_string(), search.corner.name.clone())).or_default();
+            entry.raised += search.pending.len();
+        }
+    }
+
+    let mut widths = Vec::new();
     for search in &searches {
-        let partials = per_corner.get_mut(&search.corner.name).unwrap();
-        partials[search.cell].checks.insert((search.constraint, search.edge), search.table()?);
+        let model = &inputs[search.cell].model;
+        match search.kind {
+            Kind::Check { constraint, edge } => {
+                let partials = per_corner.get_mut(&search.corner.name).unwrap();
+                partials[search.cell].checks.insert((constraint, edge), search.grid());
+            }
+            // both starts of a pulse confirm the same values, so the first gives them
+            Kind::Pulse { pulse, start: 0 } => {
+                let high_ns: Vec<f64> = search.confirm.iter().map(|v| v * 1e9).collect();
+                match per_corner.get_mut(&search.corner.name) {
+                    Some(partials) => {
+                        partials[search.cell].pulses.insert(pulse, high_ns);
+                    }
+                    None => widths.push(PulseWidths {
+                        corner: search.corner.clone(),
+                        cell: model.name.to_string(),
+                        pin: model.pulses[pulse].pin.to_string(),
+                        when: model.pulses[pulse].when.to_string(),
+                        high_ns,
+                    }),
+                }
+            }
+            Kind::Pulse { .. } => {}
+        }
     }
 
     let mut libraries = Vec::new();
@@ -303,7 +392,7 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
         }
         libraries.push((corner.clone(), cells));
     }
-    Ok(Outcome { libraries, effort })
+    Ok(Outcome { libraries, widths, effort })
 }
 
 fn kind_word(kind: ArcKind) -> &'static str {
@@ -366,11 +455,12 @@ struct Partial {
     /// Pin charges over the supply from runs that only move the pin, in F.
     charges: Vec<(String, Edge, f64)>,
     checks: BTreeMap<(usize, Edge), Grid>,
+    pulses: BTreeMap<usize, Vec<f64>>,
 }
 
 impl Partial {
     fn new(_model: &CellModel) -> Partial {
-        Partial { tables: BTreeMap::new(), leakage: Vec::new(), off: Vec::new(), charges: Vec::new(), checks: BTreeMap::new() }
+        Partial { tables: BTreeMap::new(), leakage: Vec::new(), off: Vec::new(), charges: Vec::new(), checks: BTreeMap::new(), pulses: BTreeMap::new() }
     }
 
     fn finish(mut self, model: &CellModel, area: f64, corner: &Corner) -> Result<CellTables, String> {
@@ -443,7 +533,12 @@ impl Partial {
                 fall_ns,
             });
         }
-        Ok(CellTables { model: model.clone(), area_um2: area, input_capacitance, off_capacitance, leakage_pw, arcs, constraints })
+        let mut pulses = Vec::new();
+        for (k, pulse) in model.pulses.iter().enumerate() {
+            let high_ns = self.pulses.remove(&k).ok_or_else(|| format!("{}: no pulse width of {}", model.name, pulse.pin))?;
+            pulses.push(PulseTables { pin: pulse.pin.into(), when: pulse.when.into(), high_ns });
+        }
+        Ok(CellTables { model: model.clone(), area_um2: area, input_capacitance, off_capacitance, leakage_pw, arcs, constraints, pulses })
     }
 }
 
@@ -451,11 +546,13 @@ impl Partial {
 // Setup and hold
 // ------------------------------------------------------------------------------
 
-/// Most bisection rounds of a setup and hold point, after which one more round runs
-/// every point at its table value.
+/// Most bisection rounds of a setup, hold or pulse width point, after which one more
+/// round runs every point at its table value.
 pub const CHECK_ROUNDS: usize = 12;
 /// Half the first bracket, beyond half the two ramps' sum.
-pub const CHECK_SPAN: f64 = 0.5e-9;
+pub const CHECK_SPAN: f64 = 1e-9;
+/// The first bracket of a pulse width runs from zero to this plus both ramps.
+pub const PULSE_SPAN: f64 = 3e-9;
 /// A point stops once its bracket is narrower than this plus a share of its value.
 pub const CHECK_RESOLUTION: f64 = 1e-12;
 pub const CHECK_RESOLUTION_SHARE: f64 = 0.02;
@@ -463,6 +560,8 @@ pub const CHECK_RESOLUTION_SHARE: f64 = 0.02;
 /// still sees the cell work at the table value. The guard stays well inside the 30%
 /// by which a value that is too long would show.
 pub const CHECK_GUARD: f64 = 2e-12;
+/// Most times a table value that fails its confirming run is raised by the guard.
+pub const CONFIRM_RAISES: usize = 6;
 pub const CHECK_GUARD_SHARE: f64 = 0.05;
 
 pub fn guarded(boundary: f64) -> f64 {
@@ -495,6 +594,11 @@ impl Bracket {
         Bracket { low: -half, high: half, failed: false, worked: false }
     }
 
+    /// A pulse width, which is never negative.
+    pub fn pulse(slew: f64) -> Bracket {
+        Bracket { low: 0.0, high: PULSE_SPAN + 2.0 * slew / deck::SLEW_SHARE, failed: false, worked: false }
+    }
+
     pub fn middle(&self) -> f64 {
         0.5 * (self.low + self.high)
     }
@@ -524,28 +628,56 @@ impl Bracket {
     }
 }
 
-struct CheckSearch {
+/// A setup or hold of one constrained edge, or the pulse width of one pin from one
+/// of its two starts.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Kind {
+    Check { constraint: usize, edge: Edge },
+    Pulse { pulse: usize, start: usize },
+}
+
+struct Search {
     corner: Corner,
     cell: usize,
-    constraint: usize,
-    edge: Edge,
+    kind: Kind,
     setup: Setup,
     start: Sequence,
     trials: Vec<(f64, f64)>,
     brackets: Vec<Bracket>,
+    /// The values that the last round runs and the table holds, and the points whose
+    /// value is still to be confirmed.
+    confirm: Vec<f64>,
+    pending: Vec<usize>,
+    /// Judged on the output alone, as the pulse widths at the pulse-only corners are.
+    q_alone: bool,
 }
 
-impl CheckSearch {
-    fn new(corner: &Corner, cell: usize, constraint: usize, edge: Edge, setup: Setup, model: &CellModel) -> Result<CheckSearch, String> {
+impl Search {
+    fn check(corner: &Corner, cell: usize, constraint: usize, edge: Edge, setup: Setup, model: &CellModel) -> Result<Search, String> {
         let start = model.sequence(model.constraints[constraint].start(edge))?;
         let trials = check_grid();
         let brackets = trials.iter().map(|(pin, related)| Bracket::new(*pin, *related)).collect();
-        Ok(CheckSearch { corner: corner.clone(), cell, constraint, edge, setup, start, trials, brackets })
+        Ok(Search { corner: corner.clone(), cell, kind: Kind::Check { constraint, edge }, setup, start, trials, brackets, confirm: Vec::new(), pending: Vec::new(), q_alone: false })
+    }
+
+    fn pulse(corner: &Corner, cell: usize, pulse: usize, start: usize, setup: Setup, model: &CellModel) -> Result<Search, String> {
+        let sequence = model.sequence(model.pulses[pulse].starts[start].1)?;
+        let trials: Vec<(f64, f64)> = liberty::CHECK_SLEWS_NS.iter().map(|slew| (slew * 1e-9, 0.0)).collect();
+        let brackets = trials.iter().map(|(slew, _)| Bracket::pulse(*slew)).collect();
+        Ok(Search { corner: corner.clone(), cell, kind: Kind::Pulse { pulse, start }, setup, start: sequence, trials, brackets, confirm: Vec::new(), pending: Vec::new(), q_alone: false })
     }
 
     fn name(&self, model: &CellModel) -> String {
-        let constraint = &model.constraints[self.constraint];
-        format!("{}_{}_{}_{}", constraint.check.word(), constraint.pin, self.edge.word(), constraint.related)
+        match self.kind {
+            Kind::Check { constraint, edge } => {
+                let constraint = &model.constraints[constraint];
+                format!("{}_{}_{}_{}", constraint.check.word(), constraint.pin, edge.word(), constraint.related)
+            }
+            Kind::Pulse { pulse, start } => {
+                let pulse = &model.pulses[pulse];
+                format!("width_{}_{}", pulse.pin, u8::from(pulse.starts[start].0))
+            }
+        }
     }
 
     fn settled(&self) -> bool {
@@ -554,59 +686,85 @@ impl CheckSearch {
 
     /// The points of a round and the value each is tried at: every point at its table
     /// value in the last round, else those still open at their bracket's middle.
-    fn round(&self, last: bool) -> Result<Vec<(usize, f64)>, String> {
-        let mut points = Vec::new();
-        for (index, bracket) in self.brackets.iter().enumerate() {
-            if last {
-                points.push((index, guarded(bracket.boundary()?)));
-            } else if !bracket.settled() {
-                points.push((index, bracket.middle()));
-            }
+    fn round(&self, last: bool) -> Vec<(usize, f64)> {
+        if last {
+            return self.pending.iter().map(|&index| (index, self.confirm[index])).collect();
         }
-        Ok(points)
+        self.brackets.iter().enumerate().filter(|(_, b)| !b.settled()).map(|(index, b)| (index, b.middle())).collect()
     }
 
     /// Search rounds integrate with the trapezoidal rule, which is about a fifth cheaper
-    /// here. The last round runs with the tables' own gear options, so every table
-    /// value is confirmed by the method that the delays are measured with.
+    /// here, and a longest step of at least SEARCH_LONGEST_STEP. The last round runs
+    /// with the tables' own gear options and steps, so every table value is confirmed
+    /// by the method that the delays are measured with.
     fn job(&self, runs: &std::path::Path, model: &CellModel, last: bool) -> Result<Job, String> {
-        let constraint = &model.constraints[self.constraint];
         let name = self.name(model);
-        let points = self.round(last).map_err(|e| format!("{}/{}/{name}: {e}", self.corner.name, model.name))?;
-        let trials: Vec<(usize, Trial)> = points
-            .iter()
-            .map(|&(index, value)| (index, Trial { pin_slew: self.trials[index].0, related_slew: self.trials[index].1, value }))
-            .collect();
-        let edges = ((constraint.pin, self.edge), (constraint.related, constraint.related_edge));
+        let points = self.round(last);
+        if last && self.confirm.len() != self.trials.len() {
+            return Err(format!("{}/{}/{name}: the table values are not set", self.corner.name, model.name));
+        }
         let options = if last { None } else { Some("method=trap") };
-        let deck = deck::check_deck(&self.setup, &self.start, constraint.check, edges, model.outputs[0].name, &trials, options)?;
+        let probes: Vec<String> = model.storage.iter().flat_map(|latch| latch.storage_nodes()).map(measure::storage_probe).collect();
+        let output = model.outputs[0].name;
+        let deck = match self.kind {
+            Kind::Check { constraint, edge } => {
+                let constraint = &model.constraints[constraint];
+                let trials: Vec<(usize, Trial)> = points
+                    .iter()
+                    .map(|&(index, value)| {
+                        let (pin_slew, related_slew) = self.trials[index];
+                        let (_, longest) = deck::steps(&Point { slew: pin_slew.min(related_slew), load: 0.0 });
+                        let longest_step = if last { longest } else { longest.max(deck::SEARCH_LONGEST_STEP) };
+                        (index, Trial { pin_slew, related_slew, value, longest_step })
+                    })
+                    .collect();
+                let edges = ((constraint.pin, edge), (constraint.related, constraint.related_edge));
+                deck::check_deck(&self.setup, &self.start, constraint.check, edges, output, &probes, &trials, options)?
+            }
+            Kind::Pulse { pulse, .. } => {
+                let trials: Vec<(usize, PulseTrial)> = points.iter().map(|&(index, width)| (index, PulseTrial { slew: self.trials[index].0, width })).collect();
+                deck::pulse_deck(&self.setup, &self.start, model.pulses[pulse].pin, output, &probes, &trials, options)?
+            }
+        };
         Ok(Job { name: format!("{}/{}/{name}", self.corner.name, model.name), dir: runs.join(&self.corner.name).join(model.name).join(&name), deck })
     }
 
     /// Reads a round's trials into the brackets and returns how many there were.
-    fn judge(&mut self, done: &Done, model: &CellModel, last: bool) -> Result<usize, String> {
-        let constraint = &model.constraints[self.constraint];
+    fn judge(&mut self, done: &Done, model: &CellModel, storage: Option<&measure::Storage>, last: bool) -> Result<usize, String> {
         let output = format!("v({})", model.outputs[0].name.to_ascii_lowercase());
-        // the stored level is the one the pin holds before its edge
-        let held = self.edge == Edge::Fall;
-        let expected = match constraint.check {
-            Check::Setup => !held,
-            Check::Hold => held,
+        // the stored level before a check is the one the pin holds before its edge
+        let (held, expected) = match self.kind {
+            Kind::Check { constraint, edge } => {
+                let held = edge == Edge::Fall;
+                match model.constraints[constraint].check {
+                    Check::Setup => (held, !held),
+                    Check::Hold => (held, held),
+                }
+            }
+            Kind::Pulse { pulse, start } => {
+                let value = model.pulses[pulse].starts[start].0;
+                (!value, value)
+            }
         };
         let ready = deck::check_ready(&self.start);
-        let points = self.round(last)?;
+        let points = self.round(last);
         for &(index, value) in &points {
             let wave = Wave::read(&done.dir.join(deck::trial_file(index)))?;
-            let works = measure::check_works(&wave, &output, self.corner.vdd, ready, held, expected)
-                .map_err(|e| format!("trial {index} at {:.1} ps: {e}", value * 1e12))?;
-            if last && !works {
-                let (pin, related) = self.trials[index];
-                return Err(format!(
-                    "the cell fails at its own table value {:.1} ps (slews {:.4} and {:.4} ns)",
-                    value * 1e12,
-                    pin * 1e9,
-                    related * 1e9
-                ));
+            let context = |e: String| format!("trial {index} at {:.1} ps: {e}", value * 1e12);
+            if let Some(storage) = storage {
+                let off = measure::off_side(&wave, storage, self.corner.vdd, ready, held).map_err(context)?;
+                if !off.is_empty() {
+                    let nodes: Vec<String> = off.iter().map(|(node, level)| format!("{node} {level:.3} V")).collect();
+                    return Err(context(format!("the start does not store {} when the check begins ({})", u8::from(held), nodes.join(", "))));
+                }
+            }
+            // the pulse-only corners judge Q alone, because there module two is not
+            // written by the pulse and is restored by the other two only about 100 ns
+            // after it
+            let judged = if self.q_alone { None } else { storage };
+            let works = measure::check_works(&wave, &output, self.corner.vdd, ready, held, expected, judged).map_err(context)?;
+            if last && works {
+                self.pending.retain(|&p| p != index);
             }
             if !last {
                 self.brackets[index].record(value, works);
@@ -616,9 +774,68 @@ impl CheckSearch {
     }
 
     /// Rows by the constrained pin's slew, columns by the related pin's, in ns.
-    fn table(&self) -> Result<Grid, String> {
-        let values: Vec<f64> = self.round(true)?.into_iter().map(|(_, value)| value).collect();
-        Ok(values.chunks(liberty::CHECK_SLEWS_NS.len()).map(|row| row.iter().map(|v| v * 1e9).collect()).collect())
+    fn grid(&self) -> Grid {
+        self.confirm.chunks(liberty::CHECK_SLEWS_NS.len()).map(|row| row.iter().map(|v| v * 1e9).collect()).collect()
+    }
+}
+
+/// Sets the values that the last round confirms: each boundary with its guard, and
+/// for a pulse width the longer of its two starts' at each slew, so that the table
+/// writes both values.
+fn confirm_values(searches: &mut [Search], models: &[&CellModel]) -> Result<(), String> {
+    for search in searches.iter_mut() {
+        let model = models[search.cell];
+        let name = search.name(model);
+        search.confirm = search
+            .brackets
+            .iter()
+            .map(|b| b.boundary().map(guarded))
+            .collect::<Result<_, _>>()
+            .map_err(|e| format!("{}/{}/{name}: {e}", search.corner.name, model.name))?;
+    }
+    let mut longest: BTreeMap<(String, usize, usize), Vec<f64>> = BTreeMap::new();
+    for search in searches.iter() {
+        if let Kind::Pulse { pulse, .. } = search.kind {
+            longest.entry((search.corner.name.clone(), search.cell, pulse)).and_modify(|values| {
+                for (value, other) in values.iter_mut().zip(&search.confirm) {
+                    *value = value.max(*other);
+                }
+            }).or_insert_with(|| search.confirm.clone());
+        }
+    }
+    for search in searches.iter_mut() {
+        if let Kind::Pulse { pulse, .. } = search.kind {
+            search.confirm = longest[&(search.corner.name.clone(), search.cell, pulse)].clone();
+        }
+        search.pending = (0..search.confirm.len()).collect();
+    }
+    Ok(())
+}
+
+/// Raises every value that failed its confirming run by the guard. Both starts of a
+/// pulse width hold the same values, so a raise of one is run again for both.
+fn raise_failed(searches: &mut [Search]) {
+    let mut raised: Vec<(String, usize, usize, usize, f64)> = Vec::new();
+    for search in searches.iter_mut() {
+        for &index in &search.pending {
+            search.confirm[index] = guarded(search.confirm[index]);
+            if let Kind::Pulse { pulse, .. } = search.kind {
+                raised.push((search.corner.name.clone(), search.cell, pulse, index, search.confirm[index]));
+            }
+        }
+    }
+    for search in searches.iter_mut() {
+        if let Kind::Pulse { pulse, .. } = search.kind {
+            for (corner, cell, other, index, value) in &raised {
+                if *corner == search.corner.name && *cell == search.cell && *other == pulse && search.confirm[*index] < *value {
+                    search.confirm[*index] = *value;
+                    if !search.pending.contains(index) {
+                        search.pending.push(*index);
+                    }
+                }
+            }
+            search.pending.sort_unstable();
+        }
     }
 }
 
@@ -691,6 +908,64 @@ mod tests {
         assert!(!Bracket { low: 9.9e-12, high: 10e-12, failed: false, worked: true }.settled());
     }
 
+    fn latch_setup() -> Setup {
+        Setup {
+            corner: Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 },
+            models: PathBuf::from("/kit/cornerMOSlv.lib"),
+            netlist: PathBuf::from("/build/crt_tnul_x1.spice"),
+            cell: "crt_tnul_x1".into(),
+            ports: ["D", "GATE1", "GATE2", "Q", "VDD", "VSS"].map(String::from).to_vec(),
+            inputs: ["D", "GATE1", "GATE2"].map(String::from).to_vec(),
+        }
+    }
+
+    #[test]
+    fn a_pulse_width_takes_the_longer_start_and_raises_both() {
+        let model = crate::model::model("crt_tnul_x1").unwrap();
+        let corner = latch_setup().corner;
+        let mut searches: Vec<Search> = (0..2).map(|start| Search::pulse(&corner, 0, 0, start, latch_setup(), &model).unwrap()).collect();
+        searches.push(Search::check(&corner, 0, 0, Edge::Rise, latch_setup(), &model).unwrap());
+        let boundaries = [[0.60e-9, 1.0e-9, 2.0e-9, 3.0e-9], [0.70e-9, 0.9e-9, 2.1e-9, 2.9e-9]];
+        for (search, values) in searches.iter_mut().zip(boundaries) {
+            for (bracket, value) in search.brackets.iter_mut().zip(values) {
+                bracket.record(value - 1e-12, false);
+                bracket.record(value, true);
+            }
+        }
+        for bracket in searches[2].brackets.iter_mut() {
+            bracket.record(-10e-12, false);
+            bracket.record(30e-12, true);
+        }
+        confirm_values(&mut searches, &[&model]).unwrap();
+        // the longer of the two starts at each slew, in either order
+        let expected: Vec<f64> = [0.70e-9, 1.0e-9, 2.1e-9, 3.0e-9].iter().map(|v| guarded(*v)).collect();
+        assert_eq!(searches[0].confirm, expected);
+        assert_eq!(searches[1].confirm, expected);
+        assert_eq!(searches[2].confirm, vec![guarded(30e-12); 16]);
+        assert_eq!(searches[0].pending, [0, 1, 2, 3]);
+
+        // start 1 fails at the second slew and the setup at its fifth point; the rest confirm
+        searches[0].pending.clear();
+        searches[1].pending = vec![1];
+        searches[2].pending = vec![4];
+        raise_failed(&mut searches);
+        assert_eq!(searches[1].confirm[1], guarded(expected[1]));
+        assert_eq!(searches[0].confirm[1], guarded(expected[1]));
+        assert_eq!((searches[0].pending.clone(), searches[1].pending.clone()), (vec![1], vec![1]));
+        assert_eq!(searches[0].confirm[0], expected[0]);
+        assert_eq!(searches[2].confirm[4], guarded(guarded(30e-12)));
+        assert_eq!(searches[2].confirm[3], guarded(30e-12));
+    }
+
+    #[test]
+    fn a_search_without_both_sides_has_no_table() {
+        let model = crate::model::model("crt_tnul_x1").unwrap();
+        let corner = latch_setup().corner;
+        let mut searches = vec![Search::pulse(&corner, 0, 1, 0, latch_setup(), &model).unwrap()];
+        let error = confirm_values(&mut searches, &[&model]).unwrap_err();
+        assert!(error.contains("width_GATE2_1") && error.contains("never saw it"), "{error}");
+    }
+
     #[test]
     fn check_grid_runs_the_related_slew_fastest() {
         let trials = check_grid();
@@ -749,6 +1024,7 @@ mod tests {
             lef: scratch.join("lef"),
             runs: scratch.join("runs"),
             workers: 1,
+            pulse_corners: Vec::new(),
         };
         let error = characterise(&options).err().unwrap();
         std::fs::remove_dir_all(&scratch).unwrap();
@@ -765,6 +1041,7 @@ mod tests {
             lef: PathBuf::from("/nonexistent/lef"),
             runs: std::env::temp_dir().join("crest-char-none"),
             workers: 1,
+            pulse_corners: Vec::new(),
         };
         assert!(characterise(&options).is_err());
         let mut unknown = options;

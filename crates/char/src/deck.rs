@@ -326,16 +326,24 @@ pub fn pin_charge_deck(setup: &Setup, state: &Sequence, pin: &str, slew: f64) ->
 /// Time from the DC point to the first write of a check's start vectors. Each later
 /// vector, the write included, is held for VECTOR_TIME before the check's edges.
 pub const WRITE_LEAD: f64 = 0.2e-9;
-/// Simulated time after the later edge of a check ends, for the output to settle.
-pub const CHECK_SETTLE: f64 = 3e-9;
+/// Simulated time after the later edge of a check ends. Near its setup boundary the
+/// latch from a settled start passes the error round its three modules for up to
+/// 18 ns at the typical corner, and Q moves each time, so a shorter run passes
+/// setups at which the cell in the end keeps the old value.
+pub const CHECK_SETTLE: f64 = 20e-9;
+/// Least of the longest time step of a search trial. Over 30 ns from the settled start
+/// at the fastest slews, Q made the same crossings to 0.2 ns with a longest step of
+/// 10 ps, 39 ps, 0.1 ns and 0.3 ns, at a quarter of the time of the first.
+pub const SEARCH_LONGEST_STEP: f64 = 0.3e-9;
 
 /// One simulated check: the slews (20 to 80%) of the constrained and the related pin,
-/// and the setup or hold time tried, in s.
+/// the setup or hold time tried, and the longest time step, in s.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Trial {
     pub pin_slew: f64,
     pub related_slew: f64,
     pub value: f64,
+    pub longest_step: f64,
 }
 
 /// The edges of one trial: 50% times of the constrained and related pins and the end.
@@ -368,21 +376,25 @@ pub fn check_ready(start: &Sequence) -> f64 {
 }
 
 /// Trials of a setup or hold in one ngspice process, each written to cNN.txt by the
-/// number it comes with. The start vectors write the stored level, then the constrained
-/// pin moves in `pin_edge` and the related pin in `related_edge`, their 50% points set
-/// by the trial. `options` replace those of the header.
+/// number it comes with. The run starts at the operating point of the first start
+/// vector, the later ones write the stored level, then the constrained pin moves in
+/// `pin_edge` and the related pin in `related_edge`, their 50% points set by the
+/// trial. `probes` are written beside the pins and the output. `options` replace
+/// those of the header.
+#[allow(clippy::too_many_arguments)]
 pub fn check_deck(
     setup: &Setup,
     start: &Sequence,
     check: Check,
     edges: ((&str, Edge), (&str, Edge)),
     output: &str,
+    probes: &[String],
     trials: &[(usize, Trial)],
     options: Option<&str>,
 ) -> Result<String, String> {
     let ((pin, pin_edge), (related, related_edge)) = edges;
-    if start.edge.is_some() || start.vectors.len() < 2 {
-        return Err(format!("{}: a check starts from two or more vectors and no edge", setup.cell));
+    if start.edge.is_some() || start.vectors.is_empty() {
+        return Err(format!("{}: a check starts from one or more vectors and no edge", setup.cell));
     }
     let title = format!("{} {} of {} {} against {} {}, {}", setup.cell, check.word(), pin, pin_edge.word(), related, related_edge.word(), setup.corner.name);
     let mut deck = setup.header(&title)?;
@@ -393,20 +405,7 @@ pub fn check_deck(
     setup.instance(&mut deck, "");
 
     for input in &setup.inputs {
-        let level = |vector: &Vector| -> Result<bool, String> {
-            vector.get(input).copied().ok_or_else(|| format!("{}: the start does not set {input}", setup.cell))
-        };
-        let mut value = level(&start.vectors[0])?;
-        let mut points = vec![format!("0 {}", volts(value))];
-        for (k, vector) in start.vectors.iter().enumerate().skip(1) {
-            let next = level(vector)?;
-            if next != value {
-                let t = WRITE_LEAD + (k - 1) as f64 * VECTOR_TIME;
-                points.push(format!("{} {}", spice_number(t), volts(value)));
-                points.push(format!("{} {}", spice_number(t + SETUP_EDGE), volts(next)));
-                value = next;
-            }
-        }
+        let (mut points, value) = start_points(setup, start, input)?;
         for (moving, edge, time, ramp) in [(pin, pin_edge, "tpin", "rpin"), (related, related_edge, "trel", "rrel")] {
             if moving == input {
                 if value != (edge == Edge::Fall) {
@@ -421,6 +420,7 @@ pub fn check_deck(
     writeln!(deck, "cload {} 0 {}", node(output), spice_number(crate::liberty::LOADS_PF[0] * 1e-12)).unwrap();
 
     let ready = check_ready(start);
+    let written: Vec<String> = [pin, related, output].iter().map(|p| format!("v({})", node(p))).chain(probes.iter().cloned()).collect();
     writeln!(deck, ".control").unwrap();
     writeln!(deck, "set wr_singlescale\nset wr_vecnames").unwrap();
     for (index, trial) in trials {
@@ -430,16 +430,125 @@ pub fn check_deck(
             writeln!(deck, "alterparam {name}={}", spice_number(value)).unwrap();
         }
         writeln!(deck, "reset").unwrap();
-        let (step, longest) = steps(&Point { slew: trial.pin_slew.min(trial.related_slew), load: 0.0 });
-        writeln!(deck, "tran {} {} 0 {}", spice_number(step), spice_number(times.stop), spice_number(longest)).unwrap();
-        writeln!(deck, "wrdata {} v({}) v({}) v({})", trial_file(*index), node(pin), node(related), node(output)).unwrap();
+        let (step, _) = steps(&Point { slew: trial.pin_slew.min(trial.related_slew), load: 0.0 });
+        writeln!(deck, "tran {} {} 0 {}", spice_number(step), spice_number(times.stop), spice_number(trial.longest_step)).unwrap();
+        writeln!(deck, "wrdata {} {}", trial_file(*index), written.join(" ")).unwrap();
     }
     writeln!(deck, ".endc\n.end").unwrap();
     Ok(deck)
 }
 
+/// PWL points of an input through the start vectors, and its level after the last.
+fn start_points(setup: &Setup, start: &Sequence, input: &str) -> Result<(Vec<String>, bool), String> {
+    let level = |vector: &Vector| -> Result<bool, String> {
+        vector.get(input).copied().ok_or_else(|| format!("{}: the start does not set {input}", setup.cell))
+    };
+    let mut value = level(&start.vectors[0])?;
+    let mut points = vec![format!("0 {}", volts(value))];
+    for (k, vector) in start.vectors.iter().enumerate().skip(1) {
+        let next = level(vector)?;
+        if next != value {
+            let t = WRITE_LEAD + (k - 1) as f64 * VECTOR_TIME;
+            points.push(format!("{} {}", spice_number(t), volts(value)));
+            points.push(format!("{} {}", spice_number(t + SETUP_EDGE), volts(next)));
+            value = next;
+        }
+    }
+    Ok((points, value))
+}
+
 pub fn trial_file(index: usize) -> String {
     format!("c{index:02}.txt")
+}
+
+// ------------------------------------------------------------------------------
+// Pulse width decks
+// ------------------------------------------------------------------------------
+
+/// Simulated time after a pulse ends, for every storage node to settle. At the slow
+/// process and room temperature a write leaves module two on the old side until the
+/// other two modules restore it, some 50 to 100 ns after the pulse.
+pub const PULSE_SETTLE: f64 = 100e-9;
+/// Longest time step of a pulse trial at every slew. At the typical corner's fastest
+/// slew the least width fell between the same two 10 ps steps with a longest step of
+/// 10 ps, 39 ps and 0.3 ns, and the last runs the 100 ns in under half the time.
+pub const PULSE_LONGEST_STEP: f64 = 0.3e-9;
+
+/// One simulated pulse: the slew (20 to 80%) of both its edges and the time between
+/// their 50% points, in s.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PulseTrial {
+    pub slew: f64,
+    pub width: f64,
+}
+
+/// Corners of a pulse that starts at `ready`: the foot of its rising edge, the two
+/// ends of its top, the foot of its falling edge and the end of the run. A pulse
+/// narrower than its ramp is a triangle, whose top is given a femtosecond so that
+/// the PWL times rise.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PulseTimes {
+    pub foot: f64,
+    pub top: f64,
+    pub top_end: f64,
+    pub end: f64,
+    pub peak: f64,
+    pub stop: f64,
+}
+
+pub fn pulse_times(trial: &PulseTrial, ready: f64, vdd: f64) -> PulseTimes {
+    let ramp = trial.slew / SLEW_SHARE;
+    let (foot, end) = (ready, ready + ramp + trial.width);
+    let middle = 0.5 * (foot + end);
+    let top = (foot + ramp).min(middle);
+    let top_end = (end - ramp).max(top + 1e-15);
+    let peak = vdd * ((top - foot) / ramp).min(1.0);
+    PulseTimes { foot, top, top_end, end, peak, stop: end + PULSE_SETTLE }
+}
+
+/// Trials of a pulse width in one ngspice process, each written to cNN.txt by the
+/// number it comes with. The start vectors store the complement and leave `pin`
+/// low, then `pin` rises and falls by the trial.
+pub fn pulse_deck(setup: &Setup, start: &Sequence, pin: &str, output: &str, probes: &[String], trials: &[(usize, PulseTrial)], options: Option<&str>) -> Result<String, String> {
+    if start.edge.is_some() || start.vectors.is_empty() {
+        return Err(format!("{}: a pulse starts from one or more vectors and no edge", setup.cell));
+    }
+    let title = format!("{} pulse width of {}, {}", setup.cell, pin, setup.corner.name);
+    let mut deck = setup.header(&title)?;
+    if let Some(options) = options {
+        writeln!(deck, ".option {options}").unwrap();
+    }
+    writeln!(deck, ".param tfoot=1e-9 ttop=2e-9 ttopend=3e-9 tend=4e-9 peak=0").unwrap();
+    setup.instance(&mut deck, "");
+    for input in &setup.inputs {
+        let (mut points, value) = start_points(setup, start, input)?;
+        if input == pin {
+            if value {
+                return Err(format!("{}: {pin} is high when its pulse should begin", setup.cell));
+            }
+            points.push("{tfoot} 0 {ttop} {peak} {ttopend} {peak} {tend} 0".to_string());
+        }
+        writeln!(deck, "v{} {} 0 pwl({})", node(input), node(input), points.join(" ")).unwrap();
+    }
+    writeln!(deck, "cload {} 0 {}", node(output), spice_number(crate::liberty::LOADS_PF[0] * 1e-12)).unwrap();
+
+    let ready = check_ready(start);
+    let written: Vec<String> = [pin, output].iter().map(|p| format!("v({})", node(p))).chain(probes.iter().cloned()).collect();
+    writeln!(deck, ".control").unwrap();
+    writeln!(deck, "set wr_singlescale\nset wr_vecnames").unwrap();
+    for (index, trial) in trials {
+        let times = pulse_times(trial, ready, setup.corner.vdd);
+        writeln!(deck, "destroy all").unwrap();
+        for (name, value) in [("tfoot", times.foot), ("ttop", times.top), ("ttopend", times.top_end), ("tend", times.end), ("peak", times.peak)] {
+            writeln!(deck, "alterparam {name}={}", spice_number(value)).unwrap();
+        }
+        writeln!(deck, "reset").unwrap();
+        let (step, _) = steps(&Point { slew: trial.slew, load: 0.0 });
+        writeln!(deck, "tran {} {} 0 {}", spice_number(step), spice_number(times.stop), spice_number(PULSE_LONGEST_STEP)).unwrap();
+        writeln!(deck, "wrdata {} {}", trial_file(*index), written.join(" ")).unwrap();
+    }
+    writeln!(deck, ".endc\n.end").unwrap();
+    Ok(deck)
 }
 
 #[cfg(test)]
@@ -539,7 +648,7 @@ mod tests {
     fn trial_times_order_the_edges() {
         let ready = check_ready(&check_start());
         assert!((ready - 2.2e-9).abs() < 1e-18);
-        let trial = Trial { pin_slew: 60e-12, related_slew: 120e-12, value: 30e-12 };
+        let trial = Trial { pin_slew: 60e-12, related_slew: 120e-12, value: 30e-12, longest_step: 125e-12 };
         let setup = trial_times(&trial, Check::Setup, ready);
         assert!((setup.related - setup.pin - 30e-12).abs() < 1e-18);
         let hold = trial_times(&trial, Check::Hold, ready);
@@ -557,22 +666,56 @@ mod tests {
 
     #[test]
     fn check_deck_writes_then_moves_both_pins() {
-        let trial = Trial { pin_slew: 60e-12, related_slew: 60e-12, value: 20e-12 };
+        let trial = Trial { pin_slew: 60e-12, related_slew: 60e-12, value: 20e-12, longest_step: 125e-12 };
         let trials = [(3, trial), (7, Trial { value: -20e-12, ..trial })];
-        let deck = check_deck(&setup(), &check_start(), Check::Setup, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &trials, None).unwrap();
+        let deck = check_deck(&setup(), &check_start(), Check::Setup, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &[], &trials, None).unwrap();
         assert!(deck.contains("va a 0 pwl(0 {vdd} 2.000000e-10 {vdd} 2.200000e-10 0 {tpin-rpin/2} 0 {tpin+rpin/2} {vdd})"), "{deck}");
         assert!(deck.contains("vb b 0 pwl(0 {vdd} {trel-rrel/2} {vdd} {trel+rrel/2} 0)"), "{deck}");
         assert!(deck.contains("wrdata c07.txt v(a) v(b) v(y)"), "{deck}");
         assert_eq!(deck.matches("\ntran ").count(), 2);
         assert!(!deck.contains("method=trap"));
-        let trap = check_deck(&setup(), &check_start(), Check::Setup, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &trials, Some("method=trap")).unwrap();
+        let trap = check_deck(&setup(), &check_start(), Check::Setup, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &[], &trials, Some("method=trap")).unwrap();
         assert!(trap.contains(".option method=trap\n.param tpin="), "{trap}");
         // the pin must be able to make its edge from the start's last vector
-        assert!(check_deck(&setup(), &check_start(), Check::Setup, (("A", Edge::Fall), ("B", Edge::Fall)), "Y", &trials, None).is_err());
+        assert!(check_deck(&setup(), &check_start(), Check::Setup, (("A", Edge::Fall), ("B", Edge::Fall)), "Y", &[], &trials, None).is_err());
+        // one vector starts from its own operating point
         let one = Sequence::parse("A=0 B=1", &["A", "B"]).unwrap();
-        assert!(check_deck(&setup(), &one, Check::Hold, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &trials, None).is_err());
+        let settled = check_deck(&setup(), &one, Check::Setup, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &["v(xdut.x)".to_string()], &trials, None).unwrap();
+        assert!(settled.contains("va a 0 pwl(0 0 {tpin-rpin/2} 0 {tpin+rpin/2} {vdd})"), "{settled}");
+        assert!(settled.contains("wrdata c03.txt v(a) v(b) v(y) v(xdut.x)"), "{settled}");
         let edge = Sequence::parse("A=1 B=1; A=0 B=1; B-", &["A", "B"]).unwrap();
-        assert!(check_deck(&setup(), &edge, Check::Hold, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &trials, None).is_err());
+        assert!(check_deck(&setup(), &edge, Check::Hold, (("A", Edge::Rise), ("B", Edge::Fall)), "Y", &[], &trials, None).is_err());
+    }
+
+    #[test]
+    fn a_pulse_is_a_trapezoid_or_a_triangle() {
+        let wide = pulse_times(&PulseTrial { slew: 60e-12, width: 500e-12 }, 1e-9, 1.2);
+        // 100 ps ramps: 50% points at 1.05 and 1.55 ns
+        assert!((wide.top - 1.1e-9).abs() < 1e-18 && (wide.top_end - 1.5e-9).abs() < 1e-18 && (wide.end - 1.6e-9).abs() < 1e-18);
+        assert_eq!(wide.peak, 1.2);
+        assert!((wide.stop - wide.end - PULSE_SETTLE).abs() < 1e-18);
+        // 40 ps between the 50% points of 100 ps ramps: the top is 0.7 of the supply
+        let narrow = pulse_times(&PulseTrial { slew: 60e-12, width: 40e-12 }, 1e-9, 1.0);
+        assert!((narrow.top - 1.07e-9).abs() < 1e-18 && narrow.top_end > narrow.top);
+        assert!((narrow.peak - 0.7).abs() < 1e-9, "{}", narrow.peak);
+        let up = |t: f64| (t - narrow.foot) / 100e-12;
+        let down = |t: f64| (narrow.end - t) / 100e-12;
+        assert!((up(1.05e-9) - 0.5).abs() < 1e-6 && (down(1.09e-9) - 0.5).abs() < 1e-6);
+    }
+
+    #[test]
+    fn pulse_deck_writes_then_pulses_the_pin() {
+        let start = Sequence::parse("A=1 B=1; A=0 B=1", &["A", "B"]).unwrap();
+        let trials = [(2, PulseTrial { slew: 60e-12, width: 500e-12 })];
+        let deck = pulse_deck(&setup(), &start, "A", "Y", &["v(xdut.x)".to_string()], &trials, None).unwrap();
+        assert!(deck.contains("va a 0 pwl(0 {vdd} 2.000000e-10 {vdd} 2.200000e-10 0 {tfoot} 0 {ttop} {peak} {ttopend} {peak} {tend} 0)"), "{deck}");
+        assert!(deck.contains("vb b 0 pwl(0 {vdd})"), "{deck}");
+        assert!(deck.contains("alterparam tfoot=2.200000e-9\nalterparam ttop=2.300000e-9"), "{deck}");
+        assert!(deck.contains("wrdata c02.txt v(a) v(y) v(xdut.x)"), "{deck}");
+        // the pin must be low when its pulse begins
+        assert!(pulse_deck(&setup(), &start, "B", "Y", &[], &trials, None).is_err());
+        let edge = Sequence::parse("A=1 B=1; A-", &["A", "B"]).unwrap();
+        assert!(pulse_deck(&setup(), &edge, "A", "Y", &[], &trials, None).is_err());
     }
 
     #[test]

@@ -9,3 +9,4 @@ pub mod liberty;
 pub mod liberty_reader;
 pub mod measure;
 pub mod model;
+pub mod widths;

@@ -52,6 +52,15 @@ pub struct CellTables {
     pub leakage_pw: Vec<(String, f64)>,
     pub arcs: Vec<ArcTables>,
     pub constraints: Vec<CheckTables>,
+    pub pulses: Vec<PulseTables>,
+}
+
+/// Least high time of an input with `when` true, by its own slew, in ns.
+#[derive(Clone, Debug)]
+pub struct PulseTables {
+    pub pin: String,
+    pub when: String,
+    pub high_ns: Vec<f64>,
 }
 
 /// Setup or hold of an input, index_1 its own slew and index_2 the related pin's, in ns.
@@ -167,6 +176,11 @@ pub fn write_library(corner: &Corner, generator: &str, cells: &[CellTables]) -> 
         writeln!(out, "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;").unwrap();
         writeln!(out, "    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", list(&CHECK_SLEWS_NS), list(&CHECK_SLEWS_NS)).unwrap();
     }
+    if cells.iter().any(|c| !c.pulses.is_empty()) {
+        writeln!(out, "  lu_table_template (MPW_CONSTRAINT_4) {{").unwrap();
+        writeln!(out, "    variable_1 : constrained_pin_transition;").unwrap();
+        writeln!(out, "    index_1 (\"{}\");\n  }}", list(&CHECK_SLEWS_NS)).unwrap();
+    }
     for cell in cells {
         write_cell(&mut out, cell);
     }
@@ -250,6 +264,17 @@ fn write_cell(out: &mut String, cell: &CellTables) {
             writeln!(out, "        when : \"{}\";\n        sdf_cond : \"{}\";", check.when, check.when).unwrap();
             axes_table(out, "rise_constraint", "CONSTRAINT_4x4", &CHECK_SLEWS_NS, &CHECK_SLEWS_NS, &check.rise_ns);
             axes_table(out, "fall_constraint", "CONSTRAINT_4x4", &CHECK_SLEWS_NS, &CHECK_SLEWS_NS, &check.fall_ns);
+            writeln!(out, "      }}").unwrap();
+        }
+        for pulse in cell.pulses.iter().filter(|p| &p.pin == pin) {
+            writeln!(out, "      timing () {{").unwrap();
+            writeln!(out, "        related_pin : \"{pin}\";").unwrap();
+            writeln!(out, "        timing_type : min_pulse_width;").unwrap();
+            writeln!(out, "        when : \"{}\";\n        sdf_cond : \"{}\";", pulse.when, pulse.when).unwrap();
+            writeln!(out, "        rise_constraint (MPW_CONSTRAINT_4) {{").unwrap();
+            writeln!(out, "          index_1 (\"{}\");", list(&CHECK_SLEWS_NS)).unwrap();
+            writeln!(out, "          values (\"{}\");", list(&pulse.high_ns)).unwrap();
+            writeln!(out, "        }}").unwrap();
             writeln!(out, "      }}").unwrap();
         }
         writeln!(out, "    }}").unwrap();
@@ -347,7 +372,8 @@ mod tests {
             .collect();
         let leakage_pw = model.leakage.iter().map(|s| (s.when.to_string(), 500.0)).collect();
         let input_capacitance = model.inputs.iter().map(|p| (p.to_string(), 0.002, 0.003)).collect();
-        CellTables { model, area_um2: 152.4096, input_capacitance, off_capacitance: Vec::new(), leakage_pw, arcs, constraints }
+        let pulses = model.pulses.iter().map(|p| PulseTables { pin: p.pin.into(), when: p.when.into(), high_ns: vec![0.8, 1.1, 2.0, 3.9] }).collect();
+        CellTables { model, area_um2: 152.4096, input_capacitance, off_capacitance: Vec::new(), leakage_pw, arcs, constraints, pulses }
     }
 
     #[test]
@@ -377,6 +403,12 @@ mod tests {
         assert!(text.contains("lu_table_template (CONSTRAINT_4x4)"));
         assert_eq!(cell.simple("area"), Some("152.4096"));
         assert_eq!(cell.groups_of("leakage_power").count(), 6);
+        let width = cell.group("pin", "GATE2").unwrap().timing("GATE2", "min_pulse_width").unwrap();
+        assert_eq!(width.simple("when"), Some("GATE1"));
+        let table = crate::liberty_reader::Table::from_group(width.group("rise_constraint", "MPW_CONSTRAINT_4").unwrap()).unwrap();
+        assert_eq!(table.index_1, CHECK_SLEWS_NS);
+        assert_eq!(table.at(0.0186, 0.0).unwrap(), 0.8);
+        assert!(text.contains("lu_table_template (MPW_CONSTRAINT_4)"));
     }
 
     #[test]
@@ -384,7 +416,9 @@ mod tests {
         let corner = Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 };
         let mut tables = latch_tables();
         tables.constraints.clear();
-        assert!(!write_library(&corner, "test", &[tables]).contains("CONSTRAINT_4x4"));
+        tables.pulses.clear();
+        let text = write_library(&corner, "test", &[tables]);
+        assert!(!text.contains("CONSTRAINT_4x4") && !text.contains("MPW_CONSTRAINT_4"));
     }
 
     #[test]

@@ -265,9 +265,17 @@ impl Table {
             numbers(&args.join(",")).map_err(|e| format!("{label}: {name}: {e}"))
         };
         let index_1 = index("index_1")?;
-        let index_2 = index("index_2")?;
         let rows = group.complex("values").ok_or_else(|| format!("{label}: no values"))?;
-        let values: Vec<Vec<f64>> = rows.iter().map(|r| numbers(r)).collect::<Result<_, _>>().map_err(|e| format!("{label}: {e}"))?;
+        let mut values: Vec<Vec<f64>> = rows.iter().map(|r| numbers(r)).collect::<Result<_, _>>().map_err(|e| format!("{label}: {e}"))?;
+        // a table of index_1 alone is one row along it, kept here as a column
+        let index_2 = match group.complex("index_2") {
+            Some(_) => index("index_2")?,
+            None if values.len() == 1 => {
+                values = values.remove(0).into_iter().map(|v| vec![v]).collect();
+                vec![0.0]
+            }
+            None => return Err(format!("{label}: no index_2, and the values are not one row")),
+        };
         if values.len() != index_1.len() || values.iter().any(|r| r.len() != index_2.len()) {
             return Err(format!("{label}: values do not fill {} by {}", index_1.len(), index_2.len()));
         }
@@ -279,7 +287,8 @@ impl Table {
         Ok(Table { index_1, index_2, values })
     }
 
-    /// Bilinear interpolation; a point off the table is refused, not extrapolated.
+    /// Bilinear interpolation; a point off the table is refused, not extrapolated. A
+    /// table of index_1 alone is read with y = 0.
     pub fn at(&self, x: f64, y: f64) -> Result<f64, String> {
         let (i, u) = locate(&self.index_1, x).ok_or_else(|| format!("{x} lies outside index_1"))?;
         let (j, v) = locate(&self.index_2, y).ok_or_else(|| format!("{y} lies outside index_2"))?;
@@ -359,6 +368,18 @@ library (demo) {
         assert!((table.at(0.1, 0.011).unwrap() - 2.0).abs() < 1e-12);
         assert!(table.at(0.05, 0.001).is_err());
         assert!(table.at(0.1, 0.02).is_err());
+    }
+
+    #[test]
+    fn a_table_of_one_index_is_a_column() {
+        let library = |values: &str| parse(&format!("library (l) {{ t (m) {{ index_1 (\"0.1, 0.3, 0.5\"); values ({values}); }} }}")).unwrap();
+        let group = |values: &str| library(values).group("t", "m").unwrap().clone();
+        let table = Table::from_group(&group("\"1, 2, 4\"")).unwrap();
+        assert_eq!(table.index_2, [0.0]);
+        assert_eq!(table.values, [[1.0], [2.0], [4.0]]);
+        assert!((table.at(0.4, 0.0).unwrap() - 3.0).abs() < 1e-12);
+        assert!(Table::from_group(&group("\"1, 2\"")).is_err());
+        assert!(Table::from_group(&group("\"1, 2, 4\", \"1, 2, 4\"")).is_err());
     }
 
     #[test]

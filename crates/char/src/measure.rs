@@ -5,6 +5,7 @@
 use crate::deck::Point;
 use crate::model::Edge;
 use spice::wave::Wave;
+use upset::cases::Latch;
 
 /// Thresholds as shares of the supply, as the kit's Liberty states them.
 pub const DELAY_SHARE: f64 = 0.5;
@@ -128,18 +129,72 @@ pub fn pin_capacitance(wave: &Wave, pin: &str, source: &str, vdd: f64, up: f64, 
     Ok((rise, fall))
 }
 
-/// Whether a setup or hold trial left the cell working. The output must be at the rail
-/// of `held` when the check's edges may first begin (`ready`), else the start vectors
+/// Name under which a trial writes the level of a storage node.
+pub fn storage_probe(node: &str) -> String {
+    format!("v(xdut.{node})")
+}
+
+/// The storage nodes of a latch that a trial judges, and those among them pulled up
+/// through a stacked NMOS alone, which carry no PMOS diffusion.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Storage {
+    pub latch: Latch,
+    pub stacked: Vec<String>,
+}
+
+impl Storage {
+    /// The stacked nodes are those of the netlist with NMOS diffusion alone.
+    pub fn from_netlist(latch: Latch, netlist: &str) -> Result<Storage, String> {
+        let diffusions = upset::polarity::diffusions(netlist, latch.cell)?;
+        let mut stacked = Vec::new();
+        for node in latch.storage_nodes() {
+            let diffusion = diffusions.get(node).ok_or_else(|| format!("{}: storage node {node} has no diffusion in the netlist", latch.cell))?;
+            if diffusion.nmos && !diffusion.pmos {
+                stacked.push(node.to_string());
+            }
+        }
+        Ok(Storage { latch, stacked })
+    }
+}
+
+/// Storage nodes off the side of `stored` at time `t`, with their levels. A stacked
+/// node that must be high is left out: it rises towards VDD less a threshold over
+/// microseconds, and at the slow process and room temperature it stands within
+/// 0.1 V of half the supply, while the full-swing nodes of its module already show
+/// whether the module holds the value.
+pub fn off_side(wave: &Wave, storage: &Storage, vdd: f64, t: f64, stored: bool) -> Result<Vec<(String, f64)>, String> {
+    let mut off = Vec::new();
+    for node in storage.latch.storage_nodes() {
+        let high = storage.latch.stored_high(node, stored)?;
+        if high && storage.stacked.iter().any(|s| s == node) {
+            continue;
+        }
+        let level = wave.at(&storage_probe(node), t)?;
+        if (level > vdd / 2.0) != high {
+            off.push((node.to_string(), level));
+        }
+    }
+    Ok(off)
+}
+
+/// Whether a setup, hold or pulse trial left the cell working. The output must be at
+/// the rail of `held` when the check's edges may first begin (`ready`), else the start
 /// failed and the trial is refused. It works when, from the first moment after `ready`
-/// that it is within RAIL_SHARE of the rail of `expected`, it never leaves that band,
-/// and it ends inside it. A hold expects the held level, so any glitch past the band
-/// fails it, and a setup whose output comes back after it has arrived fails as well.
-pub fn check_works(wave: &Wave, output: &str, vdd: f64, ready: f64, held: bool, expected: bool) -> Result<bool, String> {
+/// that the output is within RAIL_SHARE of the rail of `expected`, it never leaves that
+/// band, it ends inside it, and every storage node ends on the side of `expected` as off_side judges it. A
+/// hold expects the held level, so any glitch past the band fails it, and a setup whose
+/// output comes back after it has arrived fails as well, as does one that moved the
+/// output but left a module on the old side.
+pub fn check_works(wave: &Wave, output: &str, vdd: f64, ready: f64, held: bool, expected: bool, storage: Option<&Storage>) -> Result<bool, String> {
     let rail = |high: bool| if high { vdd } else { 0.0 };
     let before = wave.at(output, ready)?;
     if (before - rail(held)).abs() > RAIL_SHARE * vdd {
         return Err(format!("{output} is at {before:.3} V when the check begins, not at {} V", rail(held)));
     }
+    let sides_kept = match storage {
+        Some(storage) => off_side(wave, storage, vdd, wave.end(), expected)?.is_empty(),
+        None => true,
+    };
     let values = wave.column(output)?;
     let inside = |v: f64| (v - rail(expected)).abs() <= RAIL_SHARE * vdd;
     let mut arrived = false;
@@ -153,7 +208,7 @@ pub fn check_works(wave: &Wave, output: &str, vdd: f64, ready: f64, held: bool, 
             return Ok(false);
         }
     }
-    Ok(arrived)
+    Ok(arrived && sides_kept)
 }
 
 #[cfg(test)]
@@ -283,31 +338,113 @@ mod tests {
     #[test]
     fn a_setup_works_when_the_output_arrives_and_stays() {
         let arrives = output(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, 0.6), (3e-9, 1.0), (5e-9, 1.0)]);
-        assert!(check_works(&arrives, "v(q)", 1.0, 1e-9, false, true).unwrap());
+        assert!(check_works(&arrives, "v(q)", 1.0, 1e-9, false, true, None).unwrap());
         // it arrives, then the loop pulls it back
         let returns = output(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, 0.95), (3e-9, 0.5), (5e-9, 0.0)]);
-        assert!(!check_works(&returns, "v(q)", 1.0, 1e-9, false, true).unwrap());
+        assert!(!check_works(&returns, "v(q)", 1.0, 1e-9, false, true, None).unwrap());
         let never = output(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, 0.4), (5e-9, 0.0)]);
-        assert!(!check_works(&never, "v(q)", 1.0, 1e-9, false, true).unwrap());
+        assert!(!check_works(&never, "v(q)", 1.0, 1e-9, false, true, None).unwrap());
     }
 
     #[test]
     fn a_hold_fails_on_a_glitch_just_past_the_band() {
         let dip = |low: f64| output(&[(0.0, 1.0), (1e-9, 1.0), (2e-9, low), (3e-9, 1.0), (5e-9, 1.0)]);
-        assert!(check_works(&dip(0.905), "v(q)", 1.0, 1e-9, true, true).unwrap());
-        assert!(!check_works(&dip(0.895), "v(q)", 1.0, 1e-9, true, true).unwrap());
+        assert!(check_works(&dip(0.905), "v(q)", 1.0, 1e-9, true, true, None).unwrap());
+        assert!(!check_works(&dip(0.895), "v(q)", 1.0, 1e-9, true, true, None).unwrap());
         // the band is judged against the rail it expects, here 0
         let rise = |high: f64| output(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, high), (5e-9, 0.0)]);
-        assert!(check_works(&rise(0.095), "v(q)", 1.0, 1e-9, false, false).unwrap());
-        assert!(!check_works(&rise(0.105), "v(q)", 1.0, 1e-9, false, false).unwrap());
+        assert!(check_works(&rise(0.095), "v(q)", 1.0, 1e-9, false, false, None).unwrap());
+        assert!(!check_works(&rise(0.105), "v(q)", 1.0, 1e-9, false, false, None).unwrap());
     }
 
     #[test]
     fn a_check_from_a_failed_start_is_refused() {
         let wrong = output(&[(0.0, 0.5), (1e-9, 0.5), (5e-9, 1.0)]);
-        assert!(check_works(&wrong, "v(q)", 1.0, 1e-9, false, true).unwrap_err().contains("when the check begins"));
+        assert!(check_works(&wrong, "v(q)", 1.0, 1e-9, false, true, None).unwrap_err().contains("when the check begins"));
         let fine = output(&[(0.0, 0.0), (1e-9, 0.0), (5e-9, 1.0)]);
-        assert!(check_works(&fine, "v(z)", 1.0, 1e-9, false, true).is_err());
+        assert!(check_works(&fine, "v(z)", 1.0, 1e-9, false, true, None).is_err());
+    }
+
+    /// Q and every storage node of the latch moving from storing `from` to storing
+    /// `to` between 1 and 2 ns, with `late` set on one node at the end.
+    fn latch_run(from: bool, to: bool, late: Option<(&str, f64)>) -> Wave {
+        let latch = upset::cases::TNUL;
+        let level = |node: &str, stored: bool| if latch.stored_high(node, stored).unwrap() { 1.0 } else { 0.0 };
+        let nodes = latch.storage_nodes();
+        let mut text = String::from(" time v(q)");
+        for node in &nodes {
+            text.push_str(&format!(" {}", storage_probe(node)));
+        }
+        text.push('\n');
+        for (t, stored) in [(0.0, from), (1e-9, from), (2e-9, to), (5e-9, to)] {
+            text.push_str(&format!(" {t:e} {}", if stored { 1.0 } else { 0.0 }));
+            for node in &nodes {
+                let value = match late {
+                    Some((name, volts)) if *node == name && t == 5e-9 => volts,
+                    _ => level(node, stored),
+                };
+                text.push_str(&format!(" {value}"));
+            }
+            text.push('\n');
+        }
+        Wave::parse(&text).unwrap()
+    }
+
+    /// The latch's storage with its stacked nodes as the reconstruction has them.
+    fn storage() -> Storage {
+        Storage { latch: upset::cases::TNUL, stacked: ["n1", "n2", "n5", "n6", "n9", "n10"].map(String::from).to_vec() }
+    }
+
+    #[test]
+    fn a_module_left_on_the_old_side_fails_the_trial() {
+        let storage = storage();
+        let latch = Some(&storage);
+        assert!(check_works(&latch_run(false, true, None), "v(q)", 1.0, 0.5e-9, false, true, latch).unwrap());
+        // n7 is low at 0, so a write of 1 must leave it above half the supply
+        assert!(check_works(&latch_run(false, true, Some(("n7", 0.51))), "v(q)", 1.0, 0.5e-9, false, true, latch).unwrap());
+        assert!(!check_works(&latch_run(false, true, Some(("n7", 0.49))), "v(q)", 1.0, 0.5e-9, false, true, latch).unwrap());
+        // a hold keeps 1, so n6 must stay low
+        assert!(check_works(&latch_run(true, true, None), "v(q)", 1.0, 0.5e-9, true, true, latch).unwrap());
+        assert!(!check_works(&latch_run(true, true, Some(("n6", 0.51))), "v(q)", 1.0, 0.5e-9, true, true, latch).unwrap());
+    }
+
+    #[test]
+    fn a_stacked_node_is_judged_only_where_it_must_be_low() {
+        let storage = storage();
+        // n5 is stacked and high at 1, so a slow rise is left to its module
+        assert!(check_works(&latch_run(false, true, Some(("n5", 0.40))), "v(q)", 1.0, 0.5e-9, false, true, Some(&storage)).unwrap());
+        // but low at 0, where it must be below half the supply
+        assert!(check_works(&latch_run(true, false, Some(("n5", 0.49))), "v(q)", 1.0, 0.5e-9, true, false, Some(&storage)).unwrap());
+        assert!(!check_works(&latch_run(true, false, Some(("n5", 0.51))), "v(q)", 1.0, 0.5e-9, true, false, Some(&storage)).unwrap());
+    }
+
+    #[test]
+    fn storage_nodes_off_their_side_are_listed() {
+        let storage = storage();
+        assert!(off_side(&latch_run(false, true, None), &storage, 1.0, 0.5e-9, false).unwrap().is_empty());
+        let off = off_side(&latch_run(false, true, None), &storage, 1.0, 0.5e-9, true).unwrap();
+        // every node but the three stacked ones that are high at 1
+        assert_eq!(off.len(), storage.latch.storage_nodes().len() - 3);
+        let late = off_side(&latch_run(false, true, Some(("n11", 0.51))), &storage, 1.0, 5e-9, true).unwrap();
+        assert_eq!(late, [("n11".to_string(), 0.51)]);
+        let missing = Wave::parse(" time v(q)\n 0 0\n 1e-9 0\n 5e-9 1\n").unwrap();
+        assert!(off_side(&missing, &storage, 1.0, 0.5e-9, false).unwrap_err().contains("xdut.n1"));
+        assert!(check_works(&missing, "v(q)", 1.0, 0.5e-9, false, true, Some(&storage)).is_err());
+    }
+
+    #[test]
+    fn stacked_nodes_come_from_the_netlist() {
+        let netlist = ".subckt crt_tnul_x1 D GATE1 GATE2 Q VDD VSS\n\
+            XM1 n1 a VSS VSS sg13_lv_nmos w=1u l=0.13u\nXM2 n2 a VDD VDD sg13_lv_pmos w=1u l=0.13u\n\
+            XM3 n3 a VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n";
+        let error = Storage::from_netlist(upset::cases::TNUL, netlist).unwrap_err();
+        assert!(error.contains("n4"), "{error}");
+        let mut full = netlist.replace(".ends\n", "");
+        for node in upset::cases::TNUL.storage_nodes().into_iter().skip(3) {
+            full.push_str(&format!("XP{node} {node} a VDD VDD sg13_lv_pmos w=1u l=0.13u\n"));
+        }
+        full.push_str(".ends\n");
+        assert_eq!(Storage::from_netlist(upset::cases::TNUL, &full).unwrap().stacked, ["n1", "n3"]);
     }
 
     #[test]

@@ -144,9 +144,10 @@ pub struct Arc {
     pub fall: &'static str,
 }
 
-/// Setup or hold of `pin` against an edge of `related`. Each start vector holds the
-/// stored value opposite to the one that `pin`'s edge brings, and the last one writes
-/// it, so that the check begins from a fresh write.
+/// Setup or hold of `pin` against an edge of `related`. The start is one vector,
+/// which holds the stored value opposite to the one that `pin`'s edge brings, and
+/// the check starts from its operating point, where that value has settled as it
+/// does when `pin` has held it for a long time.
 #[derive(Clone, Debug)]
 pub struct Constraint {
     pub pin: &'static str,
@@ -166,6 +167,16 @@ impl Constraint {
             Edge::Fall => self.fall_start,
         }
     }
+}
+
+/// Least high time of `pin` with `when` true, found for each stored value. Each
+/// start stores the complement and ends with `pin` low and the data at the value,
+/// and the pulse follows its last vector.
+#[derive(Clone, Debug)]
+pub struct Pulse {
+    pub pin: &'static str,
+    pub when: &'static str,
+    pub starts: [(bool, &'static str); 2],
 }
 
 /// A latch group: the node that holds the state, its enable and its data.
@@ -209,6 +220,10 @@ pub struct CellModel {
     pub latch: Option<Latch>,
     pub arcs: Vec<Arc>,
     pub constraints: Vec<Constraint>,
+    pub pulses: Vec<Pulse>,
+    /// Storage nodes, which a constraint or pulse trial must leave on the side of the
+    /// value it expects, as well as the output.
+    pub storage: Option<upset::cases::Latch>,
     /// Input edges that no arc makes, run only for the pin's charge.
     pub charges: Vec<&'static str>,
     /// Leakage states are reached by a DC sweep along their sequences, for a cell whose
@@ -276,6 +291,9 @@ impl CellModel {
         for constraint in &self.constraints {
             self.check_constraint(constraint)?;
         }
+        for pulse in &self.pulses {
+            self.check_pulse(pulse)?;
+        }
         for text in &self.charges {
             if self.sequence(text)?.edge.is_none() {
                 return Err(format!("{}: charge sequence '{text}' does not end on an edge", self.name));
@@ -293,8 +311,8 @@ impl CellModel {
         for edge in [Edge::Rise, Edge::Fall] {
             let text = constraint.start(edge);
             let sequence = self.sequence(text)?;
-            if sequence.edge.is_some() || sequence.vectors.len() < 2 {
-                return Err(format!("{label}: start '{text}' must be two or more vectors and no edge"));
+            if sequence.edge.is_some() {
+                return Err(format!("{label}: start '{text}' ends on an edge"));
             }
             let last = sequence.last();
             if last[constraint.pin] != (edge == Edge::Fall) {
@@ -303,13 +321,43 @@ impl CellModel {
             if last[constraint.related] != (constraint.related_edge == Edge::Fall) {
                 return Err(format!("{label}: start '{text}' leaves {} where it cannot {}", constraint.related, constraint.related_edge.word()));
             }
-            let before = &sequence.vectors[sequence.vectors.len() - 2];
-            if before[constraint.pin] == last[constraint.pin] {
-                return Err(format!("{label}: start '{text}' does not write {} just before the check", constraint.pin));
+            if sequence.vectors.len() != 1 {
+                return Err(format!("{label}: start '{text}' must be one vector, whose operating point is settled"));
             }
             for (pin, level) in &when {
                 if pin == constraint.pin || pin == constraint.related || last.get(pin) != Some(level) {
                     return Err(format!("{label}: start '{text}' does not meet its condition {}", constraint.when));
+                }
+            }
+        }
+        Ok(())
+    }
+
+    fn check_pulse(&self, pulse: &Pulse) -> Result<(), String> {
+        let label = format!("{}: pulse width of {}", self.name, pulse.pin);
+        let latch = self.latch.as_ref().ok_or_else(|| format!("{label}: only a latch has a pulse width"))?;
+        if !self.inputs.contains(&pulse.pin) {
+            return Err(format!("{label}: {} is no input", pulse.pin));
+        }
+        let when = literals(pulse.when).map_err(|e| format!("{label}: {e}"))?;
+        if pulse.starts[0].0 == pulse.starts[1].0 {
+            return Err(format!("{label}: both starts write {}", u8::from(pulse.starts[0].0)));
+        }
+        for (value, text) in pulse.starts {
+            let sequence = self.sequence(text)?;
+            if sequence.edge.is_some() {
+                return Err(format!("{label}: start '{text}' ends on an edge"));
+            }
+            let last = sequence.last();
+            if last[pulse.pin] || last.get(latch.data_in) != Some(&value) {
+                return Err(format!("{label}: start '{text}' must end with {} low and {} at {}", pulse.pin, latch.data_in, u8::from(value)));
+            }
+            if sequence.vectors[0].get(latch.data_in) == Some(&value) {
+                return Err(format!("{label}: start '{text}' does not store the complement of {}", u8::from(value)));
+            }
+            for (pin, level) in &when {
+                if pin == pulse.pin || last.get(pin) != Some(level) {
+                    return Err(format!("{label}: start '{text}' does not meet its condition {}", pulse.when));
                 }
             }
         }
@@ -357,6 +405,8 @@ fn ce2() -> CellModel {
             LeakageState { when: "A&B&Y", sequence: "A=1 B=1" },
         ],
         constraints: Vec::new(),
+        pulses: Vec::new(),
+        storage: None,
         charges: Vec::new(),
         sweep_leakage: false,
         off_state: None,
@@ -389,6 +439,8 @@ fn rdz() -> CellModel {
             LeakageState { when: "A&OE", sequence: "A=1 OE=1" },
         ],
         constraints: Vec::new(),
+        pulses: Vec::new(),
+        storage: None,
         charges: Vec::new(),
         sweep_leakage: false,
         off_state: Some("A=0 OE=0"),
@@ -422,14 +474,23 @@ fn tnul() -> CellModel {
             .flat_map(|check| {
                 [
                     Constraint { pin: "D", related: "GATE1", related_edge: Edge::Fall, check, when: "GATE2",
-                                 rise_start: "D=1 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=1",
-                                 fall_start: "D=0 GATE1=1 GATE2=1; D=1 GATE1=1 GATE2=1" },
+                                 rise_start: "D=0 GATE1=1 GATE2=1", fall_start: "D=1 GATE1=1 GATE2=1" },
                     Constraint { pin: "D", related: "GATE2", related_edge: Edge::Fall, check, when: "GATE1",
-                                 rise_start: "D=1 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=1",
-                                 fall_start: "D=0 GATE1=1 GATE2=1; D=1 GATE1=1 GATE2=1" },
+                                 rise_start: "D=0 GATE1=1 GATE2=1", fall_start: "D=1 GATE1=1 GATE2=1" },
                 ]
             })
             .collect(),
+        pulses: vec![
+            Pulse { pin: "GATE1", when: "GATE2", starts: [
+                (true, "D=0 GATE1=1 GATE2=1; D=0 GATE1=0 GATE2=1; D=1 GATE1=0 GATE2=1"),
+                (false, "D=1 GATE1=1 GATE2=1; D=1 GATE1=0 GATE2=1; D=0 GATE1=0 GATE2=1"),
+            ] },
+            Pulse { pin: "GATE2", when: "GATE1", starts: [
+                (true, "D=0 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=0; D=1 GATE1=1 GATE2=0"),
+                (false, "D=1 GATE1=1 GATE2=1; D=1 GATE1=1 GATE2=0; D=0 GATE1=1 GATE2=0"),
+            ] },
+        ],
+        storage: Some(upset::cases::TNUL),
         charges: vec!["D=0 GATE1=1 GATE2=1; GATE1-", "D=0 GATE1=1 GATE2=1; GATE2-"],
         sweep_leakage: true,
         // With one gate high, qs or n4 has no driver and its DC level comes from leakage
@@ -495,7 +556,7 @@ mod tests {
     }
 
     #[test]
-    fn latch_checks_start_from_a_fresh_write() {
+    fn latch_checks_start_settled() {
         let model = tnul();
         assert_eq!(model.constraints.len(), 4);
         for constraint in &model.constraints {
@@ -503,30 +564,52 @@ mod tests {
                 let start = model.sequence(constraint.start(edge)).unwrap();
                 assert_eq!(start.last()["D"], edge == Edge::Fall);
                 assert!(start.last()["GATE1"] && start.last()["GATE2"]);
+                assert_eq!(start.vectors.len(), 1);
             }
         }
     }
 
     #[test]
     fn bad_latch_checks_fail() {
+        let hold = |model: &CellModel| model.constraints.iter().position(|c| c.check == Check::Hold).unwrap();
         let mut model = tnul();
-        model.constraints[0].rise_start = "D=0 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=1";
-        assert!(model.check().unwrap_err().contains("does not write D"));
-        let mut model = tnul();
-        model.constraints[0].rise_start = "D=1 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=0";
+        let k = hold(&model);
+        model.constraints[k].rise_start = "D=0 GATE1=1 GATE2=0";
         assert!(model.check().unwrap_err().contains("does not meet its condition"));
         let mut model = tnul();
-        model.constraints[0].fall_start = "D=1 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=1";
+        model.constraints[0].fall_start = "D=0 GATE1=1 GATE2=1";
         assert!(model.check().unwrap_err().contains("where it cannot fall"));
-        let mut model = tnul();
-        model.constraints[0].rise_start = "D=0 GATE1=1 GATE2=1";
-        assert!(model.check().unwrap_err().contains("two or more vectors"));
+        for check in [Check::Setup, Check::Hold] {
+            let mut model = tnul();
+            let k = model.constraints.iter().position(|c| c.check == check).unwrap();
+            model.constraints[k].rise_start = "D=1 GATE1=1 GATE2=1; D=0 GATE1=1 GATE2=1";
+            assert!(model.check().unwrap_err().contains("must be one vector"));
+        }
         let mut model = tnul();
         model.constraints[0].related = "D";
         assert!(model.check().unwrap_err().contains("must be inputs"));
         let mut model = tnul();
         model.charges[0] = "D=0 GATE1=1 GATE2=1";
         assert!(model.check().unwrap_err().contains("does not end on an edge"));
+    }
+
+    #[test]
+    fn bad_pulses_fail() {
+        let mut model = tnul();
+        model.pulses[0].starts[1].0 = true;
+        assert!(model.check().unwrap_err().contains("both starts"));
+        let mut model = tnul();
+        model.pulses[0].starts[0].1 = "D=0 GATE1=1 GATE2=1; D=1 GATE1=1 GATE2=1";
+        assert!(model.check().unwrap_err().contains("must end with GATE1 low"));
+        let mut model = tnul();
+        model.pulses[0].starts[0].1 = "D=1 GATE1=1 GATE2=1; D=1 GATE1=0 GATE2=1";
+        assert!(model.check().unwrap_err().contains("complement"));
+        let mut model = tnul();
+        model.pulses[1].starts[1].1 = "D=1 GATE1=1 GATE2=1; D=1 GATE1=0 GATE2=0; D=0 GATE1=0 GATE2=0";
+        assert!(model.check().unwrap_err().contains("condition GATE1"));
+        let mut model = ce2();
+        model.pulses = tnul().pulses;
+        assert!(model.check().unwrap_err().contains("only a latch"));
     }
 
     #[test]

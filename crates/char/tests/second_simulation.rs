@@ -162,17 +162,18 @@ fn latch_opening_agrees_with_ngspice_measures() {
     close("GATE2 opening, Q rising (ns)", table.values[1][1], figure(&figures, "delay") * 1e9, 0.05, 0.002);
 }
 
-/// Q written low, then D rises `setup_ns` before GATE1 falls, both with the fastest
-/// slew of the table; Q is read 4 ns after GATE1 falls.
+/// D held low with both gates high from the operating point, so that the latch has
+/// settled at 0, then D rises `setup_ns` before GATE1 falls, both with the fastest
+/// slew of the table; Q is read 50 ns after GATE1 falls.
 fn setup_deck(setup_ns: f64, slew_ns: f64) -> String {
     let ramp = slew_ns * 1e-9 / 0.6;
     let close = 3e-9;
     let d = close - setup_ns * 1e-9;
     let mut deck = header("crt_tnul_x1 setup of D against GATE1, read by ngspice", "crt_tnul_x1");
     deck += "xdut d gate1 gate2 q vdd 0 crt_tnul_x1\nvvdd vdd 0 1.2\nvgate2 gate2 0 1.2\ncq q 0 0.001p\n";
-    deck += &format!("vd d 0 pwl(0 1.2 0.2n 1.2 0.22n 0 {:e} 0 {:e} 1.2)\n", d - ramp / 2.0, d + ramp / 2.0);
+    deck += &format!("vd d 0 pwl(0 0 {:e} 0 {:e} 1.2)\n", d - ramp / 2.0, d + ramp / 2.0);
     deck += &format!("vgate1 gate1 0 pwl(0 1.2 {:e} 1.2 {:e} 0)\n", close - ramp / 2.0, close + ramp / 2.0);
-    deck += ".control\ntran 1p 7n 0 1p\nmeas tran stored find v(q) at=7n\nmeas tran written find v(q) at=2.2n\n";
+    deck += ".control\ntran 1p 53n 0 5p\nmeas tran stored find v(q) at=53n\nmeas tran written find v(q) at=1n\n";
     deck += "print stored written > figures.txt\n.endc\n.end\n";
     deck
 }
@@ -193,7 +194,69 @@ fn latch_setup_holds_at_its_table_value_only() {
     let at = simulate("latch_setup_at", setup_deck(setup, slew));
     let short = simulate("latch_setup_short", setup_deck(0.7 * setup, slew));
     println!("D rising {setup:.4} ns before GATE1 falls: Q {:.3} V; {:.4} ns before: Q {:.3} V", figure(&at, "stored"), 0.7 * setup, figure(&short, "stored"));
-    assert!(figure(&at, "written") < 0.1 * VDD && figure(&short, "written") < 0.1 * VDD, "Q was not written low first");
+    assert!(figure(&at, "written") < 0.1 * VDD && figure(&short, "written") < 0.1 * VDD, "Q did not start low");
     assert!(figure(&at, "stored") > 0.9 * VDD, "the cell does not store D at its setup of {setup} ns");
     assert!(figure(&short, "stored") < 0.1 * VDD, "the cell still stores D 30% short of its setup of {setup} ns");
+}
+
+// ------------------------------------------------------------------------------
+// Pulse width of crt_tnul_x1
+// ------------------------------------------------------------------------------
+
+/// The latch settled at the complement of `value` with both gates high, GATE2 then
+/// held high while GATE1 closes, D moves to `value`, and GATE1 opens for `width_ns`
+/// between its 50% points, with the fastest slew of the table. Q is read 100 ns
+/// after the pulse, from a run whose longest step is 10 ps.
+fn pulse_deck(value: bool, width_ns: f64, slew_ns: f64) -> String {
+    let ramp = slew_ns * 1e-9 / 0.6;
+    let (old, new) = if value { (0.0, VDD) } else { (VDD, 0.0) };
+    let open = 3e-9;
+    let shut = open + width_ns * 1e-9;
+    let mut deck = header("crt_tnul_x1 pulse on GATE1, read by ngspice", "crt_tnul_x1");
+    deck += "xdut d gate1 gate2 q vdd 0 crt_tnul_x1\nvvdd vdd 0 1.2\nvgate2 gate2 0 1.2\ncq q 0 0.001p\n";
+    deck += &format!("vd d 0 pwl(0 {old} 2n {old} 2.02n {new})\n");
+    deck += &format!(
+        "vgate1 gate1 0 pwl(0 1.2 1n 1.2 1.02n 0 {:e} 0 {:e} 1.2 {:e} 1.2 {:e} 0)\n",
+        open - ramp / 2.0,
+        open + ramp / 2.0,
+        shut - ramp / 2.0,
+        shut + ramp / 2.0
+    );
+    let read = shut + 100e-9;
+    deck += &format!(".control\ntran 1p {:e} 0 10p\nmeas tran stored find v(q) at={read:e}\nmeas tran before find v(q) at=2.9n\n", read + 10e-12);
+    deck += "print stored before > figures.txt\n.endc\n.end\n";
+    deck
+}
+
+/// The cell must write both values at the table's pulse width, and lose one of them
+/// 30% short of it.
+#[test]
+#[ignore]
+fn latch_pulse_width_writes_at_its_table_value_only() {
+    let cell = latch();
+    let timing = cell.group("pin", "GATE1").unwrap().timing("GATE1", "min_pulse_width").unwrap();
+    assert_eq!(timing.simple("when"), Some("GATE2"));
+    let table = Table::from_group(timing.groups.iter().find(|g| g.kind == "rise_constraint").unwrap()).unwrap();
+    let (slew, width) = (table.index_1[0], table.values[0][0]);
+    assert!(width > 0.05, "a width of {width} ns is too short to show a 30% change");
+
+    let mut short_stored = Vec::new();
+    for value in [false, true] {
+        let at_rail = |level: f64, high: bool| (level - if high { VDD } else { 0.0 }).abs() < 0.1 * VDD;
+        let written = |level: f64| at_rail(level, value);
+        let held = |level: f64| at_rail(level, !value);
+        let at = simulate(&format!("latch_pulse_at_{}", u8::from(value)), pulse_deck(value, width, slew));
+        let short = simulate(&format!("latch_pulse_short_{}", u8::from(value)), pulse_deck(value, 0.7 * width, slew));
+        println!(
+            "write of {}: {width:.4} ns pulse leaves Q at {:.3} V, {:.4} ns at {:.3} V",
+            u8::from(value),
+            figure(&at, "stored"),
+            0.7 * width,
+            figure(&short, "stored")
+        );
+        assert!(held(figure(&at, "before")) && held(figure(&short, "before")), "Q did not start at {}", u8::from(!value));
+        assert!(written(figure(&at, "stored")), "a pulse of {width} ns does not write {}", u8::from(value));
+        short_stored.push(written(figure(&short, "stored")));
+    }
+    assert!(short_stored.contains(&false), "both values are still written 30% short of a width of {width} ns");
 }

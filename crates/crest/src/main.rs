@@ -195,6 +195,12 @@ fn build(args: &[String]) -> Result<(), String> {
 // crest char
 // ------------------------------------------------------------------------------
 
+/// The slow process and supply at room temperature, where the latch writes more
+/// slowly than at the slow corner, so its pulse widths go into the datasheet.
+fn cold_slow_corner() -> spice::corner::Corner {
+    spice::corner::Corner { name: "slow_1p08V_25C".into(), process: "ss".into(), vdd: 1.08, temp: 25.0 }
+}
+
 fn characterise(args: &[String]) -> Result<(), String> {
     let limits = option(args, &CHAR_OPTIONS, "--limits", "signoff/crest.limits.toml")?;
     let extracted = option(args, &CHAR_OPTIONS, "--extracted", "build/extracted")?;
@@ -219,6 +225,7 @@ fn characterise(args: &[String]) -> Result<(), String> {
         lef,
         runs,
         workers,
+        pulse_corners: vec![cold_slow_corner()],
     };
     let outcome = ::char::characterise::characterise(&options)?;
 
@@ -232,9 +239,12 @@ fn characterise(args: &[String]) -> Result<(), String> {
         write(&path, &::char::liberty::write_library(corner, &generator, cells))?;
         println!("wrote {}", path.display());
     }
-    println!("{:<14} {:<18} {:>5} {:>12} {:>9}", "cell", "corner", "runs", "simulations", "cpu (s)");
+    let path = out.join(::char::widths::FILE);
+    write(&path, &::char::widths::write(&outcome.widths, &generator))?;
+    println!("wrote {}", path.display());
+    println!("{:<14} {:<18} {:>5} {:>12} {:>9} {:>7}", "cell", "corner", "runs", "simulations", "cpu (s)", "raised");
     for ((cell, corner), effort) in &outcome.effort {
-        println!("{cell:<14} {corner:<18} {:>5} {:>12} {:>9.1}", effort.runs, effort.simulations, effort.cpu_seconds);
+        println!("{cell:<14} {corner:<18} {:>5} {:>12} {:>9.1} {:>7}", effort.runs, effort.simulations, effort.cpu_seconds, effort.raised);
     }
     Ok(())
 }
@@ -295,10 +305,11 @@ fn datasheet(args: &[String]) -> Result<(), String> {
 
     let kit = Tech::pdk_dir()?.join("libs.ref/sg13g2_stdcell/lib");
     let libraries = views::datasheet::read_libraries(&lib, &kit)?;
+    let widths = views::datasheet::read_widths(&lib)?;
     let command: Vec<String> = std::iter::once("crest".to_string()).chain(std::env::args().skip(1)).collect();
     let provenance = views::datasheet::provenance(&command.join(" "));
     for name in &chosen {
-        let (page, numbers) = views::datasheet::write(name, &libraries, &provenance, &out, &figures)?;
+        let (page, numbers) = views::datasheet::write(name, &libraries, &widths, &provenance, &out, &figures)?;
         println!("wrote {} and {}", page.display(), numbers.display());
         let picture = out.join(format!("{name}.png"));
         if !picture.is_file() {

@@ -86,6 +86,20 @@ pub const CHECK_PAIRINGS: [CheckPairing; 4] = [
     CheckPairing { cell: "crt_tnul_x1", name: "D_GATE2_hold",  pin: "D", related: "GATE2", timing_type: "hold_falling",  condition: "GATE1", kit_pin: "D", kit_related: "GATE" },
 ];
 
+/// The least high time of a pin of a crest cell, with its condition true, and the
+/// kit cell's pin whose min_pulse_width it is reported beside.
+pub struct PulsePairing {
+    pub cell: &'static str,
+    pub pin: &'static str,
+    pub condition: &'static str,
+    pub kit_pin: &'static str,
+}
+
+pub const PULSE_PAIRINGS: [PulsePairing; 2] = [
+    PulsePairing { cell: "crt_tnul_x1", pin: "GATE1", condition: "GATE2", kit_pin: "GATE" },
+    PulsePairing { cell: "crt_tnul_x1", pin: "GATE2", condition: "GATE1", kit_pin: "GATE" },
+];
+
 /// The latch has four times the transistors of the kit latch, so its area is also
 /// given per transistor.
 const PER_TRANSISTOR: [&str; 1] = ["crt_tnul_x1"];
@@ -274,6 +288,59 @@ fn check_value(library: &Library, cell_name: &str, pin: &str, related: &str, tim
     Ok((value, brackets))
 }
 
+/// A min_pulse_width table's value at the reported slew.
+fn pulse_value(library: &Library, cell_name: &str, pin: &str, condition: &str) -> Result<f64, String> {
+    let context = |e: String| format!("{}: cell {cell_name}: {e}", library.path.display());
+    let pin_group = cell(library, cell_name)?.group("pin", pin).map_err(context)?;
+    let holder = timing(pin_group, pin, "min_pulse_width", condition).map_err(context)?;
+    let group = holder.groups_of("rise_constraint").next().ok_or_else(|| context(format!("pin {pin}: no rise_constraint in its min_pulse_width")))?;
+    let table = Table::from_group(group).map_err(context)?;
+    if table.index_2.len() != 1 {
+        return Err(context(format!("pin {pin}: its min_pulse_width table has two indices")));
+    }
+    table.at(SLEW_NS, table.index_2[0]).map_err(|e| context(format!("pin {pin}: min_pulse_width at {SLEW_NS} ns: {e}")))
+}
+
+/// Pulse widths at corners that have no Liberty file, from crest char.
+pub struct Widths {
+    pub path: PathBuf,
+    pub entries: Vec<::char::characterise::PulseWidths>,
+}
+
+pub fn read_widths(dir: &Path) -> Result<Widths, String> {
+    let path = dir.join(::char::widths::FILE);
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let entries = ::char::widths::read(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+    Ok(Widths { path, entries })
+}
+
+/// A pulse width at a corner outside the Liberty files, read at the reported slew.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ExtraWidth {
+    pub pin: String,
+    pub corner: spice::corner::Corner,
+    pub width: f64,
+}
+
+fn extra_widths(cell_name: &str, widths: &Widths) -> Result<Vec<ExtraWidth>, String> {
+    let mut found = Vec::new();
+    for pairing in PULSE_PAIRINGS.iter().filter(|p| p.cell == cell_name) {
+        let entries: Vec<_> = widths.entries.iter().filter(|w| w.cell == cell_name && w.pin == pairing.pin).collect();
+        if entries.is_empty() {
+            return Err(format!("{}: no pulse width of {cell_name} {}", widths.path.display(), pairing.pin));
+        }
+        for entry in entries {
+            if entry.when != pairing.condition {
+                return Err(format!("{}: the width of {cell_name} {} is taken with {} high, not {}", widths.path.display(), pairing.pin, entry.when, pairing.condition));
+            }
+            let column: Vec<Vec<f64>> = entry.high_ns.iter().map(|w| vec![*w]).collect();
+            let table = Table { index_1: ::char::liberty::CHECK_SLEWS_NS.to_vec(), index_2: vec![0.0], values: column };
+            found.push(ExtraWidth { pin: pairing.pin.to_string(), corner: entry.corner.clone(), width: table.at(SLEW_NS, 0.0)? });
+        }
+    }
+    Ok(found)
+}
+
 // ------------------------------------------------------------------------------
 // Transistors
 // ------------------------------------------------------------------------------
@@ -387,6 +454,7 @@ pub struct CornerFigures {
     pub corner: &'static Corner,
     pub arcs: Vec<ArcFigures>,
     pub checks: Vec<CheckFigures>,
+    pub pulses: Vec<(&'static PulsePairing, Comparison)>,
     pub leakage: Comparison,
 }
 
@@ -416,6 +484,9 @@ pub struct Figures {
     pub corners: Vec<CornerFigures>,
     /// Grid points around the reported slew in the check tables that lack it.
     pub check_brackets: Vec<(f64, f64)>,
+    /// Pulse widths at corners outside the Liberty files, and the file they are read from.
+    pub extra_widths: Vec<ExtraWidth>,
+    pub widths_path: Option<PathBuf>,
 }
 
 pub fn pairings(cell_name: &str) -> Vec<&'static Pairing> {
@@ -426,11 +497,15 @@ pub fn check_pairings(cell_name: &str) -> Vec<&'static CheckPairing> {
     CHECK_PAIRINGS.iter().filter(|p| p.cell == cell_name).collect()
 }
 
-pub fn figures(cell_name: &str, libraries: &[CornerLibraries]) -> Result<Figures, String> {
-    figures_from(cell_name, libraries, &Netlists::standard(libraries))
+pub fn pulse_pairings(cell_name: &str) -> Vec<&'static PulsePairing> {
+    PULSE_PAIRINGS.iter().filter(|p| p.cell == cell_name).collect()
 }
 
-pub fn figures_from(cell_name: &str, libraries: &[CornerLibraries], netlists: &Netlists) -> Result<Figures, String> {
+pub fn figures(cell_name: &str, libraries: &[CornerLibraries], widths: &Widths) -> Result<Figures, String> {
+    figures_from(cell_name, libraries, &Netlists::standard(libraries), widths)
+}
+
+pub fn figures_from(cell_name: &str, libraries: &[CornerLibraries], netlists: &Netlists, widths: &Widths) -> Result<Figures, String> {
     let model = ::char::model::model(cell_name)?;
     let kit_cell = model.kit_reference.to_string();
     let arcs = pairings(cell_name);
@@ -520,10 +595,21 @@ pub fn figures_from(cell_name: &str, libraries: &[CornerLibraries], netlists: &N
             cell(library, name)?.number("cell_leakage_power").map_err(|e| format!("{}: {e}", library.path.display()))
         };
         let leakage = Comparison::new(leakage(&corner.ours, cell_name)?, leakage(&corner.kit, &kit_cell)?, "leakage")?;
-        corners.push(CornerFigures { corner: corner.corner, arcs: arc_figures, checks, leakage });
+        let mut pulses = Vec::new();
+        for pairing in pulse_pairings(cell_name) {
+            let ours = pulse_value(&corner.ours, cell_name, pairing.pin, pairing.condition)?;
+            let kit = pulse_value(&corner.kit, &kit_cell, pairing.kit_pin, "")?;
+            pulses.push((pairing, Comparison::new(ours, kit, &format!("{key} {} pulse width", pairing.pin))?));
+        }
+        corners.push(CornerFigures { corner: corner.corner, arcs: arc_figures, checks, pulses, leakage });
     }
+    let (extra_widths, widths_path) = if pulse_pairings(cell_name).is_empty() {
+        (Vec::new(), None)
+    } else {
+        (extra_widths(cell_name, widths)?, Some(widths.path.clone()))
+    };
 
-    Ok(Figures { cell: cell_name.to_string(), kit_cell, load_pf: load, area, density, function, pins, corners, check_brackets })
+    Ok(Figures { cell: cell_name.to_string(), kit_cell, load_pf: load, area, density, function, pins, corners, check_brackets, extra_widths, widths_path })
 }
 
 // ------------------------------------------------------------------------------
@@ -843,7 +929,13 @@ pub fn figures_text(figures: &Figures, provenance: &Provenance) -> String {
                 writeln!(out, "{:<width$} = {}", format!("{stem}_difference_ns"), figure(difference.difference)).unwrap();
             }
         }
+        for (pairing, comparison) in &corner.pulses {
+            comparison_lines(&mut out, &format!("{key}.{}_pulse.width", pairing.pin), "ns", comparison);
+        }
         comparison_lines(&mut out, &format!("{key}.leakage"), "pw", &corner.leakage);
+    }
+    for extra in &figures.extra_widths {
+        writeln!(out, "{:<width$} = {}", format!("{}.{}_pulse.width_ns", extra.corner.name, extra.pin), figure(extra.width)).unwrap();
     }
     out
 }
@@ -1048,6 +1140,20 @@ pub fn markdown(figures: &Figures, libraries: &[CornerLibraries], provenance: &P
         }
         writeln!(out, "{text}\n").unwrap();
     }
+    if let Some(first) = pulse_pairings(cell).first() {
+        let pins: Vec<&str> = pulse_pairings(cell).iter().map(|p| p.pin).collect();
+        writeln!(
+            out,
+            "A pulse width is the least time, between 50% points, for which {} must be high together to write either value, \
+             read at a slew of {} ns. Each gate's figure is measured with the other gate held high and is compared with the \
+             least high pulse of {} of {kit}. A timing tool checks the pulse of each pin alone, so where the two gates are \
+             skewed their overlap must itself be as long as the figure.\n",
+            pins.join(" and "),
+            figure(SLEW_NS),
+            first.kit_pin
+        )
+        .unwrap();
+    }
     if pairings(cell).iter().any(|p| p.timing_type == "three_state_disable") {
         writeln!(out, "For a disable, rise is the output leaving a low level and fall is the output leaving a high level, as Liberty has it.\n").unwrap();
     }
@@ -1107,6 +1213,56 @@ pub fn markdown(figures: &Figures, libraries: &[CornerLibraries], provenance: &P
             }
             writeln!(out, "{}", table(&["Check", "Figure", cell, kit, "Difference (ns)"], &rows, &[false, false, true, true, true])).unwrap();
         }
+        if !corner.pulses.is_empty() {
+            writeln!(out, "The least pulse widths at the {} corner are listed below.\n", c.title.to_lowercase()).unwrap();
+            let rows: Vec<Vec<String>> = corner
+                .pulses
+                .iter()
+                .map(|(p, comparison)| {
+                    vec![
+                        format!("{} ({})", p.pin, condition_title(p.condition)),
+                        "High pulse (ns)".to_string(),
+                        shown(comparison.ours),
+                        shown(comparison.kit),
+                        format!("{:.2}", comparison.ratio),
+                    ]
+                })
+                .collect();
+            writeln!(out, "{}", table(&["Pin", "Figure", cell, kit, "Ratio"], &rows, &[false, false, true, true, true])).unwrap();
+        }
+    }
+    if !figures.extra_widths.is_empty() {
+        let number = figures.corners.len() + 1;
+        writeln!(out, "### 4.{number} Pulse widths at other conditions\n").unwrap();
+        let slow = figures.corners.iter().find(|c| c.corner.key == "slow");
+        let at_slow = |pin: &str| slow.and_then(|c| c.pulses.iter().find(|(p, _)| p.pin == pin)).map(|(_, comparison)| comparison.ours);
+        let longer = figures.extra_widths.iter().all(|extra| at_slow(&extra.pin).is_some_and(|w| extra.width > w));
+        let conditions: Vec<String> = figures.extra_widths.iter().map(|e| format!("{}, {:.2} V, {} °C", e.corner.process, e.corner.vdd, e.corner.temp)).collect();
+        let mut conditions_named = conditions.clone();
+        conditions_named.dedup();
+        let mut text = format!(
+            "The least pulse widths at {} are given below, read at a slew of {} ns",
+            conditions_named.join(" and "),
+            figure(SLEW_NS)
+        );
+        if longer {
+            text.push_str(", and each is longer than at the slow corner");
+        }
+        text.push_str(
+            ". They are judged on Q alone, 100 ns after the pulse, because at this temperature a write leaves module two \
+             on the old side until the other two modules restore it, which can take longer than 100 ns.",
+        );
+        writeln!(out, "{text}\n").unwrap();
+        let rows: Vec<Vec<String>> = figures
+            .extra_widths
+            .iter()
+            .map(|extra| {
+                let c = &extra.corner;
+                let at_slow = at_slow(&extra.pin).map(shown).unwrap_or_else(|| "-".into());
+                vec![extra.pin.clone(), format!("{}, {:.2} V, {} °C", c.process, c.vdd, c.temp), shown(extra.width), at_slow]
+            })
+            .collect();
+        writeln!(out, "{}", table(&["Pin", "Condition", "High pulse (ns)", "Slow corner (ns)"], &rows, &[false, false, true, true])).unwrap();
     }
 
     // layout
@@ -1122,6 +1278,9 @@ pub fn markdown(figures: &Figures, libraries: &[CornerLibraries], provenance: &P
     }
     for library in libraries {
         files.push(display(&library.kit.path));
+    }
+    if let Some(path) = &figures.widths_path {
+        files.push(display(path));
     }
     writeln!(
         out,
@@ -1147,8 +1306,8 @@ fn write_file(path: &Path, text: &str) -> Result<(), String> {
 }
 
 /// Writes OUT/CELL.md and FIGURES/CELL.figures, and returns their paths.
-pub fn write(cell_name: &str, libraries: &[CornerLibraries], provenance: &Provenance, out: &Path, figures_dir: &Path) -> Result<(PathBuf, PathBuf), String> {
-    let figures = figures(cell_name, libraries)?;
+pub fn write(cell_name: &str, libraries: &[CornerLibraries], widths: &Widths, provenance: &Provenance, out: &Path, figures_dir: &Path) -> Result<(PathBuf, PathBuf), String> {
+    let figures = figures(cell_name, libraries, widths)?;
     let page = out.join(format!("{cell_name}.md"));
     let numbers = figures_dir.join(format!("{cell_name}.figures"));
     write_file(&page, &markdown(&figures, libraries, provenance, &format!("{cell_name}.png")))?;
@@ -1236,13 +1395,31 @@ mod tests {
         CORNERS.iter().map(|c| CornerLibraries { corner: c, ours: library(ours, c, "ours"), kit: library(kit, c, "kit") }).collect()
     }
 
+    fn no_widths() -> Widths {
+        Widths { path: PathBuf::from("widths.txt"), entries: Vec::new() }
+    }
+
+    /// GATE1 and GATE2 at the slow process and room temperature, 1.6 and 1.7 ns at the
+    /// first slew and 0.5 ns more at the second.
+    fn latch_widths() -> Widths {
+        let corner = spice::corner::Corner { name: "slow_1p08V_25C".into(), process: "ss".into(), vdd: 1.08, temp: 25.0 };
+        let entry = |pin: &str, when: &str, first: f64| ::char::characterise::PulseWidths {
+            corner: corner.clone(),
+            cell: "crt_tnul_x1".into(),
+            pin: pin.into(),
+            when: when.into(),
+            high_ns: vec![first, first + 0.5, first + 1.5, first + 3.0],
+        };
+        Widths { path: PathBuf::from("build/lib/crest_pulse_widths.txt"), entries: vec![entry("GATE1", "GATE2", 1.6), entry("GATE2", "GATE1", 1.7)] }
+    }
+
     fn value(figures: &Figures, corner: usize, name: &str) -> Comparison {
         figures.corners[corner].arcs[0].values.iter().find(|(n, _, _)| *n == name).unwrap().2
     }
 
     #[test]
     fn figures_are_read_at_the_stated_point() {
-        let figures = figures("crt_ce2_x1", &libraries(OURS, KIT)).unwrap();
+        let figures = figures("crt_ce2_x1", &libraries(OURS, KIT), &no_widths()).unwrap();
         assert_eq!(figures.load_pf, 0.0234);
         // slew share (0.0966 - 0.0186) / 0.1554 = 0.5019305, load share 0.0224 / 0.038 = 0.5894737
         let (u, v) = ((0.0966 - 0.0186) / (0.174 - 0.0186), (0.0234 - 0.001) / (0.039 - 0.001));
@@ -1261,7 +1438,7 @@ mod tests {
 
     #[test]
     fn ratio_by_hand() {
-        let figures = figures("crt_ce2_x1", &libraries(OURS, KIT)).unwrap();
+        let figures = figures("crt_ce2_x1", &libraries(OURS, KIT), &no_widths()).unwrap();
         // kit fall delay at the same point: 0.1 + 0.2 u + 0.2 v, with u and v as above
         let (u, v) = (0.501930502, 0.589473684);
         let kit = 0.1 + 0.2 * u + 0.2 * v;
@@ -1278,7 +1455,7 @@ mod tests {
 
     #[test]
     fn the_figures_file_holds_every_figure() {
-        let figures = figures("crt_ce2_x1", &libraries(OURS, KIT)).unwrap();
+        let figures = figures("crt_ce2_x1", &libraries(OURS, KIT), &no_widths()).unwrap();
         let provenance = Provenance { command: "crest datasheet crt_ce2_x1".into(), commit: "abc1234".into() };
         let text = figures_text(&figures, &provenance);
         let lines: Vec<(&str, &str)> = text.lines().filter(|l| !l.starts_with('#')).map(|l| l.split_once(" = ").unwrap()).map(|(n, v)| (n.trim(), v)).collect();
@@ -1298,15 +1475,15 @@ mod tests {
 
     #[test]
     fn a_missing_cell_arc_or_file_fails_with_a_message() {
-        let error = figures("crt_ce2_x1", &libraries(&OURS.replace("crt_ce2_x1", "other"), KIT)).err().unwrap();
+        let error = figures("crt_ce2_x1", &libraries(&OURS.replace("crt_ce2_x1", "other"), KIT), &no_widths()).err().unwrap();
         assert!(error.contains("no cell crt_ce2_x1") && error.contains("ours_typ.lib"), "{error}");
-        let error = figures("crt_ce2_x1", &libraries(OURS, &KIT.replace("sg13g2_dlhq_1", "other"))).err().unwrap();
+        let error = figures("crt_ce2_x1", &libraries(OURS, &KIT.replace("sg13g2_dlhq_1", "other")), &no_widths()).err().unwrap();
         assert!(error.contains("no cell sg13g2_dlhq_1"), "{error}");
-        let error = figures("crt_ce2_x1", &libraries(&OURS.replace("related_pin : \"A\";\n        timing_type", "related_pin : \"B\";\n        timing_type"), KIT)).err().unwrap();
+        let error = figures("crt_ce2_x1", &libraries(&OURS.replace("related_pin : \"A\";\n        timing_type", "related_pin : \"B\";\n        timing_type"), KIT), &no_widths()).err().unwrap();
         assert!(error.contains("no combinational timing from A"), "{error}");
-        let error = figures("crt_ce2_x1", &libraries(OURS, &KIT.replace("fall_power", "other_power"))).err().unwrap();
+        let error = figures("crt_ce2_x1", &libraries(OURS, &KIT.replace("fall_power", "other_power")), &no_widths()).err().unwrap();
         assert!(error.contains("no fall_power"), "{error}");
-        let error = figures("crt_nosuch_x1", &libraries(OURS, KIT)).err().unwrap();
+        let error = figures("crt_nosuch_x1", &libraries(OURS, KIT), &no_widths()).err().unwrap();
         assert!(error.contains("crt_nosuch_x1"), "{error}");
         assert!(read_libraries(Path::new("/nonexistent/lib"), Path::new("/nonexistent/kit")).is_err());
     }
@@ -1328,7 +1505,7 @@ mod tests {
         let error = read_libraries(&folder, &folder).err().unwrap();
         assert!(error.contains("nom_voltage is 1.2, not 1.08"), "{error}");
         let bad_values = OURS.replace("\"0.2, 0.5\"", "\"0.2\"");
-        let error = figures("crt_ce2_x1", &libraries(&bad_values, KIT)).err().unwrap();
+        let error = figures("crt_ce2_x1", &libraries(&bad_values, KIT), &no_widths()).err().unwrap();
         assert!(error.contains("values do not fill"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
@@ -1336,7 +1513,7 @@ mod tests {
     #[test]
     fn a_point_off_the_table_is_refused() {
         let narrow = OURS.replace("0.001, 0.039", "0.03, 0.039");
-        let error = figures("crt_ce2_x1", &libraries(&narrow, KIT)).err().unwrap();
+        let error = figures("crt_ce2_x1", &libraries(&narrow, KIT), &no_widths()).err().unwrap();
         assert!(error.contains("outside index_2"), "{error}");
     }
 
@@ -1345,7 +1522,7 @@ mod tests {
         let kit = KIT
             .replace("function : \"IQ\";", "function : \"IQ\";\n      rise_capacitance : 0.0045;")
             .replacen("index_2 (\"0.001, 0.039\"); values (\"0.2, 0.2\", \"0.2, 0.2\")", "index_2 (\"0.0055, 0.0435\"); values (\"0.1, 0.3\", \"0.1, 0.3\")", 1);
-        let figures = figures("crt_ce2_x1", &libraries(OURS, &kit)).unwrap();
+        let figures = figures("crt_ce2_x1", &libraries(OURS, &kit), &no_widths()).unwrap();
         let rise = value(&figures, 0, "rise_delay");
         // read at 0.0234 + 0.0045 pF, the same share of the way as 0.0234 on the plain axis
         assert!((rise.kit - (0.1 + 0.2 * 0.589473684)).abs() < 1e-8, "{}", rise.kit);
@@ -1423,13 +1600,22 @@ mod tests {
         )
     }
 
+    fn width(pin: &str, when: &str, values: [f64; 4]) -> String {
+        let when = if when.is_empty() { String::new() } else { format!("        when : \"{when}\";\n") };
+        format!(
+            "      timing () {{\n        related_pin : \"{pin}\";\n        timing_type : min_pulse_width;\n{when}        \
+             rise_constraint (M) {{ index_1 (\"0.0186, 0.51636, 1.263, 2.5074\"); values (\"{}, {}, {}, {}\"); }}\n      }}\n",
+            values[0], values[1], values[2], values[3]
+        )
+    }
+
     fn latch_texts() -> (String, String) {
         let ours = format!(
             "library (ours) {{\n  nom_voltage : VDD;\n  nom_temperature : TEMP;\n  cell (crt_tnul_x1) {{\n    area : 152.4096;\n    \
              cell_leakage_power : 600;\n    pin (Q) {{\n      direction : \"output\";\n      function : \"IQ\";\n{}{}{}{}{}{}    }}\n    \
              pin (D) {{\n      direction : \"input\";\n      capacitance : 0.028;\n{}{}{}{}    }}\n    \
-             pin (GATE1) {{ direction : \"input\"; clock : true; capacitance : 0.0021; }}\n    \
-             pin (GATE2) {{ direction : \"input\"; clock : true; capacitance : 0.0022; }}\n    \
+             pin (GATE1) {{ direction : \"input\"; clock : true; capacitance : 0.0021;\n{}    }}\n    \
+             pin (GATE2) {{ direction : \"input\"; clock : true; capacitance : 0.0022;\n{}    }}\n    \
              latch (IQ,IQN) {{ data_in : \"D\"; enable : \"GATE1&GATE2\"; }}\n  }}\n}}\n",
             arc("D", "combinational", "", 0.0),
             arc("GATE1", "rising_edge", "GATE2", 1.0),
@@ -1441,17 +1627,21 @@ mod tests {
             check("GATE2", "setup_falling", "GATE1", [0.15, 0.05, 0.36, 0.25], [0.16, 0.03, 0.41, 0.29]),
             check("GATE1", "hold_falling", "GATE2", [-0.02, 0.05, -0.16, -0.11], [0.03, 0.16, -0.08, 0.03]),
             check("GATE2", "hold_falling", "GATE1", [-0.05, 0.0, -0.21, -0.14], [0.0, 0.14, -0.18, -0.05]),
+            width("GATE1", "GATE2", [0.8, 1.3, 2.0, 3.5]),
+            width("GATE2", "GATE1", [0.9, 1.4, 2.1, 3.6]),
         );
         let kit = format!(
             "library (kit) {{\n  nom_voltage : VDD;\n  nom_temperature : TEMP;\n  cell (sg13g2_dlhq_1) {{\n    area : 30.8448;\n    \
              cell_leakage_power : 368.5;\n    pin (Q) {{\n      direction : \"output\";\n      function : \"IQ\";\n{}{}{}{}    }}\n    \
-             pin (D) {{\n      direction : \"input\";\n{}{}    }}\n  }}\n}}\n",
+             pin (D) {{\n      direction : \"input\";\n{}{}    }}\n    \
+             pin (GATE) {{\n      direction : \"input\";\n{}    }}\n  }}\n}}\n",
             arc("D", "combinational", "", 5.0),
             arc("GATE", "rising_edge", "", 6.0),
             power("D", 0.0148, 0.0157),
             power("GATE", 0.0127, 0.0140),
             check("GATE", "hold_falling", "", [-0.05, 0.06, -0.2, -0.1], [-0.04, 0.08, -0.15, -0.03]),
             check("GATE", "setup_falling", "", [0.1, 0.09, 0.21, 0.19], [0.05, -0.07, 0.15, 0.03]),
+            width("GATE", "", [0.12, 0.85, 2.08, 4.14]),
         );
         (ours, kit)
     }
@@ -1499,7 +1689,7 @@ mod tests {
     #[test]
     fn each_gate_reads_its_own_arc() {
         let folder = latch_folder("arcs");
-        let figures = figures_from("crt_tnul_x1", &latch_libraries(), &netlists(&folder, SCHEMATIC, KIT_NETLIST)).unwrap();
+        let figures = figures_from("crt_tnul_x1", &latch_libraries(), &netlists(&folder, SCHEMATIC, KIT_NETLIST), &latch_widths()).unwrap();
         let (u, v) = (0.501930502, 0.589473684);
         let by_hand = |base: f64| (1.0 - u) * (1.0 - v) * (base + 0.1) + u * (1.0 - v) * (base + 0.2) + (1.0 - u) * v * (base + 0.3) + u * v * (base + 0.5);
         // bases 0, 1 and 2 for D, GATE1 and GATE2, plus 0.01 per table, so a swap shows
@@ -1519,7 +1709,7 @@ mod tests {
     #[test]
     fn checks_are_interpolated_and_differenced_both_ways() {
         let folder = latch_folder("checks");
-        let figures = figures_from("crt_tnul_x1", &latch_libraries(), &netlists(&folder, SCHEMATIC, KIT_NETLIST)).unwrap();
+        let figures = figures_from("crt_tnul_x1", &latch_libraries(), &netlists(&folder, SCHEMATIC, KIT_NETLIST), &latch_widths()).unwrap();
         // 0.0966 ns lies 0.156702 of the way from 0.0186 to 0.51636 ns, on both axes
         let w = (0.0966 - 0.0186) / (0.51636 - 0.0186);
         let at = |v: [f64; 4]| (1.0 - w) * (1.0 - w) * v[0] + w * (1.0 - w) * v[2] + (1.0 - w) * w * v[1] + w * w * v[3];
@@ -1548,15 +1738,46 @@ mod tests {
         let gate1 = "related_pin : \"GATE1\";\n        timing_type : rising_edge;\n        when : \"GATE2\";";
         let broken = ours.replace(gate1, &gate1.replace("\"GATE2\"", "\"GATE1\""));
         assert_ne!(broken, ours);
-        let error = figures_from("crt_tnul_x1", &libraries(&broken, &kit), &netlists).err().unwrap();
+        let error = figures_from("crt_tnul_x1", &libraries(&broken, &kit), &netlists, &latch_widths()).err().unwrap();
         assert!(error.contains("no rising_edge timing from GATE1 when GATE2"), "{error}");
         let hold = "related_pin : \"GATE2\";\n        timing_type : hold_falling;";
         let broken = ours.replace(hold, &hold.replace("falling", "rising"));
         assert_ne!(broken, ours);
-        let error = figures_from("crt_tnul_x1", &libraries(&broken, &kit), &netlists).err().unwrap();
+        let error = figures_from("crt_tnul_x1", &libraries(&broken, &kit), &netlists, &latch_widths()).err().unwrap();
         assert!(error.contains("no hold_falling timing from GATE2 when GATE1"), "{error}");
-        let error = figures_from("crt_tnul_x1", &libraries(&ours, &kit.replace("setup_falling", "setup_rising")), &netlists).err().unwrap();
+        let error = figures_from("crt_tnul_x1", &libraries(&ours, &kit.replace("setup_falling", "setup_rising")), &netlists, &latch_widths()).err().unwrap();
         assert!(error.contains("no setup_falling timing from GATE"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn pulse_widths_are_read_for_each_gate() {
+        let folder = latch_folder("pulses");
+        let figures = figures_from("crt_tnul_x1", &latch_libraries(), &netlists(&folder, SCHEMATIC, KIT_NETLIST), &latch_widths()).unwrap();
+        let w = (0.0966 - 0.0186) / (0.51636 - 0.0186);
+        let (gate1, gate2) = (figures.corners[0].pulses[0], figures.corners[0].pulses[1]);
+        assert_eq!((gate1.0.pin, gate2.0.pin), ("GATE1", "GATE2"));
+        assert!((gate1.1.ours - (0.8 + 0.5 * w)).abs() < 1e-12, "{}", gate1.1.ours);
+        assert!((gate2.1.ours - (0.9 + 0.5 * w)).abs() < 1e-12, "{}", gate2.1.ours);
+        assert!((gate1.1.kit - (0.12 + 0.73 * w)).abs() < 1e-12 && (gate1.1.ratio - gate1.1.ours / gate1.1.kit).abs() < 1e-12);
+        assert_eq!(figures.extra_widths.len(), 2);
+        assert!((figures.extra_widths[1].width - (1.7 + 0.5 * w)).abs() < 1e-12);
+        assert_eq!(figures.extra_widths[1].corner.temp, 25.0);
+
+        // a width missing from the file, or taken with the wrong gate high, fails
+        let mut widths = latch_widths();
+        widths.entries.pop();
+        let error = figures_from("crt_tnul_x1", &latch_libraries(), &netlists(&folder, SCHEMATIC, KIT_NETLIST), &widths).err().unwrap();
+        assert!(error.contains("no pulse width of crt_tnul_x1 GATE2"), "{error}");
+        let mut widths = latch_widths();
+        widths.entries[0].when = "GATE1".into();
+        let error = figures_from("crt_tnul_x1", &latch_libraries(), &netlists(&folder, SCHEMATIC, KIT_NETLIST), &widths).err().unwrap();
+        assert!(error.contains("not GATE2"), "{error}");
+        let (ours, kit) = latch_texts();
+        let broken = ours.replace("timing_type : min_pulse_width;\n        when : \"GATE1\";", "timing_type : min_pulse_width;\n        when : \"GATE2\";");
+        assert_ne!(broken, ours);
+        let error = figures_from("crt_tnul_x1", &libraries(&broken, &kit), &netlists(&folder, SCHEMATIC, KIT_NETLIST), &latch_widths()).err().unwrap();
+        assert!(error.contains("no min_pulse_width timing from GATE2 when GATE1"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
@@ -1567,7 +1788,7 @@ mod tests {
         // XM1, XM2 (two fingers, one device) and XM3 three times; the resistor and the other cell are left out
         assert_eq!(count_transistors(&netlists.schematic("crt_tnul_x1"), "crt_tnul_x1").unwrap(), 5);
         assert_eq!(count_transistors(&netlists.kit, "sg13g2_dlhq_1").unwrap(), 2);
-        let figures = figures_from("crt_tnul_x1", &latch_libraries(), &netlists).unwrap();
+        let figures = figures_from("crt_tnul_x1", &latch_libraries(), &netlists, &latch_widths()).unwrap();
         let density = figures.density.as_ref().unwrap();
         assert_eq!((density.transistors.ours, density.transistors.kit), (5.0, 2.0));
         assert!((density.area_per_transistor.ours - 152.4096 / 5.0).abs() < 1e-12);
@@ -1593,7 +1814,7 @@ mod tests {
         assert!(count(".subckt crt_tnul_x1 A\nR1 A 0 1\n.ends\n").err().unwrap().contains("has no transistors"));
         assert!(count_transistors(&folder.join("none.spice"), "crt_tnul_x1").err().unwrap().contains("none.spice"));
         std::fs::write(&path, SCHEMATIC).unwrap();
-        let error = figures_from("crt_tnul_x1", &latch_libraries(), &Netlists { cells: folder.join("cells"), kit: folder.join("none.spice") }).err().unwrap();
+        let error = figures_from("crt_tnul_x1", &latch_libraries(), &Netlists { cells: folder.join("cells"), kit: folder.join("none.spice") }, &latch_widths()).err().unwrap();
         assert!(error.contains("none.spice"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
@@ -1630,7 +1851,7 @@ mod tests {
     fn the_latch_page_and_figures() {
         let folder = latch_folder("page");
         let latch = latch_libraries();
-        let sheet = figures_from("crt_tnul_x1", &latch, &netlists(&folder, SCHEMATIC, KIT_NETLIST)).unwrap();
+        let sheet = figures_from("crt_tnul_x1", &latch, &netlists(&folder, SCHEMATIC, KIT_NETLIST), &latch_widths()).unwrap();
         let provenance = Provenance { command: "crest datasheet crt_tnul_x1".into(), commit: "abc1234".into() };
         let text = figures_text(&sheet, &provenance);
         for name in ["transistors_count", "area_per_transistor_ratio", "typ.GATE1_Q.rise_delay_ratio", "slow.D_GATE2_hold.fall_difference_ns", "typ.D_GATE1_setup.rise_kit_ns"] {
@@ -1644,13 +1865,21 @@ mod tests {
         assert!(page.contains("| Transistors               |           5 |             2 |  2.50 |"), "{page}");
         assert!(page.contains("Difference (ns)"));
         assert_eq!(page.matches("The setup and hold times at the").count(), 2);
+        assert_eq!(page.matches("The least pulse widths at the").count(), 2);
+        assert!(page.contains("| GATE2 (GATE1 high) | High pulse (ns) |"), "{page}");
+        assert!(page.contains("### 4.3 Pulse widths at other conditions"), "{page}");
+        assert!(page.contains("| GATE1 | ss, 1.08 V, 25 °C |"), "{page}");
+        assert!(page.contains("build/lib/crest_pulse_widths.txt"), "{page}");
+        for name in ["typ.GATE1_pulse.width_ns", "slow.GATE2_pulse.width_ratio", "slow_1p08V_25C.GATE2_pulse.width_ns"] {
+            assert!(text.lines().any(|l| l.starts_with(&format!("{name} "))), "no {name} in\n{text}");
+        }
 
         // the other cells keep their pages
         let element = libraries(OURS, KIT);
-        let sheet = figures("crt_ce2_x1", &element).unwrap();
+        let sheet = figures("crt_ce2_x1", &element, &no_widths()).unwrap();
         assert!(sheet.density.is_none() && sheet.corners.iter().all(|c| c.checks.is_empty()));
         let page = markdown(&sheet, &element, &provenance, "crt_ce2_x1.png");
-        assert!(!page.contains("setup") && !page.contains("Transistors") && !page.contains("rising to"), "{page}");
+        assert!(!page.contains("setup") && !page.contains("Transistors") && !page.contains("rising to") && !page.contains("pulse"), "{page}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

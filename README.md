@@ -118,7 +118,7 @@ crt_tnul_x1 is the triple-node-upset self-recovering latch of the stacked-transi
 | Q | output | stored value, through an output inverter pair |
 | VDD, VSS | supply rails | |
 
-Each transmission gate and write device of the paper is a rail-1 device in series with a rail-2 device. The clocked element of module one is on rail 1 and that of module three on rail 2, each with a device of the other rail in parallel, so that both stay driven while one gate is high alone. The Liberty file models the cell as a latch with the enable `GATE1&GATE2`, with arcs from D and from each gate and the setup and hold of D against the falling edge of each gate.
+Each transmission gate and write device of the paper is a rail-1 device in series with a rail-2 device. The clocked element of module one is on rail 1 and that of module three on rail 2, each with a device of the other rail in parallel, so that both stay driven while one gate is high alone. The Liberty file models the cell as a latch with the enable `GATE1&GATE2`, with arcs from D and from each gate, the setup and hold of D against the falling edge of each gate, and the least high pulse of each gate.
 
 The layout is drawn on the device grid of `crates/cells/src/grid.rs`. The cell's generator (`crates/cells/src/tnul.rs`) holds only its column order, each column a gate or a diffusion on the NMOS and PMOS rows named as in the schematic. The table is generated from the device rows of `cells/crt_tnul_x1/crt_tnul_x1.rows` by `scripts/tnul_columns.py`, and `make cli` checks that the two agree. The grid draws the diffusions, gates, contacts and gate pads from the kit's rule values, and the track router (`crates/cells/src/router.rs`) wires every net with vertical Metal1 straps in the columns and horizontal runs on nine tracks of Metal2, and of Metal3 for the longest nets, by negotiation until no two nets meet. Metal2 and Metal3 are obstructions in the LEF, and the upper Metal1 track of every pin is kept free of both. The modules lie side by side in the order one, two, three, with the rail-1 phases at the left end and the rail-2 phases at the right end, 61.5 um apart.
 
@@ -185,11 +185,22 @@ The figures are defined as follows.
 | three-state output capacitance | Charge over swing of a ramp forced onto the output with the driver off. |
 | leakage | VDD power at a DC operating point of each state. A stored level is steered by a nodeset on the output. |
 
-crt_tnul_x1 is modelled as a latch group with the enable `GATE1&GATE2`. Each gate's arc to Q is measured with the other gate high, and the setup and hold of D against the falling edge of each gate are found by bisection from a write made 2 ns earlier, on 4 by 4 tables of the kit's constraint axes. A point works when Q reaches its level within 10% of the rail and stays there, and the table holds the boundary plus 2 ps, 5% of the boundary and 5% of the slower ramp, and every table value is run once more before it is written. Its leakage states are reached by a DC sweep along their input sequence, because a nodeset does not hold the latch's state when ngspice falls back to gmin stepping. The latch takes about 1,400 CPU seconds per corner, most of it in the setup and hold search.
+crt_tnul_x1 is modelled as a latch group with the enable `GATE1&GATE2`. Each gate's arc to Q is measured with the other gate high. The setup and hold of D against the falling edge of each gate are found by bisection on 4 by 4 tables of the kit's constraint axes. Every trial starts from the operating point with both gates high and D at the old level, where the latch has settled as it does when D has held that level for a long time, because a settled latch is the hardest for the new value to overwrite. A trial works when Q reaches its level within 10% of the rail and stays there, and every storage node ends on the side of the value that Q holds, over the 20 ns simulated after the edges. Near its setup boundary the settled latch passes the error round its three modules for up to 18 ns at the typical corner, and Q moves each time, so a shorter run passes setups at which the cell keeps the old value in the end. A node pulled up through a stacked NMOS is judged only where it must be low, because it rises to its high level over microseconds. The table holds the boundary plus 2 ps and 5% of the boundary. Every table value is run once more with the tables' own integration options and steps, and one that fails there is raised by the same guard and run again.
 
-The signoff bench `capture` (`crest capture` with `benches/capture.sp`) holds the Liberty to what the settled latch does. For each gate and each edge of D it reads the setup at the fastest slew of both pins, starts from the operating point with both gates high and D at the old level, moves D by that setup before the gate falls, and requires Q within 10% of the new rail and every storage node on the new side 50 ns later. It prints `setup_at_table`, 1 when all four capture, and the row `setup_at_table` of `signoff/crest.toml`, which the project adds beside the specification's rows, requires 1 at both corners. On the Liberty of commit 552dae9 the latch keeps the old value in all four cases at both corners (`crest capture --corner` at each corner), so the row stands in `signoff/pending`.
+The least pulse width of GATE1 and of GATE2 is the least time between the 50% points of a high pulse of that gate, with the other gate held high, that writes both values. A trial starts from the operating point with the latch transparent at the complement of the value, closes the gate, moves D to the value and pulses the gate. It works when Q reaches the value's rail within 10% and stays there, and every storage node ends on the value's side, 100 ns after the pulse, because a write can leave module two on the old side until the other two modules restore it after the pulse. The table is `min_pulse_width` on each gate, with the other gate as its `when`, on the kit's four constraint slews, and holds the longer of the two values' boundaries with the same guard, confirmed as the setups are. `crest char` also finds the widths at ss, 1.08 V and 25 °C, where the slow process writes the latch more slowly than at 125 °C, and writes them to `build/lib/crest_pulse_widths.txt` for the datasheet. There they are judged on Q alone, because at that temperature module two can still be on the old side 100 ns after the pulse (write of 0 through GATE1, pulses up to 3 ns at the fastest slew).
 
-A C-element holds its state without a clock, so crt_ce2_x1 is modelled with a statetable. `crest verilog` writes each Verilog model from the typical Liberty file, a sequential primitive for a statetable and an assignment for a function, with specify delays at an input slew of 0.0966 ns and a load of 0.0234 pF per unit of drive. sign-off does not simulate disable arcs or compare the three-state output's capacitance, so `make char-check` compares both with ngspice's own measures at one point (the disable delays within 5% or 2 ps, the capacitance with an AC run within 20%). `make datasheet-check` compares each datasheet's delays, slews and energies with a second ngspice run and recomputes its ratios from the kit's Liberty text.
+The signoff bench `capture` (`crest capture` with `benches/capture.sp`) holds the Liberty to what the settled latch does. For each gate and each edge of D it reads the setup at the fastest slew of both pins, starts from the operating point with both gates high and D at the old level, moves D by that setup before the gate falls, and requires Q within 10% of the new rail and every storage node on the new side 50 ns later. It prints `setup_at_table`, 1 when all four capture, and the row `setup_at_table` of `signoff/crest.toml`, which the project adds beside the specification's rows, requires 1 at both corners. The table below gives the setups that it reads and their outcome, from `signoff sim signoff/crest.toml capture` on the Liberty of this revision at each corner.
+
+| case | typical setup (ns) | slow setup (ns) | outcome |
+|---|---|---|---|
+| D rising against GATE1 | 0.4502 | 0.8139 | captured at both corners |
+| D falling against GATE1 | 0.1204 | 0.2684 | captured at both corners |
+| D rising against GATE2 | 0.4587 | 0.8308 | captured at both corners |
+| D falling against GATE2 | 0.0802 | 0.1563 | captured at both corners |
+
+Its leakage states are reached by a DC sweep along their input sequence, because a nodeset does not hold the latch's state when ngspice falls back to gmin stepping. The latch took 1,778 CPU seconds at the typical corner and 1,679 at the slow one, most of it in the setup and hold search, and 255 for the pulse widths at 25 °C (`make models` on 8 cores, this revision).
+
+A C-element holds its state without a clock, so crt_ce2_x1 is modelled with a statetable. `crest verilog` writes each Verilog model from the typical Liberty file, a sequential primitive for a statetable and an assignment for a function, with specify delays at an input slew of 0.0966 ns and a load of 0.0234 pF per unit of drive. sign-off does not simulate disable arcs or compare the three-state output's capacitance, so `make char-check` compares both with ngspice's own measures at one point (the disable delays within 5% or 2 ps, the capacitance with an AC run within 20%). It also holds the latch's setup of D rising against GATE1 and the least pulse width of GATE1 at the fastest slew, at the typical corner, to runs from the settled start with a longest step of 5 ps and 10 ps: the latch must store D at the table's value and lose it 30% short of it, read 50 ns after the edge, and a pulse of the table's width must write both values, read 100 ns after the pulse, while one 30% shorter must lose one of them. `make datasheet-check` compares each datasheet's delays, slews and energies with a second ngspice run and recomputes its ratios from the kit's Liberty text.
 
 ## 10. Routed block
 

@@ -61,6 +61,8 @@ Every figure is read from the Liberty tables at an input slew of 0.0966 ns (20 t
 
 Setup and hold are compared by their difference, crt_tnul_x1 less sg13g2_dlhq_1, because either time can be near zero or negative. Each is read at a slew of 0.0966 ns on both pins. Their tables have no point at that slew, so the value is interpolated linearly between the points at 0.0186 and 0.51636 ns, as a timing tool reads it.
 
+A pulse width is the least time, between 50% points, for which GATE1 and GATE2 must be high together to write either value, read at a slew of 0.0966 ns. Each gate's figure is measured with the other gate held high and is compared with the least high pulse of GATE of sg13g2_dlhq_1. A timing tool checks the pulse of each pin alone, so where the two gates are skewed their overlap must itself be as long as the figure.
+
 ### 4.1 Typical corner
 
 The typical corner is tt, 1.20 V and 25 °C.
@@ -91,14 +93,21 @@ The setup and hold times at the typical corner are listed below.
 
 | Check                    | Figure         | crt_tnul_x1 | sg13g2_dlhq_1 | Difference (ns) |
 | ------------------------ | -------------- | ----------: | ------------: | --------------: |
-| D setup to GATE1 falling | D rising (ns)  |      0.2954 |        0.1176 |         +0.1777 |
-| D setup to GATE1 falling | D falling (ns) |    -0.01443 |       0.04474 |         -0.0592 |
-| D setup to GATE2 falling | D rising (ns)  |      0.3317 |        0.1176 |         +0.2141 |
-| D setup to GATE2 falling | D falling (ns) |    -0.04222 |       0.04474 |         -0.0870 |
-| D hold to GATE1 falling  | D rising (ns)  |    -0.08832 |       -0.1080 |         +0.0197 |
-| D hold to GATE1 falling  | D falling (ns) |      0.1321 |      -0.03561 |         +0.1677 |
-| D hold to GATE2 falling  | D rising (ns)  |     -0.1481 |       -0.1080 |         -0.0401 |
-| D hold to GATE2 falling  | D falling (ns) |      0.2062 |      -0.03561 |         +0.2419 |
+| D setup to GATE1 falling | D rising (ns)  |      0.4451 |        0.1176 |         +0.3275 |
+| D setup to GATE1 falling | D falling (ns) |      0.1179 |       0.04474 |         +0.0731 |
+| D setup to GATE2 falling | D rising (ns)  |      0.4606 |        0.1176 |         +0.3430 |
+| D setup to GATE2 falling | D falling (ns) |     0.08180 |       0.04474 |         +0.0371 |
+| D hold to GATE1 falling  | D rising (ns)  |    -0.09022 |       -0.1080 |         +0.0178 |
+| D hold to GATE1 falling  | D falling (ns) |      0.1353 |      -0.03561 |         +0.1709 |
+| D hold to GATE2 falling  | D rising (ns)  |     -0.1563 |       -0.1080 |         -0.0483 |
+| D hold to GATE2 falling  | D falling (ns) |      0.2056 |      -0.03561 |         +0.2412 |
+
+The least pulse widths at the typical corner are listed below.
+
+| Pin                | Figure          | crt_tnul_x1 | sg13g2_dlhq_1 | Ratio |
+| ------------------ | --------------- | ----------: | ------------: | ----: |
+| GATE1 (GATE2 high) | High pulse (ns) |      0.8118 |        0.2008 |  4.04 |
+| GATE2 (GATE1 high) | High pulse (ns) |      0.8527 |        0.2008 |  4.25 |
 
 ### 4.2 Slow corner
 
@@ -130,14 +139,30 @@ The setup and hold times at the slow corner are listed below.
 
 | Check                    | Figure         | crt_tnul_x1 | sg13g2_dlhq_1 | Difference (ns) |
 | ------------------------ | -------------- | ----------: | ------------: | --------------: |
-| D setup to GATE1 falling | D rising (ns)  |      0.3524 |        0.1789 |         +0.1735 |
-| D setup to GATE1 falling | D falling (ns) |     -0.1211 |       0.07427 |         -0.1954 |
-| D setup to GATE2 falling | D rising (ns)  |      0.4441 |        0.1789 |         +0.2652 |
-| D setup to GATE2 falling | D falling (ns) |     -0.2508 |       0.07427 |         -0.3251 |
-| D hold to GATE1 falling  | D rising (ns)  |     -0.1929 |       -0.1640 |         -0.0290 |
-| D hold to GATE1 falling  | D falling (ns) |      0.1721 |      -0.06022 |         +0.2323 |
-| D hold to GATE2 falling  | D rising (ns)  |     -0.2654 |       -0.1640 |         -0.1014 |
-| D hold to GATE2 falling  | D falling (ns) |      0.3222 |      -0.06022 |         +0.3825 |
+| D setup to GATE1 falling | D rising (ns)  |      0.8058 |        0.1789 |         +0.6269 |
+| D setup to GATE1 falling | D falling (ns) |      0.2536 |       0.07427 |         +0.1794 |
+| D setup to GATE2 falling | D rising (ns)  |      0.8279 |        0.1789 |         +0.6490 |
+| D setup to GATE2 falling | D falling (ns) |      0.1526 |       0.07427 |         +0.0784 |
+| D hold to GATE1 falling  | D rising (ns)  |     -0.1938 |       -0.1640 |         -0.0298 |
+| D hold to GATE1 falling  | D falling (ns) |      0.1761 |      -0.06022 |         +0.2364 |
+| D hold to GATE2 falling  | D rising (ns)  |     -0.2896 |       -0.1640 |         -0.1257 |
+| D hold to GATE2 falling  | D falling (ns) |      0.3093 |      -0.06022 |         +0.3695 |
+
+The least pulse widths at the slow corner are listed below.
+
+| Pin                | Figure          | crt_tnul_x1 | sg13g2_dlhq_1 | Ratio |
+| ------------------ | --------------- | ----------: | ------------: | ----: |
+| GATE1 (GATE2 high) | High pulse (ns) |       1.370 |        0.2359 |  5.81 |
+| GATE2 (GATE1 high) | High pulse (ns) |       1.446 |        0.2359 |  6.13 |
+
+### 4.3 Pulse widths at other conditions
+
+The least pulse widths at ss, 1.08 V, 25 °C are given below, read at a slew of 0.0966 ns, and each is longer than at the slow corner. They are judged on Q alone, 100 ns after the pulse, because at this temperature a write leaves module two on the old side until the other two modules restore it, which can take longer than 100 ns.
+
+| Pin   | Condition         | High pulse (ns) | Slow corner (ns) |
+| ----- | ----------------- | --------------: | ---------------: |
+| GATE1 | ss, 1.08 V, 25 °C |           2.515 |            1.370 |
+| GATE2 | ss, 1.08 V, 25 °C |           2.714 |            1.446 |
 
 ## 5. Layout
 
@@ -147,4 +172,4 @@ The layout is drawn below in the kit's layer colours.
 
 ## 6. Source of this page
 
-This page is generated by `crest datasheet --lib build/lib --out doc/datasheets --figures build/datasheets crt_tnul_x1` from build/lib/crest_typ_1p20V_25C.lib, build/lib/crest_slow_1p08V_125C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, at commit e303166. The picture is made by scripts/cell_picture.py from build/gds/crt_tnul_x1.gds.
+This page is generated by `crest datasheet --lib build/lib --out doc/datasheets --figures build/datasheets` from build/lib/crest_typ_1p20V_25C.lib, build/lib/crest_slow_1p08V_125C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, build/lib/crest_pulse_widths.txt, at commit 552dae9 plus uncommitted changes. The picture is made by scripts/cell_picture.py from build/gds/crt_tnul_x1.gds.
