@@ -189,7 +189,7 @@ crt_tnul_x1 is modelled as a latch group with the enable `GATE1&GATE2`. Each gat
 
 The least pulse width of GATE1 and of GATE2 is the least time between the 50% points of a high pulse of that gate, with the other gate held high, that writes both values. A trial starts from the operating point with the latch transparent at the complement of the value, closes the gate, moves D to the value and pulses the gate. It works when Q reaches the value's rail within 10% and stays there, and every storage node ends on the value's side, 100 ns after the pulse, because a write can leave module two on the old side until the other two modules restore it after the pulse. The table is `min_pulse_width` on each gate, with the other gate as its `when`, on the kit's four constraint slews, and holds the longer of the two values' boundaries with the same guard, confirmed as the setups are. `crest char` also finds the widths at ss, 1.08 V and 25 °C, where the slow process writes the latch more slowly than at 125 °C, and writes them to `build/lib/crest_pulse_widths.txt` for the datasheet. There they are judged on Q alone, because at that temperature module two can still be on the old side 100 ns after the pulse (write of 0 through GATE1, pulses up to 3 ns at the fastest slew).
 
-The signoff bench `capture` (`crest capture` with `benches/capture.sp`) holds the Liberty to what the settled latch does. For each gate and each edge of D it reads the setup at the fastest slew of both pins, starts from the operating point with both gates high and D at the old level, moves D by that setup before the gate falls, and requires Q within 10% of the new rail and every storage node on the new side 50 ns later. It prints `setup_at_table`, 1 when all four capture, and the row `setup_at_table` of `signoff/crest.toml`, which the project adds beside the specification's rows, requires 1 at both corners. The table below gives the setups that it reads and their outcome, from `signoff sim signoff/crest.toml capture` on the Liberty of this revision at each corner.
+The signoff bench `capture` (`crest capture` with `benches/capture.sp`) holds the Liberty to what the settled latch does. For each gate and each edge of D it reads the setup at the fastest slew of both pins, starts from the operating point with both gates high and D at the old level, moves D by that setup before the gate falls, and requires Q within 10% of the new rail and every storage node on the new side 50 ns later. It prints `setup_at_table`, 1 when all four capture, and the row `setup_at_table` of `signoff/crest.toml`, which the project adds beside the specification's rows, requires 1 at both corners. The table below gives the setups that it reads and their outcome, from `signoff sim signoff/crest.toml capture` on the Liberty of commit 3fce8a6 at each corner.
 
 | case | typical setup (ns) | slow setup (ns) | outcome |
 |---|---|---|---|
@@ -198,7 +198,7 @@ The signoff bench `capture` (`crest capture` with `benches/capture.sp`) holds th
 | D rising against GATE2 | 0.4587 | 0.8308 | captured at both corners |
 | D falling against GATE2 | 0.0802 | 0.1563 | captured at both corners |
 
-Its leakage states are reached by a DC sweep along their input sequence, because a nodeset does not hold the latch's state when ngspice falls back to gmin stepping. The latch took 1,778 CPU seconds at the typical corner and 1,679 at the slow one, most of it in the setup and hold search, and 255 for the pulse widths at 25 °C (`make models` on 8 cores, this revision).
+Its leakage states are reached by a DC sweep along their input sequence, because a nodeset does not hold the latch's state when ngspice falls back to gmin stepping. The latch took 1,778 CPU seconds at the typical corner and 1,679 at the slow one, most of it in the setup and hold search, and 255 for the pulse widths at 25 °C (`make models` on 8 cores at commit 3fce8a6).
 
 A C-element holds its state without a clock, so crt_ce2_x1 is modelled with a statetable. `crest verilog` writes each Verilog model from the typical Liberty file, a sequential primitive for a statetable and an assignment for a function, with specify delays at an input slew of 0.0966 ns and a load of 0.0234 pF per unit of drive. sign-off does not simulate disable arcs or compare the three-state output's capacitance, so `make char-check` compares both with ngspice's own measures at one point (the disable delays within 5% or 2 ps, the capacitance with an AC run within 20%). It also holds the latch's setup of D rising against GATE1 and the least pulse width of GATE1 at the fastest slew, at the typical corner, to runs from the settled start with a longest step of 5 ps and 10 ps: the latch must store D at the table's value and lose it 30% short of it, read 50 ns after the edge, and a pulse of the table's width must write both values, read 100 ns after the pulse, while one 30% shorter must lose one of them. `make datasheet-check` compares each datasheet's delays, slews and energies with a second ngspice run and recomputes its ratios from the kit's Liberty text.
 
