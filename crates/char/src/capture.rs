@@ -11,7 +11,7 @@ use spice::spice_number;
 use upset::cases::{fill, read_measures, Latch, PIN, TNUL};
 
 use crate::liberty_reader::{Group, Table};
-use crate::measure::RAIL_SHARE;
+use crate::measure::{storage_probe, RAIL_SHARE};
 
 // ------------------------------------------------------------------------------
 // Protocol
@@ -116,7 +116,7 @@ fn ramp_pwl(start: f64, end: f64, at: f64, ramp: f64) -> String {
 }
 
 fn probe(node: &str) -> String {
-    if node == PIN { "v(q)".to_string() } else { format!("v(xdut.{node})") }
+    if node == PIN { "v(q)".to_string() } else { storage_probe(node) }
 }
 
 /// The deck of one case, D's and the gate's ramps both `ramp` from 0 to 100%.

@@ -546,8 +546,8 @@ impl Partial {
 // Setup and hold
 // ------------------------------------------------------------------------------
 
-/// Most bisection rounds of a setup, hold or pulse width point, after which one more
-/// round runs every point at its table value.
+/// Most bisection rounds of a setup, hold or pulse width point, after which every
+/// point is confirmed at its table value.
 pub const CHECK_ROUNDS: usize = 12;
 /// Half the first bracket, beyond half the two ramps' sum.
 pub const CHECK_SPAN: f64 = 1e-9;

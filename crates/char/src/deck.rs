@@ -323,8 +323,8 @@ pub fn pin_charge_deck(setup: &Setup, state: &Sequence, pin: &str, slew: f64) ->
 // Constraint decks
 // ------------------------------------------------------------------------------
 
-/// Time from the DC point to the first write of a check's start vectors. Each later
-/// vector, the write included, is held for VECTOR_TIME before the check's edges.
+/// Time from the DC point of a check's first start vector to the next one, or to its
+/// edges when it has no other. Each later vector is held for VECTOR_TIME.
 pub const WRITE_LEAD: f64 = 0.2e-9;
 /// Simulated time after the later edge of a check ends. Near its setup boundary the
 /// latch from a settled start passes the error round its three modules for up to
@@ -369,8 +369,8 @@ pub fn trial_times(trial: &Trial, check: Check, ready: f64) -> TrialTimes {
     TrialTimes { pin, related, stop }
 }
 
-/// The earliest time at which a check's edges may begin, once the last start vector
-/// has been held for VECTOR_TIME.
+/// The earliest time at which a check's edges may begin: WRITE_LEAD after the DC point,
+/// and VECTOR_TIME more for each later start vector.
 pub fn check_ready(start: &Sequence) -> f64 {
     WRITE_LEAD + (start.vectors.len() - 1) as f64 * VECTOR_TIME
 }

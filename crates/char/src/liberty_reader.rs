@@ -298,6 +298,17 @@ impl Table {
     }
 }
 
+impl Table {
+    /// Linear interpolation along a table of index_1 alone; a table of two indices
+    /// is refused.
+    pub fn along(&self, x: f64) -> Result<f64, String> {
+        match self.index_2.as_slice() {
+            [y] => self.at(x, *y),
+            _ => Err(format!("a table of {} by {} values is not one of index_1 alone", self.index_1.len(), self.index_2.len())),
+        }
+    }
+}
+
 /// The interval of a rising axis that holds x, and x's share of the way along it.
 fn locate(axis: &[f64], x: f64) -> Option<(usize, f64)> {
     let tolerance = 1e-9 * axis.last()?.abs().max(1.0);
@@ -378,6 +389,9 @@ library (demo) {
         assert_eq!(table.index_2, [0.0]);
         assert_eq!(table.values, [[1.0], [2.0], [4.0]]);
         assert!((table.at(0.4, 0.0).unwrap() - 3.0).abs() < 1e-12);
+        assert!((table.along(0.4).unwrap() - 3.0).abs() < 1e-12);
+        let square = Table { index_1: vec![0.1, 0.3], index_2: vec![0.1, 0.3], values: vec![vec![1.0, 2.0], vec![3.0, 4.0]] };
+        assert!(square.along(0.2).unwrap_err().contains("2 by 2"));
         assert!(Table::from_group(&group("\"1, 2\"")).is_err());
         assert!(Table::from_group(&group("\"1, 2, 4\", \"1, 2, 4\"")).is_err());
     }

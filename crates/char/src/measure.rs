@@ -181,10 +181,10 @@ pub fn off_side(wave: &Wave, storage: &Storage, vdd: f64, t: f64, stored: bool) 
 /// the rail of `held` when the check's edges may first begin (`ready`), else the start
 /// failed and the trial is refused. It works when, from the first moment after `ready`
 /// that the output is within RAIL_SHARE of the rail of `expected`, it never leaves that
-/// band, it ends inside it, and every storage node ends on the side of `expected` as off_side judges it. A
-/// hold expects the held level, so any glitch past the band fails it, and a setup whose
-/// output comes back after it has arrived fails as well, as does one that moved the
-/// output but left a module on the old side.
+/// band, it ends inside it, and every storage node ends on the side of `expected` as
+/// off_side judges it. A hold expects the held level, so any glitch past the band fails
+/// it, and a setup whose output comes back after it has arrived fails as well, as does
+/// one that moved the output but left a module on the old side.
 pub fn check_works(wave: &Wave, output: &str, vdd: f64, ready: f64, held: bool, expected: bool, storage: Option<&Storage>) -> Result<bool, String> {
     let rail = |high: bool| if high { vdd } else { 0.0 };
     let before = wave.at(output, ready)?;

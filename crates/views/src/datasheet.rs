@@ -295,10 +295,7 @@ fn pulse_value(library: &Library, cell_name: &str, pin: &str, condition: &str) -
     let holder = timing(pin_group, pin, "min_pulse_width", condition).map_err(context)?;
     let group = holder.groups_of("rise_constraint").next().ok_or_else(|| context(format!("pin {pin}: no rise_constraint in its min_pulse_width")))?;
     let table = Table::from_group(group).map_err(context)?;
-    if table.index_2.len() != 1 {
-        return Err(context(format!("pin {pin}: its min_pulse_width table has two indices")));
-    }
-    table.at(SLEW_NS, table.index_2[0]).map_err(|e| context(format!("pin {pin}: min_pulse_width at {SLEW_NS} ns: {e}")))
+    table.along(SLEW_NS).map_err(|e| context(format!("pin {pin}: min_pulse_width at {SLEW_NS} ns: {e}")))
 }
 
 /// Pulse widths at corners that have no Liberty file, from crest char.
@@ -335,7 +332,7 @@ fn extra_widths(cell_name: &str, widths: &Widths) -> Result<Vec<ExtraWidth>, Str
             }
             let column: Vec<Vec<f64>> = entry.high_ns.iter().map(|w| vec![*w]).collect();
             let table = Table { index_1: ::char::liberty::CHECK_SLEWS_NS.to_vec(), index_2: vec![0.0], values: column };
-            found.push(ExtraWidth { pin: pairing.pin.to_string(), corner: entry.corner.clone(), width: table.at(SLEW_NS, 0.0)? });
+            found.push(ExtraWidth { pin: pairing.pin.to_string(), corner: entry.corner.clone(), width: table.along(SLEW_NS)? });
         }
     }
     Ok(found)

@@ -207,10 +207,8 @@ fn width_value(timing: &Group) -> Result<String, String> {
     let group = timing.groups.iter().find(|g| g.kind == "rise_constraint")
         .ok_or_else(|| format!("pulse width of {}: no rise_constraint", timing.simple("related_pin").unwrap_or("?")))?;
     let table = Table::from_group(group)?;
-    if table.index_2.len() != 1 {
-        return Err(format!("pulse width of {}: the table has two indices", timing.simple("related_pin").unwrap_or("?")));
-    }
-    Ok(inside(table.at(CHECK_SLEW_NS, table.index_2[0])?, &table))
+    let value = table.along(CHECK_SLEW_NS).map_err(|e| format!("pulse width of {}: {e}", timing.simple("related_pin").unwrap_or("?")))?;
+    Ok(inside(value, &table))
 }
 
 /// A value in ns as the specify block writes it, moved to the nearest written number
