@@ -26,6 +26,42 @@ module crest_vote_bus_tb;
     integer   errors = 0;
     integer   checks = 0;
 
+    // The described vote, from what the testbench drives: at each rising edge
+    // a loaded bit takes its copies' value where they agree and keeps its last
+    // agreed value otherwise. q takes the vote of the source in turn before the
+    // edge, and held the vote of source 0 after the edge that starts its turn.
+    reg [3:0] vote [0:3];
+    reg [3:0] copy_a [0:3];
+    reg [3:0] copy_b [0:3];
+    reg [3:0] vote_q;
+    reg [1:0] vote_source;
+    reg [3:0] vote_held;
+    integer   turn = 0;
+    integer   swaps = 0;
+
+    always @(posedge clk) begin : described
+        integer k;
+        if (!rst_n) begin
+            turn = 0;
+        end else begin
+            vote_q      = vote[turn];
+            vote_source = turn;
+            turn        = (turn + 1) % 4;
+        end
+        for (k = 0; k < 4; k = k + 1) begin
+            if (load[k]) begin
+                // a swap: copies that disagreed take each other's values
+                if (|((copy_a[k] ^ copy_b[k]) & (d_a ^ d_b) & (d_a ^ copy_a[k])))
+                    swaps = swaps + 1;
+                vote[k]   = (~(d_a ^ d_b) & d_a) | ((d_a ^ d_b) & vote[k]);
+                copy_a[k] = d_a;
+                copy_b[k] = d_b;
+            end
+        end
+        if (rst_n && turn == 0)
+            vote_held = vote[0];
+    end
+
     task write_source(input integer slot, input [3:0] copy_a, input [3:0] copy_b);
         begin
             @(negedge clk);
@@ -60,6 +96,42 @@ module crest_vote_bus_tb;
             if (held !== expected[0]) begin
                 errors = errors + 1;
                 $display("FAIL t=%0t held=%b, expected %b", $time, held, expected[0]);
+            end
+        end
+    endtask
+
+    // Random loads on both lanes, judged every cycle 1 ns before the rising
+    // edge against the described vote. The run must hold a swap.
+    integer seed = 1;
+    integer q_misses = 0;
+    integer held_misses = 0;
+
+    task random_loads(input integer cycles);
+        integer cycle;
+        begin
+            swaps = 0;
+            for (cycle = 0; cycle < cycles; cycle = cycle + 1) begin
+                @(negedge clk);
+                load = $random(seed);
+                d_a  = $random(seed);
+                d_b  = $random(seed);
+                #4;
+                checks = checks + 1;
+                if (q !== vote_q || source !== vote_source) begin
+                    q_misses = q_misses + 1;
+                    $display("FAIL t=%0t source %0d: q=%b, the vote of source %0d is %b", $time, source, q, vote_source, vote_q);
+                end
+                checks = checks + 1;
+                if (held !== vote_held) begin
+                    held_misses = held_misses + 1;
+                    $display("FAIL t=%0t held=%b, the vote of source 0 at its last turn is %b", $time, held, vote_held);
+                end
+            end
+            $display("random loads: %0d cycles, %0d swaps, q missed in %0d, held in %0d", cycles, swaps, q_misses, held_misses);
+            errors = errors + q_misses + held_misses;
+            if (swaps == 0) begin
+                errors = errors + 1;
+                $display("FAIL the random loads hold no swap");
             end
         end
     endtask
@@ -101,6 +173,8 @@ module crest_vote_bus_tb;
         check_round;
         check_round;
         check_held;
+
+        random_loads(200);
 
         if (errors == 0)
             $display("PASS crest_vote_bus: %0d checks", checks);

@@ -9,4 +9,5 @@ pub mod liberty;
 pub mod liberty_reader;
 pub mod measure;
 pub mod model;
+pub mod swap;
 pub mod widths;

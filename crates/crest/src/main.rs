@@ -18,6 +18,7 @@ mod inject;
 mod place;
 mod rails;
 mod spec;
+mod swap;
 
 const USAGE: &str = "usage:
   crest kit                               print what was read from the PDK
@@ -37,6 +38,8 @@ const USAGE: &str = "usage:
                                           one-rail bench of crt_tnul_x1, run by signoff or at --corner
   crest capture [--corner NAME] [--netlist FILE] [--lib DIR] [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]
                                           crt_tnul_x1 at its own setup from a settled start, run by signoff or at --corner
+  crest swap [--corner NAME] [--netlist FILE] [--model FILE] [--limits FILE] [--template FILE] [--runs DIR] [--jobs N] [--pdk DIR]
+                                          crt_ce2_x1 against its Verilog model when A and B swap, run by signoff or at --corner
   crest inject [--latch tnul|kit] [--sets rows|full] [--outcomes FILE] [--corner NAME] [--netlist FILE] [--limits FILE] [--spec FILE]
                [--template FILE] [--restart FILE] [--runs DIR] [--jobs N] [--pdk DIR]
                                           singles, pairs, triples and flip charges of a latch, run by signoff or at --corner
@@ -61,6 +64,7 @@ fn main() -> ExitCode {
         Some("strike") => bench::strike(&args[1..]),
         Some("rails") => rails::run(&args[1..]),
         Some("capture") => capture::run(&args[1..]),
+        Some("swap") => swap::run(&args[1..]),
         Some("inject") => inject::run(&args[1..]),
         Some("budget") => budget::run(&args[1..]),
         Some("block") => block(&args[1..]),
