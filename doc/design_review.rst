@@ -526,7 +526,7 @@ below.
 
 The two-rail crt_tnul_x1 was drawn on the device grid and extracted, and
 six findings followed from its figures (architecture, revision 6). The
-three that concern its drawing, and a later fault of its Liberty, are
+three that concern its drawing, and later faults of the Liberty and a model, are
 listed below with the tests and runs that cover them.
 
 .. list-table::
@@ -589,6 +589,12 @@ listed below with the tests and runs that cover them.
      - high
      - Settled start for setup and hold, least pulse widths written.
      - capture bench, row setup_at_table
+     - yes
+   * - C2 The C-element's model moves Y on a swap (section 3.4)
+     - A and B swap at one instant: the cell holds Y, the model moves it.
+     - high
+     - The state moves only after the inputs agree for the cell's delay.
+     - swap bench, block testbench
      - yes
 
 

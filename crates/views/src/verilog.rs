@@ -60,11 +60,16 @@ pub fn expression(function: &str, pins: &[String]) -> Result<String, String> {
 }
 
 fn delay(timing: &Group, table: &str) -> Result<f64, String> {
+    delay_at(timing, table, LOAD_INDEX)
+}
+
+/// A delay table's value at the specify slew and the given point of the load axis.
+fn delay_at(timing: &Group, table: &str, load_index: usize) -> Result<f64, String> {
     let group = timing.groups.iter().find(|g| g.kind == table)
         .ok_or_else(|| format!("timing from {}: no {table}", timing.simple("related_pin").unwrap_or("?")))?;
     let table = Table::from_group(group)?;
-    table.values.get(SLEW_INDEX).and_then(|row| row.get(LOAD_INDEX)).copied()
-        .ok_or_else(|| format!("{} has no point {SLEW_INDEX},{LOAD_INDEX}", group.kind))
+    table.values.get(SLEW_INDEX).and_then(|row| row.get(load_index)).copied()
+        .ok_or_else(|| format!("{} has no point {SLEW_INDEX},{load_index}", group.kind))
 }
 
 fn ns(value: f64) -> String {
@@ -228,19 +233,25 @@ fn inside(value: f64, table: &Table) -> String {
 /// Setup and hold are read from their tables at this slew of both pins, in ns.
 pub const CHECK_SLEW_NS: f64 = 0.0966;
 
-/// A sequential UDP for a statetable of one node, Liberty's L, H, N and - in Verilog's terms.
-fn primitive(name: &str, table: &Group) -> Result<String, String> {
+/// A statetable's state moves once its inputs have matched a row for the cell's
+/// delay at the specify slew and the table's least load, the least over the
+/// output's arcs in that sense.
+pub const AGREE_LOAD_INDEX: usize = 0;
+
+/// The model of a statetable of one node that `port` follows: for each level
+/// that rows move the node to, a net that rises only after the inputs have
+/// matched one of those rows for the cell's delay into that level, and falls at
+/// once; and a sequential UDP over those nets. Returns the body lines and the UDP.
+fn statetable_model(name: &str, table: &Group, pin: &Group, port: &str) -> Result<(String, String), String> {
     let inputs: Vec<&str> = table.args.first().ok_or("statetable without inputs")?.split_whitespace().collect();
     let node = table.args.get(1).ok_or("statetable without a node")?.trim().to_string();
     if node.split_whitespace().count() != 1 {
         return Err(format!("statetable of {node}: only one node is supported"));
     }
     let rows = table.simple("table").ok_or("statetable without a table")?;
-    let mut out = String::new();
-    writeln!(out, "primitive {name} ({node}, {});", inputs.join(", ")).unwrap();
-    writeln!(out, "    output {node};\n    reg    {node};\n    input  {};", inputs.join(", ")).unwrap();
-    writeln!(out, "\n    initial {node} = 1'b0;\n\n    table").unwrap();
-    writeln!(out, "    // {} : {node} : next", inputs.join("  ")).unwrap();
+
+    // rows as (input levels, next), None for an input the row does not name
+    let mut parsed: Vec<(Vec<Option<bool>>, Option<bool>)> = Vec::new();
     for row in rows.split(',') {
         let fields: Vec<&str> = row.split(':').map(str::trim).collect();
         let [given, _, next] = fields.as_slice() else {
@@ -250,20 +261,97 @@ fn primitive(name: &str, table: &Group) -> Result<String, String> {
         if given.len() != inputs.len() {
             return Err(format!("statetable row '{}' does not give every input", row.trim()));
         }
-        let level = |word: &str, next: bool| -> Result<&'static str, String> {
-            match word {
-                "L" => Ok("0"),
-                "H" => Ok("1"),
-                "-" if !next => Ok("?"),
-                "N" if next => Ok("-"),
-                _ => Err(format!("statetable row '{}': '{word}' is not supported", row.trim())),
-            }
+        let unsupported = |word: &str| format!("statetable row '{}': '{word}' is not supported", row.trim());
+        let levels = given
+            .iter()
+            .map(|word| match *word {
+                "L" => Ok(Some(false)),
+                "H" => Ok(Some(true)),
+                "-" => Ok(None),
+                _ => Err(unsupported(word)),
+            })
+            .collect::<Result<Vec<_>, _>>()?;
+        let next = match *next {
+            "L" => Some(false),
+            "H" => Some(true),
+            "N" => None,
+            _ => return Err(unsupported(next)),
         };
-        let given: Vec<&str> = given.iter().map(|w| level(w, false)).collect::<Result<_, _>>()?;
-        writeln!(out, "        {} : ? : {};", given.join("  "), level(next, true)?).unwrap();
+        parsed.push((levels, next));
+    }
+
+    // every combination of the inputs matches exactly one row
+    for combination in 0..1u32 << inputs.len() {
+        let level = |i: usize| combination >> (inputs.len() - 1 - i) & 1 == 1;
+        let matched = parsed.iter().filter(|(levels, _)| levels.iter().enumerate().all(|(i, l)| l.is_none_or(|l| l == level(i)))).count();
+        if matched != 1 {
+            let word: Vec<&str> = (0..inputs.len()).map(|i| if level(i) { "H" } else { "L" }).collect();
+            return Err(format!("statetable of {node}: inputs {} match {matched} rows, not one", word.join(" ")));
+        }
+    }
+
+    let mut body = String::new();
+    let mut nets: Vec<(String, bool)> = Vec::new();
+    for target in [false, true] {
+        let terms: Vec<String> = parsed
+            .iter()
+            .filter(|(_, next)| *next == Some(target))
+            .map(|(levels, _)| {
+                let factors: Vec<String> = levels
+                    .iter()
+                    .zip(&inputs)
+                    .filter_map(|(level, input)| level.map(|high| if high { input.to_string() } else { format!("~{input}") }))
+                    .collect();
+                if factors.is_empty() { "1'b1".to_string() } else { factors.join(" & ") }
+            })
+            .collect();
+        if terms.is_empty() {
+            continue;
+        }
+        let net = format!("to_{}", u8::from(target));
+        if inputs.contains(&net.as_str()) || port == net {
+            return Err(format!("statetable of {node}: a pin is named {net}"));
+        }
+        let sense = if target { "cell_rise" } else { "cell_fall" };
+        let mut least = f64::INFINITY;
+        for timing in pin.groups_of("timing") {
+            least = least.min(delay_at(timing, sense, AGREE_LOAD_INDEX)?);
+        }
+        if !least.is_finite() {
+            return Err(format!("statetable of {node}: {port} has no {sense} to delay the state by"));
+        }
+        let condition = if terms.len() == 1 { terms[0].clone() } else { terms.iter().map(|t| format!("({t})")).collect::<Vec<_>>().join(" | ") };
+        writeln!(body, "    assign #({}, 0) {net} = {condition};", ns(least)).unwrap();
+        nets.push((net, target));
+    }
+    if nets.is_empty() {
+        return Err(format!("statetable of {node}: no row moves the node"));
+    }
+    let names: Vec<&str> = nets.iter().map(|(n, _)| n.as_str()).collect();
+    let mut header = format!("    // {node} moves once the inputs have matched a row for the cell's own delay
+");
+    writeln!(header, "    wire {};", names.join(", ")).unwrap();
+    let body = format!("{header}{body}    {name} state ({port}, {});\n", names.join(", "));
+
+    let mut out = String::new();
+    writeln!(out, "primitive {name} ({node}, {});", names.join(", ")).unwrap();
+    writeln!(out, "    output {node};\n    reg    {node};\n    input  {};", names.join(", ")).unwrap();
+    writeln!(out, "\n    initial {node} = 1'b0;\n\n    table").unwrap();
+    writeln!(out, "    // {} : {node} : next", names.join("  ")).unwrap();
+    let line = |levels: Vec<&str>, now: &str, next: &str| format!("        {} : {now} : {next};\n", levels.join("  "));
+    for (i, (_, target)) in nets.iter().enumerate() {
+        let levels = (0..nets.len()).map(|j| if j == i { "1" } else { "0" }).collect();
+        out.push_str(&line(levels, "?", if *target { "1" } else { "0" }));
+    }
+    out.push_str(&line(vec!["0"; nets.len()], "?", "-"));
+    // a move whose condition is unknown leaves the node alone only where it already is
+    for (i, (_, target)) in nets.iter().enumerate() {
+        let levels = (0..nets.len()).map(|j| if j == i { "x" } else { "0" }).collect();
+        let level = if *target { "1" } else { "0" };
+        out.push_str(&line(levels, level, level));
     }
     writeln!(out, "    endtable\nendprimitive").unwrap();
-    Ok(out)
+    Ok((body, out))
 }
 
 /// The model of `cell` from a library, ports in the order given (supplies left out).
@@ -283,6 +371,10 @@ pub fn model(library: &Group, cell: &str, ports: &[String], source: &str) -> Res
     }
     if timing_types.contains(&"min_pulse_width") {
         writeln!(out, "// Pulse widths are read from their tables at {CHECK_SLEW_NS} ns.").unwrap();
+    }
+    if group.groups_of("statetable").next().is_some() {
+        writeln!(out, "// The state moves only once the inputs have matched a row of the statetable").unwrap();
+        writeln!(out, "// for the least delay into that level at 0.0966 ns and the tables' least load.").unwrap();
     }
     writeln!(out).unwrap();
     writeln!(out, "`timescale 1ns / 1ps\n").unwrap();
@@ -322,9 +414,9 @@ pub fn model(library: &Group, cell: &str, ports: &[String], source: &str) -> Res
             if table.args.get(1).map(|n| n.trim()) != Some(node) {
                 return Err(format!("{cell}: {port} follows {node}, which the statetable does not hold"));
             }
-            let order: Vec<&str> = table.args[0].split_whitespace().collect();
-            writeln!(body, "    {udp} state ({port}, {});", order.join(", ")).unwrap();
-            primitives.push_str(&primitive(&udp, table)?);
+            let (lines, text) = statetable_model(&udp, table, pin, port)?;
+            body.push_str(&lines);
+            primitives.push_str(&text);
         } else {
             let function = pin.simple("function").ok_or_else(|| format!("{cell}: output {port} has no function"))?;
             let value = expression(function, &inputs)?;
@@ -487,24 +579,109 @@ mod tests {
         assert!(text.contains("(OE => Z) = (0.033, 0.044, 0.055, 0.033, 0.066, 0.044);"), "{text}");
     }
 
-    #[test]
-    fn a_statetable_becomes_a_primitive() {
+    /// A C-element whose arcs from A and B have the given unloaded delays
+    /// (rise, fall) at the specify slew; loaded delays are 0.05 and 0.07 ns.
+    fn c_element(a: (f64, f64), b: (f64, f64), rows: &str) -> Group {
+        let arc = |pin: &str, (rise, fall): (f64, f64)| {
+            format!(
+                "timing () {{ related_pin : \"{pin}\"; cell_rise (t) {{ {} }} cell_fall (t) {{ {} }} }}",
+                table([[0.0, 0.0], [rise, 0.05]]),
+                table([[0.0, 0.0], [fall, 0.07]])
+            )
+        };
         let text = format!(
-            "library (x) {{ cell (ce) {{ pin (Y) {{ direction : output; state_function : \"IQ\";
-               timing () {{ related_pin : \"A\"; cell_rise (t) {{ {} }} cell_fall (t) {{ {} }} }} }}
+            "library (x) {{ cell (ce) {{ pin (Y) {{ direction : output; state_function : \"IQ\"; {} {} }}
                pin (A) {{ direction : input; }} pin (B) {{ direction : input; }}
-               statetable (\"A B\", \"IQ\") {{ table : \"L L : - : L, H H : - : H, L H : - : N, H L : - : N\"; }} }} }}",
-            table([[0.0, 0.0], [0.0, 0.05]]),
-            table([[0.0, 0.0], [0.0, 0.07]])
+               statetable (\"A B\", \"IQ\") {{ table : \"{rows}\"; }} }} }}",
+            arc("A", a),
+            arc("B", b)
         );
-        let library = parse(&text).unwrap();
-        let verilog = model(&library, "ce", &pins(&["A", "B", "Y"]), "test.lib").unwrap();
-        assert!(verilog.contains("ce_state state (Y, A, B);"), "{verilog}");
-        assert!(verilog.contains("0  0 : ? : 0;"), "{verilog}");
-        assert!(verilog.contains("0  1 : ? : -;"), "{verilog}");
+        parse(&text).unwrap()
+    }
+
+    const C_ROWS: &str = "L L : - : L, H H : - : H, L H : - : N, H L : - : N";
+
+    #[test]
+    fn a_statetable_moves_only_after_the_inputs_agree_for_the_cell_delay() {
+        let verilog = model(&c_element((0.021, 0.032), (0.023, 0.031), C_ROWS), "ce", &pins(&["A", "B", "Y"]), "test.lib").unwrap();
+        // the least unloaded delay into each level, over both arcs
+        assert!(verilog.contains("assign #(0.031, 0) to_0 = ~A & ~B;"), "{verilog}");
+        assert!(verilog.contains("assign #(0.021, 0) to_1 = A & B;"), "{verilog}");
+        assert!(verilog.contains("ce_state state (Y, to_0, to_1);"), "{verilog}");
+        assert!(verilog.contains("primitive ce_state (IQ, to_0, to_1);"), "{verilog}");
+        for row in ["1  0 : ? : 0;", "0  1 : ? : 1;", "0  0 : ? : -;", "x  0 : 0 : 0;", "0  x : 1 : 1;"] {
+            assert!(verilog.contains(row), "{row} in {verilog}");
+        }
+        assert!(verilog.contains("initial IQ = 1'b0;"), "{verilog}");
+        // specify delays stay at the loaded point
         assert!(verilog.contains("(A => Y) = (0.050, 0.070);"), "{verilog}");
-        let garbled = text.replace("H L : - : N", "H L : N");
-        assert!(model(&parse(&garbled).unwrap(), "ce", &pins(&["A", "B", "Y"]), "test.lib").is_err());
+        // the other arc the lesser, in both senses
+        let other = model(&c_element((0.023, 0.031), (0.021, 0.032), C_ROWS), "ce", &pins(&["A", "B", "Y"]), "test.lib").unwrap();
+        assert!(other.contains("assign #(0.031, 0) to_0") && other.contains("assign #(0.021, 0) to_1"), "{other}");
+    }
+
+    /// Icarus on the model: an agreement 1 ps shorter than its delay leaves Y,
+    /// one 1 ps longer moves it, into each level.
+    #[test]
+    fn the_model_moves_just_past_the_delay_in_icarus() {
+        let verilog = model(&c_element((0.021, 0.032), (0.023, 0.031), C_ROWS), "ce", &pins(&["A", "B", "Y"]), "test.lib").unwrap();
+        let bench = "`timescale 1ns / 1ps
+module t;
+    reg a = 1'b0, b = 1'b0;
+    wire y;
+    ce dut (.A(a), .B(b), .Y(y));
+    initial begin
+        #1 a = 1'b1;
+        #1 b = 1'b1; #0.020 b = 1'b0;
+        #1 $display(\"short_1 y=%b\", y);
+        b = 1'b1; #0.022 b = 1'b0;
+        #1 $display(\"long_1 y=%b\", y);
+        b = 1'b1; #1 a = 1'b0;
+        #1 b = 1'b0; #0.030 b = 1'b1;
+        #1 $display(\"short_0 y=%b\", y);
+        b = 1'b0; #0.032 b = 1'b1;
+        #1 $display(\"long_0 y=%b\", y);
+    end
+endmodule
+";
+        let dir = std::env::temp_dir().join(format!("crest-verilog-test-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("ce.v"), &verilog).unwrap();
+        std::fs::write(dir.join("t.v"), bench).unwrap();
+        let compiled = std::process::Command::new("iverilog").args(["-g2012", "-o", "t.vvp", "t.v", "ce.v"]).current_dir(&dir).output().expect("iverilog runs");
+        assert!(compiled.status.success(), "{}", String::from_utf8_lossy(&compiled.stderr));
+        let run = std::process::Command::new("vvp").args(["-n", "t.vvp"]).current_dir(&dir).output().expect("vvp runs");
+        let text = String::from_utf8_lossy(&run.stdout).to_string();
+        std::fs::remove_dir_all(&dir).ok();
+        for line in ["short_1 y=0", "long_1 y=1", "short_0 y=1", "long_0 y=0"] {
+            assert!(text.contains(line), "{line} in {text}");
+        }
+    }
+
+    #[test]
+    fn rows_of_one_level_are_joined_and_dont_care_inputs_left_out() {
+        let rows = "L - : - : L, H H : - : H, H L : - : N";
+        let verilog = model(&c_element((0.02, 0.03), (0.02, 0.03), rows), "ce", &pins(&["A", "B", "Y"]), "test.lib").unwrap();
+        assert!(verilog.contains("to_0 = ~A;"), "{verilog}");
+        let rows = "L L : - : L, L H : - : H, H H : - : H, H L : - : N";
+        let verilog = model(&c_element((0.02, 0.03), (0.02, 0.03), rows), "ce", &pins(&["A", "B", "Y"]), "test.lib").unwrap();
+        assert!(verilog.contains("to_1 = (~A & B) | (A & B);"), "{verilog}");
+    }
+
+    #[test]
+    fn a_statetable_that_misses_or_repeats_a_combination_fails() {
+        let missing = "L L : - : L, H H : - : H, L H : - : N";
+        let error = model(&c_element((0.02, 0.03), (0.02, 0.03), missing), "ce", &pins(&["A", "B", "Y"]), "test.lib").unwrap_err();
+        assert!(error.contains("H L match 0 rows"), "{error}");
+        let twice = "L - : - : L, L L : - : N, H H : - : H, H L : - : N";
+        let error = model(&c_element((0.02, 0.03), (0.02, 0.03), twice), "ce", &pins(&["A", "B", "Y"]), "test.lib").unwrap_err();
+        assert!(error.contains("L L match 2 rows"), "{error}");
+        let holds_only = "L - : - : N, H - : - : N";
+        assert!(model(&c_element((0.02, 0.03), (0.02, 0.03), holds_only), "ce", &pins(&["A", "B", "Y"]), "test.lib").unwrap_err().contains("no row moves"));
+        let garbled = C_ROWS.replace("H L : - : N", "H L : N");
+        assert!(model(&c_element((0.02, 0.03), (0.02, 0.03), &garbled), "ce", &pins(&["A", "B", "Y"]), "test.lib").is_err());
+        let unknown = C_ROWS.replace("H L : - : N", "H L : - : X");
+        assert!(model(&c_element((0.02, 0.03), (0.02, 0.03), &unknown), "ce", &pins(&["A", "B", "Y"]), "test.lib").is_err());
     }
 
     #[test]

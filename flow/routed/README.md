@@ -18,7 +18,7 @@ Four sources take turns on a shared 4-bit three-state bus. Each source keeps its
 
 Four crt_tnul_x1 hold the agreed word of source 0. Their rails come from two registers of their own, rail 1 on the falling clock edge and rail 2 on the rising one, both following turn[0], so that the latches are transparent in the second half of source 0's turn. The enables are register outputs rather than a gated clock, because clock tree synthesis cannot rewire the gate pins of a dont_touch instance, and each rail has its own register so that no net to the kept pins is large enough for the resizer to buffer.
 
-The block holds 16 crt_ce2_x1, 16 crt_rdz_x2 and 4 crt_tnul_x1. The copies, the turn and the output registers, the input multiplexers and the clock buffers are kit cells from synthesis. `tests/routed/crest_vote_bus_tb.v` runs the design with the cells' Verilog models (`make block-sim`): agreeing copies pass, a disagreeing bit keeps its last agreed value, every source reaches q in turn, and held keeps the word of source 0. The same testbench runs on the routed netlist (`6_final.v`) with the kit's Verilog models.
+The block holds 16 crt_ce2_x1, 16 crt_rdz_x2 and 4 crt_tnul_x1. The copies, the turn and the output registers, the input multiplexers and the clock buffers are kit cells from synthesis. `tests/routed/crest_vote_bus_tb.v` runs the design with the cells' Verilog models (`make block-sim`): agreeing copies pass, a disagreeing bit keeps its last agreed value, every source reaches q in turn, and held keeps the word of source 0. It then loads random words on both lanes for 200 cycles from a fixed seed and judges q, source and held in every cycle against the vote described above, computed from what it drives, and it fails when those loads hold no swap, where copies that disagreed take each other's values at one edge. The same testbench runs on the routed netlist (`6_final.v`) with the kit's Verilog models.
 
 ## 2. Flow
 
