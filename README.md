@@ -232,12 +232,12 @@ The folders are listed below.
 | `crates/sg13g2` | PDK reader, row frame, contact and pad builders |
 | `crates/cells` | one generator per cell, the device grid and the track router, and the bands along the rails that Metal2 and Metal3 keep out of |
 | `crates/spice` | ngspice runner and worker pool, corners and their headers, deck numbers, waveform reader |
-| `crates/char` | cell models for characterisation, decks, measures, Liberty writer and reader |
+| `crates/char` | cell models for characterisation, decks, measures, Liberty writer and reader, and the capture and swap benches |
 | `crates/upset` | strike source and charge search, polarity rule, write-then-strike cases, their restarts and their judge, the paper, rails and inject benches and the strike sets |
 | `crates/views` | LEF, CDL, Verilog and datasheet writers |
 | `crates/crest` | the `crest` command, the spec reader and the routed block's report |
 | `cells/` | schematics |
-| `benches/` | the strike, restart, rails and transparent decks of crt_tnul_x1, and the strike decks of the kit latch |
+| `benches/` | the strike, restart, rails, transparent and capture decks of crt_tnul_x1, the swap deck of crt_ce2_x1, and the strike decks of the kit latch |
 | `flow/routed/` | the routed block: its design, synthesis script, flow configuration and report script |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views |
 | `scripts/` | KLayout read-back dump and layout picture, read-back comparison, stage timer, column table of crt_tnul_x1, node spacing, coupling of the latch's storage nodes to its clock phases |
