@@ -202,7 +202,9 @@ Its leakage states are reached by a DC sweep along their input sequence, because
 
 A C-element holds its state without a clock, so crt_ce2_x1 is modelled with a statetable. `crest verilog` writes each Verilog model from the typical Liberty file, a sequential primitive for a statetable and an assignment for a function, with specify delays at an input slew of 0.0966 ns and a load of 0.0234 pF per unit of drive. The statetable's state moves only once the inputs have matched a row that sets it for the cell's own delay into that level, the least over its arcs at 0.0966 ns and the tables' least load (0.097 ns to 1 and 0.126 ns to 0 for crt_ce2_x1). The model gets the delay from an inertial assignment, which drops an agreement shorter than it, as when A and B swap and pass through (1,1) or (0,0) for an instant or a few picoseconds, which the cell rides through.
 
-The signoff bench `swap` (`crest swap` with `benches/swap.sp`) holds the model to the extracted crt_ce2_x1. From the operating point with A and B at the held level, B moves away and then A and B swap twice, with 0.1 ns ramps and 1 fF on Y: at one instant, 5 ps apart and 0.5 ns apart, either pin first. The same moves drive the model in Icarus, which takes A first and then B first where the pins move together. In each of the three windows the bench compares whether Y passed VDD/2 (changed, in the model) and where it ended. It prints `same_instant` and `skewed`, 1 when the model matches the cell in every window of those cases, and the project's rows `swap_same_instant` and `swap_skewed` of `signoff/crest.toml` require 1 at both corners. `signoff sim signoff/crest.toml swap` on the model of commit 730a6b0 gave 1 for both figures at both corners: the cell and the model hold Y at every swap at one instant and 5 ps apart, and both move Y at the swaps 0.5 ns apart that pass through the opposite level. sign-off does not simulate disable arcs or compare the three-state output's capacitance, so `make char-check` compares both with ngspice's own measures at one point (the disable delays within 5% or 2 ps, the capacitance with an AC run within 20%). It also holds the latch's setup of D rising against GATE1 and the least pulse width of GATE1 at the fastest slew, at the typical corner, to runs from the settled start with a longest step of 5 ps and 10 ps: the latch must store D at the table's value and lose it 30% short of it, read 50 ns after the edge, and a pulse of the table's width must write both values, read 100 ns after the pulse, while one 30% shorter must lose one of them. `make datasheet-check` compares each datasheet's delays, slews and energies with a second ngspice run and recomputes its ratios from the kit's Liberty text.
+The signoff bench `swap` (`crest swap` with `benches/swap.sp`) holds the model to the extracted crt_ce2_x1. From the operating point with A and B at the held level, B moves away and then A and B swap twice, with 0.1 ns ramps and 1 fF on Y: at one instant, 5 ps apart and 0.5 ns apart, either pin first. The same moves drive the model in Icarus, which takes A first and then B first where the pins move together. In each of the three windows the bench compares whether Y passed VDD/2 (changed, in the model) and where it ended. It prints `same_instant` and `skewed`, 1 when the model matches the cell in every window of those cases, and the project's rows `swap_same_instant` and `swap_skewed` of `signoff/crest.toml` require 1 at both corners. `signoff sim signoff/crest.toml swap` on the model of commit 730a6b0 gave 1 for both figures at both corners: the cell and the model hold Y at every swap at one instant and 5 ps apart, and both move Y at the swaps 0.5 ns apart that pass through the opposite level.
+
+Sign-off does not simulate disable arcs or compare the three-state output's capacitance, so `make char-check` compares both with ngspice's own measures at one point (the disable delays within 5% or 2 ps, the capacitance with an AC run within 20%). It also holds the latch's setup of D rising against GATE1 and the least pulse width of GATE1 at the fastest slew, at the typical corner, to runs from the settled start with a longest step of 5 ps and 10 ps: the latch must store D at the table's value and lose it 30% short of it, read 50 ns after the edge, and a pulse of the table's width must write both values, read 100 ns after the pulse, while one 30% shorter must lose one of them. `make datasheet-check` compares each datasheet's delays, slews and energies with a second ngspice run and recomputes its ratios from the kit's Liberty text.
 
 ## 10. Routed block
 
