@@ -9,8 +9,12 @@
 
 use std::path::{Path, PathBuf};
 
+use ::char::deck::{Load, Setup};
 use ::char::liberty_reader::{self, Group, Table};
+use ::char::measure::{self, Probes};
+use ::char::model::{ArcKind, Edge};
 use spice::runner::{self, Job};
+use spice::wave::Wave;
 
 const CORNER: &str = "typ_1p20V_25C";
 const VDD: f64 = 1.2;
@@ -259,4 +263,75 @@ fn latch_pulse_width_writes_at_its_table_value_only() {
         short_stored.push(written(figure(&short, "stored")));
     }
     assert!(short_stored.contains(&false), "both values are still written 30% short of a width of {width} ns");
+}
+
+// ------------------------------------------------------------------------------
+// Time step of the table decks
+// ------------------------------------------------------------------------------
+
+/// The characteriser's table deck of one point with its transient on a fixed 1 ps
+/// step, measured as the characteriser measures; returns the Liberty's delay at the
+/// point and that run's, in ns.
+fn table_point_against_fixed_step(corner_name: &str, cell: &str, related: &str, kind: ArcKind, edge: Edge, slew: usize, load: usize) -> (f64, f64) {
+    let corners = spice::corner::read_corners(&root().join("signoff/crest.limits.toml")).unwrap();
+    let corner = corners.iter().find(|c| c.name == corner_name).unwrap_or_else(|| panic!("no corner {corner_name}")).clone();
+    let model = ::char::model::model(cell).unwrap();
+    let arc = model.arcs.iter().find(|a| a.related == related && a.kind == kind).expect("no such arc");
+    let netlist = folder("CREST_CHAR_NETLISTS", "build/extracted").join(format!("{cell}.spice"));
+    let text = std::fs::read_to_string(&netlist).unwrap_or_else(|e| panic!("{}: {e}; run make models first", netlist.display()));
+    let setup = Setup {
+        corner: corner.clone(),
+        models: pdk().join("libs.tech/ngspice/models/cornerMOSlv.lib"),
+        netlist: netlist.clone(),
+        cell: cell.to_string(),
+        ports: spice::netlist::subckt_ports(&text, cell).unwrap(),
+        inputs: model.inputs.iter().map(|s| s.to_string()).collect(),
+    };
+    let sequence = model.sequence(if edge == Edge::Rise { arc.rise } else { arc.fall }).unwrap();
+    let load_kind = match kind {
+        ArcKind::Enable => Load::HeldAt(edge == Edge::Fall),
+        _ => Load::Capacitor,
+    };
+    let points = ::char::characterise::arc_grid(&model, kind);
+    let point = points[slew * ::char::liberty::LOADS_PF.len() + load];
+
+    // the Liberty's value at the point
+    let library = liberty_reader::read(&folder("CREST_CHAR_LIB", "build/lib").join(format!("crest_{corner_name}.lib"))).unwrap();
+    let pin = library.group("cell", cell).unwrap().group("pin", arc.output).unwrap();
+    let word = match kind {
+        ArcKind::Enable => "three_state_enable",
+        _ => "combinational",
+    };
+    let timing = pin.timing(related, word).unwrap();
+    let table = Table::from_group(timing.groups.iter().find(|g| g.kind == if edge == Edge::Rise { "cell_rise" } else { "cell_fall" }).unwrap()).unwrap();
+    assert!((table.index_1[slew] * 1e-9 - point.slew).abs() < 1e-15 && (table.index_2[load] * 1e-12 - point.load).abs() < 1e-18, "the grid and the Liberty's axes differ");
+    let liberty_ns = table.values[slew][load];
+
+    let deck = ::char::deck::table_deck(&setup, &sequence, arc.output, &[point], model.drive, load_kind).unwrap();
+    let tran = deck.lines().find(|l| l.starts_with("tran ")).expect("the table deck has no tran line").to_string();
+    let words: Vec<&str> = tran.split_whitespace().collect();
+    let fixed = deck.replace(&tran, &format!("tran 1p {} 0 1p", words[2]));
+    let (pin_name, input_edge) = sequence.edge.clone().unwrap();
+    let measure = |name: &str, deck: String| -> f64 {
+        let dir = root().join("build/runs/second").join(name);
+        let job = Job { name: name.into(), dir: dir.clone(), deck };
+        runner::run_all(&[job], 1, &runner::spiceinit(&pdk())).into_iter().next().unwrap().unwrap();
+        let wave = Wave::read(&dir.join(::char::deck::point_file(0))).unwrap();
+        let input = format!("v({})", pin_name.to_ascii_lowercase());
+        let output = format!("v({})", arc.output.to_ascii_lowercase());
+        let source = format!("i(v{})", pin_name.to_ascii_lowercase());
+        let probes = Probes { input: &input, output: &output, supply: "i(vvdd)", input_source: &source };
+        let start = ::char::deck::edge_time(&sequence);
+        measure::transition(&wave, &probes, corner.vdd, start, input_edge, edge, &point).unwrap().delay * 1e9
+    };
+    (liberty_ns, measure(&format!("{cell}_fixed_step"), fixed))
+}
+
+/// The slowest enable edge into the lightest load at the slow corner: Z falls in
+/// about 0.3 ns inside an OE ramp of 4.2 ns.
+#[test]
+#[ignore]
+fn enable_at_the_slowest_ramp_agrees_with_a_fixed_step() {
+    let (liberty, fixed) = table_point_against_fixed_step("slow_1p08V_125C", "crt_rdz_x2", "OE", ArcKind::Enable, Edge::Fall, 6, 0);
+    close("slow enable of Z falling, fixed 1 ps step (ns)", liberty, fixed, 0.05, 0.002);
 }
