@@ -590,10 +590,10 @@ listed below with the tests and runs that cover them.
      - Settled start for setup and hold, least pulse widths written.
      - capture bench, row setup_at_table
      - yes
-   * - C2 The C-element's model moves Y on a swap (section 3.4)
-     - A and B swap at one instant: the cell holds Y, the model moves it.
+   * - C2 The C-element model moves Y on a swap (section 3.4)
+     - A and B swap at one instant: cell holds Y, model moves it.
      - high
-     - The state moves only after the inputs agree for the cell's delay.
+     - State moves after the inputs agree for the cell's delay.
      - swap bench, block testbench
      - yes
 
