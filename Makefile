@@ -150,7 +150,8 @@ readback: library
 	$(STAGE) readback scripts/readback.sh $(BUILD)/gds
 	$(STAGE) planted tests/readback/planted_move.sh $(BUILD)/gds/crt_ce2_x1.gds
 
-# Liberty figures that sign-off never simulates, against ngspice's own measures
+# Liberty figures that sign-off never simulates, against ngspice's own measures,
+# and a table point against its deck on a fixed 1 ps step
 char-check: models
 	$(STAGE) char-check $(CARGO) test --release --locked -p char --test second_simulation -- --ignored
 

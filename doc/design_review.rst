@@ -596,6 +596,13 @@ listed below with the tests and runs that cover them.
      - State moves after the inputs agree for the cell's delay.
      - swap bench, block testbench
      - yes
+   * - C3 A table point short by its deck's time step (section 3.4)
+     - Slow enable of crt_rdz_x2, slowest OE slew: 24.86 ps against 27.28 ps
+       at a fixed 1 ps step.
+     - low
+     - Steps bounded by the output's own edge.
+     - char-check
+     - yes
 
 
 8  Routing room of the latch

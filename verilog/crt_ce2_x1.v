@@ -22,7 +22,7 @@ module crt_ce2_x1 (A, B, Y);
 
     specify
         (A => Y) = (0.165, 0.196);
-        (B => Y) = (0.170, 0.202);
+        (B => Y) = (0.170, 0.201);
     endspecify
 endmodule
 

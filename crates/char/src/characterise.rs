@@ -3,7 +3,7 @@
 // ==============================================================================
 
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use spice::corner::Corner;
 use spice::netlist::subckt_ports;
@@ -161,14 +161,9 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
             for (a, arc) in model.arcs.iter().enumerate() {
                 let points = arc_grid(model, arc.kind);
                 for (edge, text) in [(Edge::Rise, arc.rise), (Edge::Fall, arc.fall)] {
-                    let load = match arc.kind {
-                        ArcKind::Combinational | ArcKind::RisingEdge => deck::Load::Capacitor,
-                        ArcKind::Enable => deck::Load::HeldAt(edge == Edge::Fall),
-                        ArcKind::Disable => deck::Load::Hold,
-                    };
                     let sequence = model.sequence(text)?;
                     let name = format!("{}_{}_{}_{}", arc.related, arc.output, kind_word(arc.kind), edge.word());
-                    let deck = deck::table_deck(&setup, &sequence, arc.output, &points, model.drive, load)?;
+                    let deck = deck::table_deck(&setup, &sequence, arc.output, &points, model.drive, table_load(arc.kind, edge))?;
                     jobs.push(Job { name: format!("{}/{}/{name}", corner.name, model.name), dir: folder.join(&name), deck });
                     tasks.push((corner.clone(), Task::Table { cell: c, arc: a, edge, sequence }));
                 }
@@ -231,14 +226,27 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
     for corner in &options.corners {
         per_corner.insert(corner.name.clone(), inputs.iter().map(|i| Partial::new(&i.model)).collect());
     }
+    let mut bounded_jobs = Vec::new();
+    let mut bounded_tasks = Vec::new();
     for ((corner, task), finished) in tasks.iter().zip(done.iter()) {
         let finished = finished.as_ref().unwrap();
         let partials = per_corner.get_mut(&corner.name).unwrap();
         let (cell, simulations) = match task {
             Task::Table { cell, arc, edge, sequence } => {
                 let model = &inputs[*cell].model;
-                let measured = read_table(finished, model, *arc, *edge, sequence, corner)
+                let grid = arc_grid(model, model.arcs[*arc].kind);
+                let all: Vec<usize> = (0..grid.len()).collect();
+                let measured = read_points(&finished.dir, model, *arc, *edge, sequence, corner, &all)
                     .map_err(|e| format!("{}: {e}", finished.name))?;
+                let runs = bounded_runs(&grid, &measured).map_err(|e| format!("{}: {e}", finished.name))?;
+                if !runs.is_empty() {
+                    let setup = (inputs[*cell].setup_of)(corner);
+                    let arc_model = &model.arcs[*arc];
+                    let deck = deck::table_runs_deck(&setup, sequence, arc_model.output, &runs, model.drive, table_load(arc_model.kind, *edge))?;
+                    let dir = finished.dir.with_file_name(format!("{}_bounded", finished.dir.file_name().unwrap().to_string_lossy()));
+                    bounded_jobs.push(Job { name: format!("{}_bounded", finished.name), dir, deck });
+                    bounded_tasks.push((corner.clone(), *cell, *arc, *edge, sequence.clone(), runs));
+                }
                 let count = measured.len();
                 partials[*cell].tables.insert((*arc, *edge), measured);
                 (*cell, count)
@@ -276,6 +284,31 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
         entry.runs += 1;
         entry.simulations += simulations;
         entry.cpu_seconds += finished.cpu_seconds;
+    }
+
+    // Table points whose output edge is shorter than their ramp's steps allow, run
+    // again on steps bounded by that edge
+    let results = runner::run_all(&bounded_jobs, options.workers, &spiceinit);
+    for ((corner, cell, arc, edge, sequence, runs), result) in bounded_tasks.iter().zip(results) {
+        let finished = result?;
+        let model = &inputs[*cell].model;
+        let indices: Vec<usize> = runs.iter().map(|r| r.index).collect();
+        let measured = read_points(&finished.dir, model, *arc, *edge, sequence, corner, &indices).map_err(|e| format!("{}: {e}", finished.name))?;
+        let table = per_corner.get_mut(&corner.name).unwrap()[*cell].tables.get_mut(&(*arc, *edge)).unwrap();
+        for (index, transition) in indices.into_iter().zip(measured) {
+            table[index] = transition;
+        }
+        let entry = effort.entry((model.name.to_string(), corner.name.clone())).or_default();
+        entry.runs += 1;
+        entry.simulations += runs.len();
+        entry.cpu_seconds += finished.cpu_seconds;
+    }
+    for corner in &options.corners {
+        for (partial, input) in per_corner.get_mut(&corner.name).unwrap().iter_mut().zip(&inputs) {
+            for ((arc, _), table) in partial.tables.iter_mut() {
+                *table = fill_rows(std::mem::take(table), input.model.arcs[*arc].kind);
+            }
+        }
     }
 
     // setup, hold and pulse width
@@ -395,6 +428,15 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
     Ok(Outcome { libraries, widths, effort })
 }
 
+/// What a table's output sees, by the kind of arc and the output's edge.
+fn table_load(kind: ArcKind, edge: Edge) -> deck::Load {
+    match kind {
+        ArcKind::Combinational | ArcKind::RisingEdge => deck::Load::Capacitor,
+        ArcKind::Enable => deck::Load::HeldAt(edge == Edge::Fall),
+        ArcKind::Disable => deck::Load::Hold,
+    }
+}
+
 fn kind_word(kind: ArcKind) -> &'static str {
     match kind {
         ArcKind::Combinational => "comb",
@@ -419,7 +461,8 @@ fn check_states(text: &str, states: &[(crate::model::Vector, Vec<(String, bool)>
     Ok(())
 }
 
-fn read_table(done: &Done, model: &CellModel, arc: usize, edge: Edge, sequence: &Sequence, corner: &Corner) -> Result<Vec<Transition>, String> {
+/// The transitions of the given points of a table, read from the point files in `dir`.
+fn read_points(dir: &Path, model: &CellModel, arc: usize, edge: Edge, sequence: &Sequence, corner: &Corner, indices: &[usize]) -> Result<Vec<Transition>, String> {
     let arc = &model.arcs[arc];
     let (pin, input_edge) = sequence.edge.clone().ok_or("table without an edge")?;
     let input = format!("v({})", pin.to_ascii_lowercase());
@@ -427,9 +470,11 @@ fn read_table(done: &Done, model: &CellModel, arc: usize, edge: Edge, sequence: 
     let source = format!("i(v{})", pin.to_ascii_lowercase());
     let probes = Probes { input: &input, output: &output, supply: "i(vvdd)", input_source: &source };
     let start = deck::edge_time(sequence);
+    let grid = arc_grid(model, arc.kind);
     let mut measured = Vec::new();
-    for (index, point) in arc_grid(model, arc.kind).iter().enumerate() {
-        let wave = Wave::read(&done.dir.join(deck::point_file(index)))?;
+    for &index in indices {
+        let point = grid.get(index).ok_or_else(|| format!("point {index} is not on the grid of {} points", grid.len()))?;
+        let wave = Wave::read(&dir.join(deck::point_file(index)))?;
         let expected = start + deck::settle_time(point, model.drive);
         if (wave.end() - expected).abs() > 1e-12 {
             return Err(format!("point {index} stopped at {:e} s, not {:e} s", wave.end(), expected));
@@ -441,10 +486,34 @@ fn read_table(done: &Done, model: &CellModel, arc: usize, edge: Edge, sequence: 
         .map_err(|e| format!("point {index} (slew {:.4} ns, load {:.4} pF): {e}", point.slew * 1e9, point.load * 1e12))?;
         measured.push(transition);
     }
-    if arc.kind == ArcKind::Disable {
-        measured = measured.iter().flat_map(|t| std::iter::repeat(*t).take(liberty::LOADS_PF.len())).collect();
-    }
     Ok(measured)
+}
+
+/// Points of a table whose ramp's steps are longer than their output edge allows,
+/// with that edge, to be run again on bounded steps.
+pub fn bounded_runs(grid: &[Point], measured: &[Transition]) -> Result<Vec<deck::TableRun>, String> {
+    if grid.len() != measured.len() {
+        return Err(format!("{} points measured on a grid of {}", measured.len(), grid.len()));
+    }
+    let mut runs = Vec::new();
+    for (index, (point, transition)) in grid.iter().zip(measured).enumerate() {
+        if !(transition.slew > 0.0 && transition.slew.is_finite()) {
+            return Err(format!("point {index} has an output edge of {:e} s", transition.slew));
+        }
+        if deck::needs_bound(point, transition.slew) {
+            runs.push(deck::TableRun { index, point: *point, output_edge: Some(transition.slew) });
+        }
+    }
+    Ok(runs)
+}
+
+/// A disable does not depend on the load, so its lightest load fills each row.
+fn fill_rows(measured: Vec<Transition>, kind: ArcKind) -> Vec<Transition> {
+    if kind == ArcKind::Disable {
+        measured.iter().flat_map(|t| std::iter::repeat(*t).take(liberty::LOADS_PF.len())).collect()
+    } else {
+        measured
+    }
 }
 
 /// What is known of one cell at one corner while the results come in.
@@ -849,6 +918,40 @@ mod tests {
         assert!((lef_area("MACRO x\n  SIZE 3.36 BY 3.78 ;\n").unwrap() - 12.7008).abs() < 1e-9);
         assert!(lef_area("MACRO x\n  SIZE 3.36 3.78 ;\n").is_err());
         assert!(lef_area("MACRO x\n  SIZE a BY 3.78 ;\n").is_err());
+    }
+
+    fn edge(slew: f64) -> Transition {
+        Transition { delay: 20e-12, slew, energy: 0.0, input_charge: 0.0 }
+    }
+
+    #[test]
+    fn only_points_whose_output_edge_is_short_run_again() {
+        // a 60 ps input slew steps up to 125 ps, which an output edge of 1.25 ns allows
+        let grid = [Point { slew: 60e-12, load: 1e-15 }, Point { slew: 2.5074e-9, load: 1e-15 }, Point { slew: 60e-12, load: 3e-13 }];
+        let runs = bounded_runs(&grid, &[edge(1.25e-9 - 1e-15), edge(2e-9), edge(1.25e-9 + 1e-15)]).unwrap();
+        assert_eq!(runs.iter().map(|r| r.index).collect::<Vec<_>>(), [0, 1]);
+        assert_eq!(runs[1].output_edge, Some(2e-9));
+        assert_eq!(runs[1].point, grid[1]);
+        // in the other order the other point runs again
+        let runs = bounded_runs(&grid, &[edge(1.25e-9 + 1e-15), edge(2e-9), edge(1.25e-9 - 1e-15)]).unwrap();
+        assert_eq!(runs.iter().map(|r| r.index).collect::<Vec<_>>(), [1, 2]);
+    }
+
+    #[test]
+    fn a_table_without_an_output_edge_fails() {
+        let grid = [Point { slew: 60e-12, load: 1e-15 }, Point { slew: 2.5074e-9, load: 1e-15 }];
+        assert!(bounded_runs(&grid, &[edge(1e-10)]).is_err());
+        for bad in [0.0, -1e-12, f64::NAN, f64::INFINITY] {
+            assert!(bounded_runs(&grid, &[edge(1e-10), edge(bad)]).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn a_disable_fills_its_rows_from_the_lightest_load() {
+        let filled = fill_rows(vec![edge(1e-11), edge(2e-11)], ArcKind::Disable);
+        assert_eq!(filled.len(), 2 * liberty::LOADS_PF.len());
+        assert_eq!(filled[liberty::LOADS_PF.len()], edge(2e-11));
+        assert_eq!(fill_rows(vec![edge(1e-11)], ArcKind::Enable), [edge(1e-11)]);
     }
 
     #[test]

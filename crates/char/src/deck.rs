@@ -105,12 +105,28 @@ pub fn edge_time(sequence: &Sequence) -> f64 {
     sequence.vectors.len() as f64 * VECTOR_TIME
 }
 
-/// Print step and longest internal step of a point's transient. Gear integration with a
-/// tight truncation tolerance keeps delays within about 2 ps of a run at a fixed 1 ps
-/// step, at a fifth of its cost.
+/// Print step and longest internal step of a point's transient: an eighth of the
+/// input ramp and ten times that.
 pub fn steps(point: &Point) -> (f64, f64) {
     let step = point.ramp() / 8.0;
     (step, 10.0 * step)
+}
+
+/// Steps that a table point's output edge (20 to 80%) spans at the least.
+pub const OUTPUT_EDGE_STEPS: f64 = 10.0;
+
+/// The steps of a table point whose output edge an earlier run measured: those of
+/// the input ramp, neither longer than a tenth of that edge, because an output that
+/// moves inside a slow input ramp is otherwise crossed in a few long steps.
+pub fn bounded_steps(point: &Point, output_edge: f64) -> (f64, f64) {
+    let (step, longest) = steps(point);
+    let bound = output_edge / OUTPUT_EDGE_STEPS;
+    (step.min(bound), longest.min(bound))
+}
+
+/// A point whose ramp's steps are longer than its output edge allows.
+pub fn needs_bound(point: &Point, output_edge: f64) -> bool {
+    steps(point).1 > output_edge / OUTPUT_EDGE_STEPS
 }
 
 pub const OPTIONS: &str = ".option method=gear trtol=0.15 reltol=1e-4";
@@ -137,8 +153,24 @@ pub enum Load {
 /// Time before the edge over which the hold on an output is let go.
 pub const RELEASE_TIME: f64 = 20e-12;
 
-/// One table: every point in one ngspice process, each written to pNN.txt.
+/// One table: every point in one ngspice process, each written to pNN.txt, on the
+/// steps of its input ramp.
 pub fn table_deck(setup: &Setup, sequence: &Sequence, output: &str, points: &[Point], drive: f64, load: Load) -> Result<String, String> {
+    let runs: Vec<TableRun> = points.iter().enumerate().map(|(index, point)| TableRun { index, point: *point, output_edge: None }).collect();
+    table_runs_deck(setup, sequence, output, &runs, drive, load)
+}
+
+/// A point of a table deck: its index in the table, which names its file, and the
+/// output edge (20 to 80%) of an earlier run, which bounds its steps.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct TableRun {
+    pub index: usize,
+    pub point: Point,
+    pub output_edge: Option<f64>,
+}
+
+/// Points of one table in one ngspice process, each written to the file of its index.
+pub fn table_runs_deck(setup: &Setup, sequence: &Sequence, output: &str, runs: &[TableRun], drive: f64, load: Load) -> Result<String, String> {
     let (pin, edge) = sequence.edge.as_ref().ok_or("a table needs a sequence that ends on an edge")?;
     let title = format!("{} {} {} to {}, {}", setup.cell, pin, edge.word(), output, setup.corner.name);
     let mut deck = setup.header(&title)?;
@@ -165,15 +197,20 @@ pub fn table_deck(setup: &Setup, sequence: &Sequence, output: &str, points: &[Po
 
     writeln!(deck, ".control").unwrap();
     writeln!(deck, "set wr_singlescale\nset wr_vecnames").unwrap();
-    for (index, point) in points.iter().enumerate() {
+    for run in runs {
+        let point = &run.point;
         writeln!(deck, "destroy all").unwrap();
         writeln!(deck, "alterparam ramp={}", spice_number(point.ramp())).unwrap();
         writeln!(deck, "alterparam cload={}", spice_number(point.load)).unwrap();
         writeln!(deck, "reset").unwrap();
         let stop = start + settle_time(point, drive);
-        let (step, longest) = steps(point);
+        let (step, longest) = match run.output_edge {
+            Some(edge) if edge > 0.0 && edge.is_finite() => bounded_steps(point, edge),
+            Some(edge) => return Err(format!("point {}: an output edge of {edge:e} s bounds no step", run.index)),
+            None => steps(point),
+        };
         writeln!(deck, "tran {} {} 0 {}", spice_number(step), spice_number(stop), spice_number(longest)).unwrap();
-        writeln!(deck, "wrdata {} v({}) v({}) i(vvdd) i(v{}){extra}", point_file(index), node(pin), node(output), node(pin)).unwrap();
+        writeln!(deck, "wrdata {} v({}) v({}) i(vvdd) i(v{}){extra}", point_file(run.index), node(pin), node(output), node(pin)).unwrap();
     }
     writeln!(deck, ".endc\n.end").unwrap();
     Ok(deck)
@@ -578,6 +615,37 @@ mod tests {
         assert!(deck.contains("alterparam cload=2.000000e-15"));
         assert!(deck.contains("wrdata p01.txt v(a) v(y) i(vvdd) i(va)"));
         assert!(deck.contains(".lib /kit/cornerMOSlv.lib mos_tt"));
+    }
+
+    #[test]
+    fn an_output_edge_bounds_the_steps_where_it_is_short() {
+        // ramp 4.179 ns: steps of 522 ps and 5.22 ns, bounded to 29 ps by a 290 ps edge
+        let slow = Point { slew: 2.5074e-9, load: 1e-15 };
+        assert!(needs_bound(&slow, 290e-12));
+        let (step, longest) = bounded_steps(&slow, 290e-12);
+        assert!((step - 29e-12).abs() < 1e-18 && (longest - 29e-12).abs() < 1e-18);
+        // just past the limit: longest 125 ps from a 60 ps slew, an edge of 1.25 ns allows it
+        let fast = Point { slew: 60e-12, load: 1e-15 };
+        assert!(!needs_bound(&fast, 1.25e-9 + 1e-15));
+        assert!(needs_bound(&fast, 1.25e-9 - 1e-15));
+        assert_eq!(bounded_steps(&fast, 2e-9), steps(&fast));
+        // the print step is bounded only once the bound is below it
+        let (step, longest) = bounded_steps(&fast, 500e-12);
+        assert!((step - 12.5e-12).abs() < 1e-18 && (longest - 50e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn a_bounded_run_writes_its_own_index_and_steps() {
+        let sequence = Sequence::parse("A=1 B=1; A=1 B=0; A-", &["A", "B"]).unwrap();
+        let runs = [TableRun { index: 42, point: Point { slew: 2.5074e-9, load: 1e-15 }, output_edge: Some(290e-12) }];
+        let deck = table_runs_deck(&setup(), &sequence, "Y", &runs, 1.0, Load::Capacitor).unwrap();
+        assert!(deck.contains("wrdata p42.txt"), "{deck}");
+        assert!(deck.contains("tran 2.900000e-11 "), "{deck}");
+        assert!(deck.contains(" 0 2.900000e-11\n"), "{deck}");
+        for edge in [0.0, -1e-12, f64::NAN] {
+            let bad = [TableRun { output_edge: Some(edge), ..runs[0] }];
+            assert!(table_runs_deck(&setup(), &sequence, "Y", &bad, 1.0, Load::Capacitor).is_err());
+        }
     }
 
     #[test]

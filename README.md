@@ -171,7 +171,7 @@ The signoff bench `transparent` (`benches/transparent.sp`) holds both gates high
 
 ## 9. Characterisation
 
-`crest char` characterises every cell at the corners of `signoff/crest.limits.toml` on the netlist that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's device models, and writes one Liberty file per corner (`build/lib/crest_typ_1p20V_25C.lib` and `build/lib/crest_slow_1p08V_125C.lib`). The units, thresholds (delay at 50%, slew from 20 to 80%) and 7 by 7 axes are the kit's. The load axis of a drive-2 cell is doubled, as the kit scales its stronger cells. Each table runs in one ngspice process that steps through its 49 points, one thread per process, in its own folder under `build/runs/char`, on as many workers as there are cores. The command prints the number of ngspice runs, simulations and CPU seconds of each cell and corner.
+`crest char` characterises every cell at the corners of `signoff/crest.limits.toml` on the netlist that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's device models, and writes one Liberty file per corner (`build/lib/crest_typ_1p20V_25C.lib` and `build/lib/crest_slow_1p08V_125C.lib`). The units, thresholds (delay at 50%, slew from 20 to 80%) and 7 by 7 axes are the kit's. The load axis of a drive-2 cell is doubled, as the kit scales its stronger cells. Each table runs in one ngspice process that steps through its 49 points, one thread per process, in its own folder under `build/runs/char`, on as many workers as there are cores. A point's print step is an eighth of its input ramp and its longest step ten times that. A point whose longest step is over a tenth of its output's 20 to 80% edge in that run is run again in a second process of its table, with both steps at that tenth, and the second run gives its figures, because an output that moves inside a slow input ramp is otherwise crossed in a few long steps. The command prints the number of ngspice runs, simulations and CPU seconds of each cell and corner.
 
 The figures are defined as follows.
 
@@ -204,7 +204,7 @@ A C-element holds its state without a clock, so crt_ce2_x1 is modelled with a st
 
 The signoff bench `swap` (`crest swap` with `benches/swap.sp`) holds the model to the extracted crt_ce2_x1. From the operating point with A and B at the held level, B moves away and then A and B swap twice, with 0.1 ns ramps and 1 fF on Y: at one instant, 5 ps apart and 0.5 ns apart, either pin first. The same moves drive the model in Icarus, which takes A first and then B first where the pins move together. In each of the three windows the bench compares whether Y passed VDD/2 (changed, in the model) and where it ended. It prints `same_instant` and `skewed`, 1 when the model matches the cell in every window of those cases, and the project's rows `swap_same_instant` and `swap_skewed` of `signoff/crest.toml` require 1 at both corners. `signoff sim signoff/crest.toml swap` on the model of commit 730a6b0 gave 1 for both figures at both corners: the cell and the model hold Y at every swap at one instant and 5 ps apart, and both move Y at the swaps 0.5 ns apart that pass through the opposite level.
 
-Sign-off does not simulate disable arcs or compare the three-state output's capacitance, so `make char-check` compares both with ngspice's own measures at one point (the disable delays within 5% or 2 ps, the capacitance with an AC run within 20%). It also holds the latch's setup of D rising against GATE1 and the least pulse width of GATE1 at the fastest slew, at the typical corner, to runs from the settled start with a longest step of 5 ps and 10 ps: the latch must store D at the table's value and lose it 30% short of it, read 50 ns after the edge, and a pulse of the table's width must write both values, read 100 ns after the pulse, while one 30% shorter must lose one of them. `make datasheet-check` compares each datasheet's delays, slews and energies with a second ngspice run and recomputes its ratios from the kit's Liberty text.
+Sign-off does not simulate disable arcs or compare the three-state output's capacitance, so `make char-check` compares both with ngspice's own measures at one point (the disable delays within 5% or 2 ps, the capacitance with an AC run within 20%). It also runs the characteriser's table deck of the slow corner's enable edge of crt_rdz_x2 (Z falling) at the slowest OE slew and the lightest load on a fixed 1 ps step, and holds the Liberty's delay to that run within 5% or 2 ps. It also holds the latch's setup of D rising against GATE1 and the least pulse width of GATE1 at the fastest slew, at the typical corner, to runs from the settled start with a longest step of 5 ps and 10 ps: the latch must store D at the table's value and lose it 30% short of it, read 50 ns after the edge, and a pulse of the table's width must write both values, read 100 ns after the pulse, while one 30% shorter must lose one of them. `make datasheet-check` compares each datasheet's delays, slews and energies with a second ngspice run and recomputes its ratios from the kit's Liberty text.
 
 ## 10. Routed block
 
