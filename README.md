@@ -198,7 +198,7 @@ The signoff bench `capture` (`crest capture` with `benches/capture.sp`) holds th
 | D rising against GATE2 | 0.4587 | 0.8308 | captured at both corners |
 | D falling against GATE2 | 0.0802 | 0.1563 | captured at both corners |
 
-Its leakage states are reached by a DC sweep along their input sequence, because a nodeset does not hold the latch's state when ngspice falls back to gmin stepping. The latch took 1,778 CPU seconds at the typical corner and 1,679 at the slow one, most of it in the setup and hold search, and 255 for the pulse widths at 25 °C (`make models` on 8 cores at commit 3fce8a6).
+Its leakage states are reached by a DC sweep along their input sequence, because a nodeset does not hold the latch's state when ngspice falls back to gmin stepping. The latch took 2,280 CPU seconds at the typical corner and 2,050 at the slow one, most of it in the setup and hold search, and 253 for the pulse widths at 25 °C (`make models` on 8 cores at commit 0934576).
 
 A C-element holds its state without a clock, so crt_ce2_x1 is modelled with a statetable. `crest verilog` writes each Verilog model from the typical Liberty file, a sequential primitive for a statetable and an assignment for a function, with specify delays at an input slew of 0.0966 ns and a load of 0.0234 pF per unit of drive. The statetable's state moves only once the inputs have matched a row that sets it for the cell's own delay into that level, the least over its arcs at 0.0966 ns and the tables' least load (0.097 ns to 1 and 0.126 ns to 0 for crt_ce2_x1). The model gets the delay from an inertial assignment, which drops an agreement shorter than it, as when A and B swap and pass through (1,1) or (0,0) for an instant or a few picoseconds, which the cell rides through.
 

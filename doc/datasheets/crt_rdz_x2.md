@@ -21,8 +21,8 @@ The pins and their capacitance are listed below. A three-state output is given i
 
 | Pin | Direction            | Typical capacitance (pF) | Slow capacitance (pF) |
 | --- | -------------------- | -----------------------: | --------------------: |
-| A   | input                |                 0.003233 |              0.003114 |
-| OE  | input                |                 0.005995 |              0.005768 |
+| A   | input                |                 0.003236 |              0.003118 |
+| OE  | input                |                 0.005998 |              0.005769 |
 | Z   | output (three-state) |                 0.004415 |              0.004441 |
 
 ## 3. Area
@@ -53,22 +53,22 @@ The typical corner is tt, 1.20 V and 25 °C.
 
 | Arc              | Figure               | crt_rdz_x2 | sg13g2_ebufn_2 | Ratio |
 | ---------------- | -------------------- | ---------: | -------------: | ----: |
-| A to Z           | Rise delay (ns)      |     0.2199 |         0.2392 |  0.92 |
-| A to Z           | Fall delay (ns)      |     0.1857 |         0.2070 |  0.90 |
+| A to Z           | Rise delay (ns)      |     0.2200 |         0.2392 |  0.92 |
+| A to Z           | Fall delay (ns)      |     0.1856 |         0.2070 |  0.90 |
 | A to Z           | Rise transition (ns) |     0.2020 |         0.2047 |  0.99 |
 | A to Z           | Fall transition (ns) |     0.1380 |         0.1427 |  0.97 |
-| A to Z           | Rise energy (pJ)     |   0.007014 |        0.01029 |  0.68 |
-| A to Z           | Fall energy (pJ)     |    0.01157 |       0.009283 |  1.25 |
+| A to Z           | Rise energy (pJ)     |   0.007041 |        0.01029 |  0.68 |
+| A to Z           | Fall energy (pJ)     |    0.01156 |       0.009283 |  1.25 |
 | OE to Z, enable  | Rise delay (ns)      |     0.2162 |         0.1998 |  1.08 |
 | OE to Z, enable  | Fall delay (ns)      |     0.1472 |         0.2580 |  0.57 |
 | OE to Z, enable  | Rise transition (ns) |     0.2019 |         0.2060 |  0.98 |
 | OE to Z, enable  | Fall transition (ns) |     0.1380 |         0.1426 |  0.97 |
-| OE to Z, enable  | Rise energy (pJ)     |   0.009419 |       0.001387 |  6.79 |
-| OE to Z, enable  | Fall energy (pJ)     |   0.008159 |        0.01199 |  0.68 |
-| OE to Z, disable | Rise delay (ns)      |   0.008308 |        0.07433 |  0.11 |
-| OE to Z, disable | Fall delay (ns)      |    0.07965 |        0.02757 |  2.89 |
-| OE to Z, disable | Rise transition (ns) |    0.04687 |        0.07433 |  0.63 |
-| OE to Z, disable | Fall transition (ns) |    0.02871 |        0.02757 |  1.04 |
+| OE to Z, enable  | Rise energy (pJ)     |   0.009450 |       0.001387 |  6.81 |
+| OE to Z, enable  | Fall energy (pJ)     |   0.008161 |        0.01199 |  0.68 |
+| OE to Z, disable | Rise delay (ns)      |   0.008226 |        0.07433 |  0.11 |
+| OE to Z, disable | Fall delay (ns)      |    0.07977 |        0.02757 |  2.89 |
+| OE to Z, disable | Rise transition (ns) |    0.04660 |        0.07433 |  0.63 |
+| OE to Z, disable | Fall transition (ns) |    0.02834 |        0.02757 |  1.03 |
 |                  | Leakage (pW)         |      182.7 |          236.4 |  0.77 |
 
 ### 4.2 Slow corner
@@ -77,22 +77,22 @@ The slow corner is ss, 1.08 V and 125 °C.
 
 | Arc              | Figure               | crt_rdz_x2 | sg13g2_ebufn_2 | Ratio |
 | ---------------- | -------------------- | ---------: | -------------: | ----: |
-| A to Z           | Rise delay (ns)      |     0.3278 |         0.3559 |  0.92 |
+| A to Z           | Rise delay (ns)      |     0.3279 |         0.3559 |  0.92 |
 | A to Z           | Fall delay (ns)      |     0.2802 |         0.3091 |  0.91 |
-| A to Z           | Rise transition (ns) |     0.3133 |         0.3182 |  0.98 |
+| A to Z           | Rise transition (ns) |     0.3135 |         0.3182 |  0.99 |
 | A to Z           | Fall transition (ns) |     0.2271 |         0.2326 |  0.98 |
-| A to Z           | Rise energy (pJ)     |   0.005696 |       0.004450 |  1.28 |
-| A to Z           | Fall energy (pJ)     |   0.009195 |       0.007108 |  1.29 |
+| A to Z           | Rise energy (pJ)     |   0.005722 |       0.004450 |  1.29 |
+| A to Z           | Fall energy (pJ)     |   0.009196 |       0.007108 |  1.29 |
 | OE to Z, enable  | Rise delay (ns)      |     0.3239 |         0.2944 |  1.10 |
 | OE to Z, enable  | Fall delay (ns)      |     0.2231 |         0.4248 |  0.53 |
 | OE to Z, enable  | Rise transition (ns) |     0.3134 |         0.3167 |  0.99 |
-| OE to Z, enable  | Fall transition (ns) |     0.2270 |         0.2326 |  0.98 |
-| OE to Z, enable  | Rise energy (pJ)     |   0.007457 |       0.001963 |  3.80 |
+| OE to Z, enable  | Fall transition (ns) |     0.2271 |         0.2326 |  0.98 |
+| OE to Z, enable  | Rise energy (pJ)     |   0.007479 |       0.001963 |  3.81 |
 | OE to Z, enable  | Fall energy (pJ)     |   0.006490 |        0.01042 |  0.62 |
-| OE to Z, disable | Rise delay (ns)      |    0.01337 |         0.1034 |  0.13 |
-| OE to Z, disable | Fall delay (ns)      |     0.1092 |        0.04011 |  2.72 |
-| OE to Z, disable | Rise transition (ns) |    0.04877 |         0.1034 |  0.47 |
-| OE to Z, disable | Fall transition (ns) |    0.03952 |        0.04011 |  0.99 |
+| OE to Z, disable | Rise delay (ns)      |    0.01297 |         0.1034 |  0.13 |
+| OE to Z, disable | Fall delay (ns)      |     0.1095 |        0.04011 |  2.73 |
+| OE to Z, disable | Rise transition (ns) |    0.04839 |         0.1034 |  0.47 |
+| OE to Z, disable | Fall transition (ns) |    0.03870 |        0.04011 |  0.96 |
 |                  | Leakage (pW)         |      984.7 |          932.0 |  1.06 |
 
 ## 5. Layout
@@ -103,4 +103,4 @@ The layout is drawn below in the kit's layer colours.
 
 ## 6. Source of this page
 
-This page is generated by `crest datasheet --lib build/lib --out doc/datasheets --figures build/datasheets` from build/lib/crest_typ_1p20V_25C.lib, build/lib/crest_slow_1p08V_125C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, at commit 260da58. The picture is made by scripts/cell_picture.py from build/gds/crt_rdz_x2.gds.
+This page is generated by `crest datasheet --lib build/lib --out doc/datasheets --figures build/datasheets` from build/lib/crest_typ_1p20V_25C.lib, build/lib/crest_slow_1p08V_125C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, at commit 0934576. The picture is made by scripts/cell_picture.py from build/gds/crt_rdz_x2.gds.

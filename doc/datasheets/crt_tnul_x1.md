@@ -25,9 +25,9 @@ The pins and their capacitance are listed below.
 
 | Pin   | Direction | Typical capacitance (pF) | Slow capacitance (pF) |
 | ----- | --------- | -----------------------: | --------------------: |
-| D     | input     |                   0.1085 |                0.1045 |
-| GATE1 | input     |                 0.002216 |              0.002148 |
-| GATE2 | input     |                 0.002007 |              0.001939 |
+| D     | input     |                   0.1085 |                0.1046 |
+| GATE1 | input     |                 0.002216 |              0.002150 |
+| GATE2 | input     |                 0.002008 |              0.001940 |
 | Q     | output    |                        - |                     - |
 
 ## 3. Area
@@ -71,22 +71,22 @@ The typical corner is tt, 1.20 V and 25 °C.
 | ----------------- | -------------------- | ----------: | ------------: | ----: |
 | D to Q            | Rise delay (ns)      |      0.4480 |        0.2768 |  1.62 |
 | D to Q            | Fall delay (ns)      |      0.3866 |        0.2462 |  1.57 |
-| D to Q            | Rise transition (ns) |      0.1123 |        0.1028 |  1.09 |
-| D to Q            | Fall transition (ns) |     0.08773 |       0.07848 |  1.12 |
-| D to Q            | Rise energy (pJ)     |     0.09994 |       0.01483 |  6.74 |
-| D to Q            | Fall energy (pJ)     |      0.2252 |       0.01570 | 14.34 |
-| GATE1 rising to Q | Rise delay (ns)      |      0.7290 |        0.2509 |  2.90 |
+| D to Q            | Rise transition (ns) |      0.1122 |        0.1028 |  1.09 |
+| D to Q            | Fall transition (ns) |     0.08774 |       0.07848 |  1.12 |
+| D to Q            | Rise energy (pJ)     |      0.1001 |       0.01483 |  6.75 |
+| D to Q            | Fall energy (pJ)     |      0.2253 |       0.01570 | 14.35 |
+| GATE1 rising to Q | Rise delay (ns)      |      0.7289 |        0.2509 |  2.90 |
 | GATE1 rising to Q | Fall delay (ns)      |      0.8157 |        0.2516 |  3.24 |
-| GATE1 rising to Q | Rise transition (ns) |      0.1124 |        0.1028 |  1.09 |
-| GATE1 rising to Q | Fall transition (ns) |     0.08774 |       0.07846 |  1.12 |
-| GATE1 rising to Q | Rise energy (pJ)     |      0.1440 |       0.01266 | 11.37 |
+| GATE1 rising to Q | Rise transition (ns) |      0.1125 |        0.1028 |  1.09 |
+| GATE1 rising to Q | Fall transition (ns) |     0.08775 |       0.07846 |  1.12 |
+| GATE1 rising to Q | Rise energy (pJ)     |      0.1441 |       0.01266 | 11.38 |
 | GATE1 rising to Q | Fall energy (pJ)     |      0.2217 |       0.01399 | 15.85 |
-| GATE2 rising to Q | Rise delay (ns)      |      0.7658 |        0.2509 |  3.05 |
+| GATE2 rising to Q | Rise delay (ns)      |      0.7657 |        0.2509 |  3.05 |
 | GATE2 rising to Q | Fall delay (ns)      |      0.9099 |        0.2516 |  3.62 |
 | GATE2 rising to Q | Rise transition (ns) |      0.1120 |        0.1028 |  1.09 |
-| GATE2 rising to Q | Fall transition (ns) |     0.08867 |       0.07846 |  1.13 |
-| GATE2 rising to Q | Rise energy (pJ)     |      0.1696 |       0.01266 | 13.40 |
-| GATE2 rising to Q | Fall energy (pJ)     |      0.2336 |       0.01399 | 16.70 |
+| GATE2 rising to Q | Fall transition (ns) |     0.08865 |       0.07846 |  1.13 |
+| GATE2 rising to Q | Rise energy (pJ)     |      0.1697 |       0.01266 | 13.41 |
+| GATE2 rising to Q | Fall energy (pJ)     |      0.2337 |       0.01399 | 16.71 |
 |                   | Leakage (pW)         |       631.1 |         368.5 |  1.71 |
 
 The setup and hold times at the typical corner are listed below.
@@ -116,22 +116,22 @@ The slow corner is ss, 1.08 V and 125 °C.
 | Arc               | Figure               | crt_tnul_x1 | sg13g2_dlhq_1 | Ratio |
 | ----------------- | -------------------- | ----------: | ------------: | ----: |
 | D to Q            | Rise delay (ns)      |      0.7557 |        0.4171 |  1.81 |
-| D to Q            | Fall delay (ns)      |      0.6421 |        0.3731 |  1.72 |
-| D to Q            | Rise transition (ns) |      0.1759 |        0.1590 |  1.11 |
-| D to Q            | Fall transition (ns) |      0.1446 |        0.1293 |  1.12 |
-| D to Q            | Rise energy (pJ)     |     0.03333 |       0.01149 |  2.90 |
-| D to Q            | Fall energy (pJ)     |      0.1727 |       0.01232 | 14.01 |
-| GATE1 rising to Q | Rise delay (ns)      |       1.212 |        0.3773 |  3.21 |
+| D to Q            | Fall delay (ns)      |      0.6422 |        0.3731 |  1.72 |
+| D to Q            | Rise transition (ns) |      0.1760 |        0.1590 |  1.11 |
+| D to Q            | Fall transition (ns) |      0.1445 |        0.1293 |  1.12 |
+| D to Q            | Rise energy (pJ)     |     0.03324 |       0.01149 |  2.89 |
+| D to Q            | Fall energy (pJ)     |      0.1727 |       0.01232 | 14.02 |
+| GATE1 rising to Q | Rise delay (ns)      |       1.211 |        0.3773 |  3.21 |
 | GATE1 rising to Q | Fall delay (ns)      |       1.342 |        0.3845 |  3.49 |
 | GATE1 rising to Q | Rise transition (ns) |      0.1763 |        0.1590 |  1.11 |
 | GATE1 rising to Q | Fall transition (ns) |      0.1444 |        0.1292 |  1.12 |
-| GATE1 rising to Q | Rise energy (pJ)     |     0.04799 |      0.009544 |  5.03 |
-| GATE1 rising to Q | Fall energy (pJ)     |      0.1411 |       0.01060 | 13.32 |
+| GATE1 rising to Q | Rise energy (pJ)     |     0.04802 |      0.009544 |  5.03 |
+| GATE1 rising to Q | Fall energy (pJ)     |      0.1411 |       0.01060 | 13.31 |
 | GATE2 rising to Q | Rise delay (ns)      |       1.257 |        0.3773 |  3.33 |
 | GATE2 rising to Q | Fall delay (ns)      |       1.494 |        0.3845 |  3.89 |
 | GATE2 rising to Q | Rise transition (ns) |      0.1757 |        0.1590 |  1.11 |
 | GATE2 rising to Q | Fall transition (ns) |      0.1457 |        0.1292 |  1.13 |
-| GATE2 rising to Q | Rise energy (pJ)     |     0.06537 |      0.009544 |  6.85 |
+| GATE2 rising to Q | Rise energy (pJ)     |     0.06542 |      0.009544 |  6.85 |
 | GATE2 rising to Q | Fall energy (pJ)     |      0.1324 |       0.01060 | 12.50 |
 |                   | Leakage (pW)         |        3033 |          1701 |  1.78 |
 
@@ -172,4 +172,4 @@ The layout is drawn below in the kit's layer colours.
 
 ## 6. Source of this page
 
-This page is generated by `crest datasheet --lib build/lib --out doc/datasheets --figures build/datasheets crt_tnul_x1` from build/lib/crest_typ_1p20V_25C.lib, build/lib/crest_slow_1p08V_125C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, build/lib/crest_pulse_widths.txt, at commit 3fce8a6. The picture is made by scripts/cell_picture.py from build/gds/crt_tnul_x1.gds.
+This page is generated by `crest datasheet --lib build/lib --out doc/datasheets --figures build/datasheets` from build/lib/crest_typ_1p20V_25C.lib, build/lib/crest_slow_1p08V_125C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, build/lib/crest_pulse_widths.txt, at commit 0934576. The picture is made by scripts/cell_picture.py from build/gds/crt_tnul_x1.gds.
