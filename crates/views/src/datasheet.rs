@@ -113,6 +113,14 @@ const SUMMARIES: [(&str, &str); 3] = [
                      Its output Q follows D while GATE1 and GATE2 are both high, and keeps its level once either gate falls."),
 ];
 
+/// What a pin's capacitance stands for where it is not a lumped load, given before
+/// the pin table.
+const PIN_NOTES: [(&str, &str); 1] = [
+    ("crt_tnul_x1", "For the D pin of crt_tnul_x1 this is the charge of a transparent write, most of it drawn through \
+                     the write devices after the edge, so a timing tool overstates the delay of the cell that drives D, \
+                     which is pessimistic for setup and optimistic for hold."),
+];
+
 #[derive(Clone, Copy, PartialEq)]
 enum Source {
     Timing,
@@ -1037,11 +1045,15 @@ pub fn markdown(figures: &Figures, libraries: &[CornerLibraries], provenance: &P
     // pins
     writeln!(out, "## 2. Pins\n").unwrap();
     let three_state = figures.pins.iter().any(|p| p.three_state);
+    let mut intro = String::from("The pins and their capacitance are listed below.");
     if three_state {
-        writeln!(out, "The pins and their capacitance are listed below. A three-state output is given its capacitance with the driver off.\n").unwrap();
-    } else {
-        writeln!(out, "The pins and their capacitance are listed below.\n").unwrap();
+        intro.push_str(" A three-state output is given its capacitance with the driver off.");
     }
+    if let Some((_, note)) = PIN_NOTES.iter().find(|(c, _)| c == cell) {
+        intro.push(' ');
+        intro.push_str(&note.split_whitespace().collect::<Vec<_>>().join(" "));
+    }
+    writeln!(out, "{intro}\n").unwrap();
     let rows: Vec<Vec<String>> = figures
         .pins
         .iter()
@@ -1856,6 +1868,8 @@ mod tests {
         }
         assert!(text.lines().filter(|l| !l.starts_with('#')).all(|l| l.find(" = ") == Some(44)), "{text}");
         let page = markdown(&sheet, &latch, &provenance, "crt_tnul_x1.png");
+        let note = page.find("For the D pin of crt_tnul_x1 this is the charge of a transparent write, most of it drawn through the write devices after the edge").expect("the D pin's note");
+        assert!(note < page.find("| Pin ").unwrap() && page.contains("pessimistic for setup and optimistic for hold.\n\n| Pin"), "{page}");
         assert!(page.contains("| GATE1 rising to Q (GATE2 high)        | GATE rising to Q        |"), "{page}");
         assert!(page.contains("| D setup to GATE2 falling (GATE1 high) | D setup to GATE falling |"), "{page}");
         assert!(page.contains("between the points at 0.0186 and 0.51636 ns"), "{page}");
@@ -1877,6 +1891,7 @@ mod tests {
         assert!(sheet.density.is_none() && sheet.corners.iter().all(|c| c.checks.is_empty()));
         let page = markdown(&sheet, &element, &provenance, "crt_ce2_x1.png");
         assert!(!page.contains("setup") && !page.contains("Transistors") && !page.contains("rising to") && !page.contains("pulse"), "{page}");
+        assert!(page.contains("The pins and their capacitance are listed below.\n\n| Pin"), "{page}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

@@ -14,7 +14,7 @@ The central cells crt_ce2_x1 and crt_rdz_x2 are drawn, characterised at the typi
 
 The cells are placed and routed by OpenROAD beside the kit's cells in the block crest_vote_bus of `flow/routed` (section 10), whose GDS passes the kit's DRC in sign-off's routed check. Its LVS does not pass yet, for the reason given below.
 
-crt_tnul_x1 passes every drawn and models check, but its drawing does not yet keep Metal2 and Metal3 out of the bands along the rails where a power grid drops its via stacks, and it is 151 sites wide against the 104 of the design review. Within those bands a single-row latch has 8 tracks of each routing layer, while 14 of its nets cross the busiest cut, and no drawing of it has yet routed on them (`doc/design_review.rst`, section 8). Its hardening rows (the inject bench's singles, pairs, triples and charge margins, the paper triples and the one-rail rule) are not all met on the extracted cell yet and stand in `signoff/pending` with their figures (section 8). The hardening study, with the node-flip charges beside those of the kit latch, is `doc/hardening.rst`.
+crt_tnul_x1 passes every drawn and models check of sign-off, and the capture bench holds its setup tables to what the latch does at their own values (section 9). Its slow-corner setup of D rising, 0.806 ns against GATE1 and 0.828 ns against GATE2 at 0.0966 ns on both pins, is above the 0.5 ns that keeps the count windows within 2 ns (architecture, section 3.2), a row of `signoff/pending`. Its drawing does not yet keep Metal2 and Metal3 out of the bands along the rails where a power grid drops its via stacks, and it is 151 sites wide against the 104 of the design review. Within those bands a single-row latch has 8 tracks of each routing layer, while 14 of its nets cross the busiest cut, and no drawing of it has yet routed on them (`doc/design_review.rst`, section 8). Its hardening rows (the inject bench's singles, pairs, triples and charge margins, the paper triples and the one-rail rule) are not all met on the extracted cell yet and stand in `signoff/pending` with their figures (section 8). The hardening study, with the node-flip charges beside those of the kit latch, is `doc/hardening.rst`.
 
 Everything that is not met or not built yet is listed, one row each with its reason, in `signoff/pending`, which CI prints on every run.
 
@@ -173,6 +173,8 @@ The signoff bench `transparent` (`benches/transparent.sp`) holds both gates high
 
 `crest char` characterises every cell at the corners of `signoff/crest.limits.toml` on the netlist that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's device models, and writes one Liberty file per corner (`build/lib/crest_typ_1p20V_25C.lib` and `build/lib/crest_slow_1p08V_125C.lib`). The units, thresholds (delay at 50%, slew from 20 to 80%) and 7 by 7 axes are the kit's. The load axis of a drive-2 cell is doubled, as the kit scales its stronger cells. Each table runs in one ngspice process that steps through its 49 points, one thread per process, in its own folder under `build/runs/char`, on as many workers as there are cores. A point's print step is an eighth of its input ramp and its longest step ten times that. A point whose longest step is over a tenth of its output's 20 to 80% edge in that run is run again in a second process of its table, with both steps at that tenth, and the second run gives its figures, because an output that moves inside a slow input ramp is otherwise crossed in a few long steps. The command prints the number of ngspice runs, simulations and CPU seconds of each cell and corner.
 
+The cells are characterised and verified at 25 and 125 °C only. Below 25 °C no figure is given, and at the slow process and -40 °C a 2 ns write of 1 into crt_tnul_x1 fails, as it does at 25 °C, where the least pulse width of GATE1 at 0.0966 ns is 2.515 ns. At -40 °C Q rises during the pulse, falls back through half the supply 24 ns after it and is at 0 when read 100 ns later (the characteriser's pulse deck of GATE1 for a write of 1, at ss and 1.08 V, with a 2 ns pulse at the fastest slew, on the extracted cell of commit 0934576). The same deck keeps Q at 125 °C.
+
 The figures are defined as follows.
 
 | figure | definition |
@@ -181,7 +183,7 @@ The figures are defined as follows.
 | enable | As a delay, with the output held at the other rail until the enable edge begins. |
 | disable | The output is held at half the supply by a source. The delay runs from the enable pin's 50% point until the source's current has fallen to 10% of what the driver gave, and the slew is the fall of that current from 80% to 20%. Neither depends on the load. |
 | internal energy | Energy from VDD over the edge, less leakage over the window, and less C V² of the load when the output rises. |
-| input capacitance | Charge drawn from the input's source over the edge at the lightest point, divided by the swing, for each direction. |
+| input capacitance | Charge drawn from the input's source over the edge at the lightest point, divided by the swing, for each direction. For the D pin of crt_tnul_x1 this is the charge of a transparent write, most of it drawn through the write devices after the edge, so a timing tool overstates the delay of the cell that drives D, which is pessimistic for setup and optimistic for hold. |
 | three-state output capacitance | Charge over swing of a ramp forced onto the output with the driver off. |
 | leakage | VDD power at a DC operating point of each state. A stored level is steered by a nodeset on the output. |
 
