@@ -429,7 +429,7 @@ pub fn characterise(options: &Options) -> Result<Outcome, String> {
 }
 
 /// What a table's output sees, by the kind of arc and the output's edge.
-fn table_load(kind: ArcKind, edge: Edge) -> deck::Load {
+pub fn table_load(kind: ArcKind, edge: Edge) -> deck::Load {
     match kind {
         ArcKind::Combinational | ArcKind::RisingEdge => deck::Load::Capacitor,
         ArcKind::Enable => deck::Load::HeldAt(edge == Edge::Fall),

@@ -9,7 +9,7 @@
 
 use std::path::{Path, PathBuf};
 
-use ::char::deck::{Load, Setup};
+use ::char::deck::Setup;
 use ::char::liberty_reader::{self, Group, Table};
 use ::char::measure::{self, Probes};
 use ::char::model::{ArcKind, Edge};
@@ -288,10 +288,6 @@ fn table_point_against_fixed_step(corner_name: &str, cell: &str, related: &str, 
         inputs: model.inputs.iter().map(|s| s.to_string()).collect(),
     };
     let sequence = model.sequence(if edge == Edge::Rise { arc.rise } else { arc.fall }).unwrap();
-    let load_kind = match kind {
-        ArcKind::Enable => Load::HeldAt(edge == Edge::Fall),
-        _ => Load::Capacitor,
-    };
     let points = ::char::characterise::arc_grid(&model, kind);
     let point = points[slew * ::char::liberty::LOADS_PF.len() + load];
 
@@ -307,7 +303,7 @@ fn table_point_against_fixed_step(corner_name: &str, cell: &str, related: &str, 
     assert!((table.index_1[slew] * 1e-9 - point.slew).abs() < 1e-15 && (table.index_2[load] * 1e-12 - point.load).abs() < 1e-18, "the grid and the Liberty's axes differ");
     let liberty_ns = table.values[slew][load];
 
-    let deck = ::char::deck::table_deck(&setup, &sequence, arc.output, &[point], model.drive, load_kind).unwrap();
+    let deck = ::char::deck::table_deck(&setup, &sequence, arc.output, &[point], model.drive, ::char::characterise::table_load(kind, edge)).unwrap();
     let tran = deck.lines().find(|l| l.starts_with("tran ")).expect("the table deck has no tran line").to_string();
     let words: Vec<&str> = tran.split_whitespace().collect();
     let fixed = deck.replace(&tran, &format!("tran 1p {} 0 1p", words[2]));
