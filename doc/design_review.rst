@@ -603,6 +603,12 @@ listed below with the tests and runs that cover them.
      - Steps bounded by the output's own edge.
      - char-check
      - yes
+   * - C4 The slow Liberty taken to bound the latch at 25 °C (section 3.4)
+     - D rising is not stored at the file's setups at 25 °C.
+     - medium
+     - README and datasheet say so.
+     - none
+     - in part. No setup is characterised there.
 
 
 8  Routing room of the latch

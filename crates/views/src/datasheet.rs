@@ -121,6 +121,13 @@ const PIN_NOTES: [(&str, &str); 1] = [
                      which is pessimistic for setup and optimistic for hold."),
 ];
 
+/// What the slow Liberty file does not bound at the other conditions, given before
+/// the table of pulse widths at those conditions.
+const OTHER_CONDITION_NOTES: [(&str, &str); 1] = [
+    ("crt_tnul_x1", "The slow Liberty file does not bound crt_tnul_x1 at the slow process and 25 °C, where D rising \
+                     is not stored at the file's own setup values, and no setup is characterised there."),
+];
+
 #[derive(Clone, Copy, PartialEq)]
 enum Source {
     Timing,
@@ -1262,6 +1269,9 @@ pub fn markdown(figures: &Figures, libraries: &[CornerLibraries], provenance: &P
              on the old side until the other two modules restore it, which can take longer than 100 ns.",
         );
         writeln!(out, "{text}\n").unwrap();
+        if let Some((_, note)) = OTHER_CONDITION_NOTES.iter().find(|(c, _)| c == cell) {
+            writeln!(out, "{}\n", note.split_whitespace().collect::<Vec<_>>().join(" ")).unwrap();
+        }
         let rows: Vec<Vec<String>> = figures
             .extra_widths
             .iter()
@@ -1880,6 +1890,14 @@ mod tests {
         assert!(page.contains("| GATE2 (GATE1 high) | High pulse (ns) |"), "{page}");
         assert!(page.contains("### 4.3 Pulse widths at other conditions"), "{page}");
         assert!(page.contains("| GATE1 | ss, 1.08 V, 25 °C |"), "{page}");
+        assert!(
+            page.contains(
+                "The slow Liberty file does not bound crt_tnul_x1 at the slow process and 25 °C, where D rising is not \
+                 stored at the file's own setup values, and no setup is characterised there.\n\n| Pin   | Condition"
+            ),
+            "{page}"
+        );
+        assert!(page.find("### 4.3").unwrap() < page.find("The slow Liberty file does not bound").unwrap(), "{page}");
         assert!(page.contains("build/lib/crest_pulse_widths.txt"), "{page}");
         for name in ["typ.GATE1_pulse.width_ns", "slow.GATE2_pulse.width_ratio", "slow_1p08V_25C.GATE2_pulse.width_ns"] {
             assert!(text.lines().any(|l| l.starts_with(&format!("{name} "))), "no {name} in\n{text}");

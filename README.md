@@ -173,7 +173,7 @@ The signoff bench `transparent` (`benches/transparent.sp`) holds both gates high
 
 `crest char` characterises every cell at the corners of `signoff/crest.limits.toml` on the netlist that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's device models, and writes one Liberty file per corner (`build/lib/crest_typ_1p20V_25C.lib` and `build/lib/crest_slow_1p08V_125C.lib`). The units, thresholds (delay at 50%, slew from 20 to 80%) and 7 by 7 axes are the kit's. The load axis of a drive-2 cell is doubled, as the kit scales its stronger cells. Each table runs in one ngspice process that steps through its 49 points, one thread per process, in its own folder under `build/runs/char`, on as many workers as there are cores. A point's print step is an eighth of its input ramp and its longest step ten times that. A point whose longest step is over a tenth of its output's 20 to 80% edge in that run is run again in a second process of its table, with both steps at that tenth, and the second run gives its figures, because an output that moves inside a slow input ramp is otherwise crossed in a few long steps. The command prints the number of ngspice runs, simulations and CPU seconds of each cell and corner.
 
-The cells are characterised and verified at 25 and 125 °C only. Below 25 °C no figure is given, and at the slow process and -40 °C a 2 ns write of 1 into crt_tnul_x1 fails, as it does at 25 °C, where the least pulse width of GATE1 at 0.0966 ns is 2.515 ns. At -40 °C Q rises during the pulse, falls back through half the supply 24 ns after it and is at 0 when read 100 ns later (the characteriser's pulse deck of GATE1 for a write of 1, at ss and 1.08 V, with a 2 ns pulse at the fastest slew, on the extracted cell of commit 0934576). The same deck keeps Q at 125 °C.
+The cells are characterised and verified at 25 and 125 °C only. The slow Liberty file does not bound crt_tnul_x1 at the slow process and 25 °C, where D rising is not stored at the file's own setup values, and no setup is characterised there. Below 25 °C no figure is given, and at the slow process and -40 °C a 2 ns write of 1 into crt_tnul_x1 fails, as it does at 25 °C, where the least pulse width of GATE1 at 0.0966 ns is 2.515 ns. At -40 °C Q rises during the pulse, falls back through half the supply 24 ns after it and is at 0 when read 100 ns later (the characteriser's pulse deck of GATE1 for a write of 1, at ss and 1.08 V, with a 2 ns pulse at the fastest slew, on the extracted cell of commit 0934576). The same deck keeps Q at 125 °C.
 
 The figures are defined as follows.
 
